@@ -1,0 +1,56 @@
+# NOTAR: 10 GBd PAM4 receiver slice on ASAP7 (pre-layout, ngspice).
+# `make` lists the targets. Overrides: BENCH=ctle CORNER=ss.
+
+SHELL := /bin/bash
+VENV := build/venv
+PY := $(if $(wildcard $(VENV)/bin/python3),$(VENV)/bin/python3,python3)
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+BENCH ?= lane
+CORNER ?= tt
+CONFIG := signoff/notar.toml
+PLOTS := docs/plots
+
+.DEFAULT_GOAL := help
+
+help: ## list the targets
+	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
+
+setup: ## install the Python packages the benches and tests import (build/venv)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --upgrade pip
+	$(VENV)/bin/python3 -m pip install --quiet -r requirements.txt
+
+test: ## run the measurement and generator tests (pytest)
+	$(PY) -m pytest -q tests
+
+build: channel ## build everything that is generated from source, and check it against the committed copies
+
+channel: ## regenerate the channel netlist and its loss plot from channel/fit_channel.py; fail if the committed netlist differs
+	mkdir -p build/channel
+	$(PY) channel/fit_channel.py --out build/channel/channel.sp --plot build/channel/channel_loss_vs_frequency.png
+	diff -q build/channel/channel.sp channel/channel.sp
+
+channel-check: ## ac loss at 5 GHz and the pulse response against the inverse FFT of S21
+	$(PY) benches/channel_pulse.py --netlist channel/channel.sp --workdir build/channel/pulse
+
+sim: ## one bench at one corner through signoff: make sim BENCH=ctle CORNER=ss
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+lane: ## the main job: the transistor lane at the typical corner; prints errors, writes the eye plot
+	signoff sim $(CONFIG) lane --corner tt
+	cp build/signoff/notar.sim.lane/spec/lane/tt/slicer_input_eye_vs_time_tt.png $(PLOTS)/
+
+signoff: ## the whole sign-off run, as CI runs it
+	signoff run $(CONFIG)
+
+sweep: ## longer than CI: every bench at every corner with wire loads doubled; results in docs/sweeps/
+	mkdir -p docs/sweeps
+	signoff sim $(CONFIG) lane --corner ss --at cwire=3e-16 | tee docs/sweeps/lane_ss_cwire_doubled.txt
+
+table: ## regenerate the README and datasheet results tables from the last sign-off run
+	$(PY) scripts/results_table.py build/signoff/notar/spec/table.md
+
+clean: ## remove build outputs
+	rm -rf build/signoff build/channel
+
+.PHONY: help setup test build channel channel-check sim lane signoff sweep table clean
