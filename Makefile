@@ -24,6 +24,7 @@ test: ## run the measurement and generator tests (pytest)
 	$(PY) -m pytest -q tests
 
 build: channel ## build everything that is generated from source, and check it against the committed copies
+	$(PY) benches/slicer_dc_gen.py --check
 
 channel: ## regenerate the channel netlist and its loss plot from channel/fit_channel.py; fail if the committed netlist differs
 	mkdir -p build/channel

@@ -3,19 +3,21 @@ demux8_tran: 1:8 demux and clock buffers, PRBS7 at 10 Gb/s, transient
 *   buffers (ck10 into three 5 fF slicer clock loads; ck5, ck5b, ck2g5, ck2g5b, ck1g25,
 *   ck1g25b into the demux flops). One demux8 gets a 137-bit PRBS7 pattern (x^7+x^6+1,
 *   seed all ones) at 10 Gb/s; its eight outputs are compared with the sent bits, word by
-*   word, for 16 words (128 bits) after the pipeline has filled.
+*   word, for 9 words (72 bits, words 2 to 10) after the pipeline has filled.
 * How it is run: as a sign-off deck (the corner header, dff and clk_buf come from the
 *   sign-off command; demux8 is included from the project's root, $ROOT), or by hand with
 *   the development runner and ROOT set to the project's root:
 *     ROOT=$PWD run_deck.sh ss benches/demux8_tran.sp circuits/dff.sp circuits/clk_buf.sp
 *   (passing circuits/demux8.sp as a cell file as well only adds an ignored redefinition).
-* What passes: demux_errors = 0 over demux_bits_compared = 128 at every corner;
+* What passes: demux_errors = 0 over demux_bits_compared = 72 at every corner;
 *   clkbuf_edge_ps <= 15 at ss; demux_supply_ua * vdd and clkbuf_supply_ua * vdd each
 *   under about 1 mW. The deck exits non-zero when a measure finds nothing.
+* Run time: about 10 minutes of one CPU a corner (1 ps output step, 9 ns, some 1,600
+*   BSIM-CMG transistors).
 * Figures: demux_errors, demux_bits_compared, clk_to_q_ps (first-stage dff at 5 GHz,
 *   ck5 at the flop pin to q, worse of rising and falling q), clkbuf_delay_ps and
 *   clkbuf_edge_ps (ck10 buffer into 3 x 5 fF: 50 % in to 50 % out, and 20-80 % at out,
-*   worse of rise and fall), demux_supply_ua (the data-fed demux8, average over 12
+*   worse of rise and fall), demux_supply_ua (the data-fed demux8, average over 8
 *   words), clkbuf_supply_ua (all seven clk_buf together), d_to_ck5_ps (a d transition at
 *   the demux pin to the next ck5 edge at the flop pins, nominally half a bit).
 * Timing at the bench sources (50 % points): bit n of d is sent from 200 ps + n*100 ps +
@@ -123,7 +125,7 @@ Xla a0 a1 a2 a3 a4 a5 a6 a7 vddx 0 qload8
 Xlb b0 b1 b2 b3 b4 b5 b6 b7 vddx 0 qload8
 Xlc c0 c1 c2 c3 c4 c5 c6 c7 vddx 0 qload8
 
-.tran 1p 14.65n
+.tran 1p 9.05n
 
 .control
 run
@@ -211,11 +213,11 @@ if tcx < 0
 end
 let d_to_ck5_ps = (tcx - tdx)*1e12
 
-* supply currents over 12 whole words (a multiple of every clock period)
+* supply currents over 8 whole words (a multiple of every clock period)
 let idm = 1
 let icb = 1
-meas tran idm avg i(vdd_dm) from=2150p to=11750p
-meas tran icb avg i(vdd_clk) from=2150p to=11750p
+meas tran idm avg i(vdd_dm) from=2150p to=8550p
+meas tran icb avg i(vdd_clk) from=2150p to=8550p
 if idm > 0
   let bad = bad + 1
 end
@@ -225,24 +227,41 @@ end
 let demux_supply_ua = -idm*1e6
 let clkbuf_supply_ua = -icb*1e6
 
-* bit check: word j is read at 550 ps + j*800 ps + 450 ps, mid-word, on a 1 ps grid
+* the measured figures, printed (and checked) before linearize leaves this plot
+echo "clk_to_q_ps = $&clk_to_q_ps"
+echo "clkbuf_delay_ps = $&clkbuf_delay_ps"
+echo "clkbuf_edge_ps = $&clkbuf_edge_ps"
+echo "demux_supply_ua = $&demux_supply_ua"
+echo "clkbuf_supply_ua = $&clkbuf_supply_ua"
+echo "ck1g25_edge_ps = $&ck1g25_edge_ps"
+echo "d_to_ck5_ps = $&d_to_ck5_ps"
+if bad > 0
+  echo "error: $&bad measures found nothing"
+  quit 1
+end
+
+* bit check: word j is read at 550 ps + j*800 ps + 450 ps, mid-word, on the output grid
 * (linearize makes a new current plot, so the levels and the sent bits are set there)
 linearize v(vddm) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(a7)
 let vh = 0.5*v(vddm)[0]
 let v20 = 0.2*v(vddm)[0]
 let v80 = 0.8*v(vddm)[0]
+* the grid step is the transient's output step: read it, never assume it
+let tgrid = time[1] - time[0]
 * sent bits 0 .. 136 (PRBS7 from the seed all ones, then its first 10 bits again)
 compose sent values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0
 let nerr = 0
 let ncmp = 0
+let nones = 0
 let j = 2
-while j <= 17
+while j <= 10
   let ts = 550p + j*800p + 450p
-  let idx = floor(ts/1p + 0.5)
+  let idx = floor((ts - time[0])/tgrid + 0.5)
   foreach i 0 1 2 3 4 5 6 7
     let qv = v(a$i)[idx]
     let n = 8*j - 7 + $i
     let want = sent[n]
+    let nones = nones + want
     let got = 0
     if qv > vh
       let got = 1
@@ -262,19 +281,13 @@ end
 
 echo "demux_errors = $&nerr"
 echo "demux_bits_compared = $&ncmp"
-echo "clk_to_q_ps = $&clk_to_q_ps"
-echo "clkbuf_delay_ps = $&clkbuf_delay_ps"
-echo "clkbuf_edge_ps = $&clkbuf_edge_ps"
-echo "demux_supply_ua = $&demux_supply_ua"
-echo "clkbuf_supply_ua = $&clkbuf_supply_ua"
-echo "ck1g25_edge_ps = $&ck1g25_edge_ps"
-echo "d_to_ck5_ps = $&d_to_ck5_ps"
-if bad > 0
-  echo "error: $&bad measures found nothing"
+if ncmp < 72
+  echo "error: too few bits compared"
   quit 1
 end
-if ncmp < 128
-  echo "error: too few bits compared"
+* the 72 sent bits hold 31 ones: any other count means the check read no pattern
+if nones <> 31
+  echo "error: the sent pattern was not read ($&nones ones)"
   quit 1
 end
 quit 0

@@ -16,15 +16,18 @@
 * | vdd  | supply |    | 0.665 .. 0.735 V |
 * | vss  | supply |    | 0 V |
 *
-* Bias: none (static CMOS). Supply current is C*V*f: at 10 GHz into 15 fF about 0.2 mA
-* at tt (the buffer's own gate and junction charge included); proportionally less on the
-* slower clocks. Leakage about 0.1 uA.
+* Bias: none (static CMOS). Supply current is C*V*f. Measured in the demux bench, the
+* seven buffers together (ck10 into 3 x 5 fF, and ck5, ck5b, ck2g5, ck2g5b, ck1g25,
+* ck1g25b into three demux8) draw 318 uA at tt (0.22 mW), 287 uA at ss, 369 uA at ff;
+* an estimate from C*V*f puts a little over half of it in the ck10 buffer.
 * Expected node levels: every node at 0 or vdd between edges; n1 and n3 are the
 * complement of in, n2 and out follow in.
-* Timing (measured at ss, 0.665 V, 100 C, into 15 fF, from the 50 % point at in to the
-* 50 % point at out): delay about 30 ps; 20-80 % edges 9.7 ps rising, 9.3 ps falling;
-* into 20 fF 12.4 ps. The demux bench prints the figures at each corner.
-*
+* Timing, ck10 buffer into 3 x 5 fF in the demux bench (50 % at in to 50 % at out, worse of
+* rise and fall; 20-80 % edge at out, worse of rise and fall):
+*   tt: delay 24.9 ps, edge 6.7 ps;  ss: delay 31.8 ps, edge 9.7 ps;  ff: delay 20.7 ps, edge 5.2 ps.
+* Sizing run at ss: into 20 fF the edge is 12.4 ps, so a slicer clock pin up to about
+* 6.5 fF still meets 15 ps. The ck1g25 buffer (24 flop clock pins) edges in 3 to 4 ps.
+
 * Device choice: nmos_lvt / pmos_lvt. The last PMOS gets 40 fins to the NMOS's 32
 * because at ss and 100 C the PMOS drives less per fin, and the rising edge set the
 * size (32/32 gave 11.8 ps rising against 9.3 ps falling into 15 fF).

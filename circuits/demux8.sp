@@ -26,10 +26,21 @@
 * 300 ps before T, q0 the bit sampled 700 ps before that (at a ck5 fall), and the word
 * is out at T plus one clock-to-q. Latency from q0's sampling instant: 1000 ps + t_cq.
 *
+* Sampling window, from copies of the demux bench with d shifted against the clocks
+* (32 bits an offset, 2 ps output step; "transition" is d's 50 % point at the d pin,
+* measured against the nearest ck5 edge at the flop pins):
+*   ss: zero errors at every offset tried, d transitions from 5.5 ps after one ck5 edge to
+*     9 ps before the next (offsets -45, -25, 0, +40 ps): at least 85 ps of the 100 ps bit.
+*   ff: zero errors with transitions from 12 ps after an edge to 13 ps before the next
+*     (offsets -45, 0, +30 ps); 2 errors in 32 bits with transitions 3.3 ps before the
+*     edge (offset +40 ps): the flop wants d settled some 4 ps or more before its ck pin
+*     edge, so the zero-error window at ff is at least 75 ps and under 97 ps of the bit.
+*   In the nominal bench placement (offset 0) d changes 43 to 49 ps before a ck5 edge.
+*
 * Pins
 * | name    | dir | domain        | level |
 * |---------|-----|---------------|-------|
-* | d       | in  | 10 Gb/s data  | full swing 0..vdd NRZ, bit 100 ps; load 2 dff d pins (about 0.3 fF) |
+* | d       | in  | 10 Gb/s data  | full swing 0..vdd NRZ, bit 100 ps; load 2 dff d pins (about 0.6 fF) |
 * | ck5     | in  | 5 GHz clock   | 0..vdd; load 2 dff ck pins (about 0.5 fF) |
 * | ck5b    | in  | 5 GHz clock   | 0..vdd; load 1 dff ck pin |
 * | ck2g5   | in  | 2.5 GHz clock | 0..vdd; load 4 dff ck pins |
@@ -40,8 +51,8 @@
 * | vdd     | supply |            | 0.665 .. 0.735 V |
 * | vss     | supply |            | 0 V |
 *
-* Bias: none (static CMOS). Supply current from switching only (the demux bench prints
-* it for PRBS data: a few tens of uA at 0.7 V).
+* Bias: none (static CMOS). Supply current from switching only; the demux bench prints
+* it with PRBS7 data: 56 uA at tt (39 uW), 52 uA at ss, 64 uA at ff.
 * Expected node levels: every node at 0 or vdd between edges. Stage nets:
 *   s1l = bit sampled at the last ck5 rise, s1b = bit at the last ck5 fall,
 *   s1e = s1b retimed (one bit earlier than s1l);

@@ -3,34 +3,35 @@
 * What it is: sets the slicer threshold thp - thn = (2k - 127) mV for code k (d6..d0), with the
 * common mode of thp / thn at about vdd - 0.15 V, the common mode of the CTLE outputs, so the
 * slicer's threshold pair works at the same point as its main pair (gain ratio 1, see slicer).
-* Topology: binary-weighted current steering. Bit b owns 2^b unit sinks of Iu = 2.5 uA (nmos_lvt
-* fins on a local bias vbu mirrored from vbn at 1/2) and steers them into thn when d_b = 1, into thp
-* when d_b = 0. Loads: R from a shared node t to each output, Rcm from vdd to t (resistor drops
-* from vdd, so the common mode tracks vdd). Total current 127 Iu is the same for every code.
-*   thp - thn = R Iu (2k - 127)            R Iu = 1 mV  (R = 400 ohm, Iu = 2.5 uA)
-*   CM = vdd - Rcm 127 Iu - R 127 Iu / 2   = vdd - 86.5 mV - 63.5 mV = vdd - 0.150 V
+* Topology: binary-weighted current steering. Bit b owns 2^b unit sinks of Iu = 2.0 uA (nmos_lvt
+* fins on a local bias vbu mirrored from vbn) and steers them into thn when d_b = 1, into thp when
+* d_b = 0. Loads: R from a shared node t to each output, Rcm from vdd to t (resistor drops from
+* vdd, so the common mode tracks vdd). The total current 127 Iu is the same for every code.
+*   thp - thn = R Iu (2k - 127)            R Iu = 1.0 mV   (R = 503 ohm, Iu = 1.99 uA at tt)
+*   CM = vdd - Rcm 127 Iu - R 127 Iu / 2   = vdd - 86.5 mV - 63.5 mV = vdd - 0.150 V (tt)
+* Both terms scale with res_scale and the mirrored current: CM drop 0.150 / 0.165 / 0.140 V and
+* step 2.0 / 2.19 / 1.87 mV at tt / ss / ff (DC), the same law as the CTLE's output common mode.
 *
 * Pins
 * | pin   | dir | domain | level / swing                                                      |
 * |-------|-----|--------|--------------------------------------------------------------------|
 * | d0..6 | in  | CMOS   | code bits, d0 least significant; static (set by the training logic) |
-* | thp   | out | analog | to slicer thp: vdd - 0.150 V - (2k - 127)/2 mV... see law above    |
-* | thn   | out | analog | to slicer thn                                                      |
-* | vbn   | in  | bias   | rx_bias vbn, about 0.30 V: one nmos_lvt fin there carries 5 uA      |
+* | thp   | out | analog | to slicer thp: t - R (127 - k) Iu, 0.487..0.613 V at tt              |
+* | thn   | out | analog | to slicer thn: t - R k Iu                                          |
+* | vbn   | in  | bias   | rx_bias vbn, about 0.34 V: one nmos_lvt fin there carries 5 uA      |
 * | vdd   | sup |        | 0.700 V (0.665..0.735 V)                                           |
 * | vss   | sup |        | 0 V                                                                |
-* thp = t - R (127 - k) Iu, thn = t - R k Iu, t = vdd - 86.5 mV.
 *
-* Bias currents (tt): reference 5 uA + 2.5 uA, steered 127 x 2.5 = 317.5 uA; total about 325 uA
-* (0.23 mW). Expected node voltages (tt): vbu about 0.27 V, pb about vdd - 0.30 V, t about 0.61 V,
-* thp / thn 0.55 V +- 63.5 mV, unit source nodes cs<b> about 0.3 V.
-* Output resistance: about 400 ohm differential a side; 20 fF on each output holds the slicer's
-* kickback (time constant about 13 ps, settled within a cycle).
+* Bias currents (tt): reference 5 uA + 1.7 uA, steered 127 x 1.99 = 252 uA; total 259 uA (0.18 mW).
+* Expected node voltages (tt): vbu 0.283 V, pb about vdd - 0.30 V, t = vdd - 86.5 mV = 0.614 V,
+* thp / thn 0.550 V -+ (2k - 127)/2 mV, unit source nodes cs<b> 0.40..0.41 V.
+* Output resistance about 500 ohm a side; 20 fF on each output holds the slicer's kickback
+* (time constant about 10 ps, settled within a cycle; about 1.5 mV pp left at thp - thn).
 .subckt thr_dac d0 d1 d2 d3 d4 d5 d6 thp thn vbn vdd vss
-* Local bias: one lvt fin on vbn (5 uA, the current rx_bias states) into a 2-fin PMOS diode; a
-* 1-fin PMOS gives 2.5 uA into a 1-fin NMOS diode vbu. Halving the unit keeps the DAC near 0.23 mW
-* (5 uA units would need 635 uA). The vbu diode (Vds = Vgs, about 0.27 V) sits at nearly the same
-* Vds as the unit sinks (their drains are the switch sources, about 0.3 V), so the ratio holds.
+* Local bias: one lvt fin on vbn (5 uA, the current rx_bias states) into a 3-fin PMOS diode; a
+* 1-fin PMOS gives 1.7 uA into a 1-fin NMOS diode vbu, and the unit fins run at 2.0 uA (their drains
+* sit about 0.1 V above the diode's). Units a third of vbn's 5 uA a fin keep the DAC near 0.18 mW
+* (5 uA units would need 635 uA, 0.44 mW).
 Nr1 pb  vbn vss vss nmos_lvt l=20n nfin=1
 Nr2 pb  pb  vdd vdd pmos_lvt l=20n nfin=3
 Nr3 vbu pb  vdd vdd pmos_lvt l=20n nfin=1
@@ -43,9 +44,9 @@ Nu3 cs3 vbu vss vss nmos_lvt l=20n nfin=8
 Nu4 cs4 vbu vss vss nmos_lvt l=20n nfin=16
 Nu5 cs5 vbu vss vss nmos_lvt l=20n nfin=32
 Nu6 cs6 vbu vss vss nmos_lvt l=20n nfin=64
-* Steering switches: slvt, one fin per unit fin, so every cell has the same current density and
-* the same source voltage (Vgs about 0.39 V at 2.5 uA a fin, so cs<b> sits near 0.3 V and the
-* sinks stay saturated at ss). d_b = 1 steers into thn (thp - thn rises with the code).
+* Steering switches: lvt, one fin per unit fin, so every cell has the same current density and the
+* same source voltage (cs<b> about 0.40 V tt, 0.36 V ss: the sinks stay saturated, and near the
+* diode's Vds). d_b = 1 steers into thn (thp - thn rises with the code).
 Nsn0 thn d0  cs0 vss nmos_lvt l=20n nfin=1
 Nsp0 thp db0 cs0 vss nmos_lvt l=20n nfin=1
 Nsn1 thn d1  cs1 vss nmos_lvt l=20n nfin=2

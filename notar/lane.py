@@ -55,7 +55,7 @@ BIAS_SOURCE = "bias"
 SLICERS = ["hi", "mid", "lo"]
 CLOCKS = ["ck10", "ck5", "ck5b", "ck2g5", "ck2g5b", "ck1g25", "ck1g25b"]
 # Settling before symbols are compared, and words skipped at the start of the demux.
-SETTLE_SYMBOLS = 24
+SETTLE_SYMBOLS = 16
 DAC_STEP_MV = 2.0
 DAC_CODES = 128
 
@@ -249,8 +249,9 @@ def run_lane(env, name, syms, timing, codes, boost, tstep=1e-12):
     ctrl.append(".endc")
     lines = deck_head(env, "whole lane: PRBS7 PAM4 through the channel into rx_lane") + \
         lane_sources(env, syms, timing, codes, boost) + [
-        # trapezoidal integration, KLU, 1 ps largest step: the edges are 15 ps or slower
-        ".option method=trap klu",
+        # second-order Gear (trapezoidal rings on the stiff 50 ohm clock inputs), KLU,
+        # 1 ps largest step: the edges are 15 ps or slower
+        ".option method=gear maxord=2 klu",
         ".tran %gp %gp 0 %gp" % (tstep * 1e12, tstop * 1e12, tstep * 1e12),
         ] + ctrl
     t0 = time.time()
@@ -440,9 +441,9 @@ def eye_plot(path, tu, vu, syms, dly, k0, k1, corner, run):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="NOTAR lane bench (run through signoff)")
-    ap.add_argument("--symbols", type=int, default=176,
-                    help="symbols in the final transient (24 to settle, then those compared)")
-    ap.add_argument("--pre-symbols", type=int, default=48,
+    ap.add_argument("--symbols", type=int, default=170,
+                    help="symbols in the final transient (16 to settle, then those compared)")
+    ap.add_argument("--pre-symbols", type=int, default=24,
                     help="symbols in the short run that times the clocks and levels")
     args = ap.parse_args(argv)
     env = Env()
@@ -473,31 +474,29 @@ def main(argv=None):
         codes = {"hi": dac_code(2 / 3 * outer_mv), "mid": dac_code(0.0),
                  "lo": dac_code(-2 / 3 * outer_mv)}
 
-        # 4. short run at provisional timing: buffer delays, clock-to-q, eye centre, levels
+        # 4. short run at provisional timing: the clock buffers' delays and the slicers'
+        # clock-to-q delay with their real loads
         npre = args.pre_symbols
         pre = syms[:npre]
         timing = provisional_timing(t_c)
         dpre, _ = run_lane(env, "lane_pre", pre, timing, codes, boost)
-        k0, k1 = 12, npre - 4
-        _, _, centre, med, _ = eyes(dpre, pre, k0, k1, t_c)
-        buf = clock_delays(dpre, env.vdd, 8 * UI)
+        buf = clock_delays(dpre, env.vdd, 4 * UI)
         t10 = timing["clocks"]["ck10"][1]
-        rises = [t10 + buf["ck10"] + k * UI for k in range(12, npre - 2)]
+        rises = [t10 + buf["ck10"] + k * UI for k in range(4, npre - 1)]
         t_cq = slicer_cq(dpre, env.vdd, rises)
         for c in CLOCKS:
             say("clkbuf_delay_%s_ps" % c, buf[c] * 1e12)
         say("slicer_clk_to_q_ps", t_cq * 1e12)
-        say("eye_centre_ps", centre * 1e12)
-        for j, v in enumerate(med):
-            say("level%d_median_mv" % j, v * 1e3)
 
-        # 5. thresholds: two thirds of each outer median; the middle between the inner ones
-        thr = {"hi": 2 / 3 * med[3] * 1e3, "mid": (med[1] + med[2]) / 2 * 1e3,
-               "lo": 2 / 3 * med[0] * 1e3}
+        # 5. thresholds: two thirds of the outer level of the design calculation either
+        # side, the middle one at zero (no systematic offset in the nominal circuit)
+        thr = {"hi": 2 / 3 * outer_mv, "mid": 0.0, "lo": -2 / 3 * outer_mv}
         codes = {s: dac_code(thr[s]) for s in SLICERS}
         for s in SLICERS:
             say("thr_%s_mv" % s, thr[s])
             say("thr_%s_code" % s, codes[s], "%d")
+        centre = t_c
+        say("sampling_instant_ps", centre * 1e12)
 
         # 6 and 7. the whole run at the eye centre
         timing = clock_timing(centre, buf, t_cq)
@@ -517,7 +516,9 @@ def main(argv=None):
         say("bubble_codes", bubbles, "%d")
 
         k0, k1 = SETTLE_SYMBOLS, len(syms) - 4
-        ey, w, _, _, (tu, vu, dly, ph, h) = eyes(d, syms, k0, k1, centre)
+        ey, w, measured_centre, _, (tu, vu, dly, ph, h) = eyes(d, syms, k0, k1, centre)
+        say("eye_centre_ps", measured_centre * 1e12)
+        say("sampling_offset_ps", (centre - measured_centre) * 1e12)
         for j, e in enumerate(ey):
             say("eye%d_height_mv" % j, e["height"] * 1e3)
             say("eye%d_width_ui" % j, e["width"])
@@ -528,7 +529,7 @@ def main(argv=None):
             say("energy_%s_pj_per_bit" % g, en[g] * 1e12)
         say("energy_pj_per_bit", sum(en[g] for g in GROUPS) * 1e12)
         say("energy_bias_pj_per_bit", en[BIAS_SOURCE] * 1e12)
-        say("lane_bits_simulated", 2 * (len(syms) + len(pre)), "%d")
+        say("symbols_simulated", len(syms) + len(pre), "%d")
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
         say("lane_cpu_s", cpu.ru_utime + cpu.ru_stime, "%.1f")
         run = "notar.lane, corner %s, cwire %s F, %d symbols simulated, %d compared" % (

@@ -232,7 +232,12 @@ def pulse_response(f, h, ui, amp, ramp, zero_pad=16):
     fg = np.concatenate(([0.0], f))
     hg = np.concatenate(([h[0].real], h))
     spec = amp * ui * np.sinc(fg * ui) * np.sinc(fg * ramp) * np.exp(-1j * np.pi * fg * ui)
-    nfft = 2 * (fg.size - 1) * zero_pad
+    # the smallest record at least zero_pad times the grid's own whose step divides the UI
+    n0 = 2 * (fg.size - 1) * zero_pad
+    nfft = next((n for n in range(n0, n0 + 100000)
+                 if abs(n * ui * df - round(n * ui * df)) < 1e-9), None)
+    if nfft is None:
+        raise ValueError("no record length puts a whole number of steps in the UI")
     y = np.fft.irfft(hg * spec, nfft) * nfft * df
     t = np.arange(nfft) / (nfft * df)
     return t, y

@@ -227,6 +227,14 @@ def test_pulse_eye_with_a_known_post_cursor_and_delay():
     assert tau + 12.5e-12 <= tc <= tau + 87.5e-12      # within the flat top
 
 
+def test_pulse_eye_on_the_lane_grid():
+    f = np.arange(1, 641) * 50e6           # 50 MHz to 32 GHz, as the lane bench runs it
+    t, y = m.pulse_response(f, np.exp(-2j * np.pi * f * 123e-12), UI, 0.5, 25e-12)
+    eye, cur, tc = m.peak_distortion_eye(t, y, UI)
+    assert cur == pytest.approx(0.5, abs=0.01)
+    assert 123e-12 + 12.5e-12 <= tc <= 123e-12 + 87.5e-12
+
+
 def test_pulse_response_rejects_a_bad_grid():
     f = np.linspace(0, 40e9, 1601)      # starts at DC, not at one step
     with pytest.raises(ValueError):
