@@ -44,9 +44,12 @@ lane: ## the main job: the transistor lane at the typical corner; prints errors,
 signoff: ## the whole sign-off run, as CI runs it
 	signoff run $(CONFIG)
 
-sweep: ## longer than CI: every bench at every corner with wire loads doubled; results in docs/sweeps/
+sweep: ## longer than CI: the block benches no row names, at every corner; results (failures too) in docs/sweeps/blocks.txt
 	mkdir -p docs/sweeps
-	signoff sim $(CONFIG) lane --corner ss --at cwire=3e-16 | tee docs/sweeps/lane_ss_cwire_doubled.txt
+	{ echo "# make sweep: $$(date -u +%F) on tree $$(git describe --always --dirty)"; \
+	  for b in ctle slicer_dc demux8 channel_ac; do for c in tt ss ff; do \
+	    echo "## $$b $$c"; signoff sim $(CONFIG) $$b --corner $$c --out build/signoff/sweep_$${b}_$$c 2>&1 \
+	      | grep -v '^Not a sign-off' || echo "FAILED: $$b $$c"; done; done; } | tee docs/sweeps/blocks.txt
 
 table: ## regenerate the README and datasheet results tables from the last sign-off run
 	$(PY) scripts/results_table.py build/signoff/notar/spec/table.md

@@ -35,7 +35,8 @@
 * 5 GHz over 10 MHz: code 0 0.13 / 0.28 / 0.07 dB, code 7 8.5 / 8.9 / 7.2 dB, monotonic at every
 * corner; the bench prints them with each run.
 * Output resistance (RL || ro, a side): 482 / 551 / 410 ohm. Output node: 2.2 fF of its own; the bench's
-* load adds 1.9 fF a side (three slicers 0.13 fF each with ck low, os_short off 1.5 fF, wires).
+* load adds about 2.8 fF a side (three slicers about 0.44 fF each with ck low, about 1.0 fF each while
+* clocked at 10 GHz, as the slicer bench reports; os_short off 1.5 fF; wires).
 * Input capacitance a side at 5 GHz (tt): 4.0 fF at code 0, 6.9 fF at code 7 (the degeneration
 * lets more of Cgs through as the boost rises); the pad's 150 fF dominates the input node.
 * Output common mode: a fixed mirrored current through RL, so it moves with res_scale (+-15 %) as the
@@ -44,8 +45,9 @@
 .subckt ctle inp inn outp outn b0 b1 b2 vbn vdd vss
 * Loads: RL sets the common-mode drop (0.31 mA x 490 = 0.152 V) and, with gm, the gain. The stage's
 * gain-peaking product is gm RL = (gm/Id) x 0.152 V, so gm/Id must be high (about 22 /V at tt):
-* see the input pair. The output node (2.2 fF of its own plus 1.9 fF of load: three slicers and os_short) and the
-* 482 ohm output resistance (RL || ro, tt) give a pole near 80 GHz, far above 5 GHz.
+* see the input pair. The output node (2.2 fF of its own plus about 2.8 fF of load, 5.8 fF with the
+* slicers clocked: three slicers and os_short) and the 482 ohm output resistance (RL || ro, tt) give a
+* pole between 55 and 65 GHz, far above 5 GHz.
 RLp vdd outp {490*res_scale}
 RLn vdd outn {490*res_scale}
 * Input pair: 160 slvt fins at about 1.9 uA a fin (weak to moderate inversion): gm/Id 22 /V at

@@ -411,23 +411,28 @@ def eyes(d, syms, k0, k1, t_center_guess):
 
 
 def energy(d, vdd, t0, t1):
+    """Energy per bit of each group between t0 and t1. Each group's sense source inside
+    rx_lane runs from vdd (its + node) to the group's rail, so ngspice reports the group's
+    draw as a positive current through it: the source that delivers it is seen negated."""
     bits = 2 * (t1 - t0) / UI
     out = {}
     for g in GROUPS + [BIAS_SOURCE]:
-        out[g] = measure.energy_per_bit(d["time"], d["i_" + g], vdd, t0, t1, bits)
+        out[g] = measure.energy_per_bit(d["time"], -np.asarray(d["i_" + g]), vdd, t0, t1, bits)
     return out
 
 
-def eye_plot(path, tu, vu, syms, dly, k0, k1, corner, run):
+def eye_plot(path, tu, vu, syms, t_sample, k0, k1, corner, run):
+    """Two unit intervals of the slicer input around each sampling instant t_sample + k UI."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(6, 4), dpi=90)
     for k in range(k0, k1):
-        a = dly + (k - 1) * UI
+        a = t_sample + (k - 1) * UI
         sel = (tu >= a) & (tu <= a + 2 * UI)
         ax.plot((tu[sel] - a) * 1e12 - UI * 1e12, vu[sel] * 1e3, lw=0.5, color="tab:blue", alpha=0.5)
-    ax.set_xlabel("time from the cursor (ps)")
+    ax.axvline(0, color="k", lw=0.6, ls="--")
+    ax.set_xlabel("time from the sampling instant, ck10 rising at the slicers (ps)")
     ax.set_ylabel("slicer input, differential (mV)")
     ax.set_title("Eye at the slicer inputs, %s corner (transistors, whole lane)" % corner, fontsize=9)
     ax.text(0.01, 0.01, run, transform=ax.transAxes, fontsize=6)
@@ -443,7 +448,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="NOTAR lane bench (run through signoff)")
     ap.add_argument("--symbols", type=int, default=170,
                     help="symbols in the final transient (16 to settle, then those compared)")
-    ap.add_argument("--pre-symbols", type=int, default=24,
+    ap.add_argument("--pre-symbols", type=int, default=16,
                     help="symbols in the short run that times the clocks and levels")
     args = ap.parse_args(argv)
     env = Env()
@@ -480,9 +485,9 @@ def main(argv=None):
         pre = syms[:npre]
         timing = provisional_timing(t_c)
         dpre, _ = run_lane(env, "lane_pre", pre, timing, codes, boost)
-        buf = clock_delays(dpre, env.vdd, 4 * UI)
+        buf = clock_delays(dpre, env.vdd, 2 * UI)
         t10 = timing["clocks"]["ck10"][1]
-        rises = [t10 + buf["ck10"] + k * UI for k in range(4, npre - 1)]
+        rises = [t10 + buf["ck10"] + k * UI for k in range(2, npre - 1)]
         t_cq = slicer_cq(dpre, env.vdd, rises)
         for c in CLOCKS:
             say("clkbuf_delay_%s_ps" % c, buf[c] * 1e12)
@@ -535,7 +540,7 @@ def main(argv=None):
         run = "notar.lane, corner %s, cwire %s F, %d symbols simulated, %d compared" % (
             env.corner, env.cwire or "?", len(syms), n)
         eye_plot(os.path.join(env.dir, "slicer_input_eye_vs_time_%s.png" % env.corner),
-                 tu, vu, syms, dly, k0, k1, env.corner, run)
+                 tu, vu, syms, centre, k0, k1, env.corner, run)
         with open(os.path.join(env.dir, "lane_figures.json"), "w") as f:
             json.dump(fig, f, indent=1)
     except (SpiceError, ValueError) as e:

@@ -76,11 +76,15 @@ def test_energy_groups_add_from_each_sense_source():
     t = np.linspace(0, 10e-9, 2001)
     d = {"time": t}
     for k, g in enumerate(lane.GROUPS + [lane.BIAS_SOURCE]):
-        d["i_" + g] = np.full(t.size, -(k + 1) * 1e-3)    # 1, 2, 3 ... mA delivered
+        # sense source from vdd to the group's rail: a group drawing 1, 2, 3 ... mA
+        d["i_" + g] = np.full(t.size, (k + 1) * 1e-3)
     e = lane.energy(d, 0.7, 2e-9, 10e-9)
     bits = 2 * 8e-9 / UI
     for k, g in enumerate(lane.GROUPS + [lane.BIAS_SOURCE]):
         assert e[g] == pytest.approx(0.7 * (k + 1) * 1e-3 * 8e-9 / bits, rel=1e-6)
+    d["i_ck"] = -d["i_ck"]                       # a rail feeding current back: refused
+    with pytest.raises(ValueError):
+        lane.energy(d, 0.7, 2e-9, 10e-9)
 
 
 def test_driver_levels_and_edges():
