@@ -44,12 +44,20 @@ lane: ## the main job: the transistor lane at the typical corner; prints errors,
 signoff: ## the whole sign-off run, as CI runs it
 	signoff run $(CONFIG)
 
-sweep: ## longer than CI: the block benches no row names, at every corner; results (failures too) in docs/sweeps/blocks.txt
-	mkdir -p docs/sweeps
-	{ echo "# make sweep: $$(date -u +%F) on tree $$(git describe --always --dirty)"; \
+sweep: ## longer than CI: the block benches at every corner (corners at once); results, failures too, in docs/sweeps/blocks.txt
+	mkdir -p docs/sweeps build/signoff
+	for b in ctle slicer_dc demux8 channel_ac; do for c in tt ss ff; do \
+	  ( signoff sim $(CONFIG) $$b --corner $$c --out build/signoff/sweep_$${b}_$$c \
+	      > build/signoff/sweep_$${b}_$$c.log 2>&1; echo $$? > build/signoff/sweep_$${b}_$$c.rc ) & \
+	  done; wait; done
+	{ echo "# make sweep: $$(date -u '+%F %H:%M UTC') on tree $$(git describe --always --dirty); figures from signoff sim"; \
 	  for b in ctle slicer_dc demux8 channel_ac; do for c in tt ss ff; do \
-	    echo "## $$b $$c"; signoff sim $(CONFIG) $$b --corner $$c --out build/signoff/sweep_$${b}_$$c 2>&1 \
-	      | grep -v '^Not a sign-off' || echo "FAILED: $$b $$c"; done; done; } | tee docs/sweeps/blocks.txt
+	    echo "## $$b $$c (signoff sim $(CONFIG) $$b --corner $$c)"; \
+	    [ "$$(cat build/signoff/sweep_$${b}_$$c.rc)" = 0 ] || echo "FAILED: signoff sim exited $$(cat build/signoff/sweep_$${b}_$$c.rc)"; \
+	    grep -E '^row ' build/signoff/sweep_$${b}_$$c.log || true; \
+	    grep -hE '^[a-z][a-z0-9_]* = [-+0-9.eE]+$$' build/signoff/sweep_$${b}_$$c/spec/$$b/$$c/run.log \
+	      || echo "FAILED: no figures printed"; done; done; } > docs/sweeps/blocks.txt
+	cat docs/sweeps/blocks.txt
 
 table: ## regenerate the README and datasheet results tables from the last sign-off run
 	$(PY) scripts/results_table.py build/signoff/notar/spec/table.md
