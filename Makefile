@@ -50,13 +50,16 @@ sweep: ## longer than CI: the block benches at every corner (corners at once); r
 	  ( signoff sim $(CONFIG) $$b --corner $$c --out build/signoff/sweep_$${b}_$$c \
 	      > build/signoff/sweep_$${b}_$$c.log 2>&1; echo $$? > build/signoff/sweep_$${b}_$$c.rc ) & \
 	  done; wait; done
+	$(MAKE) --no-print-directory sweep-report
+
+sweep-report: ## write docs/sweeps/blocks.txt from the last make sweep's run folders
 	{ echo "# make sweep: $$(date -u '+%F %H:%M UTC') on tree $$(git describe --always --dirty); figures from signoff sim"; \
 	  for b in ctle slicer_dc demux8 channel_ac; do for c in tt ss ff; do \
 	    echo "## $$b $$c (signoff sim $(CONFIG) $$b --corner $$c)"; \
 	    [ "$$(cat build/signoff/sweep_$${b}_$$c.rc)" = 0 ] || echo "FAILED: signoff sim exited $$(cat build/signoff/sweep_$${b}_$$c.rc)"; \
 	    grep -E '^row ' build/signoff/sweep_$${b}_$$c.log || true; \
-	    grep -hE '^[a-z][a-z0-9_]* = [-+0-9.eE]+$$' build/signoff/sweep_$${b}_$$c/spec/$$b/$$c/run.log \
-	      || echo "FAILED: no figures printed"; done; done; } > docs/sweeps/blocks.txt
+	    grep -hE '^[a-z][a-z0-9_]* *= *[-+0-9.eE]+ *$$' $$(find build/signoff/sweep_$${b}_$$c/spec -name run.log) \
+	      | sed -E 's/ *= */ = /' || echo "FAILED: no figures printed"; done; done; } > docs/sweeps/blocks.txt
 	cat docs/sweeps/blocks.txt
 
 table: ## regenerate the README and datasheet results tables from the last sign-off run
@@ -65,4 +68,4 @@ table: ## regenerate the README and datasheet results tables from the last sign-
 clean: ## remove build outputs
 	rm -rf build/signoff build/channel
 
-.PHONY: help setup test build channel channel-check sim lane signoff sweep table clean
+.PHONY: help setup test build channel channel-check sim lane signoff sweep sweep-report table clean

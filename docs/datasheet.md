@@ -19,8 +19,12 @@ C++ model is not built yet.
 The lane bench (`notar/lane.py`, sign-off bench `lane`) prints, at each corner, the boost
 code and threshold codes it used, how it placed the clocks, the eyes of all three slicers,
 and energy by group. Those figures are in the run folders of the sign-off run
-(`build/signoff/notar/spec/lane/CORNER/command.log`) and are summarised in the table below
-by `make table` only for the rows of the specification; the rest are printed, not judged.
+(`build/signoff/notar/spec/lane/CORNER/command.log`) . The table below collects them
+(`make table`); only the rows of the specification are judged, the rest are printed.
+
+<!-- lane:begin -->
+(no run recorded yet)
+<!-- lane:end -->
 
 How the codes are chosen until the logic trains them:
 - Boost: an ac run of driver, channel and the whole lane (clocks held low) at each of the
@@ -53,7 +57,9 @@ How the codes are chosen until the logic trains them:
 
 Block bench figures (each bench's first lines say how it is run):
 
-BLOCK_FIGURES
+<!-- blocks:begin -->
+(no sweep recorded yet)
+<!-- blocks:end -->
 
 ## Plots
 
