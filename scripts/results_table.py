@@ -93,10 +93,9 @@ def build(run, run_name):
         v = vals.get(name, [])
         where = r.get("Where", "")
         sym = "-"
-        if name.startswith(("lane", "eye", "energy", "model_agreement", "channel", "driver")) and syms:
-            c = where.split()[0] if where else ""
-            key = next((k for k in syms if k == c or k.startswith(c + "_")), None) if c else None
-            if key:
+        if name.startswith(("lane", "eye", "energy", "model_agreement")) and syms:
+            key = where.replace(" cwire=", "_cwire_").strip()
+            if key in syms:
                 sym = "%d / %d" % syms[key]
         status = r.get("Status", "")
         out.append("| %s | %s | %s | %s | %s | %s | %s | %s | %s |" % (
