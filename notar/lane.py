@@ -12,16 +12,17 @@ circuits/rx_lane.sp), the channel (channel/channel.sp) and the driver (notar/dri
  3. boost code, a design calculation: ac of driver, channel and the whole lane (clocks
     held low) at each of the 8 codes; the pulse response of each (inverse FFT of the
     response times the spectrum of one symbol) gives the worst-case PAM4 eye by peak
-    distortion; the code with the largest eye is used. Until the logic trains the boost,
-    this calculation stands in for it.
- 4. a short transient of the whole lane at a provisional clock phase, from which the
-    script measures the clock buffers' delays, the slicers' clock-to-q delay, the eye
-    centre at the slicer inputs and the median of each PAM4 level there.
+    distortion at each sampling phase. Each code's eye centre in time is the middle of
+    the phases at which its calculated eye is open; the code whose eye is highest at its
+    own centre is used, and that centre is the sampling instant.
+    Until the logic trains the boost, this calculation stands in for it.
+ 4. a short transient of the whole lane (16 symbols) from which the script measures each
+    clock buffer's delay and the slicers' clock-to-q delay with their real loads.
  5. thresholds, a design calculation: the upper and lower thresholds at two thirds of
-    the measured outer level medians (the rule that the threshold training will apply),
-    the middle one at the midpoint of the two inner medians, each rounded to the DAC law
-    of (2k - 127) mV for code k.
- 6. the clocks: ck10 rises at the slicers at the measured eye centre; ck5 rises at the
+    the calculated outer level at the sampling instant (the rule that the threshold
+    training will apply), the middle one at 0 mV, each rounded to the DAC law of
+    (2k - 127) mV for code k.
+ 6. the clocks: ck10 rises at the slicers at the calculated eye centre; ck5 rises at the
     demux's first flops at the middle of the slicers' output bit; the slower clocks follow
     as circuits/demux8.sp states. All are bench square waves with 15 ps edges behind
     50 ohm, each into its own clk_buf inside rx_lane.
@@ -296,8 +297,16 @@ def boost_design(env, syms):
         names, a = spice.read_wrdata(out % code, ncols=3)
         t, y = measure.pulse_response(a[:, 0], a[:, 1] + 1j * a[:, 2], UI,
                                       driver.SWING_PPD, driver.RAMP)
-        eye, cur, tc = measure.peak_distortion_eye(t, y, UI)
-        results.append({"eye": eye, "cursor": cur, "t_cursor": tc})
+        ts, eyes, curs = measure.peak_distortion_profile(t, y, UI)
+        ib = int(np.argmax(eyes))
+        r = {"eye": float(eyes[ib]), "t_best": float(ts[ib])}
+        if eyes[ib] > 0:
+            # sample at the eye centre in time: the middle of the open run of phases
+            c, t0, t1 = measure.eye_centre(ts, eyes)
+            ic = int(np.argmin(np.abs(ts - c)))
+            r.update({"t_cursor": float(ts[ic]), "cursor": float(curs[ic]),
+                      "eye_at_centre": float(eyes[ic]), "open_ps": (t1 - t0) * 1e12})
+        results.append(r)
     return results
 
 
@@ -469,12 +478,22 @@ def main(argv=None):
         # 3. boost code: the largest peak-distortion eye from the ac of the lane
         res = boost_design(env, syms)
         for c, r in enumerate(res):
-            note("boost code %d: peak-distortion eye %.1f mV, cursor %.1f mV at %.1f ps"
-                 % (c, r["eye"] * 1e3, r["cursor"] * 1e3, r["t_cursor"] * 1e12))
-        boost = int(max(range(8), key=lambda c: res[c]["eye"]))
+            if "t_cursor" in r:
+                note("boost code %d: peak-distortion eye %.1f mV at best, open %.1f ps; at the "
+                     "centre %.1f ps: eye %.1f mV, outer level %.1f mV"
+                     % (c, r["eye"] * 1e3, r["open_ps"], r["t_cursor"] * 1e12,
+                        r["eye_at_centre"] * 1e3, r["cursor"] * 1e3))
+            else:
+                note("boost code %d: peak-distortion eye closed (%.1f mV)" % (c, r["eye"] * 1e3))
+        open_codes = [c for c in range(8) if "t_cursor" in res[c]]
+        if not open_codes:
+            raise ValueError("the calculated eye is closed at every boost code")
+        # the code whose calculated eye is highest at its own centre in time
+        boost = int(max(open_codes, key=lambda c: res[c]["eye_at_centre"]))
         say("boost_code", boost, "%d")
-        say("boost_design_eye_mv", res[boost]["eye"] * 1e3)
-        t_c = res[boost]["t_cursor"]         # cursor of symbol k at t_c + k UI
+        say("boost_design_eye_mv", res[boost]["eye_at_centre"] * 1e3)
+        say("boost_design_open_ps", res[boost]["open_ps"])
+        t_c = res[boost]["t_cursor"]         # eye centre of symbol k at t_c + k UI
         outer_mv = res[boost]["cursor"] * 1e3
         codes = {"hi": dac_code(2 / 3 * outer_mv), "mid": dac_code(0.0),
                  "lo": dac_code(-2 / 3 * outer_mv)}
@@ -521,9 +540,12 @@ def main(argv=None):
         say("bubble_codes", bubbles, "%d")
 
         k0, k1 = SETTLE_SYMBOLS, len(syms) - 4
-        ey, w, measured_centre, _, (tu, vu, dly, ph, h) = eyes(d, syms, k0, k1, centre)
-        say("eye_centre_ps", measured_centre * 1e12)
-        say("sampling_offset_ps", (centre - measured_centre) * 1e12)
+        ey, w, _, _, (tu, vu, dly, ph, h) = eyes(d, syms, k0, k1, centre)
+        c_mid, p_first, p_last = measure.eye_centre(ph, h)
+        say("eye_centre_ps", (dly + c_mid) * 1e12)
+        say("sampling_offset_ps", (centre - dly - c_mid) * 1e12)
+        say("eye_margin_early_ps", (centre - dly - p_first) * 1e12)
+        say("eye_margin_late_ps", (dly + p_last - centre) * 1e12)
         for j, e in enumerate(ey):
             say("eye%d_height_mv" % j, e["height"] * 1e3)
             say("eye%d_width_ui" % j, e["width"])

@@ -243,25 +243,63 @@ def pulse_response(f, h, ui, amp, ramp, zero_pad=16):
     return t, y
 
 
-def peak_distortion_eye(t, y, ui):
-    """Worst-case PAM4 eye of a pulse response y(t) to one outer-level symbol.
+def peak_distortion_profile(t, y, ui):
+    """Worst-case PAM4 eye of a pulse response y(t) to one outer-level symbol, at each
+    sampling phase within one UI around the pulse's peak.
 
     Levels are +-1 and +-1/3 of the outer one, so at a phase with cursor p0 and other
-    cursors p_n each of the three eyes is (2/3) p0 - 2 sum |p_n| high. Returns
-    (eye height, cursor value, cursor time) at the phase within a UI of the peak where the
-    eye is highest."""
+    cursors p_n each of the three eyes is (2/3) p0 - 2 sum |p_n| high. Returns arrays
+    (sampling times, eye heights, cursor values), in time order."""
     dt = t[1] - t[0]
     per = int(round(ui / dt))
     if abs(per * dt - ui) > 1e-3 * ui or per < 4:
         raise ValueError("the pulse response's time step does not divide the UI")
+    # one UI centred on the middle of the run above half the peak (a flat top or a
+    # ringing peak then still sits in the middle of the window)
     ipk = int(np.argmax(y))
-    best = None
+    a, b = ipk, ipk
+    while a > 0 and y[a - 1] > y[ipk] / 2:
+        a -= 1
+    while b < y.size - 1 and y[b + 1] > y[ipk] / 2:
+        b += 1
+    ipk = (a + b) // 2
+    ts, eyes, curs = [], [], []
     for off in range(-(per // 2), per - per // 2):
         i0 = (ipk + off) % y.size
         idx = np.arange(i0 % per, y.size, per)
         cur = y[i0]
         isi = np.sum(np.abs(y[idx])) - abs(cur)
-        eye = (2.0 / 3.0) * cur - 2.0 * isi
-        if best is None or eye > best[0]:
-            best = (float(eye), float(cur), float(t[i0]))
-    return best
+        ts.append(t[i0])
+        eyes.append((2.0 / 3.0) * cur - 2.0 * isi)
+        curs.append(cur)
+    return np.array(ts), np.array(eyes), np.array(curs)
+
+
+def open_run(h, i):
+    """First and last index of the run of positive values of h that holds index i."""
+    if h[i] <= 0:
+        raise ValueError("the eye is closed at the phase given")
+    a = i
+    while a > 0 and h[a - 1] > 0:
+        a -= 1
+    b = i
+    while b < len(h) - 1 and h[b + 1] > 0:
+        b += 1
+    return a, b
+
+
+def eye_centre(phases, heights):
+    """Centre in time of the smallest of the three eyes: the midpoint of the open run of
+    phases (smallest eye's height above zero) that holds its highest phase. Returns
+    (centre, first open phase, last open phase)."""
+    worst = np.min(np.atleast_2d(np.asarray(heights)), axis=0)
+    a, b = open_run(worst, int(np.argmax(worst)))
+    return float((phases[a] + phases[b]) / 2), float(phases[a]), float(phases[b])
+
+
+def peak_distortion_eye(t, y, ui):
+    """Highest worst-case PAM4 eye over the phases of peak_distortion_profile: returns
+    (eye height, cursor value, cursor time) at that phase."""
+    ts, eyes, curs = peak_distortion_profile(t, y, ui)
+    i = int(np.argmax(eyes))
+    return float(eyes[i]), float(curs[i]), float(ts[i])

@@ -241,3 +241,29 @@ def test_pulse_response_rejects_a_bad_grid():
         m.pulse_response(f, np.ones(f.size), UI, 0.5, 25e-12)
     with pytest.raises(ValueError):
         m.pulse_response(f[1:10], np.ones(9), UI, 0.5, 25e-12)
+
+
+def test_eye_centre_is_the_middle_of_the_open_run():
+    ph = np.arange(-5, 6) * 1.0
+    # smallest eye opens from -2 to 4 (highest at -1): centre 1.0, not the highest phase
+    h = np.array([[-1, -1, -1, 5, 6, 4, 3, 2, 1, 0.5, -1],
+                  [9, 9, 9, 9, 9, 9, 9, 9, 9, 9, 9]], float)
+    assert m.eye_centre(ph, h) == (1.0, -2.0, 4.0)
+    assert m.eye_centre(ph, h[::-1]) == (1.0, -2.0, 4.0)
+    # mirrored: opens from -4 to 2, centre -1.0
+    assert m.eye_centre(ph, h[:, ::-1]) == (-1.0, -4.0, 2.0)
+    with pytest.raises(ValueError):
+        m.eye_centre(ph, -np.abs(h))
+
+
+def test_peak_distortion_profile_centre_of_a_known_pulse():
+    f = _grid()
+    tau = 230e-12
+    h = (1 + 0.2 * np.exp(-2j * np.pi * f * UI)) * np.exp(-2j * np.pi * f * tau)
+    t, y = m.pulse_response(f, h, UI, 0.5, 25e-12)
+    ts, eyes, curs = m.peak_distortion_profile(t, y, UI)
+    assert np.all(np.diff(ts) > 0)
+    c, a, b = m.eye_centre(ts, eyes)
+    # the flat top runs from tau + 12.5 ps to tau + 87.5 ps: centred on tau + UI / 2
+    assert c == pytest.approx(tau + UI / 2, abs=2e-12)
+    assert b - a == pytest.approx(75e-12, abs=6e-12)
