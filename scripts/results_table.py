@@ -165,6 +165,8 @@ LANE_FIGURES = [
     ("clkbuf_delay_ck10_ps", "ck10 clk_buf delay", "ps"),
     ("slicer_clk_to_q_ps", "slicer clock-to-q in the lane", "ps"),
     ("sampling_offset_ps", "sampling instant less measured eye centre", "ps"),
+    ("eye_margin_early_ps", "smallest eye open before the sampling instant", "ps"),
+    ("eye_margin_late_ps", "smallest eye open after the sampling instant", "ps"),
     ("symbol_errors", "symbol errors", "symbols"),
     ("symbols_compared", "symbols compared", "symbols"),
     ("symbols_simulated", "symbols simulated (timing run and whole run)", "symbols"),
