@@ -76,6 +76,12 @@ def build(run, run_name):
     rows = read_table(os.path.join(run, "spec", "table.md"))
     vals = read_values(os.path.join(run, "spec", "values.csv"))
     syms = lane_symbols(run)
+    pending = set()
+    with open(os.path.join(ROOT, "signoff", "pending")) as f:
+        for ln in f:
+            m = re.match(r"notar:spec:(\S+)", ln)
+            if m:
+                pending.add(m.group(1))
     about_to_name = {}
     # the row names come from the limits file; table.md holds the 'about' text
     limits = open(os.path.join(ROOT, "signoff", "notar.limits.toml")).read()
@@ -98,6 +104,8 @@ def build(run, run_name):
             if key in syms:
                 sym = "%d / %d" % syms[key]
         status = r.get("Status", "")
+        if name in pending:
+            status += "; on signoff/pending"
         out.append("| %s | %s | %s | %s | %s | %s | %s | %s | %s |" % (
             name, about, r.get("Limit", ""), r.get("Worst", "") or "-", r.get("Unit", ""),
             source_of(about, v), where or "-", sym, status))

@@ -23,32 +23,32 @@ model or a layout; 'symbols' is simulated / compared at the corner of the worst 
 | eye_height | Smallest of the three eyes at the slicer inputs, height (transistors, whole lane) | at least 30 | 84.552 | mV | transistors, schematic | ss | 186 / 137 | met on the schematic |
 | eye_width | Smallest of the three eyes at the slicer inputs, width (transistors, whole lane) | at least 0.35 | 0.7606 | UI | transistors, schematic | ss | 186 / 137 | met on the schematic |
 | energy | Energy of CTLE, detector, slicers, DACs, demux and clock buffers per bit (transistors, whole lane) | at most 0.6 | 0.068279 | pJ/bit | transistors, schematic | tt | 186 / 137 | met on the schematic |
-| model_agreement | Largest difference of a model eye height from the transistors', of the three eyes, as a share of the transistors' (model against transistors) | at most 20 | - | % | model against transistors | - | - | not measured |
+| model_agreement | Largest difference of a model eye height from the transistors', of the three eyes, as a share of the transistors' (model against transistors) | at most 20 | - | % | model against transistors | - | - | not measured; on signoff/pending |
 | channel_loss | Loss at 5 GHz of the channel that the lane runs, between matched 100 ohm terminations (ac of its netlist) | at least 7 | 7.15 | dB | ac of its netlist, schematic | tt | - | met on the schematic |
 | driver_swing | Swing of the driver that the lane runs, across a matched 100 ohm load, peak to peak differential (transient of its netlist) | at most 500 | 500 | mV | transient of its netlist, schematic | tt | - | met on the schematic |
 | ctle_peaking_min_code | CTLE peaking at 5 GHz over DC, lowest boost code (transistors, CTLE bench) | at most 1 | 0.26524 | dB | transistors, schematic | ss | - | met on the schematic |
 | ctle_peaking_max_code | CTLE peaking at 5 GHz over DC, highest boost code (transistors, CTLE bench) | at least 6 | 8.8432 | dB | transistors, schematic | ss | - | met on the schematic |
 | ctle_monotonic | Boost codes from the lowest whose peaking rises with each step (transistors, CTLE bench) | at least 8 | 8 | codes | transistors, schematic | tt | - | met on the schematic |
-| detector_sign | Wrong detector signs with boost two codes either side of the code that maximises the model's smallest eye (transistors, CTLE and detector bench) | at most 0 | - | cases | transistors | - | - | not measured |
-| detector_cases | Boost codes judged by the detector bench, two either side of the model's best (transistors, CTLE and detector bench) | at least 2 | - | cases | transistors | - | - | not measured |
-| slicer_offset_trimmed | Slicer offset after trim, worst of the mismatch run, 15 mV sigma threshold offset for one fin over the square root of fin count (transistors, slicer and DAC bench) | at most 10 | - | mV | transistors | - | - | not measured |
-| slicer_samples | Fixed-seed mismatch samples in the slicer and DAC bench (transistors) | at least 30 | - | samples | transistors | - | - | not measured |
-| thresholds_trained | Largest distance of a trained threshold from its eye centre, the logic's training through DPI (model) | at most 2 | - | DAC steps | model | - | - | not measured |
-| ramp_errors | Symbol errors with codes held under a 35 mV supply ramp and a 0 to 100 C ramp (model estimate, with its stated noise and jitter) | at most 0 | - | symbols | model estimate | - | - | not measured |
-| ramp_symbols | Symbols in the supply and temperature ramp run (model estimate) | at least 1000000 | - | symbols | model estimate | - | - | not measured |
-| ami_getwave | Symbol errors of the IBIS-AMI model's GetWave, loaded in pyibis-ami, adapting by the linked logic (model) | at most 0 | - | symbols | model | - | - | not measured |
-| ami_symbols | Symbols compared in the IBIS-AMI run after adaptation (model) | at least 10000 | - | symbols | model | - | - | not measured |
-| logic_bench | Failed checks of the logic's self-checking bench around the model, a case where calibration can't succeed among them (Verilator) | at most 0 | - | checks | Verilator | - | - | not measured |
-| logic_cases | Cases run by the logic's self-checking bench (Verilator) | at least 3 | - | cases | Verilator | - | - | not measured |
-| reset_unknown | Output bits unknown after reset (Icarus) | at most 0 | - | bits | Icarus | - | - | not measured |
-| reset_checked | Output bits checked by the reset test (Icarus) | at least 32 | - | bits | Icarus | - | - | not measured |
-| flow_route | Violations after detailed routing of the logic (OpenROAD, stock ASAP7 flow) | at most 0 | - | violations | OpenROAD | - | - | not measured |
-| flow_setup_slow | Worst setup slack of the routed logic, slow corner, 5 % derate (OpenROAD) | at least 0 | - | ns | OpenROAD | - | - | not measured |
-| flow_hold_slow | Worst hold slack of the routed logic, slow corner, 5 % derate (OpenROAD) | at least 0 | - | ns | OpenROAD | - | - | not measured |
-| flow_setup_fast | Worst setup slack of the routed logic, fast corner, 5 % derate (OpenROAD) | at least 0 | - | ns | OpenROAD | - | - | not measured |
-| flow_hold_fast | Worst hold slack of the routed logic, fast corner, 5 % derate (OpenROAD) | at least 0 | - | ns | OpenROAD | - | - | not measured |
-| flow_derate | On-chip variation derate applied to cells and nets in the flow's timing (OpenROAD) | at least 5 | - | % | OpenROAD | - | - | not measured |
-| flow_period | Word clock period that the flow timed, 625 MHz (OpenROAD) | at most 1.6 | - | ns | OpenROAD | - | - | not measured |
+| detector_sign | Wrong detector signs with boost two codes either side of the code that maximises the model's smallest eye (transistors, CTLE and detector bench) | at most 0 | - | cases | transistors | - | - | not measured; on signoff/pending |
+| detector_cases | Boost codes judged by the detector bench, two either side of the model's best (transistors, CTLE and detector bench) | at least 2 | - | cases | transistors | - | - | not measured; on signoff/pending |
+| slicer_offset_trimmed | Slicer offset after trim, worst of the mismatch run, 15 mV sigma threshold offset for one fin over the square root of fin count (transistors, slicer and DAC bench) | at most 10 | - | mV | transistors | - | - | not measured; on signoff/pending |
+| slicer_samples | Fixed-seed mismatch samples in the slicer and DAC bench (transistors) | at least 30 | - | samples | transistors | - | - | not measured; on signoff/pending |
+| thresholds_trained | Largest distance of a trained threshold from its eye centre, the logic's training through DPI (model) | at most 2 | - | DAC steps | model | - | - | not measured; on signoff/pending |
+| ramp_errors | Symbol errors with codes held under a 35 mV supply ramp and a 0 to 100 C ramp (model estimate, with its stated noise and jitter) | at most 0 | - | symbols | model estimate | - | - | not measured; on signoff/pending |
+| ramp_symbols | Symbols in the supply and temperature ramp run (model estimate) | at least 1000000 | - | symbols | model estimate | - | - | not measured; on signoff/pending |
+| ami_getwave | Symbol errors of the IBIS-AMI model's GetWave, loaded in pyibis-ami, adapting by the linked logic (model) | at most 0 | - | symbols | model | - | - | not measured; on signoff/pending |
+| ami_symbols | Symbols compared in the IBIS-AMI run after adaptation (model) | at least 10000 | - | symbols | model | - | - | not measured; on signoff/pending |
+| logic_bench | Failed checks of the logic's self-checking bench around the model, a case where calibration can't succeed among them (Verilator) | at most 0 | - | checks | Verilator | - | - | not measured; on signoff/pending |
+| logic_cases | Cases run by the logic's self-checking bench (Verilator) | at least 3 | - | cases | Verilator | - | - | not measured; on signoff/pending |
+| reset_unknown | Output bits unknown after reset (Icarus) | at most 0 | - | bits | Icarus | - | - | not measured; on signoff/pending |
+| reset_checked | Output bits checked by the reset test (Icarus) | at least 32 | - | bits | Icarus | - | - | not measured; on signoff/pending |
+| flow_route | Violations after detailed routing of the logic (OpenROAD, stock ASAP7 flow) | at most 0 | - | violations | OpenROAD | - | - | not measured; on signoff/pending |
+| flow_setup_slow | Worst setup slack of the routed logic, slow corner, 5 % derate (OpenROAD) | at least 0 | - | ns | OpenROAD | - | - | not measured; on signoff/pending |
+| flow_hold_slow | Worst hold slack of the routed logic, slow corner, 5 % derate (OpenROAD) | at least 0 | - | ns | OpenROAD | - | - | not measured; on signoff/pending |
+| flow_setup_fast | Worst setup slack of the routed logic, fast corner, 5 % derate (OpenROAD) | at least 0 | - | ns | OpenROAD | - | - | not measured; on signoff/pending |
+| flow_hold_fast | Worst hold slack of the routed logic, fast corner, 5 % derate (OpenROAD) | at least 0 | - | ns | OpenROAD | - | - | not measured; on signoff/pending |
+| flow_derate | On-chip variation derate applied to cells and nets in the flow's timing (OpenROAD) | at least 5 | - | % | OpenROAD | - | - | not measured; on signoff/pending |
+| flow_period | Word clock period that the flow timed, 625 MHz (OpenROAD) | at most 1.6 | - | ns | OpenROAD | - | - | not measured; on signoff/pending |
 | energy_stretch | Energy per bit, stretch (transistors, whole lane) | at most 0.35 | 0.068279 | pJ/bit | transistors, schematic | tt | 186 / 137 | met on the schematic (stretch) |
 | eye_height_wires_doubled | Smallest eye height at the slow corner with every wire load doubled, stretch (transistors, whole lane) | at least 20 | 84.861 | mV | transistors, schematic | ss cwire=3e-16 | 186 / 137 | met on the schematic (stretch) |
 <!-- results:end -->
