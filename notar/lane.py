@@ -217,8 +217,6 @@ def lane_sources(env, syms, timing, codes, boost, os_en=0, ac=False):
     return L
 
 
-
-
 def lane_probes():
     v = ["v(xlane.outp)-v(xlane.outn)"]
     names = ["slicer_in"]
