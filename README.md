@@ -76,7 +76,8 @@ model or a layout; 'symbols' is simulated / compared at the corner of the worst 
 ## Run it
 
 Set up and run the main job, the whole transistor lane at the typical corner (prints the
-symbol errors and the eyes, and writes `docs/plots/slicer_input_eye_vs_time_tt.png`):
+symbol errors and the eyes, and writes `docs/plots/slicer_input_eye_vs_time_tt.png`; about
+half an hour, with the doubled-wire-load variant beside it):
 
     make setup lane
 
