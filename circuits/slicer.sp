@@ -15,7 +15,7 @@
 * Pins
 * | pin | dir | domain    | level / swing                                                       |
 * |-----|-----|-----------|---------------------------------------------------------------------|
-* | inp | in  | analog    | CTLE outp: CM vdd - 0.15 V (0.50..0.58 V), up to +-180 mV diff        |
+* | inp | in  | analog    | CTLE outp: CM vdd - 0.15 V x res_scale (0.49..0.61 V), up to +-180 mV diff |
 * | inn | in  | analog    | CTLE outn                                                           |
 * | thp | in  | analog    | thr_dac thp: CM vdd - 0.15 V; thp - thn = threshold, +-127 mV      |
 * | thn | in  | analog    | thr_dac thn                                                         |
@@ -50,7 +50,7 @@
 Ntail1 s1 ck vss vss nmos_slvt l=20n nfin=4
 Ntail2 s2 ck vss vss nmos_slvt l=20n nfin=4
 * Main pair: 24 slvt fins each. Offset sigma of the pair 15 mV * sqrt(2/24) = 4.3 mV; input
-* capacitance about 1.1 fF, so three slicers on the CTLE's 300 ohm stay beyond 100 GHz.
+* capacitance about 1.1 fF, so three slicers add a pole beyond 100 GHz on the CTLE's 480 ohm.
 N1 p inp s1 vss nmos_slvt l=20n nfin=24
 N2 m inn s1 vss nmos_slvt l=20n nfin=24
 * Threshold pair: identical to the main pair (gain ratio near 1, linear law), crossed.

@@ -4,7 +4,8 @@
 pre-layout. Supply 0.7 V +-5 %, 0 to 100 C, corners tt (0.70 V, 25 C), ss (0.665 V, 100 C),
 ff (0.735 V, 0 C); ideal R and C spread +-15 % with the process (res_scale, cap_scale); every
 local net carries 0.15 fF of wire load (cwire). Nothing is laid out: every figure here comes
-from the transistor netlists (the schematic) in ngspice, or, where it says so, from a Python
+from the transistor netlists (the schematic) in ngspice; the channel's loss and the driver's
+swing from ngspice runs of their own netlists; and, where it says so, from a Python
 calculation on an ngspice ac run. No figure comes from a model or an extracted layout: the
 C++ model is not built yet.
 
