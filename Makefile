@@ -12,6 +12,9 @@ PLOTS := docs/plots
 
 .DEFAULT_GOAL := help
 
+# Targets of each part of the project (logic, model, detector, ...) live in mk/*.mk.
+-include mk/*.mk
+
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
 
