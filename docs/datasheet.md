@@ -56,7 +56,7 @@ model or a layout; 'symbols' is simulated / compared at the corner of the worst 
 
 ## Lane operating point and calculated codes
 
-The lane bench (`notar/lane.py`, sign-off bench `lane`) prints, at each corner, the boost
+The lane bench (`python3 -m notar.bench --mode lane`, body `notar/lane.py`, sign-off bench `lane`) prints, at each corner, the boost
 code and threshold codes it used, how it placed the clocks, the eyes of all three slicers,
 and energy by group. Those figures are in the run folders of the sign-off run
 (`build/signoff/notar/spec/lane/CORNER/command.log`). The table below collects them
