@@ -159,25 +159,28 @@ cplx ChannelFrontEnd::s21(double f) const {
     return std::exp(length_ * cplx(lm, ph));
 }
 
-cplx ChannelFrontEnd::h(double f, const Params& P, const Conditions& c) const {
+ChannelFrontEnd::FrontEnd ChannelFrontEnd::front_end(const Params& P, const Conditions& c) {
+    return {ramped(P, "fe_gain", c), 2 * PI * ramped(P, "fe_pole1_hz", c),
+            2 * PI * ramped(P, "fe_pole2_hz", c)};
+}
+
+cplx ChannelFrontEnd::FrontEnd::h(double f) const {
     cplx s(0.0, 2 * PI * f);
-    double g = ramped(P, "fe_gain", c);
-    double w1 = 2 * PI * ramped(P, "fe_pole1_hz", c);
-    double w2 = 2 * PI * ramped(P, "fe_pole2_hz", c);
-    return s21(f) * g / ((1.0 + s / w1) * (1.0 + s / w2));
+    return gain / ((1.0 + s / w1_rad_s) * (1.0 + s / w2_rad_s));
 }
 
 // ================================================================ CTLE
 
-cplx Ctle::h(int code, double f, const Params& P, const Conditions& c) {
+Ctle Ctle::at(int code, const Params& P, const Conditions& c) {
     if (code < 0 || code > 7) throw std::out_of_range("boost code must be 0..7");
     std::string k = "ctle_code" + std::to_string(code) + "_";
+    return {ramped(P, k + "gain", c), 2 * PI * ramped(P, k + "zero_hz", c),
+            2 * PI * ramped(P, k + "pole1_hz", c), 2 * PI * ramped(P, k + "pole2_hz", c)};
+}
+
+cplx Ctle::h(double f) const {
     cplx s(0.0, 2 * PI * f);
-    double a = ramped(P, k + "gain", c);
-    double wz = 2 * PI * ramped(P, k + "zero_hz", c);
-    double wp1 = 2 * PI * ramped(P, k + "pole1_hz", c);
-    double wp2 = 2 * PI * ramped(P, k + "pole2_hz", c);
-    return a * (1.0 + s / wz) / ((1.0 + s / wp1) * (1.0 + s / wp2));
+    return gain * (1.0 + s / wz_rad_s) / ((1.0 + s / wp1_rad_s) * (1.0 + s / wp2_rad_s));
 }
 
 // ================================================================ pulse response
@@ -218,10 +221,12 @@ PulseResponse pulse_response(int code, const ChannelFrontEnd& ch, const Params& 
     p.dt_s = ui / PulseResponse::PULSE_OVERSAMPLE;
     const double df = 1.0 / (n * p.dt_s);
     std::vector<cplx> spec(n);
+    const ChannelFrontEnd::FrontEnd fe = ChannelFrontEnd::front_end(P, c);
+    const Ctle ctle = Ctle::at(code, P, c);
     for (int k = 0; k <= n / 2; ++k) {
         double f = k * df;
         cplx x = amp * ui * sinc(f * ui) * sinc(f * tr) * std::exp(cplx(0.0, -PI * f * ui));
-        cplx hh = ch.h(f, P, c) * Ctle::h(code, f, P, c);
+        cplx hh = ch.s21(f) * fe.h(f) * ctle.h(f);
         spec[k] = hh * x;
     }
     spec[n / 2] = spec[n / 2].real();
@@ -354,7 +359,7 @@ double Slicer::threshold_mv(int code, const Params& P, const Conditions& c, doub
 static double det_dt(const Params& P) { return P.get("ui_s") / Lane::DET_OVERSAMPLE; }
 
 Lane::Lane(const Params& P, const ChannelFrontEnd& ch, int seed)
-    : P_(P), ch_(ch), ui_(P.get("ui_s")), src_(0x7F), hist_(512, 0),
+    : P_(P), ch_(ch), ui_(P.get("ui_s")), src_(0x7F), hist_(1024, 0),
       rng_(uint64_t(seed) * 0x9E3779B97F4A7C15ull + 1),
       noise_mv_(P.get("noise_sigma_mv")), jitter_ps_(P.get("jitter_sigma_ps")),
       hp_(BandFilter::HIGH_PASS, P.get("bf_hp_corner_hz"), P.get("bf_hp_gain"), det_dt(P)),
@@ -464,13 +469,19 @@ int Lane::word(int boost, int thr_hi, int thr_mid, int thr_lo, int os_en, int de
     if (nt > 640) throw std::logic_error("too many taps");
     int out[3] = {0, 0, 0};
     double a[640];
+    if (!det_rst && det_stale_) {
+        // release of det_rst: the band filters carry the last DET_PRIME symbols' waveform
+        hp_.clear();
+        lp_.clear();
+        for (long long k = std::max(0LL, nsym_ - DET_PRIME); k < nsym_; ++k) {
+            levels(k, a);
+            detector_symbol(a, false, true);
+        }
+        det_stale_ = false;
+    }
     for (int s = 0; s < 8; ++s) {
         long long k = nsym_;
-        // levels of the symbols n = k - j that reach the slicers at symbol k's decision
-        for (int q = 0; q < nt; ++q) {
-            int l = level_at(k - (q + jmin_));
-            a[q] = l < 0 ? 0.0 : Prbs7Pam4::level_value(l);
-        }
+        levels(k, a);
         double v = 0.0;
         for (int q = 0; q < nt; ++q) v += a[q] * h_[q];
         if (jitter_ps_ > 0) {
@@ -478,13 +489,11 @@ int Lane::word(int boost, int thr_hi, int thr_mid, int thr_lo, int os_en, int de
             for (int q = 0; q < nt; ++q) dv += a[q] * dh_[q];
             v += dv * jitter_ps_ * 1e-12 * gauss_(rng_);
         }
-        // detector: the CTLE output at DET_OVERSAMPLE instants of this symbol interval
-        for (int m = 0; m < DET_OVERSAMPLE; ++m) {
-            double x = 0.0;
-            if (!os_en)
-                for (int q = 0; q < nt; ++q) x += a[q] * hd_[q][m];
-            double yh = hp_.step(x), yl = lp_.step(x);
-            integ_.step(rect_.out(yl), rect_.out(yh), det_rst != 0);
+        if (det_rst) {
+            integ_.step(0.0, 0.0, true);
+            det_stale_ = true;
+        } else {
+            detector_symbol(a, os_en != 0, false);
         }
         double vin = os_en ? 0.0 : v;    // os_short: the slicers' inputs tied together
         for (int i = 0; i < 3; ++i) {
@@ -495,6 +504,27 @@ int Lane::word(int boost, int thr_hi, int thr_mid, int thr_lo, int os_en, int de
         ++nsym_;
     }
     return (out[0] << 16) | (out[1] << 8) | out[2];
+}
+
+void Lane::levels(long long k, double* a) {
+    const int nt = int(h_.size());
+    for (int q = 0; q < nt; ++q) {
+        int l = level_at(k - (q + jmin_));
+        a[q] = l < 0 ? 0.0 : Prbs7Pam4::level_value(l);
+    }
+}
+
+// the CTLE output at DET_OVERSAMPLE instants of one symbol interval, through the band
+// filters and rectifiers into the integrator (held at 0 while rst)
+void Lane::detector_symbol(const double* a, bool os_en, bool rst) {
+    const int nt = int(h_.size());
+    for (int m = 0; m < DET_OVERSAMPLE; ++m) {
+        double x = 0.0;
+        if (!os_en)
+            for (int q = 0; q < nt; ++q) x += a[q] * hd_[q][m];
+        double yh = hp_.step(x), yl = lp_.step(x);
+        integ_.step(rect_.out(yl), rect_.out(yh), rst);
+    }
 }
 
 int Lane::det_ck() {

@@ -96,7 +96,15 @@ public:
     ChannelFrontEnd(const std::string& s21_path, double length);
     ChannelFrontEnd(std::vector<double> f_hz, std::vector<cplx> s21, double length);
     cplx s21(double f_hz) const;
-    cplx h(double f_hz, const Params& P, const Conditions& c) const;
+    // the front end's coefficients at the conditions c, read once
+    struct FrontEnd {
+        double gain, w1_rad_s, w2_rad_s;
+        cplx h(double f_hz) const;
+    };
+    static FrontEnd front_end(const Params& P, const Conditions& c);
+    cplx h(double f_hz, const Params& P, const Conditions& c) const {
+        return s21(f_hz) * front_end(P, c).h(f_hz);
+    }
     double length() const { return length_; }
 private:
     void check();
@@ -111,7 +119,12 @@ private:
 //   (outp - outn) / (padp - padn), fitted per code k = 0..7 to the ac of benches/ctle_ac.sp
 //   (CTLE loaded by three slicers and os_short).
 struct Ctle {
-    static cplx h(int code, double f_hz, const Params& P, const Conditions& c);
+    double gain, wz_rad_s, wp1_rad_s, wp2_rad_s;
+    static Ctle at(int code, const Params& P, const Conditions& c);   // reads the four names
+    cplx h(double f_hz) const;
+    static cplx h(int code, double f_hz, const Params& P, const Conditions& c) {
+        return at(code, P, c).h(f_hz);
+    }
 };
 
 // ---------------------------------------------------------------- pulse response
@@ -231,6 +244,13 @@ private:
     void build_taps(int code);
     void update_conditions();
     int level_at(long long n);                   // the source's symbol n (generated on demand)
+    void levels(long long k, double* a);         // a[q] = level value of symbol k - (q + jmin)
+    void detector_symbol(const double* a, bool os_en, bool rst);
+    // The detector is not stepped while det_rst holds the integrator at 0 (its output is 0
+    // whatever the bands carry); at release its band filters are first run over the
+    // DET_PRIME symbols before (the waveform they carried), then the integrator starts.
+    static constexpr int DET_PRIME = 256;
+    bool det_stale_ = true;
 
     Params P_;
     ChannelFrontEnd ch_;

@@ -8,6 +8,8 @@
 //                     [--vdd-ramp-mv 35] [--temp-ramp-c 100] [--seed S] [--length L]
 //       codes held, N symbols under the ramps (from vdd - 17.5 mV and 0 C to vdd + 17.5 mV and
 //       100 C): ramp_errors, ramp_symbols, model_noise_mv, model_jitter_ps.
+//   notar_model detector --params P --channel C [--symbols N]
+//       each code: the integrator output after N symbols from reset, and det_q.
 //   notar_model centres --params P --channel C --boost K [--length L]
 //       each eye's centre at the sampling instant (mV) and as a DAC code (the code whose
 //       threshold by the DAC law is nearest it, fractional): eye_centre_<hi|mid|lo>_code.
@@ -114,6 +116,18 @@ int main(int argc, char** argv) {
                 std::printf("eye_centre_%s_code = %.4f\n", nm[j], (c[j] - off) / step + 63.5);
             }
             std::printf("sample_time_ps = %.3f\n", lane.sample_time_s() * 1e12);
+        } else if (cmd == "detector") {
+            // each code: det_rst held for 64 symbols, then released for N symbols; the
+            // integrator's output and det_q at the end
+            long long n = (long long)num(a.get("symbols", "2048"));
+            for (int k = 0; k < 8; ++k) {
+                Lane l(P, ch, seed);
+                for (int w = 0; w < 8; ++w) l.word(k, 64, 64, 64, 0, 1);
+                for (long long w = 0; w < n / 8; ++w) l.word(k, 64, 64, 64, 0, 0);
+                std::printf("det_out_code%d_v = %.6g\n", k, l.integrator_out_v());
+                std::printf("det_q_code%d = %d\n", k, l.det_ck());
+            }
+            std::printf("best_boost_code = %d\n", lane.best_code());
         } else if (cmd == "ramp") {
             int boost = int(num(a.get("boost")));
             std::string t = a.get("thr");

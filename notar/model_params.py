@@ -19,7 +19,8 @@ Benches (each writes its own deck in the run folder):
     integrated from 10 MHz to 20 GHz: ctle_noise_sigma_mv.
  4. slicer: benches/slicer_dc.sp (the sign-off bench slicer_dc): dac_step_mv (the threshold
     line's slope, threshold_step_mv), slicer_offset_mv (offset_mv, the line at mid-scale),
-    slicer_clk_to_q_s (clk_to_q_ps).
+    slicer_clk_to_q_s (clk_to_q_ps). And thr_dac alone at dc (codes 0, 63, 64, 127):
+    dac_dc_step_mv, dac_dc_mid_mv.
  5. detector: the detector block bench (`python3 -m notar.bench --mode detector`) prints the
     names of "NOTAR work plan" section 7: bf_hp_corner_hz, bf_hp_gain, bf_lp_corner_hz,
     bf_lp_gain, rect_k_v_per_v2, rect_out0_v, int_gain_per_s, int_tau_s, int_offset_v,
@@ -27,7 +28,9 @@ Benches (each writes its own deck in the run folder):
 Supply and temperature: benches 2, 3 and 4 run again at vdd - 17.5 mV, vdd + 17.5 mV (at the
 corner's temperature) and at 0 C and 100 C (at the corner's supply), all at the corner's
 process; each ramped parameter p gets p_per_v = (p(+) - p(-)) / 35 mV and
-p_per_c = (p(100 C) - p(0 C)) / 100 C, which the model interpolates linearly.
+p_per_c = (p(100 C) - p(0 C)) / 100 C, which the model interpolates linearly. The slicer's
+transient bench (about 4 CPU minutes) runs at the corner only: at the ends dac_step_mv and
+slicer_offset_mv move by what the DAC's dc moves (dac_dc_step_mv, dac_dc_mid_mv).
 Noise and jitter: noise_sigma_mv = sqrt(ctle_noise_sigma_mv^2 + slicer_noise_sigma_mv^2),
 where slicer_noise_sigma_mv is an assumed figure (ngspice's .noise does not apply to a clocked
 latch, and its transient is noiseless); jitter_sigma_ps is an assumed figure of the bench's
@@ -207,16 +210,22 @@ def fit_fe(f, h):
 # ------------------------------------------------------------------ the benches
 
 class Env:
-    def __init__(self):
-        need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-        missing = [k for k in need if not os.environ.get(k)]
-        if missing:
-            raise SystemExit("model_params: %s not set (run it through signoff)" % ", ".join(missing))
-        self.header = os.environ["SIGNOFF_HEADER"]
-        self.netlist = os.environ["SIGNOFF_NETLIST"]
-        self.dir = os.environ["SIGNOFF_DIR"]
-        self.corner = os.environ.get("SIGNOFF_CORNER", "?")
-        self.root = os.getcwd()
+    """The corner's files: from the sign-off command's variables, or from a notar.env.Env."""
+
+    def __init__(self, bench_env=None):
+        if bench_env is not None:
+            self.header, self.netlist = bench_env.header, bench_env.netlist
+            self.dir, self.corner, self.root = bench_env.dir, bench_env.corner, bench_env.root
+        else:
+            need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+            missing = [k for k in need if not os.environ.get(k)]
+            if missing:
+                raise SystemExit("model_params: %s not set (run it through signoff)" % ", ".join(missing))
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.dir = os.environ["SIGNOFF_DIR"]
+            self.corner = os.environ.get("SIGNOFF_CORNER", "?")
+            self.root = os.getcwd()
         for p in (self.header, self.netlist):
             if not os.path.exists(p):
                 raise SystemExit("model_params: %s is missing" % p)
@@ -391,6 +400,34 @@ def slicer_dc(env, header, tag):
     return parse_figures(log, SLICER_NAMES, "slicer_dc (%s)" % tag)
 
 
+DAC_DC_CODES = (0, 63, 64, 127)
+
+
+def dac_dc(env, header, tag):
+    """Bench 4b: thr_dac alone at dc (its bias as benches/slicer_dc.sp gives it: 20 uA into a
+    4-fin nmos_lvt diode), codes 0, 63, 64, 127: the DAC's step (mV a code, the line through
+    codes 0 and 127) and its output at mid-scale (mV, the mean of codes 63 and 64)."""
+    lines = ["* thr_dac dc for the model's supply and temperature ends",
+             ".include %s" % header, ".include %s" % env.netlist,
+             "Vdd vdd 0 {vdd}",
+             "Iref vdd vbn 20u", "Rref vdd vbn 1meg",
+             "Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4"]
+    for k in DAC_DC_CODES:
+        for b in range(7):
+            lines.append("Vd%d_%d d%d_%d 0 %s" % (k, b, k, b, "{vdd}" if (k >> b) & 1 else "0"))
+        lines.append("Xdac%d %s thp%d thn%d vbn vdd 0 thr_dac" % (
+            k, " ".join("d%d_%d" % (k, b) for b in range(7)), k, k))
+    lines += [".control", "op"]
+    for k in DAC_DC_CODES:
+        lines += ["let dac%d_mv = (v(thp%d) - v(thn%d))*1e3" % (k, k, k),
+                  "echo \"dac%d_mv = $&dac%d_mv\"" % (k, k)]
+    lines += [".endc"]
+    log = run_deck(env, "model_dac_%s" % tag, lines)
+    v = parse_figures(log, ["dac%d_mv" % k for k in DAC_DC_CODES], "thr_dac dc (%s)" % tag)
+    return {"step_mv": (v["dac127_mv"] - v["dac0_mv"]) / 127.0,
+            "mid_mv": (v["dac63_mv"] + v["dac64_mv"]) / 2.0}
+
+
 def detector_figures(env, path=None):
     """Bench 5: the detector block bench's figures (or a file of them, for a test input)."""
     if path:
@@ -412,7 +449,8 @@ def detector_figures(env, path=None):
 # ------------------------------------------------------------------ the parameters of one condition
 
 def linear_params(env, header, tag, noise=False, slicer=True):
-    """Front end, CTLE and slicer figures at one header; returns (params, notes)."""
+    """Front end, CTLE and slicer figures at one header; returns (params, notes). With
+    slicer=False the slicer's transient bench is not run, and the DAC's dc is (see extract)."""
     out, notes = {}, []
     f, r = front_end(env, header, tag)
     fe, err = fit_fe(f, r)
@@ -429,6 +467,9 @@ def linear_params(env, header, tag, noise=False, slicer=True):
     notes.append("CTLE fits (%s): largest error %.2f dB over the codes, 10 MHz to 20 GHz" % (tag, worst))
     if nz is not None:
         out["ctle_noise_sigma_mv"] = nz * 1e3
+    d = dac_dc(env, header, tag)
+    out["dac_dc_step_mv"] = d["step_mv"]
+    out["dac_dc_mid_mv"] = d["mid_mv"]
     if slicer:
         s = slicer_dc(env, header, tag)
         out["dac_step_mv"] = s["threshold_step_mv"]
@@ -456,9 +497,14 @@ def extract(env, detector_file=None, ends=True, log=print):
                                ("vdd_hi", env.vdd + DVDD_END_V, None),
                                ("t0c", None, TEMP_ENDS_C[0]), ("t100c", None, TEMP_ENDS_C[1])):
             h = write_header(env, tag, vdd, temp)
-            ends_p[tag], n = linear_params(env, h, tag)
+            ends_p[tag], n = linear_params(env, h, tag, slicer=False)
+            # the slicer's transient bench runs at the corner only; at the ends its threshold
+            # line moves as the DAC's dc does (the slicer's own systematic offset is the corner's)
+            e = ends_p[tag]
+            e["dac_step_mv"] = P["dac_step_mv"] + e["dac_dc_step_mv"] - P["dac_dc_step_mv"]
+            e["slicer_offset_mv"] = P["slicer_offset_mv"] + e["dac_dc_mid_mv"] - P["dac_dc_mid_mv"]
             notes += n
-            log("# model_params: %s done (%.0f s)" % (tag, time.time() - t0))
+            log("model_params: %s done (%.0f s)" % (tag, time.time() - t0))
         for k in ramped:
             P[k + "_per_v"] = (ends_p["vdd_hi"][k] - ends_p["vdd_lo"][k]) / (2 * DVDD_END_V)
             P[k + "_per_c"] = (ends_p["t100c"][k] - ends_p["t0c"][k]) / (TEMP_ENDS_C[1] - TEMP_ENDS_C[0])

@@ -1,0 +1,217 @@
+"""Model bench (`python3 -m notar.bench --mode model`): the C++ lane model at one corner, from
+the corner's block benches, trained by the logic through DPI.
+
+ 1. builds the model (make model: build/model/) from model/;
+ 2. extracts its parameters from the block benches at the corner (notar/model_params.py):
+    params.txt and channel_s21.txt in the run folder ($SIGNOFF_DIR);
+ 3. the model's eyes at each boost code (build/model/notar_model eyes): best_boost_code, the
+    code whose smallest eye (PRBS7, no noise or jitter, at the slicer inputs) is highest;
+ 4. training: the logic's Verilator bench (rtl/ through DPI with the model, `make logic-model`
+    as the logic's part of the project provides it) trains the boost and thresholds on the
+    project's channel and prints the codes it holds (trained_boost_code, trained_thr_hi_code,
+    trained_thr_mid_code, trained_thr_lo_code). With --reference-training the bench instead
+    runs the algorithms of "NOTAR work plan" sections 2 and 3 in this script over the
+    model's C API (ctypes): a check of the model, not of the logic;
+ 5. threshold_error_steps: the largest distance, in DAC steps, of a trained threshold code
+    from its eye's centre in the model (the middle of the eye at the sampling instant, as a
+    DAC code by the corner's DAC law; notar_model centres);
+ 6. with the trained codes held, 10^6 symbols under a 35 mV supply ramp and a 0 to 100 C ramp
+    (notar_model ramp): ramp_errors, ramp_symbols, with model_noise_mv and model_jitter_ps
+    (the noise and jitter the estimate assumes).
+It exits non-zero when a build, a simulation or a step fails.
+"""
+import ctypes
+import os
+import re
+import subprocess
+import sys
+import time
+
+from . import model_params
+from .spice import SpiceError
+
+RAMP_SYMBOLS = 1000000
+N_OS, SETTLE, N_THR = 64, 8, 2048
+N_DET, DET_STEPS = 2048, 24
+
+
+def add_arguments(ap):
+    ap.add_argument("--detector-figures", help="detector figures from a file (a test input) in "
+                    "place of the detector block bench")
+    ap.add_argument("--no-ends", action="store_true",
+                    help="skip the supply and temperature block benches (ramp sensitivities 0)")
+    ap.add_argument("--reference-training", action="store_true",
+                    help="train with this script's reference algorithms, not the logic")
+    ap.add_argument("--symbols", type=int, default=RAMP_SYMBOLS, help="symbols of the ramp run")
+    ap.add_argument("--seed", type=int, default=1)
+
+
+def run(cmd, root, what):
+    p = subprocess.run(cmd, cwd=root, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise RuntimeError("%s failed (exit %d): %s" % (what, p.returncode, (p.stderr or p.stdout)[-2000:]))
+    return p.stdout
+
+
+def figures(text):
+    out = {}
+    for ln in text.splitlines():
+        m = re.match(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)$", ln)
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+# ------------------------------------------------------------------ reference training (ctypes)
+
+class ModelLib:
+    """The model's C API (model/notar_model_dpi.h) from build/model/libnotar_model.so."""
+
+    def __init__(self, root):
+        lib = ctypes.CDLL(os.path.join(root, "build/model/libnotar_model.so"))
+        lib.notar_model_open.restype = ctypes.c_void_p
+        lib.notar_model_open.argtypes = [ctypes.c_char_p, ctypes.c_char_p, ctypes.c_double, ctypes.c_int]
+        lib.notar_model_last_error.restype = ctypes.c_char_p
+        lib.notar_model_close.argtypes = [ctypes.c_void_p]
+        lib.notar_model_set.argtypes = [ctypes.c_void_p, ctypes.c_char_p, ctypes.c_double]
+        lib.notar_model_word.argtypes = [ctypes.c_void_p] + [ctypes.c_int] * 6
+        lib.notar_model_det_ck.argtypes = [ctypes.c_void_p]
+        lib.notar_model_symbol.argtypes = [ctypes.c_void_p, ctypes.c_int]
+        self.lib = lib
+
+    def open(self, params, channel, length=1.0, seed=1):
+        h = self.lib.notar_model_open(params.encode(), channel.encode(), length, seed)
+        if not h:
+            raise RuntimeError("notar_model_open: %s" % self.lib.notar_model_last_error().decode())
+        return h
+
+
+def _ones(word, byte):
+    return bin((word >> (8 * byte)) & 0xFF).count("1")
+
+
+def reference_training(lib, h, log):
+    """Offset cancel, boost by the detector's sign, threshold training: the algorithms of the
+    work plan's sections 1 to 3, over the C API. Returns the codes held."""
+    L = lib.lib
+    # bytes of din: 2 = hi, 1 = mid, 0 = lo
+    def count(codes, n, os_en, boost=0):
+        ones = [0, 0, 0]
+        for _ in range(SETTLE // 8):
+            L.notar_model_word(h, boost, codes[2], codes[1], codes[0], os_en, 1)
+        for _ in range(n // 8):
+            w = L.notar_model_word(h, boost, codes[2], codes[1], codes[0], os_en, 1)
+            if w < 0:
+                raise RuntimeError("notar_model_word: %s" % L.notar_model_last_error().decode())
+            for b in range(3):
+                ones[b] += _ones(w, b)
+        return ones
+
+    def sar(keep, n, os_en, boost, base):
+        code = [0, 0, 0]
+        for bit in range(6, -1, -1):
+            trial = [c | (1 << bit) for c in code]
+            ones = count([trial[i] if base[i] is None else base[i] for i in range(3)], n, os_en, boost)
+            code = [trial[i] if base[i] is None and ones[i] > keep[i] else code[i] for i in range(3)]
+        return code
+
+    # 1. offset cancel, the three slicers at once
+    off = sar([N_OS / 2] * 3, N_OS, 1, 0, [None] * 3)
+    k1 = [min(c + 1, 127) for c in off]
+    c0 = count(off, N_OS, 1)
+    c1 = count(k1, N_OS, 1)
+    off = [k1[i] if off[i] < 127 and abs(c1[i] - N_OS / 2) < abs(c0[i] - N_OS / 2) else off[i]
+           for i in range(3)]
+    log("reference training: offset codes (lo, mid, hi) %s" % off)
+    # 2. boost: det_rst for a word, integrate N_DET symbols, det_ck; one step up on det_q = 1
+    boost, path = 0, []
+    for _ in range(DET_STEPS):
+        L.notar_model_word(h, boost, off[2], off[1], off[0], 0, 1)
+        for _ in range(N_DET // 8):
+            L.notar_model_word(h, boost, off[2], off[1], off[0], 0, 0)
+        q = L.notar_model_det_ck(h)
+        boost = min(boost + 1, 7) if q == 1 else max(boost - 1, 0)
+        path.append(boost)
+    log("reference training: boost path %s" % path)
+    # 3. thresholds: medians of the outer levels (upper 1/8 ones, lower 7/8), then 2/3 of the way
+    m = sar([N_THR * 7 / 8, None, N_THR / 8], N_THR, 0, boost, [None, off[1], None])
+    def rnd(x):
+        return int(x + 0.5) if x >= 0 else -int(-x + 0.5)
+    thr_hi = min(max(off[2] + rnd(2 / 3 * (m[2] - off[2])), 0), 127)
+    thr_lo = min(max(off[0] + rnd(2 / 3 * (m[0] - off[0])), 0), 127)
+    log("reference training: outer medians (lo, hi) %d %d" % (m[0], m[2]))
+    return {"boost": boost, "hi": thr_hi, "mid": off[1], "lo": thr_lo}
+
+
+# ------------------------------------------------------------------ logic training (Verilator)
+
+def logic_training(env, params, channel, log):
+    """The logic's Verilator bench around the model: `make logic-model PARAMS=... CHANNEL=...`
+    must print the trained codes."""
+    out = run(["make", "-s", "logic-model", "PARAMS=" + params, "CHANNEL=" + channel,
+               "OUT=" + env.dir], env.root, "the logic's Verilator bench (make logic-model)")
+    f = figures(out)
+    need = ["trained_boost_code", "trained_thr_hi_code", "trained_thr_mid_code", "trained_thr_lo_code"]
+    missing = [n for n in need if n not in f]
+    if missing:
+        raise RuntimeError("the logic's bench did not print %s" % ", ".join(missing))
+    return {"boost": int(f["trained_boost_code"]), "hi": int(f["trained_thr_hi_code"]),
+            "mid": int(f["trained_thr_mid_code"]), "lo": int(f["trained_thr_lo_code"])}
+
+
+# ------------------------------------------------------------------ main
+
+def main(env, args):
+    t0 = time.time()
+    try:
+        run(["make", "-s", "model"], env.root, "make model")
+        penv = model_params.Env(env)
+        P, notes = model_params.extract(penv, args.detector_figures, not args.no_ends, log=env.note)
+        params = env.out("params.txt")
+        model_params.write_params(params, P, notes, "python3 -m notar.bench --mode model",
+                                  "corner %s, run folder %s" % (env.corner, env.dir))
+        for n in notes:
+            env.note(n)
+        channel = env.out("channel_s21.txt")
+        exe = os.path.join(env.root, "build/model/notar_model")
+        base = ["--params", params, "--channel", channel, "--seed", str(args.seed)]
+        eyes = figures(run([exe, "eyes"] + base, env.root, "notar_model eyes"))
+        for k in range(8):
+            env.say("model_eye_height_code%d_mv" % k, eyes["eye_height_code%d_mv" % k])
+        best = int(eyes["best_boost_code"])
+        env.say("best_boost_code", best, "%d")
+        env.say("model_sample_time_ps", eyes["sample_time_ps"])
+        if args.reference_training:
+            env.note("training: the reference algorithms of this script (not the logic)")
+            lib = ModelLib(env.root)
+            h = lib.open(params, channel, 1.0, args.seed)
+            try:
+                codes = reference_training(lib, h, env.note)
+            finally:
+                lib.lib.notar_model_close(h)
+        else:
+            codes = logic_training(env, params, channel, env.note)
+        env.say("trained_boost_code", codes["boost"], "%d")
+        for s in ("hi", "mid", "lo"):
+            env.say("trained_thr_%s_code" % s, codes[s], "%d")
+        cen = figures(run([exe, "centres", "--boost", str(codes["boost"])] + base, env.root,
+                          "notar_model centres"))
+        err = 0.0
+        for s in ("hi", "mid", "lo"):
+            c = cen["eye_centre_%s_code" % s]
+            env.say("eye_centre_%s_code" % s, c, "%.3f")
+            err = max(err, abs(codes[s] - c))
+        env.say("threshold_error_steps", err, "%.3f")
+        r = figures(run([exe, "ramp", "--boost", str(codes["boost"]), "--thr",
+                         "%d,%d,%d" % (codes["hi"], codes["mid"], codes["lo"]),
+                         "--symbols", str(args.symbols), "--vdd-ramp-mv", "35",
+                         "--temp-ramp-c", "100"] + base, env.root, "notar_model ramp"))
+        env.say("ramp_errors", int(r["ramp_errors"]), "%d")
+        env.say("ramp_symbols", int(r["ramp_symbols"]), "%d")
+        env.say("model_noise_mv", r["model_noise_mv"])
+        env.say("model_jitter_ps", r["model_jitter_ps"])
+        env.say("model_bench_wall_s", time.time() - t0, "%.1f")
+    except (SpiceError, model_params.ExtractError, RuntimeError, KeyError, OSError) as e:
+        print("model bench: %s" % e, file=sys.stderr)
+        return 1
+    return 0
