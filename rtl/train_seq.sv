@@ -88,7 +88,8 @@ module train_seq #(
                 os_en = 1'b1;
             end
             P_BOOST: begin
-                boost = bl_boost; thr_hi = tt_off_hi; thr_mid = tt_off_mid; thr_lo = tt_off_lo;
+                // boost_loop loads bl_init at the phase's first edge
+                boost = entered ? bl_boost : bl_init; thr_hi = tt_off_hi; thr_mid = tt_off_mid; thr_lo = tt_off_lo;
             end
             P_THRESH: begin
                 boost = bl_boost; thr_hi = tt_code_hi; thr_mid = tt_code_mid; thr_lo = tt_code_lo;

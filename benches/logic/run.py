@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""Logic bench of NOTAR (sign-off bench `logic`): notar_core in Verilator, its loops closed around
+the C++ lane model through DPI (benches/logic/tb_logic.sv says the cases and what passes).
+
+Steps, all in the run folder ($SIGNOFF_DIR, default build/logic/run):
+ 1. build the model's command line (model/notar_model_cli.cpp) and take the model's best boost
+    code for the project's channel from `notar_model eyes` (best_boost_code);
+ 2. verilate benches/logic/tb_logic.sv with rtl/*.sv and the model's sources (C++17, -O2,
+    no -march=native) into one binary, and run it;
+ 3. print the bench's figures `failures = N` (failed checks) and `cases = N`, the CPU seconds,
+    and write the training trace (training_trace.csv) and its plot
+    (training_codes_vs_time.png, benches/logic/plot_training.py).
+Inputs: model/params_tt.txt (the model's extraction at tt) and the model's channel file
+model/channel_s21.txt; NOTAR_PARAMS, NOTAR_CHANNEL, NOTAR_MODEL_SRC (space-separated C++ files
+holding the DPI entry points) and NOTAR_BEST_BOOST (skip step 1) override them.
+Exits non-zero when a tool or an input is missing, a build fails, the run fails or the figures
+are not printed; a failed check is a figure (failures > 0), not an exit code.
+Run: python3 benches/logic/run.py   (make logic; signoff sim signoff/notar.toml logic)
+"""
+import glob
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+MODEL_SRC = ["model/notar_model.cpp", "model/notar_model_dpi.cpp"]
+CXXFLAGS = "-std=c++17 -O2"
+
+
+def sh(cmd, cwd, log):
+    print("logic: " + " ".join(cmd))
+    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
+    with open(log, "w") as f:
+        f.write(p.stdout + p.stderr)
+    return p
+
+
+def path_in_root(p):
+    return p if os.path.isabs(p) else os.path.join(ROOT, p)
+
+
+def cpu_children():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def main():
+    out = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic", "run"))
+    os.makedirs(out, exist_ok=True)
+    for tool in ("verilator", "g++", "make"):
+        if shutil.which(tool) is None:
+            print("logic: %s is not on PATH" % tool)
+            return 2
+    params = path_in_root(os.environ.get("NOTAR_PARAMS", "model/params_tt.txt"))
+    channel = path_in_root(os.environ.get("NOTAR_CHANNEL", "model/channel_s21.txt"))
+    src = [path_in_root(s) for s in os.environ.get("NOTAR_MODEL_SRC", " ".join(MODEL_SRC)).split()]
+    for f in [params, channel] + src:
+        if not os.path.isfile(f):
+            print("logic: missing input %s" % f)
+            return 2
+    rtl = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
+    if not rtl:
+        print("logic: no rtl/*.sv")
+        return 2
+
+    # 1. the model's best boost code for the project's channel
+    best = os.environ.get("NOTAR_BEST_BOOST")
+    if best is None:
+        cli = os.path.join(out, "notar_model")
+        p = sh(["g++"] + CXXFLAGS.split() + ["-I" + os.path.join(ROOT, "model"), "-o", cli,
+                os.path.join(ROOT, "model", "notar_model_cli.cpp"), os.path.join(ROOT, "model", "notar_model.cpp")],
+               out, os.path.join(out, "model_cli_build.log"))
+        if p.returncode != 0:
+            sys.stdout.write(p.stdout + p.stderr)
+            print("logic: the model's command line did not build")
+            return 1
+        p = sh([cli, "eyes", "--params", params, "--channel", channel, "--length", "1"],
+               out, os.path.join(out, "model_eyes.log"))
+        sys.stdout.write("".join("logic: model eyes: " + l + "\n" for l in (p.stdout + p.stderr).splitlines()))
+        m = re.search(r"^best_boost_code\s*=\s*(\d+)\s*$", p.stdout, re.M)
+        if p.returncode != 0 or not m:
+            print("logic: the model's eyes gave no best_boost_code")
+            return 1
+        best = m.group(1)
+    best = int(best)
+
+    # 2. verilate and run
+    obj = os.path.join(out, "obj")
+    cmd = ["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "--top-module", "tb_logic",
+           "-Mdir", obj, "-o", "tb_logic", "-j", "2",
+           "-CFLAGS", CXXFLAGS + " -I" + os.path.join(ROOT, "model"),
+           os.path.join(ROOT, "benches", "logic", "tb_logic.sv")] + rtl + src
+    p = sh(cmd, out, os.path.join(out, "verilator.log"))
+    if p.returncode != 0:
+        sys.stdout.write(p.stdout[-4000:] + p.stderr[-4000:])
+        print("logic: the Verilator build failed (exit %d)" % p.returncode)
+        return 1
+    cpu_build = cpu_children()
+    trace = os.path.join(out, "training_trace.csv")
+    run = sh([os.path.join(obj, "tb_logic"), "+params=" + params, "+channel=" + channel,
+              "+best_boost=%d" % best, "+trace=" + trace], out, os.path.join(out, "tb_logic.log"))
+    cpu_run = cpu_children() - cpu_build
+    figures = {}
+    for line in (run.stdout + run.stderr).splitlines():
+        m = re.match(r"^(failures|cases) = (\d+)$", line.strip())
+        if m:
+            figures[m.group(1)] = int(m.group(2))
+        else:
+            print("logic: " + line)
+    if run.returncode != 0 or len(figures) != 2:
+        print("logic: the bench failed or printed no figures (exit %d)" % run.returncode)
+        return 1
+
+    # 3. plot of the trace
+    png = os.path.join(out, "training_codes_vs_time.png")
+    venv_py = os.path.join(ROOT, "build", "venv", "bin", "python3")
+    py = venv_py if os.path.isfile(venv_py) else sys.executable
+    env = dict(os.environ, MPLCONFIGDIR=os.path.join(out, "mplconfig"))   # CI runs with an empty HOME
+    p = subprocess.run([py, os.path.join(ROOT, "benches", "logic", "plot_training.py"),
+                        trace, png], capture_output=True, text=True, env=env)
+    sys.stdout.write("".join("logic: plot: " + l + "\n" for l in (p.stdout + p.stderr).splitlines()))
+    if p.returncode != 0:
+        print("logic: the trace plot failed")
+        return 1
+    print("logic: CPU seconds: build %.1f, run %.1f" % (cpu_build, cpu_run))
+    print("failures = %d" % figures["failures"])
+    print("cases = %d" % figures["cases"])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
