@@ -3,7 +3,8 @@
 // Bit stream: the symbols of rx_word in time order (symbol 0 first), each MSB then LSB, i.e.
 // stream bit 2i = word[2i+1] and 2i+1 = word[2i]; the source obeys a[n] = a[n-7] XOR a[n-6].
 // Acquisition (unlocked): each received bit is predicted from the 7 received before it; after
-// LOCK_WORDS successive words with no wrong prediction the checker locks and loads its own
+// LOCK_WORDS successive words with no wrong prediction and not all zeros (the recursion's stuck
+// state, which a dead input gives) the checker locks and loads its own
 // generator with the last 7 received bits. Locked: the generator runs free, 32 bits a word, and
 // a symbol counts as an error when either of its bits differs from the generator's. A locked word
 // with more than LOSS_ERRS wrong symbols drops the lock (the checker re-acquires).
@@ -67,7 +68,8 @@ module prbs7_pam4_chk #(
         end else begin
             hist <= s[31:25];
             if (!locked) begin
-                if (mism_any) clean <= 4'd0;
+                // all zeros obeys the recursion too (a dead input): it never counts as clean
+                if (mism_any || s == 32'd0) clean <= 4'd0;
                 else if (clean < 4'(LOCK_WORDS - 1)) clean <= clean + 4'd1;
                 else begin
                     locked   <= 1'b1;

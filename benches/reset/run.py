@@ -18,16 +18,18 @@ import sys
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 
 
-def main():
+def main(argv):
+    # --rtl DIR: another copy of rtl/ (the tests plant a defect in one)
+    rtl_dir = argv[argv.index("--rtl") + 1] if "--rtl" in argv else os.path.join(ROOT, "rtl")
     out = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "reset")
     os.makedirs(out, exist_ok=True)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             print("reset: %s is not on PATH" % tool)
             return 2
-    rtl = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
+    rtl = sorted(glob.glob(os.path.join(rtl_dir, "*.sv")))
     if not rtl:
-        print("reset: no rtl/*.sv")
+        print("reset: no %s/*.sv" % rtl_dir)
         return 2
     vvp = os.path.join(out, "tb_reset.vvp")
     cmd = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "tb_reset", "-o", vvp,
@@ -58,4 +60,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
