@@ -24,3 +24,28 @@ build/model/test_model: model/test_model.cpp build/model/libnotar_model.a
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) -o $@ $< build/model/libnotar_model.a
 
 .PHONY: model
+
+# model/params_tt.txt and model/channel_s21.txt (the logic bench's inputs, no_corners): the
+# model bench's extraction at tt through signoff, copied. Until the detector block bench is in
+# the tree, DETECTOR_FIGURES=tests/cases/detector_figures_test.txt stands in for it (a test
+# input, which the file's header then names) through a configuration written under build/.
+DETECTOR_FIGURES ?=
+MODEL_RUN := build/sim/model_params_tt
+model-params-tt: model ## regenerate model/params_tt.txt and model/channel_s21.txt from the model bench at tt
+	@mkdir -p build/model
+	@if [ -n "$(DETECTOR_FIGURES)" ]; then \
+	  { echo 'include = "signoff/notar.toml"'; echo 'name = "model_dev"'; echo '[[bench]]'; \
+	    echo 'name = "model_dev"'; \
+	    echo 'command = "python3 -m notar.bench --mode model --reference-training --detector-figures $(DETECTOR_FIGURES)"'; \
+	    echo 'cell = ["rx_pad", "rx_term", "rx_bias", "ctle", "os_short", "thr_dac", "slicer", "dff", "clk_buf"]'; \
+	    echo 'minutes = 30'; } > build/model/model_dev.toml; \
+	  signoff sim build/model/model_dev.toml model_dev --corner tt --out $(MODEL_RUN) && \
+	  cp $(MODEL_RUN)/spec/model_dev/tt/params.txt model/params_tt.txt && \
+	  cp $(MODEL_RUN)/spec/model_dev/tt/channel_s21.txt model/channel_s21.txt; \
+	else \
+	  signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN) && \
+	  cp $(MODEL_RUN)/spec/model/tt/params.txt model/params_tt.txt && \
+	  cp $(MODEL_RUN)/spec/model/tt/channel_s21.txt model/channel_s21.txt; \
+	fi
+
+.PHONY: model-params-tt

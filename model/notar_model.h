@@ -198,11 +198,12 @@ private:
 };
 
 // Comparator (det_cmp, detector block bench): at a rising edge of det_ck,
-//   det_q = 1 when out + cmp_offset_v > 0 (the low band's weighted energy exceeds the high
-//   band's: the CTLE output is under-equalised, "more boost").
+//   det_q = 1 when out > cmp_offset_v (the offset is the switching point referred to the
+//   comparator's input; out > 0: the low band's weighted energy exceeds the high band's, the
+//   CTLE output is under-equalised, "more boost").
 struct Comparator {
     double offset_v;
-    int decide(double out_v) const { return out_v + offset_v > 0.0 ? 1 : 0; }
+    int decide(double out_v) const { return out_v > offset_v ? 1 : 0; }
 };
 
 // ---------------------------------------------------------------- slicer with its DAC

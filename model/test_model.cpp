@@ -72,7 +72,22 @@ static ChannelFrontEnd flat_channel() {
     return ChannelFrontEnd(f, s, 1.0);
 }
 
-int main() {
+int main(int argc, char** argv) {
+    // --write-flat DIR: the flat case's parameter and channel files, for the C API's tests
+    if (argc == 3 && std::string(argv[1]) == "--write-flat") {
+        std::string d = argv[2];
+        FILE* f = std::fopen((d + "/params_flat.txt").c_str(), "w");
+        if (!f) return 1;
+        std::fprintf(f, "# TEST INPUT: flat channel, unit front end and CTLE, 300 mVppd (test_model.cpp)\n%s",
+                     base_params(0.0, 25e-12, 0.3).c_str());
+        std::fclose(f);
+        f = std::fopen((d + "/channel_flat.txt").c_str(), "w");
+        if (!f) return 1;
+        std::fprintf(f, "# TEST INPUT: S21 = 1 to 300 GHz\n");
+        for (int i = 1; i <= 3000; ++i) std::fprintf(f, "%.6e 1 0\n", i * 1e8);
+        std::fclose(f);
+        return 0;
+    }
     // ---- prbs
     {
         Prbs7Pam4 p;
@@ -189,6 +204,10 @@ int main() {
         }
         check(cmp.decide(ia.out_v()) == 1 && cmp.decide(ib.out_v()) == 0, "detector_sign",
               std::to_string(ia.out_v()) + " " + std::to_string(ib.out_v()));
+        // the offset is the switching point: +1 mV of offset holds 0.5 mV at 0, -0.5 mV at 1
+        Comparator c1{0.001};
+        check(c1.decide(0.0005) == 0 && c1.decide(0.0015) == 1 && Comparator{-0.001}.decide(-0.0005) == 1,
+              "comparator_offset_is_switching_point");
     }
     // ---- params
     {

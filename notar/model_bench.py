@@ -6,10 +6,10 @@ the corner's block benches, trained by the logic through DPI.
     params.txt and channel_s21.txt in the run folder ($SIGNOFF_DIR);
  3. the model's eyes at each boost code (build/model/notar_model eyes): best_boost_code, the
     code whose smallest eye (PRBS7, no noise or jitter, at the slicer inputs) is highest;
- 4. training: the logic's Verilator bench (rtl/ through DPI with the model, `make logic-model`
-    as the logic's part of the project provides it) trains the boost and thresholds on the
-    project's channel and prints the codes it holds (trained_boost_code, trained_thr_hi_code,
-    trained_thr_mid_code, trained_thr_lo_code). With --reference-training the bench instead
+ 4. training: the logic's Verilator bench (benches/logic/run.py: rtl/ in Verilator, its loops
+    closed around the model through DPI) runs on this corner's params.txt and channel; the
+    codes that its nominal case holds after training (the project's channel, from reset, the
+    register defaults) are the trained codes. With --reference-training the bench instead
     runs the algorithms of "NOTAR work plan" sections 2 and 3 in this script over the
     model's C API (ctypes): a check of the model, not of the logic;
  5. threshold_error_steps: the largest distance, in DAC steps, of a trained threshold code
@@ -44,6 +44,7 @@ def add_arguments(ap):
                     help="train with this script's reference algorithms, not the logic")
     ap.add_argument("--symbols", type=int, default=RAMP_SYMBOLS, help="symbols of the ramp run")
     ap.add_argument("--seed", type=int, default=1)
+    ap.set_defaults(argv=[a for a in sys.argv[1:] if a not in ("--mode", "model")])
 
 
 def run(cmd, root, what):
@@ -145,18 +146,61 @@ def reference_training(lib, h, log):
 
 # ------------------------------------------------------------------ logic training (Verilator)
 
-def logic_training(env, params, channel, log):
-    """The logic's Verilator bench around the model: `make logic-model PARAMS=... CHANNEL=...`
-    must print the trained codes."""
-    out = run(["make", "-s", "logic-model", "PARAMS=" + params, "CHANNEL=" + channel,
-               "OUT=" + env.dir], env.root, "the logic's Verilator bench (make logic-model)")
-    f = figures(out)
-    need = ["trained_boost_code", "trained_thr_hi_code", "trained_thr_mid_code", "trained_thr_lo_code"]
-    missing = [n for n in need if n not in f]
-    if missing:
-        raise RuntimeError("the logic's bench did not print %s" % ", ".join(missing))
-    return {"boost": int(f["trained_boost_code"]), "hi": int(f["trained_thr_hi_code"]),
-            "mid": int(f["trained_thr_mid_code"]), "lo": int(f["trained_thr_lo_code"])}
+def logic_training(env, params, channel, best, log):
+    """The logic's Verilator bench around the model (benches/logic/run.py, rtl/ through DPI),
+    on this corner's parameters and channel; the codes that its nominal case (a_nominal: the
+    project's channel, training from reset with the register defaults) holds after training."""
+    d = env.out("logic")
+    os.makedirs(d, exist_ok=True)
+    e = dict(os.environ, SIGNOFF_DIR=d, NOTAR_PARAMS=params, NOTAR_CHANNEL=channel,
+             NOTAR_BEST_BOOST=str(best))
+    p = subprocess.run([sys.executable, os.path.join(env.root, "benches/logic/run.py")],
+                       cwd=env.root, env=e, capture_output=True, text=True)
+    with open(os.path.join(d, "logic_bench.log"), "w") as f:
+        f.write(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise RuntimeError("the logic's Verilator bench failed (exit %d; %s/logic_bench.log)"
+                           % (p.returncode, d))
+    m = re.search(r"info\s+a_nominal: boost (\d+)\s+thr hi/mid/lo (\d+)/(\d+)/(\d+)", p.stdout)
+    if not m:
+        raise RuntimeError("the logic's bench printed no trained codes for a_nominal")
+    f = figures(p.stdout)
+    if "failures" in f:
+        log("logic bench on this corner's model: failures = %d, cases = %d"
+            % (f["failures"], f.get("cases", -1)))
+    return {"boost": int(m.group(1)), "hi": int(m.group(2)), "mid": int(m.group(3)),
+            "lo": int(m.group(4))}
+
+
+COMMITTED = "model/params_tt.txt"
+
+
+def compare_committed(env, params):
+    """At tt: the committed model/params_tt.txt (the logic bench's input) against this run's
+    extraction: params_tt_differing (names whose values differ by more than 1e-3 relative, or
+    that one file lacks) and the largest relative difference."""
+    if env.corner != "tt":
+        return
+    path = os.path.join(env.root, COMMITTED)
+    new = model_params.read_params(params)
+    if not os.path.exists(path):
+        env.note("%s is missing: every name differs" % COMMITTED)
+        old = {}
+    else:
+        old = model_params.read_params(path)
+    worst, differing = 0.0, []
+    for k in sorted(set(old) | set(new)):
+        if k not in old or k not in new:
+            differing.append(k)
+            continue
+        d = abs(old[k] - new[k]) / max(abs(old[k]), abs(new[k]), 1e-30)
+        worst = max(worst, d)
+        if d > 1e-3:
+            differing.append(k)
+    if differing:
+        env.note("%s differs from this run in %s" % (COMMITTED, ", ".join(differing[:12])))
+    env.say("params_tt_differing", len(differing), "%d")
+    env.say("params_tt_max_rel_diff", worst)
 
 
 # ------------------------------------------------------------------ main
@@ -168,10 +212,19 @@ def main(env, args):
         penv = model_params.Env(env)
         P, notes = model_params.extract(penv, args.detector_figures, not args.no_ends, log=env.note)
         params = env.out("params.txt")
-        model_params.write_params(params, P, notes, "python3 -m notar.bench --mode model",
-                                  "corner %s, run folder %s" % (env.corner, env.dir))
+        cmd = "python3 -m notar.bench --mode model" + "".join(" " + a for a in args.argv)
+        try:
+            rev = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=env.root,
+                                 capture_output=True, text=True).stdout.strip() or "?"
+        except OSError:
+            rev = "?"
+        model_params.write_params(params, P, notes, cmd + " (the model bench, through signoff)",
+                                  "corner %s, tree %s, %s, run folder %s" % (
+                                      env.corner, rev, time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
+                                      os.path.relpath(env.dir, env.root)))
         for n in notes:
             env.note(n)
+        compare_committed(env, params)
         channel = env.out("channel_s21.txt")
         exe = os.path.join(env.root, "build/model/notar_model")
         base = ["--params", params, "--channel", channel, "--seed", str(args.seed)]
@@ -190,7 +243,7 @@ def main(env, args):
             finally:
                 lib.lib.notar_model_close(h)
         else:
-            codes = logic_training(env, params, channel, env.note)
+            codes = logic_training(env, params, channel, best, env.note)
         env.say("trained_boost_code", codes["boost"], "%d")
         for s in ("hi", "mid", "lo"):
             env.say("trained_thr_%s_code" % s, codes[s], "%d")

@@ -21,8 +21,8 @@ Benches (each writes its own deck in the run folder):
     line's slope, threshold_step_mv), slicer_offset_mv (offset_mv, the line at mid-scale),
     slicer_clk_to_q_s (clk_to_q_ps). And thr_dac alone at dc (codes 0, 63, 64, 127):
     dac_dc_step_mv, dac_dc_mid_mv.
- 5. detector: the detector block bench (`python3 -m notar.bench --mode detector`) prints the
-    names of "NOTAR work plan" section 7: bf_hp_corner_hz, bf_hp_gain, bf_lp_corner_hz,
+ 5. detector: the detector's block bench benches/det_blocks.sp prints the names the model
+    reads: bf_hp_corner_hz, bf_hp_gain, bf_lp_corner_hz,
     bf_lp_gain, rect_k_v_per_v2, rect_out0_v, int_gain_per_s, int_tau_s, int_offset_v,
     cmp_offset_v. A missing one is an error.
 Supply and temperature: benches 2, 3 and 4 run again at vdd - 17.5 mV, vdd + 17.5 mV (at the
@@ -428,22 +428,25 @@ def dac_dc(env, header, tag):
             "mid_mv": (v["dac63_mv"] + v["dac64_mv"]) / 2.0}
 
 
+DETECTOR_DECK = "benches/det_blocks.sp"
+
+
 def detector_figures(env, path=None):
-    """Bench 5: the detector block bench's figures (or a file of them, for a test input)."""
+    """Bench 5: the detector's block bench (benches/det_blocks.sp: band_filter ac, rectifier,
+    integrator and det_cmp transients) at the corner, or a file of its figures (a test input)."""
     if path:
         with open(path) as f:
-            return parse_figures(f.read(), DETECTOR_NAMES, path), "file %s" % path
-    import subprocess
-    d = os.path.join(env.dir, "detector")
-    os.makedirs(d, exist_ok=True)
-    e = dict(os.environ, SIGNOFF_DIR=d)
-    p = subprocess.run([sys.executable, "-m", "notar.bench", "--mode", "detector"],
-                       cwd=env.root, env=e, capture_output=True, text=True)
-    with open(os.path.join(d, "detector.log"), "w") as f:
-        f.write(p.stdout + p.stderr)
-    if p.returncode != 0:
-        raise ExtractError("the detector bench failed (exit %d; %s/detector.log)" % (p.returncode, d))
-    return parse_figures(p.stdout, DETECTOR_NAMES, "detector bench"), "python3 -m notar.bench --mode detector"
+            return parse_figures(f.read(), DETECTOR_NAMES, path), "file %s (a test input)" % path
+    deck = os.path.join(env.root, DETECTOR_DECK)
+    if not os.path.exists(deck):
+        raise ExtractError("the detector block bench %s is not in this tree" % DETECTOR_DECK)
+    with open(deck) as f:
+        title, body = f.read().split("\n", 1)
+    p = os.path.join(env.dir, "model_det_blocks.sp")
+    with open(p, "w") as f:
+        f.write(title + "\n.include %s\n.include %s\n" % (env.header, env.netlist) + body)
+    log = spice.run(p, env.dir)
+    return parse_figures(log, DETECTOR_NAMES, DETECTOR_DECK), DETECTOR_DECK
 
 
 # ------------------------------------------------------------------ the parameters of one condition
