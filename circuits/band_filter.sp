@@ -1,0 +1,73 @@
+* band_filter -- the two bands of NOTAR's band-energy detector: RC high-pass and low-pass taps of
+* the CTLE output
+*
+* What it is: the first stage of the boost detector. It splits the CTLE output (the slicer inputs)
+* into a high band (above about 4 GHz, where the boost acts) and a low band (below about 0.3 GHz,
+* which the boost leaves alone), each differential, for one rectifier each. Passive, no supply.
+* Topology: a common-mode tap cm (Rcm from each input; the differential signal cancels there);
+* high band: series Chp from each input to hpp / hpn, Rhp from each to cm, and Cdh from each to vss
+* (with the rectifier's gate and the wire it sets the pass gain as a capacitive divider);
+* low band: series Rlp from each input to lpp / lpn and Clp from each to vss.
+*   high band: H = g_hp s tau_h / (1 + s tau_h), tau_h = Rhp (Chp + Cdh + Cpar), g_hp = Chp / (Chp + Cdh + Cpar)
+*   low band:  H = g_lp / (1 + s tau_l),        tau_l = Rlp (Clp + Cpar),       g_lp = 1
+*   (Cpar: the rectifier's input and the wire, about 0.45 fF a side.)
+*
+* Pins
+* | pin | dir | domain | level / swing                                                             |
+* |-----|-----|--------|---------------------------------------------------------------------------|
+* | inp | in  | analog | CTLE outp: CM vdd - 0.152 V x res_scale (0.548 / 0.492 / 0.605 V tt/ss/ff),  |
+* |     |     |        | up to +-200 mV diff                                                        |
+* | inn | in  | analog | CTLE outn, as inp                                                          |
+* | hpp | out | analog | high band, DC at the input CM (through Rhp from cm), about 40..70 mV rms diff |
+* | hpn | out | analog | as hpp                                                                     |
+* | lpp | out | analog | low band, DC equal to inp's (no DC current flows), about 30..35 mV rms diff   |
+* | lpn | out | analog | as lpp                                                                     |
+* | vss | sup |        | 0 V                                                                        |
+*
+* Bias: none; no DC current flows but through Rcm when the two inputs differ at DC.
+* Expected node voltages (tt / ss / ff): cm, hpp, hpn, lpp, lpn at the CTLE output CM,
+* 0.548 / 0.492 / 0.605 V (the rectifiers draw no gate current).
+*
+* Choice of the bands and weights (scripts: notar/det_bands.py; docs/interfaces.md, "Boost
+* detector"): the CTLE output of PRBS7 PAM4 through the channel, per boost code, from the ac of
+* driver, channel and lane, gives each band's mean square through first-order filters. With the
+* high band at 4.2 GHz and the low band at 0.3 GHz the ratio R = <hp^2> / <lp^2> rises by 18 to
+* 34 % a code near the middle codes, and R at the code of the largest calculated eye is about 3.3
+* at tt (code 4) and ss (code 3). The balance g_hp^2 R = g_lp^2 is put there: g_hp = 1/sqrt(3.25)
+* = 0.555 with g_lp = 1. At best -2 the low band's weighted square then exceeds the high band's by
+* about 35..45 %, at best +2 it falls short by about as much; the detector's offset budget (sum of
+* the rectifiers', integrator's and comparator's, referred to the rectifier outputs) is the
+* smaller of those differences times k <lp^2>, as docs/interfaces.md states.
+*
+* Load on the CTLE outputs (a side): DC 50 kohm to cm; at 5 GHz the high band (Rhp + 1/(s Chp),
+* about 19 kohm), the low band (Rlp, 40 kohm) and Rcm (50 kohm) in parallel, about 11 kohm, i.e.
+* 4 % of the CTLE's 480 ohm output (0.4 dB less gain at 5 GHz); 2.1 fF of Chp at low frequency,
+* 0.15 fF of wire.
+.subckt band_filter inp inn hpp hpn lpp lpn vss
+* Common-mode tap: 50 kohm a side (100 kohm across the CTLE outputs, 0.1 dB of DC gain) gives the
+* high band its DC level at the CTLE common mode, the level the low band also carries.
+Rcmp inp cm {50k*res_scale}
+Rcmn inn cm {50k*res_scale}
+* High band: Rhp 10 kohm and 3.8 fF in all (4.2 GHz). Chp 2.1 fF of it in series sets the pass
+* gain to 0.555 (the weight); Cdh 1.25 fF plus the rectifier's gate and wire (about 0.45 fF) is the
+* rest. 10 kohm keeps the capacitors well above the parasitics and the branch near 19 kohm at 5 GHz.
+Chpp inp hpp {2.1f*cap_scale}
+Chpn inn hpn {2.1f*cap_scale}
+Rhpp hpp cm {10k*res_scale}
+Rhpn hpn cm {10k*res_scale}
+Cdhp hpp vss {1.25f*cap_scale}
+Cdhn hpn vss {1.25f*cap_scale}
+* Low band: 40 kohm and 13 fF (with 0.45 fF of gate and wire, 0.30 GHz): well below the 1.3 GHz
+* zero of the highest boost code, so the low band hardly moves with the code; 40 kohm keeps the
+* branch off the CTLE's output.
+Rlpp inp lpp {40k*res_scale}
+Rlpn inn lpn {40k*res_scale}
+Clpp lpp vss {13f*cap_scale}
+Clpn lpn vss {13f*cap_scale}
+* Wire loads
+Cw_cm cm vss {cwire}
+Cw_hpp hpp vss {cwire}
+Cw_hpn hpn vss {cwire}
+Cw_lpp lpp vss {cwire}
+Cw_lpn lpn vss {cwire}
+.ends band_filter
