@@ -3,8 +3,11 @@
 
 SHELL := /bin/bash
 VENV := build/venv
-PY := $(if $(wildcard $(VENV)/bin/python3),$(VENV)/bin/python3,python3)
+PY := $(VENV)/bin/python3
+# The venv's python3 first on PATH, also for the benches that signoff starts.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
+# Made by setup; targets that run Python depend on it, so each works alone on a fresh clone.
+VENV_DONE := $(VENV)/.installed
 BENCH ?= lane
 CORNER ?= tt
 CONFIG := signoff/notar.toml
@@ -19,35 +22,40 @@ help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
 
 setup: ## install the Python packages the benches and tests import (build/venv)
+	rm -f $(VENV_DONE)
+	$(MAKE) --no-print-directory $(VENV_DONE)
+
+$(VENV_DONE): requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python3 -m pip install --quiet --upgrade pip
 	$(VENV)/bin/python3 -m pip install --quiet -r requirements.txt
+	touch $@
 
-test: ## run the measurement and generator tests (pytest)
+test: $(VENV_DONE) ## run the measurement and generator tests (pytest); sets up build/venv if missing
 	$(PY) -m pytest -q tests
 
-build: channel ## build everything that is generated from source, and check it against the committed copies
+build: $(VENV_DONE) channel ## build everything that is generated from source, and check it against the committed copies
 	$(PY) benches/slicer_dc_gen.py --check
 
-channel: ## regenerate the channel netlist and its loss plot from channel/fit_channel.py; fail if the committed netlist differs
+channel: $(VENV_DONE) ## regenerate the channel netlist and its loss plot from channel/fit_channel.py; fail if the committed netlist differs
 	mkdir -p build/channel
 	$(PY) channel/fit_channel.py --out build/channel/channel.sp --plot build/channel/channel_loss_vs_frequency.png
 	diff -q build/channel/channel.sp channel/channel.sp
 
-channel-check: ## ac loss at 5 GHz and the pulse response against the inverse FFT of S21
+channel-check: $(VENV_DONE) ## ac loss at 5 GHz and the pulse response against the inverse FFT of S21
 	$(PY) benches/channel_pulse.py --netlist channel/channel.sp --workdir build/channel/pulse
 
-sim: ## one bench at one corner through signoff: make sim BENCH=ctle CORNER=ss
+sim: $(VENV_DONE) ## one bench at one corner through signoff: make sim BENCH=ctle CORNER=ss
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-lane: ## the main job: the transistor lane at the typical corner; prints errors, writes the eye plot
+lane: $(VENV_DONE) ## the main job: the transistor lane at the typical corner; prints errors, writes the eye plot; sets up build/venv if missing
 	signoff sim $(CONFIG) lane --corner tt
 	cp build/signoff/notar.sim.lane/spec/lane/tt/slicer_input_eye_vs_time_tt.png $(PLOTS)/
 
-signoff: ## the whole sign-off run, as CI runs it
+signoff: $(VENV_DONE) ## the whole sign-off run, as CI runs it
 	signoff run $(CONFIG)
 
-sweep: ## longer than CI: the block benches at every corner (corners at once); results, failures too, in docs/sweeps/blocks.txt
+sweep: $(VENV_DONE) ## longer than CI: the block benches at every corner (corners at once); results, failures too, in docs/sweeps/blocks.txt
 	mkdir -p docs/sweeps build/signoff
 	for b in ctle slicer_dc demux8 channel_ac; do for c in tt ss ff; do \
 	  ( signoff sim $(CONFIG) $$b --corner $$c --out build/signoff/sweep_$${b}_$$c \
@@ -65,7 +73,7 @@ sweep-report: ## write docs/sweeps/blocks.txt from the last make sweep's run fol
 	      | sed -E 's/ *= */ = /' || echo "FAILED: no figures printed"; done; done; } > docs/sweeps/blocks.txt
 	cat docs/sweeps/blocks.txt
 
-table: ## regenerate the README and datasheet results tables from the last sign-off run
+table: $(VENV_DONE) ## regenerate the README and datasheet results tables from the last sign-off run
 	$(PY) scripts/results_table.py build/signoff/notar/spec/table.md
 
 clean: ## remove build outputs

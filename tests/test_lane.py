@@ -239,3 +239,17 @@ def test_cpu_per_bit():
         lanerun.cpu_per_bit(float("nan"), 10)
     with pytest.raises(ValueError):
         lanerun.cpu_per_bit(-1.0, 10)
+
+
+def test_delay_channel_case_is_current():
+    """tests/cases/channel_delay_1n2.sp is what tests/cases/delay_channel.py writes from
+    channel/channel.sp (no ngspice): the project's channel behind 1.2 ns lossless lines."""
+    import os
+    import subprocess
+    import sys
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    done = subprocess.run([sys.executable, os.path.join(root, "tests", "cases", "delay_channel.py"),
+                           "--check"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    text = open(os.path.join(root, "tests", "cases", "channel_delay_1n2.sp")).read()
+    assert "Tp inp vss dp vss Z0=50 TD=1.2n" in text and ".subckt channel_project" in text
