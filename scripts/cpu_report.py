@@ -116,7 +116,8 @@ def report(folder, total_path=None):
     if not rs:
         lines.append("  no bench runs recorded")
     for b in sorted(per):
-        lines.append("bench %s: %s over %d runs" % (b, hours(sum(per[b])), len(per[b])))
+        n = len(per[b])
+        lines.append("bench %s: %s over %d run%s" % (b, hours(sum(per[b])), n, "" if n == 1 else "s"))
     printed = sum(sum(v) for v in per.values())
     silent = sorted({b for b, p, log, cpu in rs if cpu is None})
     lines.append("sum of the benches' printed CPU: %s, %.0f %% of the budget" % (hours(printed), 100 * printed / BUDGET_S))

@@ -41,7 +41,7 @@ def test_sums_each_bench_and_all(tmp_path):
     total.write_text(json.dumps({"cpu_s": 4500.0}))
     text = "\n".join(cr.report(f, str(total)))
     assert "bench lane: 3802 s (1.06 CPU h) over 2 runs" in text
-    assert "bench detector: 300 s (0.08 CPU h) over 1 runs" in text
+    assert "bench detector: 300 s (0.08 CPU h) over 1 run" in text
     assert "sum of the benches' printed CPU: 4102 s (1.14 CPU h), 38 % of the budget" in text
     assert "benches that print no CPU time: ctle" in text
     assert "whole run, signoff and every process it waited for: 4500 s (1.25 CPU h), 42 % " in text

@@ -75,15 +75,20 @@ model or a layout; 'symbols' is simulated / compared at the corner of the worst 
 
 ## Run it
 
-Set up and run the main job, the whole transistor lane at the typical corner (prints the
-symbol errors and the eyes, and writes `docs/plots/slicer_input_eye_vs_time_tt.png`; about
-half an hour, with the doubled-wire-load variant beside it):
+Run the main job, the whole transistor lane at the typical corner (prints the symbol
+errors and the eyes, and writes `docs/plots/slicer_input_eye_vs_time_tt.png`; about half an
+hour, with the doubled-wire-load variant beside it):
 
-    make setup lane
+    make lane
 
-Pass the tests (measurements, PRBS source, ngspice reader, channel check):
+Pass the tests (measurements, PRBS source, ngspice reader, channel check, bench entry):
 
     make test
+
+Each sets up the Python packages in `build/venv` first when they are missing (`make setup`
+installs them again). The lane is one mode of the bench entry `python3 -m notar.bench
+--mode lane` (signoff runs it; `--help` lists its options, among them `--symbols` for a
+shorter run and `--channel` for another channel netlist).
 
 `make` lists every target; `make sim BENCH=ctle CORNER=ss` runs one bench at one corner,
 `make signoff` the whole sign-off as CI runs it, `make table` rewrites the table above from
@@ -97,7 +102,10 @@ locked rows (`signoff/notar.limits.toml`, a copy of the locked file). Only a run
 line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on
 the pending list, `signoff/pending`, which CI prints: the rows not met yet, and the cells and
 faults of the specification not built yet. `.ci/run` installs what the project uses, runs
-`make test`, builds from source, runs `signoff run` on each configuration in `signoff/`, and
+`make test`, builds from source, runs `signoff run` on each configuration in `signoff/`,
+prints the CPU time of each bench's runs (the `bench_cpu_s` line that each mode of
+`notar.bench` prints; a deck bench prints none), their sum and the whole run's CPU time
+against the budget of 3 CPU hours (`scripts/cpu_report.py`; printed, not a gate), and
 prints the pending list. The run named above the results took 31 minutes on 8 cores, most of
 it the four whole-lane transients (tt, ss, ff, and ss with wire loads doubled), which run at
 once and cost about 28 CPU minutes each; that is just over the aim of 30 minutes.
