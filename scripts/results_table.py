@@ -224,6 +224,8 @@ LANE_FIGURES = [
     ("energy_pj_per_bit", "energy, all groups of the row", "pJ/bit"),
     ("energy_bias_pj_per_bit", "energy, bias and termination tap (not in the row)", "pJ/bit"),
     ("lane_cpu_s", "CPU time of the lane's ngspice runs", "s"),
+    ("lane_cpu_s_per_bit", "CPU time of the lane's ngspice runs per bit simulated", "s/bit"),
+    ("symbols_in_flight", "symbols in flight through the channel to the slicers", "symbols"),
 ]
 
 
