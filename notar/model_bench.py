@@ -164,12 +164,19 @@ def logic_training(env, params, channel, best, log):
     m = re.search(r"info\s+a_nominal: boost (\d+)\s+thr hi/mid/lo (\d+)/(\d+)/(\d+)", p.stdout)
     if not m:
         raise RuntimeError("the logic's bench printed no trained codes for a_nominal")
+    st = re.search(r"info\s+a_nominal: training (ended|did NOT end) .*? done (\d+) fail (\d+) "
+                   r"fail_phase (\d+) fail_cause (\d+)", p.stdout)
+    if not st:
+        raise RuntimeError("the logic's bench printed no training status for a_nominal")
     f = figures(p.stdout)
-    if "failures" in f:
-        log("logic bench on this corner's model: failures = %d, cases = %d"
-            % (f["failures"], f.get("cases", -1)))
+    if "failures" not in f or "cases" not in f:
+        raise RuntimeError("the logic's bench printed no failures or cases")
+    log("logic bench on this corner's model: failures = %d, cases = %d"
+        % (f["failures"], f["cases"]))
     return {"boost": int(m.group(1)), "hi": int(m.group(2)), "mid": int(m.group(3)),
-            "lo": int(m.group(4))}
+            "lo": int(m.group(4)), "done": int(st.group(2)) if st.group(1) == "ended" else 0,
+            "fail_phase": int(st.group(4)), "fail_cause": int(st.group(5)),
+            "logic_failures": int(f["failures"])}
 
 
 COMMITTED = "model/params_tt.txt"
@@ -244,6 +251,13 @@ def main(env, args):
                 lib.lib.notar_model_close(h)
         else:
             codes = logic_training(env, params, channel, best, env.note)
+        if "done" in codes:
+            env.say("training_done", codes["done"], "%d")
+            env.say("training_fail_phase", codes["fail_phase"], "%d")
+            env.say("training_fail_cause", codes["fail_cause"], "%d")
+            env.say("logic_bench_failures", codes["logic_failures"], "%d")
+            if not codes["done"]:
+                env.note("training did not end DONE: the codes below are the logic's safe codes")
         env.say("trained_boost_code", codes["boost"], "%d")
         for s in ("hi", "mid", "lo"):
             env.say("trained_thr_%s_code" % s, codes[s], "%d")
