@@ -209,6 +209,31 @@ int main(int argc, char** argv) {
         check(c1.decide(0.0005) == 0 && c1.decide(0.0015) == 1 && Comparator{-0.001}.decide(-0.0005) == 1,
               "comparator_offset_is_switching_point");
     }
+    // ---- supply and temperature ramp: linear between the ends, over ramp_symbols
+    {
+        std::string t = base_params(0.0, 25e-12, 0.3);
+        size_t i = t.find("dac_step_mv_per_c = 0");
+        t.replace(i, std::string("dac_step_mv_per_c = 0").size(), "dac_step_mv_per_c = 0.001");
+        i = t.find("slicer_offset_mv_per_v = 0");
+        t.replace(i, std::string("slicer_offset_mv_per_v = 0").size(), "slicer_offset_mv_per_v = 100");
+        Params P = Params::parse(t, "ramp");
+        double a = Slicer::threshold_mv(127, P, Conditions{0.0, 0.0}, 0);
+        double b = Slicer::threshold_mv(127, P, Conditions{0.0175, 100.0}, 0);
+        // step 2 - 0.025 mV at 0 C, 2 + 0.075 at 100 C; offset +1.75 mV at +17.5 mV
+        check(std::fabs(a - 63.5 * 1.975) < 1e-9 && std::fabs(b - (63.5 * 2.075 + 1.75)) < 1e-9,
+              "ramped_parameters_linear", std::to_string(a) + " " + std::to_string(b));
+        Lane lane(P, flat_channel(), 1);
+        lane.set("ramp_symbols", 81920);
+        lane.set("vdd_ramp_mv", 35);
+        lane.set("temp_ramp_c", 100);
+        lane.word(0, 64, 64, 64, 0, 1);
+        Conditions c0 = lane.conditions();
+        for (int w = 0; w < 81920 / 8; ++w) lane.word(0, 64, 64, 64, 0, 1);
+        Conditions c1 = lane.conditions();
+        check(std::fabs(c0.temp_c - 0.0) < 1e-9 && std::fabs(c0.dvdd_v + 0.0175) < 1e-12 &&
+                  c1.temp_c > 94.0 && c1.dvdd_v > 0.0155,
+              "ramp_ends", std::to_string(c0.temp_c) + " " + std::to_string(c1.temp_c));
+    }
     // ---- params
     {
         bool threw = false;

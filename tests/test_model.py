@@ -29,7 +29,7 @@ def test_closed_form_cases_pass(model_run):
     "flat_eyes_166mV", "flat_decisions", "pole_pulse", "rectifier_sine_kA2_over_2",
     "integrator_step_leak", "integrator_reset", "dac_law_2k_minus_127", "detector_sign",
     "params_missing_name", "params_garbled_value", "lane_missing_detector_name", "dpi_open_error",
-    "comparator_offset_is_switching_point"])
+    "comparator_offset_is_switching_point", "ramped_parameters_linear", "ramp_ends"])
 def test_each_case_ran_and_passed(model_run, name):
     assert ("ok " + name) in model_run.stdout.splitlines()
 
