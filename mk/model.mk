@@ -37,7 +37,7 @@ model-params-tt: model ## regenerate model/params_tt.txt and model/channel_s21.t
 	  { echo 'include = "signoff/notar.toml"'; echo 'name = "model_dev"'; echo '[[bench]]'; \
 	    echo 'name = "model_dev"'; \
 	    echo 'command = "python3 -m notar.bench --mode model --reference-training --detector-figures $(DETECTOR_FIGURES)"'; \
-	    echo 'cell = ["rx_pad", "rx_term", "rx_bias", "ctle", "os_short", "thr_dac", "slicer", "dff", "clk_buf"]'; \
+	    echo 'cell = ["rx_pad", "rx_term", "rx_bias", "ctle", "os_short", "thr_dac", "slicer", "dff", "clk_buf", "band_filter", "rectifier", "integrator", "det_cmp"]'; \
 	    echo 'minutes = 30'; } > build/model/model_dev.toml; \
 	  signoff sim build/model/model_dev.toml model_dev --corner tt --out $(MODEL_RUN) && \
 	  cp $(MODEL_RUN)/spec/model_dev/tt/params.txt model/params_tt.txt && \
