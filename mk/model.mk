@@ -31,21 +31,23 @@ build/model/test_model: model/test_model.cpp build/model/libnotar_model.a
 # input, which the file's header then names) through a configuration written under build/.
 DETECTOR_FIGURES ?=
 MODEL_RUN := build/sim/model_params_tt
+# A missed row does not stop the copy; a failed extraction leaves no params.txt to copy.
 model-params-tt: model ## regenerate model/params_tt.txt and model/channel_s21.txt from the model bench at tt
 	@mkdir -p build/model
+	rm -rf $(MODEL_RUN)
 	@if [ -n "$(DETECTOR_FIGURES)" ]; then \
 	  { echo 'include = "signoff/notar.toml"'; echo 'name = "model_dev"'; echo '[[bench]]'; \
 	    echo 'name = "model_dev"'; \
 	    echo 'command = "python3 -m notar.bench --mode model --reference-training --detector-figures $(DETECTOR_FIGURES)"'; \
 	    echo 'cell = ["rx_pad", "rx_term", "rx_bias", "ctle", "os_short", "thr_dac", "slicer", "dff", "clk_buf", "band_filter", "rectifier", "integrator", "det_cmp"]'; \
 	    echo 'minutes = 30'; } > build/model/model_dev.toml; \
-	  signoff sim build/model/model_dev.toml model_dev --corner tt --out $(MODEL_RUN) && \
-	  cp $(MODEL_RUN)/spec/model_dev/tt/params.txt model/params_tt.txt && \
-	  cp $(MODEL_RUN)/spec/model_dev/tt/channel_s21.txt model/channel_s21.txt; \
+	  signoff sim build/model/model_dev.toml model_dev --corner tt --out $(MODEL_RUN); \
+	  r=$(MODEL_RUN)/spec/model_dev/tt; \
 	else \
-	  signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN) && \
-	  cp $(MODEL_RUN)/spec/model/tt/params.txt model/params_tt.txt && \
-	  cp $(MODEL_RUN)/spec/model/tt/channel_s21.txt model/channel_s21.txt; \
-	fi
+	  signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN); \
+	  r=$(MODEL_RUN)/spec/model/tt; \
+	fi; \
+	test -f $$r/params.txt && test -f $$r/channel_s21.txt && \
+	  cp $$r/params.txt model/params_tt.txt && cp $$r/channel_s21.txt model/channel_s21.txt
 
 .PHONY: model-params-tt
