@@ -252,4 +252,5 @@ def test_delay_channel_case_is_current():
                            "--check"], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     text = open(os.path.join(root, "tests", "cases", "channel_delay_1n2.sp")).read()
-    assert "Tp inp vss dp vss Z0=50 TD=1.2n" in text and ".subckt channel_project" in text
+    assert "L1 in out 200p" in text and "C1 out vss 80f" in text and ".subckt channel_project" in text
+    assert text.count(" delay_section\n") == 300 + 1     # 300 instances and the .ends

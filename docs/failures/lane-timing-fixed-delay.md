@@ -1,7 +1,7 @@
 # Lane: the timing run and the eye window assumed a short channel
 
 - Symptom: with a channel of 1.2 ns more delay (tests/cases/channel_delay_1n2.sp, the
-  project's channel behind a lossless 50 ohm section), the lane bench would stop after its
+  project's channel behind a lossless 50 ohm ladder), the lane bench would stop after its
   16-symbol timing run with "the slicers' outputs did not switch: no clock-to-q delay"; past
   that, its eye measurement would find "no delay in the search range correlates with the
   sent symbols", and the alignment would compare too few symbols.
@@ -18,3 +18,8 @@
   at the end. The project's channel (4 in flight) keeps the counts it had. Tests:
   tests/test_lane.py (plans of 350 ps and 1.55 ns, windows inside the run, a late wave's
   eyes and clock-to-q found); the lane_delay bench runs the lane through the longer channel.
+- Also met: the case's first form, ngspice's lossless line (T element) for the added
+  section, stopped the lane's whole transient at 1.58 ns, just after the signal's arrival,
+  with "Timestep too small" (its breakpoints, at each source corner delayed by the line);
+  the timing run before it had passed. An L-C ladder of 300 sections of 4 ps (80 GHz
+  cutoff) replaced it, as the project's channel is itself a ladder.
