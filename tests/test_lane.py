@@ -254,3 +254,10 @@ def test_delay_channel_case_is_current():
     text = open(os.path.join(root, "tests", "cases", "channel_delay_1n2.sp")).read()
     assert "L1 in out 200p" in text and "C1 out vss 80f" in text and ".subckt channel_project" in text
     assert text.count(" delay_section\n") == 300 + 1     # 300 instances and the .ends
+
+
+def test_decode_demux_refuses_a_run_with_no_whole_word_after_settling():
+    syms = pam4_symbols(40)
+    d = _words(syms, 130e-12, 0.7, 2.0e-9)
+    with pytest.raises(ValueError):
+        lanerun.decode_demux(d, 0.7, 1.6e-9, 1.9e-9)

@@ -109,3 +109,12 @@ def test_garbled_table_fails(tmp_path):
     (tmp_path / "notar" / "spec" / "table.md").write_text("no table\n")
     with pytest.raises(SystemExit):
         rt.build(run, "x")
+
+
+def test_garbled_figures_file_fails(tmp_path):
+    run = make_run(tmp_path, [(ABOUT["lane_prbs"], "0", "symbols", "tt", "met")],
+                   [("lane_prbs", "tt", 0, "symbols", "schematic")],
+                   {("lane", "tt"): {"symbols_simulated": 186, "symbols_compared": 137}})
+    (tmp_path / "notar" / "spec" / "lane" / "tt" / "lane_figures.json").write_text("{symbols: 186")
+    with pytest.raises(ValueError):
+        rt.build(run, "x")
