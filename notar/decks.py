@@ -106,21 +106,43 @@ def lane_ports():
     return ports
 
 
+# Bench edges are placed on a grid of 10 fs: ngspice stops with "Timestep too small" when
+# two sources' breakpoints fall a fraction of a femtosecond apart (a clock's fall and its
+# complement's rise, each rounded on its own), and merges those that coincide.
+GRID_S = 1e-14
+
+
+def on_grid(t):
+    """Number of grid steps of GRID_S nearest t (s)."""
+    return int(round(t / GRID_S))
+
+
+def grid_ps(n):
+    """A count of grid steps, in ps as a deck writes it (exact: two decimals)."""
+    return "%.2fp" % (n / 100.0)
+
+
 def clock_sources(timing, vdd):
     """0..vdd square waves, 15 ps (20-80 %) edges (25 ps full ramps), behind 50 ohm; each
-    clock but ck10 with its complement (suffix b)."""
-    ramp = driver.RAMP
+    clock but ck10 with its complement (suffix b). Every edge lies on the 10 fs grid, and a
+    complement's edges on its clock's own."""
+    ramp = on_grid(driver.RAMP)
     L = []
     for name, (period, t_rise) in timing["clocks"].items():
-        for suffix, t0 in (("", t_rise), ("b", t_rise + period / 2)):
+        per = on_grid(period)
+        if per % 2 or per <= 2 * ramp:
+            raise ValueError("clock %s: period %g s is not an even count of grid steps above "
+                             "two edges" % (name, period))
+        # PULSE(v1 v2 td tr tf pw per): rise centred on t_rise
+        td = (on_grid(t_rise) - ramp // 2) % per
+        pw = per // 2 - ramp
+        for suffix, d in (("", td), ("b", (td + per // 2) % per)):
             if name == "ck10" and suffix:
                 continue
             node = name + suffix
-            # PULSE(v1 v2 td tr tf pw per): rise centred on t0
-            td = (t0 - ramp / 2) % period
-            pw = period / 2 - ramp
-            L.append("V%s %s_s 0 PULSE(0 %g %gp %gp %gp %gp %gp)" % (
-                node, node, vdd, td * 1e12, ramp * 1e12, ramp * 1e12, pw * 1e12, period * 1e12))
+            L.append("V%s %s_s 0 PULSE(0 %g %s %s %s %s %s)" % (
+                node, node, vdd, grid_ps(d), grid_ps(ramp), grid_ps(ramp), grid_ps(pw),
+                grid_ps(per)))
             L.append("R%s %s_s %s 50" % (node, node, node))
     return L
 

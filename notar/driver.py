@@ -35,7 +35,9 @@ def pwl_points(symbols, scale):
 
 
 def _pwl(name, node, pts, cm, ac=None):
-    pairs = ["%.4gp %.6g" % (t * 1e12, cm + v) for t, v in pts]
+    # knot times to 10 fs, exactly (k UI +- RAMP/2): four significant digits, as this once
+    # wrote, moved the edges by up to 5 ps past 10 ns, and 1 ps quantisation from 1 ns
+    pairs = ["%.2fp %.6g" % (round(t * 1e14) / 100.0, cm + v) for t, v in pts]
     rows = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
     acs = " ac %g" % ac if ac is not None else ""
     return "%s %s 0%s PWL(\n+ %s )" % (name, node, acs, "\n+ ".join(rows))

@@ -261,3 +261,49 @@ def test_decode_demux_refuses_a_run_with_no_whole_word_after_settling():
     d = _words(syms, 130e-12, 0.7, 2.0e-9)
     with pytest.raises(ValueError):
         lanerun.decode_demux(d, 0.7, 1.6e-9, 1.9e-9)
+
+
+def _pulses(lines):
+    import re
+    out = {}
+    for ln in lines:
+        m = re.match(r"V(\S+) \S+ 0 PULSE\(0 \S+ (\S+)p (\S+)p (\S+)p (\S+)p (\S+)p\)", ln)
+        if m:
+            out[m.group(1)] = [m.group(k) for k in range(2, 7)]
+    return out
+
+
+def test_clock_edges_lie_on_the_grid_and_complements_meet_exactly():
+    """Buffer delays with many digits (as measured): every PULSE time is written with two
+    decimals in ps, and a complement's rise is its clock's fall to the digit (the case that
+    stopped ngspice: 105.447p against 5.44685p, 0.15 fs apart)."""
+    buf = {c: (20 + 0.123456789 * k) * 1e-12 for k, c in enumerate(decks.CLOCKS)}
+    tm = decks.clock_timing(1466.0234567e-12, buf, 24.0497123e-12)
+    p = _pulses(decks.clock_sources(tm, 0.7))
+    assert sorted(p) == sorted(decks.CLOCKS)
+    for name, (td, tr, tf, pw, per) in p.items():
+        for x in (td, tr, tf, pw, per):
+            assert len(x.split(".")[1]) == 2
+        assert (tr, tf) == ("25.00", "25.00")
+        assert float(pw) == pytest.approx(float(per) / 2 - 25.0, abs=1e-9)
+    for c in ("ck5", "ck2g5", "ck1g25"):
+        td, per = float(p[c][0]), float(p[c][4])
+        tdb = float(p[c + "b"][0])
+        assert ("%.2f" % ((td + per / 2) % per)) == p[c + "b"][0]
+        assert abs(tdb - td) == pytest.approx(per / 2, abs=1e-9)
+    # the rise is still centred on the wanted instant, to the grid
+    t10 = tm["clocks"]["ck10"][1]
+    assert (float(p["ck10"][0]) + 12.5) * 1e-12 == pytest.approx(t10 % UI, abs=0.006e-12)
+
+
+def test_driver_knots_are_exact_past_10_ns():
+    """Knot times k UI +- 12.5 ps written to the 10 fs digit at every length (not four
+    significant digits: 10012.5 ps was 1.001e+04p, a 22 ps edge)."""
+    import re
+    net = driver.netlist(pam4_symbols(170))
+    vtxp = net[net.index("Vtxp"):net.index("Vtxn")]
+    times = [float(x) for x in re.findall(r"(\d+\.\d\d)p", vtxp)]
+    assert len(times) == 2 + 2 * 169
+    assert "10012.50p" in net and "16912.50p" in net and "e+04p" not in net
+    edges = [b - a for a, b in zip(times[1::2], times[2::2])]
+    assert len(edges) == 169 and all(e == pytest.approx(25.0, abs=1e-9) for e in edges)
