@@ -6,8 +6,10 @@ follows a channel's delay; it is a test case, not the product's channel.
 
 The section is an L-C ladder of 300 sections of 4 ps (L = 200 pH, C = 80 fF: 50 ohm; Bragg
 cutoff 1/(pi sqrt(LC)) = 80 GHz, above the 15 ps edges' content), as the project's channel
-is a ladder. ngspice's lossless line (T element) was tried first: its breakpoints stopped
-the lane's transient with "Timestep too small" just after the signal's arrival.
+is a ladder. ngspice's lossless line (T element) was tried first; that lane transient
+stopped with "Timestep too small" at 1.58 ns, at a time when the bench's clock edges still
+fell fractions of a femtosecond apart (docs/failures/lane-breakpoints-apart.md), so which
+of the two caused it was not settled; the line was not tried again.
 
 usage: python3 tests/cases/delay_channel.py [--check]
 """

@@ -19,7 +19,8 @@
   tests/test_lane.py (plans of 350 ps and 1.55 ns, windows inside the run, a late wave's
   eyes and clock-to-q found); the lane_delay bench runs the lane through the longer channel.
 - Also met: the case's first form, ngspice's lossless line (T element) for the added
-  section, stopped the lane's whole transient at 1.58 ns, just after the signal's arrival,
-  with "Timestep too small" (its breakpoints, at each source corner delayed by the line);
-  the timing run before it had passed. An L-C ladder of 300 sections of 4 ps (80 GHz
-  cutoff) replaced it, as the project's channel is itself a ladder.
+  section, stopped the lane's whole transient at 1.58 ns with "Timestep too small"; the
+  bench's clock edges then still fell fractions of a femtosecond apart, the cause of the
+  second stop (docs/failures/lane-breakpoints-apart.md), so the line may not be to blame.
+  The case is now an L-C ladder of 300 sections of 4 ps (80 GHz cutoff), as the project's
+  channel is itself a ladder.
