@@ -74,7 +74,7 @@ sweep-report: ## write docs/sweeps/blocks.txt from the last make sweep's run fol
 	cat docs/sweeps/blocks.txt
 
 table: $(VENV_DONE) ## regenerate the README and datasheet results tables from the last sign-off run
-	$(PY) scripts/results_table.py build/signoff/notar/spec/table.md
+	$(PY) scripts/results_table.py build/signoff/notar
 
 clean: ## remove build outputs
 	rm -rf build/signoff build/channel
