@@ -21,7 +21,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 def main(argv):
     # --rtl DIR: another copy of rtl/ (the tests plant a defect in one)
     rtl_dir = argv[argv.index("--rtl") + 1] if "--rtl" in argv else os.path.join(ROOT, "rtl")
-    out = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "reset")
+    out = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "reset"))
     os.makedirs(out, exist_ok=True)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
