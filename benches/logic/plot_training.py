@@ -42,9 +42,10 @@ def main(argv):
         if case not in rows or not rows[case]:
             raise ValueError("%s: case %s has no rows" % (argv[1], case))
         rr = rows[case]
-        # up to the first line of a final phase (done, failed); the checks after it hold the codes
+        # up to the first line of a final phase (done, failed) and the pins' change a word clock
+        # later (notar_core registers its outputs); the checks after it hold the codes
         end = next((i for i, r in enumerate(rr) if int(r["phase"]) in (5, 6)), len(rr) - 1)
-        rr = rr[:end + 1]
+        rr = [r for i, r in enumerate(rr) if i <= end or r["time_ns"] <= rr[end]["time_ns"] + 20.0]
         t0 = rr[0]["time_ns"]
         t = [(r["time_ns"] - t0) / 1000.0 for r in rr]
         t_end = t[-1] + 0.1 * (t[-1] - t[0] + 1e-3)
