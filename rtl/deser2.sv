@@ -19,10 +19,9 @@ module deser2 (
 
     logic [23:0] early_q;  // word captured on the falling edge (the earlier of the pair)
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) early_q <= 24'd0;
-        else        early_q <= din;
-    end
+    // no reset: a data flop, loaded on every falling edge (also during reset), so that no
+    // half-cycle recovery path runs from the reset tree to a falling-edge flop
+    always_ff @(negedge clk) early_q <= din;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) therm <= 48'd0;

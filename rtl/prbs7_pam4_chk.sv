@@ -9,7 +9,8 @@
 // a symbol counts as an error when either of its bits differs from the generator's. A locked word
 // with more than LOSS_ERRS wrong symbols drops the lock (the checker re-acquires).
 // sym_cnt counts the symbols compared while locked, err_cnt the wrong ones; both saturate at
-// 2^32 - 1 and are cleared by clear. Latency: one clk cycle.
+// 2^32 - 1 and are cleared by clear. A word's comparison reaches the counters and the lock one
+// clk cycle later (pipelined); a word compared while locked counts even if the lock then drops.
 `default_nettype none
 
 module prbs7_pam4_chk #(
@@ -34,6 +35,8 @@ module prbs7_pam4_chk #(
     logic [38:0] r;         // generator: r[6:0] = ref_hist, r[38:7] its next 32 bits
     logic        mism_any;  // a wrong self-synchronised prediction in this word
     logic [4:0]  nerr;      // wrong symbols against the generator in this word
+    logic [4:0]  nerr_q;    // nerr of the last word (the counters take it one clock later)
+    logic        cmp_q;     // the last word was compared while locked
 
     // the generator's next 32 bits after the 7 in h (h[6] the newest), with h below them
     function automatic logic [38:0] gen32(input logic [6:0] h);
@@ -65,7 +68,11 @@ module prbs7_pam4_chk #(
             locked   <= 1'b0;
             sym_cnt  <= 32'd0;
             err_cnt  <= 32'd0;
+            nerr_q   <= 5'd0;
+            cmp_q    <= 1'b0;
         end else begin
+            nerr_q <= nerr;
+            cmp_q  <= locked;
             hist <= s[31:25];
             if (!locked) begin
                 // all zeros obeys the recursion too (a dead input): it never counts as clean
@@ -78,15 +85,15 @@ module prbs7_pam4_chk #(
                 end
             end else begin
                 ref_hist <= r[38:32];
-                if (nerr > 5'(LOSS_ERRS)) locked <= 1'b0;
+                if (cmp_q && nerr_q > 5'(LOSS_ERRS)) locked <= 1'b0;
             end
             if (clear) begin
                 sym_cnt <= 32'd0;
                 err_cnt <= 32'd0;
-            end else if (locked) begin
+            end else if (cmp_q) begin
                 if (sym_cnt <= 32'hFFFF_FFEF) sym_cnt <= sym_cnt + 32'd16;
                 else                          sym_cnt <= 32'hFFFF_FFFF;
-                if (err_cnt <= 32'hFFFF_FFEF) err_cnt <= err_cnt + 32'(nerr);
+                if (err_cnt <= 32'hFFFF_FFEF) err_cnt <= err_cnt + 32'(nerr_q);
                 else                          err_cnt <= 32'hFFFF_FFFF;
             end
         end

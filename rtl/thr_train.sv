@@ -3,7 +3,8 @@
 // A step sets the codes under test, waits lat word clocks (codes reach the DACs, and the
 // decisions made with them reach this block through the demux and deser2), ignores settle
 // decisions, then counts each slicer's ones over the next n decisions (decisions are the 16
-// symbols of a word clock, counted exactly, not rounded to whole words).
+// symbols of a word clock, counted exactly, not rounded to whole words; the count is pipelined:
+// a word clock's window bits are counted, then added one clock later).
 // Offset cancel (start_os; the sequencer holds os_en = 1), all three slicers at once:
 //   code = 0; for b = 6 downto 0: try code | (1 << b), count ones over N_OS; keep the bit if
 //   ones > N_OS/2. Then count at k and at k+1 (k+1 only if k < 127) and keep the code whose count
@@ -47,29 +48,30 @@ module thr_train (
     output logic       bad         // the last search ended at the DAC's end (see above); reset 0
 );
 
-    typedef enum logic [2:0] {S_IDLE, S_SET, S_WAIT, S_COUNT, S_DECIDE, S_FIN} state_t;
+    typedef enum logic [3:0] {S_IDLE, S_SET, S_WAIT, S_COUNT, S_DRAIN1, S_DRAIN2, S_DECIDE,
+                              S_FIN1, S_FIN2, S_FIN3} state_t;
     state_t state;
 
     logic        mode_thr;          // 0 offset cancel, 1 threshold training
     logic [3:0]  step;              // 0..6 SAR bits 6..0; 7, 8: counts at k, k+1 (offset cancel)
     logic [3:0]  wcnt;              // wait counter
-    logic [12:0] d;                 // decisions seen in this step's window so far
+    logic [7:0]  skip;              // decisions still to ignore in this step
+    logic [11:0] rem;               // decisions still to count in this step
+    logic [15:0] mask_q;            // stage 1: the window's bits of a word clock
+    logic [47:0] bits_q;            // stage 1: that word clock's decisions {hi, mid, lo}
+    logic        v1;                // stage 1 holds a word clock to count
+    logic [4:0]  pc_hi, pc_mid, pc_lo;         // stage 2: ones among the window's bits
+    logic        pc_valid;          // stage 2 holds counts not yet added (stage 3: ones_*)
     logic [11:0] ones_hi, ones_mid, ones_lo;   // ones counted in this step
     logic [11:0] ck_hi, ck_mid, ck_lo;         // counts at k (offset cancel, step 7)
     logic [6:0]  res_hi, res_mid, res_lo;      // SAR results
+    logic [6:0]  ax_hi, ax_lo;                 // |med - off| (2/3 rule, first stage)
+    logic        neg_hi, neg_lo;               // med < off
+    logic [6:0]  q_hi, q_lo;                   // round(2/3 |med - off|) (second stage)
 
-    // ---- window of counted decisions within this word clock
-    logic [11:0] n_cur;
-    logic [12:0] w_start, w_end;
+    // ---- decisions of this word clock that fall in the step's window: skip first, then count
+    logic [4:0]  lo_i, take, hi_i;
     logic [15:0] mask;
-    logic [4:0]  c_hi, c_mid, c_lo;
-
-    function automatic logic [4:0] clamp16(input logic [12:0] a, input logic [12:0] b);
-        // a - b limited to 0..16
-        if (a <= b)              return 5'd0;
-        else if (a - b >= 13'd16) return 5'd16;
-        else                     return 5'(a - b);
-    endfunction
 
     function automatic logic [4:0] popcnt16(input logic [15:0] v);
         logic [4:0] c;
@@ -79,16 +81,12 @@ module thr_train (
     endfunction
 
     always_comb begin
-        logic [4:0] lo_i, hi_i;
-        n_cur   = mode_thr ? n_thr : n_os;
-        w_start = {5'd0, settle};
-        w_end   = {5'd0, settle} + {1'b0, n_cur};
-        lo_i    = clamp16(w_start, d);
-        hi_i    = clamp16(w_end, d);
+        logic [4:0] avail;
+        lo_i  = (skip >= 8'd16) ? 5'd16 : skip[4:0];
+        avail = 5'd16 - lo_i;
+        take  = (rem >= {7'd0, avail}) ? avail : rem[4:0];
+        hi_i  = lo_i + take;
         for (int i = 0; i < 16; i++) mask[i] = (5'(i) >= lo_i) && (5'(i) < hi_i);
-        c_hi  = popcnt16(hi  & mask);
-        c_mid = popcnt16(mid & mask);
-        c_lo  = popcnt16(lo  & mask);
     end
 
     // ---- keep-bit decisions
@@ -114,16 +112,16 @@ module thr_train (
         else return k;
     endfunction
 
-    // ---- 2/3 rule: off + round(2/3 * (med - off)), half away from zero, clamped 0..127
-    function automatic logic [6:0] two_thirds(input logic [6:0] off, input logic [6:0] med);
-        logic signed [9:0] x, q, t;
-        logic        [9:0] ax;
-        x  = $signed({3'b000, med}) - $signed({3'b000, off});
-        ax = (x < 0) ? 10'(-x) : 10'(x);
-        // 2|x|/3 never has a fraction of exactly 1/2, so rounding is floor((2|x| + 1) / 3)
-        q  = $signed((10'd2 * ax + 10'd1) / 10'd3);
-        if (x < 0) q = -q;
-        t  = $signed({3'b000, off}) + q;
+    // ---- 2/3 rule, three stages: |x| = |med - off|; q = round(2|x|/3); off +- q clamped 0..127.
+    // 2|x|/3 never has a fraction of exactly 1/2, so q = floor((2|x| + 1) / 3), taken as
+    // ((2|x| + 1) * 683) >> 11, exact for 2|x| + 1 <= 255 (683/2048 exceeds 1/3 by under 1/6000).
+    function automatic logic [6:0] round_two_thirds(input logic [6:0] ax);
+        return 7'(({10'd0, ax, 1'b1} * 18'd683) >> 11);
+    endfunction
+
+    function automatic logic [6:0] apply_q(input logic [6:0] off, input logic neg, input logic [6:0] q);
+        logic signed [8:0] t;
+        t = neg ? $signed({2'b00, off}) - $signed({2'b00, q}) : $signed({2'b00, off}) + $signed({2'b00, q});
         if (t < 0)        return 7'd0;
         else if (t > 127) return 7'd127;
         else              return t[6:0];
@@ -139,10 +137,19 @@ module thr_train (
             mode_thr <= 1'b0;
             step     <= 4'd0;
             wcnt     <= 4'd0;
-            d        <= 13'd0;
+            skip     <= 8'd0;
+            rem      <= 12'd0;
+            mask_q   <= 16'd0;
+            bits_q   <= 48'd0;
+            v1       <= 1'b0;
+            pc_hi    <= 5'd0;  pc_mid   <= 5'd0;  pc_lo   <= 5'd0;
+            pc_valid <= 1'b0;
             ones_hi  <= 12'd0; ones_mid <= 12'd0; ones_lo <= 12'd0;
             ck_hi    <= 12'd0; ck_mid   <= 12'd0; ck_lo   <= 12'd0;
             res_hi   <= 7'd0;  res_mid  <= 7'd0;  res_lo  <= 7'd0;
+            ax_hi    <= 7'd0;  ax_lo    <= 7'd0;
+            neg_hi   <= 1'b0;  neg_lo   <= 1'b0;
+            q_hi     <= 7'd0;  q_lo     <= 7'd0;
             code_hi  <= 7'd64; code_mid <= 7'd64; code_lo <= 7'd64;
             off_hi   <= 7'd64; off_mid  <= 7'd64; off_lo  <= 7'd64;
             med_hi   <= 7'd64; med_lo   <= 7'd64;
@@ -191,19 +198,40 @@ module thr_train (
                     end
                     S_WAIT: begin
                         if (wcnt == 4'd0) begin
-                            d       <= 13'd0;
-                            ones_hi <= 12'd0; ones_mid <= 12'd0; ones_lo <= 12'd0;
-                            state   <= S_COUNT;
+                            skip     <= settle;
+                            rem      <= mode_thr ? n_thr : n_os;
+                            v1       <= 1'b0;
+                            pc_valid <= 1'b0;
+                            ones_hi  <= 12'd0; ones_mid <= 12'd0; ones_lo <= 12'd0;
+                            state    <= S_COUNT;
                         end else begin
                             wcnt <= wcnt - 4'd1;
                         end
                     end
-                    S_COUNT: begin
-                        ones_hi  <= ones_hi  + {7'd0, c_hi};
-                        ones_mid <= ones_mid + {7'd0, c_mid};
-                        ones_lo  <= ones_lo  + {7'd0, c_lo};
-                        d        <= d + 13'd16;
-                        if (d + 13'd16 >= w_end) state <= S_DECIDE;
+                    // counting pipeline: stage 1 takes a word clock's decisions and its window
+                    // mask, stage 2 counts the ones in the window, stage 3 adds them up
+                    S_COUNT, S_DRAIN1, S_DRAIN2: begin
+                        mask_q   <= mask;
+                        bits_q   <= {hi, mid, lo};
+                        v1       <= (state == S_COUNT);
+                        pc_hi    <= popcnt16(bits_q[47:32] & mask_q);
+                        pc_mid   <= popcnt16(bits_q[31:16] & mask_q);
+                        pc_lo    <= popcnt16(bits_q[15:0]  & mask_q);
+                        pc_valid <= v1;
+                        if (pc_valid) begin
+                            ones_hi  <= ones_hi  + {7'd0, pc_hi};
+                            ones_mid <= ones_mid + {7'd0, pc_mid};
+                            ones_lo  <= ones_lo  + {7'd0, pc_lo};
+                        end
+                        if (state == S_COUNT) begin
+                            skip <= skip - {3'd0, lo_i};
+                            rem  <= rem  - {7'd0, take};
+                            if (rem == {7'd0, take}) state <= S_DRAIN1;
+                        end else if (state == S_DRAIN1) begin
+                            state <= S_DRAIN2;
+                        end else begin
+                            state <= S_DECIDE;
+                        end
                     end
                     S_DECIDE: begin
                         state <= S_SET;
@@ -219,36 +247,51 @@ module thr_train (
                                 off_hi  <= pick(res_hi,  ck_hi,  ones_hi,  n_os);
                                 off_mid <= pick(res_mid, ck_mid, ones_mid, n_os);
                                 off_lo  <= pick(res_lo,  ck_lo,  ones_lo,  n_os);
-                                state   <= S_FIN;
+                                state   <= S_FIN1;
                             end
                         end else begin
                             if (keep_thr_hi) res_hi <= res_hi | bitmask(step);
                             if (keep_thr_lo) res_lo <= res_lo | bitmask(step);
-                            if (step == 4'd6) state <= S_FIN;
+                            if (step == 4'd6) state <= S_FIN1;
                         end
                     end
-                    S_FIN: begin
-                        // results of the search are registered by now
+                    S_FIN1: begin
                         if (!mode_thr) begin
-                            bad     <= (off_hi  == 7'd0) || (off_hi  == 7'd127) ||
-                                       (off_mid == 7'd0) || (off_mid == 7'd127) ||
-                                       (off_lo  == 7'd0) || (off_lo  == 7'd127);
-                            code_hi <= off_hi; code_mid <= off_mid; code_lo <= off_lo;
+                            // offset cancel ends: codes at the offsets
+                            bad      <= (off_hi  == 7'd0) || (off_hi  == 7'd127) ||
+                                        (off_mid == 7'd0) || (off_mid == 7'd127) ||
+                                        (off_lo  == 7'd0) || (off_lo  == 7'd127);
+                            code_hi  <= off_hi; code_mid <= off_mid; code_lo <= off_lo;
+                            done     <= 1'b1;
+                            busy     <= 1'b0;
+                            state    <= S_IDLE;
                         end else begin
-                            med_hi  <= res_hi;
-                            med_lo  <= res_lo;
-                            thr_hi  <= two_thirds(off_hi, res_hi);
-                            thr_mid <= off_mid;
-                            thr_lo  <= two_thirds(off_lo, res_lo);
-                            bad     <= (res_hi == 7'd127) || (res_lo == 7'd0) ||
-                                       (res_hi <= off_hi) || (res_lo >= off_lo);
-                            code_hi <= two_thirds(off_hi, res_hi);
-                            code_mid <= off_mid;
-                            code_lo <= two_thirds(off_lo, res_lo);
+                            med_hi <= res_hi;
+                            med_lo <= res_lo;
+                            neg_hi <= res_hi < off_hi;
+                            neg_lo <= res_lo < off_lo;
+                            ax_hi  <= (res_hi < off_hi) ? off_hi - res_hi : res_hi - off_hi;
+                            ax_lo  <= (res_lo < off_lo) ? off_lo - res_lo : res_lo - off_lo;
+                            state  <= S_FIN2;
                         end
-                        done  <= 1'b1;
-                        busy  <= 1'b0;
-                        state <= S_IDLE;
+                    end
+                    S_FIN2: begin
+                        q_hi  <= round_two_thirds(ax_hi);
+                        q_lo  <= round_two_thirds(ax_lo);
+                        state <= S_FIN3;
+                    end
+                    S_FIN3: begin
+                        thr_hi   <= apply_q(off_hi, neg_hi, q_hi);
+                        thr_mid  <= off_mid;
+                        thr_lo   <= apply_q(off_lo, neg_lo, q_lo);
+                        code_hi  <= apply_q(off_hi, neg_hi, q_hi);
+                        code_mid <= off_mid;
+                        code_lo  <= apply_q(off_lo, neg_lo, q_lo);
+                        bad      <= (med_hi == 7'd127) || (med_lo == 7'd0) ||
+                                    (med_hi <= off_hi) || (med_lo >= off_lo);
+                        done     <= 1'b1;
+                        busy     <= 1'b0;
+                        state    <= S_IDLE;
                     end
                     default: state <= S_IDLE;
                 endcase
