@@ -58,7 +58,7 @@ module notar_core (
     logic [7:0]  settle;
     logic [3:0]  lat, db, n_rev, rst_cyc;
     logic [15:0] int_cyc, to_os, to_boost, to_thr;
-    logic [23:0] status;
+    logic [26:0] status;
     logic [31:0] codes, prbs_sym, prbs_err;
     logic [31:0] bub_cnt;
 
@@ -130,7 +130,7 @@ module notar_core (
         end
     end
 
-    assign status = {bl_votes, 2'd0, tt_busy, bl_pushed, det_q_s, locked, fail_cause, fail_phase, fail, done, phase};
+    assign status = {bl_boost, bl_votes, 2'd0, tt_busy, bl_pushed, det_q_s, locked, fail_cause, fail_phase, fail, done, phase};
     assign codes  = {1'b0, thr_lo, 1'b0, thr_mid, 1'b0, thr_hi, 4'd0, os_en, boost};
 
     regs u_regs (

@@ -13,6 +13,7 @@
 //  0x08  OVR_VAL   [2:0] boost (0)  [3] os_en (0)  [14:8] thr_hi (64)  [22:16] thr_mid (64)  [30:24] thr_lo (64)
 //  0x0C  STATUS    RO [2:0] phase  [3] done  [4] fail  [7:5] fail_phase  [9:8] fail_cause
 //                  [10] prbs locked  [11] det_q (synchronised)  [12] boost pushed at a rail  [13] thr_train busy  [23:16] boost votes
+//                  [26:24] boost code the loop reached (kept after a failure, while the pins hold 0)
 //  0x10  CODES     RO the codes driven: [2:0] boost  [3] os_en  [14:8] thr_hi  [22:16] thr_mid  [30:24] thr_lo
 //  0x14  OFFSETS   RO [6:0] off_hi  [14:8] off_mid  [22:16] off_lo
 //  0x18  MEDIANS   RO [6:0] med_hi  [14:8] med_lo
@@ -62,7 +63,7 @@ module regs (
     output logic [15:0] to_boost,    // reset 1024
     output logic [15:0] to_thr,      // reset 1024
     // read-only inputs
-    input  wire  [23:0] status,      // STATUS[23:0] as above
+    input  wire  [26:0] status,      // STATUS[26:0] as above
     input  wire  [31:0] codes,       // CODES
     input  wire  [22:0] offsets,     // OFFSETS[22:0]
     input  wire  [14:0] medians,     // MEDIANS[14:0]
@@ -89,7 +90,7 @@ module regs (
             6'h00: rdata = {29'd0, 1'b0, auto_start, 1'b0};
             6'h01: rdata = {27'd0, ovr_en};
             6'h02: rdata = {1'b0, ovr_lo, 1'b0, ovr_mid, 1'b0, ovr_hi, 4'd0, ovr_os_en, ovr_boost};
-            6'h03: rdata = {8'd0, status};
+            6'h03: rdata = {5'd0, status};
             6'h04: rdata = codes;
             6'h05: rdata = {9'd0, offsets};
             6'h06: rdata = {17'd0, medians};

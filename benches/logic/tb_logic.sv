@@ -201,9 +201,9 @@ module tb_logic;
                 break;
             end
         end
-        $display("info  %s: training %0s after %0d word clocks (%0d symbols), status 0x%08h: phase %0d done %0d fail %0d fail_phase %0d fail_cause %0d pushed %0d votes %0d",
+        $display("info  %s: training %0s after %0d word clocks (%0d symbols), status 0x%08h: phase %0d done %0d fail %0d fail_phase %0d fail_cause %0d pushed %0d votes %0d loop boost %0d",
                  case_name, ended ? "ended" : "did NOT end", cyc, cyc * 16, st, st[2:0], st[3],
-                 st[4], st[7:5], st[9:8], st[12], st[23:16]);
+                 st[4], st[7:5], st[9:8], st[12], st[23:16], st[26:24]);
     endtask
 
     // round half away from zero of 2/3 * x, x an integer (PLAN: the 2/3 rule)
