@@ -88,3 +88,37 @@ def test_checker_does_not_lock_on_a_stream_that_is_no_prbs7(tmp_path):
     rx, fig = run(tmp_path, levels)
     assert fig["locked"] == 0
     assert fig["prbs_sym"] == 0
+
+
+def lint(rtl_dir):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is needed")
+    return subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "notar_core"]
+                          + sorted(glob.glob(os.path.join(str(rtl_dir), "*.sv"))),
+                          capture_output=True, text=True)
+
+
+def test_rtl_lints_clean():
+    p = lint(os.path.join(ROOT, "rtl"))
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert "%Warning" not in p.stdout + p.stderr
+
+
+def test_lint_catches_a_planted_warning(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(os.path.join(ROOT, "rtl"), rtl)
+    f = rtl / "deser2.sv"
+    f.write_text(f.read_text().replace("    logic [23:0] early_q;", "    logic [23:0] early_q;\n    logic spare;"))
+    p = lint(rtl)
+    assert p.returncode != 0
+    assert "UNUSED" in p.stdout + p.stderr
+
+
+def test_rtl_synthesises_in_yosys_without_latches():
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys is needed")
+    files = " ".join(sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv"))))
+    p = subprocess.run(["yosys", "-q", "-p", "read_slang %s --top notar_core; synth -top notar_core; "
+                        "select -assert-none t:$dlatch* t:$_DLATCH_* t:$sr t:$_SR_*; stat" % files],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
