@@ -27,7 +27,7 @@ NOTAR detector blocks: band_filter ac, rectifier, integrator and det_cmp transie
 *   band filter: |H|^2 of a first-order high-pass obeys 1/|H|^2 = (1 + fc^2/f^2)/g^2, so two
 *     frequencies (1 and 10 GHz) give g and fc; for the low-pass 1/|H|^2 = (1 + f^2/fc^2)/g^2
 *     (30 MHz and 1 GHz). H is the output difference over the difference at the block's inputs.
-*   rectifier: mean of out over 6..12 ns with the tone against the copy with none; <vd^2> is the
+*   rectifier: mean of out over 4..8 ns with the tone against the copy with none; <vd^2> is the
 *     mean square of the difference at the rectifier's own pins over the same window.
 *   integrator: rst falls at 1 ns; the output difference d at 1 + T and 1 + 2T (T = 4 ns) of the
 *     driven copy, less that of the undriven copy, gives exp(-T/tau) = d2/d1 - 1 and the gain;
@@ -103,19 +103,19 @@ Rick ick 0 50
 Xic iop ion ick icq icqb vdd 0 det_cmp
 Xic0 i0p i0n ick ic0q ic0qb vdd 0 det_cmp
 
-* ---- det_cmp: ramps of -6 mV to +6 mV (up) and +6 to -6 mV (down) over 40 ns, CM 0.45 V,
+* ---- det_cmp: ramps of -4 mV to +4 mV (up) and +4 to -4 mV (down) over 18 ns, CM vdd - 0.25 V,
 * through 50 kohm with 200 fF a side; ck 1 GHz, 0..vdd, 25 ps ramps (15 ps 20-80 %), behind 50 ohm
 .param ccm = {vdd - 0.25*res_scale}
-Vcup_p scup_p 0 PWL(0 {ccm - 0.003} 2n {ccm - 0.003} 42n {ccm + 0.003})
-Vcup_n scup_n 0 PWL(0 {ccm + 0.003} 2n {ccm + 0.003} 42n {ccm - 0.003})
+Vcup_p scup_p 0 PWL(0 {ccm - 0.002} 2n {ccm - 0.002} 20n {ccm + 0.002})
+Vcup_n scup_n 0 PWL(0 {ccm + 0.002} 2n {ccm + 0.002} 20n {ccm - 0.002})
 Rcup_p scup_p cup_p 50k
 Rcup_n scup_n cup_n 50k
 Ccup_p cup_p 0 {200f*cap_scale}
 Ccup_n cup_n 0 {200f*cap_scale}
 Xcup cup_p cup_n cck cupq cupqb vdd 0 det_cmp
 Ccupq cupq 0 1f
-Vcdn_p scdn_p 0 PWL(0 {ccm + 0.003} 2n {ccm + 0.003} 42n {ccm - 0.003})
-Vcdn_n scdn_n 0 PWL(0 {ccm - 0.003} 2n {ccm - 0.003} 42n {ccm + 0.003})
+Vcdn_p scdn_p 0 PWL(0 {ccm + 0.002} 2n {ccm + 0.002} 20n {ccm - 0.002})
+Vcdn_n scdn_n 0 PWL(0 {ccm - 0.002} 2n {ccm - 0.002} 20n {ccm + 0.002})
 Rcdn_p scdn_p cdn_p 50k
 Rcdn_n scdn_n cdn_n 50k
 Ccdn_p cdn_p 0 {200f*cap_scale}
@@ -158,7 +158,7 @@ set s_hpg = "$&bf_hp_gain"
 set s_hpf = "$&bf_hp_corner_hz"
 set s_lpg = "$&bf_lp_gain"
 set s_lpf = "$&bf_lp_corner_hz"
-tran 1p 43n 0 2p
+tran 1p 21n 0 2p
 * rectifier
 let d1 = (v(r1p) - v(r1n))^2
 let d5 = (v(r5p) - v(r5n))^2
@@ -170,11 +170,11 @@ let ms5 = 1e99
 let o1 = 1e99
 let o5 = 1e99
 let o0 = 1e99
-meas tran ms1 avg d1 from=6n to=12n
-meas tran ms5 avg d5 from=6n to=12n
-meas tran o1 avg vr1 from=6n to=12n
-meas tran o5 avg vr5 from=6n to=12n
-meas tran o0 avg vr0 from=6n to=12n
+meas tran ms1 avg d1 from=4n to=8n
+meas tran ms5 avg d5 from=4n to=8n
+meas tran o1 avg vr1 from=4n to=8n
+meas tran o5 avg vr5 from=4n to=8n
+meas tran o0 avg vr0 from=4n to=8n
 * integrator
 let dio = v(iop) - v(ion)
 let di0 = v(i0p) - v(i0n)
@@ -238,7 +238,7 @@ let qu_prev = 0
 let qd_prev = 1
 let nup = 0
 let ndn = 0
-while k < 42
+while k < 20
   let ick = floor((k*1e-9 + 0.5e-9)/1e-12 + 0.5)
   let iq = floor((k*1e-9 + 0.95e-9)/1e-12 + 0.5)
   let ucur = cu[ick]

@@ -38,9 +38,10 @@ RLp vdd outp {50k*res_scale}
 RLn vdd outn {50k*res_scale}
 Cip outp vss {200f*cap_scale}
 Cin outn vss {200f*cap_scale}
-* Clear: 8 slvt fins, gate at vdd, 0.2 V or more of Vgs at every corner: a few kohm across
-* 200 fF, so the difference clears within a few hundred ps.
-Nrst outp rst outn vss nmos_slvt l=20n nfin=8
+* Clear: 32 slvt fins, gate at vdd, 0.2 V or more of Vgs at every corner: under 2 kohm across
+* 200 fF, so the difference clears within a few hundred ps and holds under a tenth of the
+* pair's drive while rst is high (8 fins left 0.8 mV of a 4 mV input at tt).
+Nrst outp rst outn vss nmos_slvt l=20n nfin=32
 * Wire loads
 Cw_s s vss {cwire}
 Cw_outp outp vss {cwire}

@@ -1,18 +1,19 @@
 * rx_lane: the whole NOTAR receiver slice from the differential pads to the 24 demux outputs
 *
 * What it is: the level above the leaf blocks (not a sign-off cell; decks .include it after
-* the cells and circuits/demux8.sp). It holds no device of its own beyond the tie-low of
-* det_q and the supply sense sources; every analog block is the transistor circuit of its
-* own file.
+* the cells and circuits/demux8.sp). It holds no device of its own beyond the supply sense
+* sources; every analog block is the transistor circuit of its own file.
 * Topology:
 *   padp/padn -> rx_pad (each side) -> rx_term (100 ohm to vtt) -> ctle (boost code b2:0)
 *   ctle outp/outn -> os_short (offset cancel, en = os_en) and the three slicers
 *   thr_dac (hi, mid, lo codes) -> thp/thn of each slicer
 *   slicer q -> demux8 (1:8, 1.25 GHz words) -> hi_q0..7, mid_q0..7, lo_q0..7
 *   ck10, ck5/ck5b, ck2g5/ck2g5b, ck1g25/ck1g25b -> one clk_buf each -> slicers and demuxes
-*   iref -> rx_bias -> vbn (CTLE tails, DAC units), vtt (termination tap)
-* The band-energy detector (band_filter, rectifier, integrator, det_cmp) is not built yet:
-* det_ck and det_rst end at this level, and det_q is held low by one NMOS.
+*   iref -> rx_bias -> vbn (CTLE tails, DAC units, detector), vtt (termination tap)
+*   ctle outp/outn -> band_filter -> high band -> rectifier -+
+*                                 -> low band  -> rectifier -+-> integrator (inp: low band,
+*      inn: high band; cleared by det_rst) -> det_cmp (at det_ck) -> det_q
+*   det_ck and det_rst come from the logic straight to the integrator and det_cmp.
 *
 * Pins
 * | name                 | dir | domain            | level |
@@ -25,8 +26,8 @@
 * | b0, b1, b2           | in  | static CMOS       | boost code, b0 least significant |
 * | hi_d0..6 etc.        | in  | static CMOS       | threshold DAC codes, d0 least significant |
 * | os_en                | in  | static CMOS       | 1 shorts the CTLE outputs (offset cancel) |
-* | det_ck, det_rst      | in  | CMOS              | detector clock and reset (detector not built) |
-* | det_q                | out | CMOS              | detector sign; held at 0 until the detector is built |
+* | det_ck, det_rst      | in  | CMOS              | detector clock (decides at each rise) and clear (1 clears) |
+* | det_q                | out | CMOS              | detector sign: 1 = more boost, 0 = less, held between det_ck rises |
 * | hi_q0..7 etc.        | out | 1.25 Gb/s CMOS    | slicer decisions, q0 earliest of each word |
 * | iref                 | in  | bias              | 20 uA pushed in by the bench |
 * | vdd, vss             | supply |                | 0.665 .. 0.735 V, 0 V |
@@ -34,7 +35,8 @@
 * Supplies: each group that the energy row counts has its own rail, fed from vdd through a
 * zero-volt sense source, so that the bench reads each group's current:
 *   vs_ctle (CTLE), vs_slc (slicers), vs_dac (threshold DACs), vs_dmx (demux),
-*   vs_ck (clock buffers), vs_bias (rx_bias, os_short, the det_q tie: not in the energy row).
+*   vs_ck (clock buffers), vs_det (band-energy detector: rectifiers, integrator, det_cmp),
+*   vs_bias (rx_bias, os_short: not in the energy row).
 * The sense sources are in series with the supply only, never in a signal path.
 * Nets of this level are the outputs of the blocks, which carry their own wire loads.
 
@@ -55,6 +57,7 @@ Vs_dac vdd vdd_dac 0
 Vs_dmx vdd vdd_dmx 0
 Vs_ck vdd vdd_ck 0
 Vs_bias vdd vdd_bias 0
+Vs_det vdd vdd_det 0
 
 * front end
 Xpadp padp vdd_bias vss rx_pad
@@ -87,6 +90,10 @@ Xdmx_mid mid_q ck5_i ck5b_i ck2g5_i ck2g5b_i ck1g25_i ck1g25b_i
 Xdmx_lo lo_q ck5_i ck5b_i ck2g5_i ck2g5b_i ck1g25_i ck1g25b_i
 + lo_q0 lo_q1 lo_q2 lo_q3 lo_q4 lo_q5 lo_q6 lo_q7 vdd_dmx vss demux8
 
-* det_q: held low (one nmos_rvt fin, gate at vdd) until the detector drives it
-Ntie_det det_q vdd_bias vss vss nmos_rvt l=20n nfin=1
+* band-energy detector on the CTLE outputs (the band filter has no supply)
+Xbf outp outn hpp hpn lpp lpn vss band_filter
+Xrect_hp hpp hpn rect_hp vbn vdd_det vss rectifier
+Xrect_lp lpp lpn rect_lp vbn vdd_det vss rectifier
+Xint rect_lp rect_hp int_p int_n det_rst vbn vdd_det vss integrator
+Xdet_cmp int_p int_n det_ck det_q det_qb vdd_det vss det_cmp
 .ends rx_lane

@@ -14,9 +14,9 @@ from . import driver, spice
 UI = driver.UI
 F_NYQ = 5e9
 # What each energy group's sense source inside rx_lane is called.
-GROUPS = ["ctle", "slc", "dac", "dmx", "ck"]
+GROUPS = ["ctle", "slc", "dac", "dmx", "ck", "det"]
 GROUP_NAMES = {"ctle": "CTLE", "slc": "slicers", "dac": "threshold DACs", "dmx": "demux",
-               "ck": "clock buffers"}
+               "ck": "clock buffers", "det": "detector"}
 BIAS_SOURCE = "bias"
 SLICERS = ["hi", "mid", "lo"]
 CLOCKS = ["ck10", "ck5", "ck5b", "ck2g5", "ck2g5b", "ck1g25", "ck1g25b"]

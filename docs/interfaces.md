@@ -48,3 +48,77 @@ The stretch row doubles `cwire` to 0.3 fF at the slow corner.
   changes a clock-to-q delay after each `ck10` rise and stays for one unit interval (100 ps).
 - `ck5`/`ck5b` (5 GHz), `ck2g5`/`ck2g5b`, `ck1g25`/`ck1g25b`: the demux's phases, as its file
   states (first stage samples mid-bit; each slower clock toggles at a falling edge of the one above).
+
+## Boost detector (band-energy balance)
+
+What the band-energy detector reads, and what its figures mean (blocks: `band_filter`,
+`rectifier` x 2, `integrator`, `det_cmp`, hung on the CTLE outputs inside `rx_lane` on their
+own supply sense source `vs_det`).
+
+- Sign: `det_q` = 1 asks for more boost (the low band's weighted mean square exceeds the high
+  band's: the CTLE output is under-equalised), 0 for less. `det_rst` = 1 clears the
+  integrator's output difference (level-sensitive); `det_cmp` decides at each rising edge of
+  `det_ck` and holds `det_q` until the next. Both come from the logic as CMOS levels.
+- Levels: band outputs at the CTLE output common mode (0.49..0.61 V); rectifier outputs
+  `out0` about 0.35 V at tt with a few mV of signal; integrator outputs vdd - 0.25 V x
+  res_scale (0.45 / 0.38 / 0.52 V tt / ss / ff), comparator input the same.
+- Supply: 30 uA at tt (two rectifiers and the integrator, 10 uA each from `vbn`; the
+  comparator is dynamic), 21 uW, about 0.001 pJ/bit at 20 Gb/s.
+- Load on the CTLE outputs: about 11 kohm a side at 5 GHz (0.4 dB of the CTLE's gain there),
+  50 kohm at DC, 2.1 fF of series capacitance.
+
+Model (figures of the block bench `det_blocks`, printed under these names by
+`python3 -m notar.bench --mode detector`, and read by the C++ model):
+
+    high band  H = bf_hp_gain (s/w) / (1 + s/w),  w = 2 pi bf_hp_corner_hz
+    low band   H = bf_lp_gain / (1 + s/w),        w = 2 pi bf_lp_corner_hz
+    rectifier  out - rect_out0_v = rect_k_v_per_v2 <(inp - inn)^2>   (mean over about 1 ns)
+    integrator d(outp - outn)/dt = int_gain_per_s ((inp - inn) + int_offset_v) - (outp - outn)/int_tau_s
+               (inp: the low band's rectifier, inn: the high band's)
+    det_cmp    det_q = 1 when outp - outn > cmp_offset_v at the rise of det_ck
+
+Choice of the bands and the weight (notar/det_bands.py; rerun it with
+`python3 -m notar.det_bands RUNDIR ... --best CODE ...` on the ac files that the lane or the
+detector bench writes, `boost_ac_<code>.txt`, after the CTLE changes):
+1. Each code's transfer H_k(f) from the driver to the CTLE output is the ac of driver,
+   channel, pads, termination and CTLE with its whole load (the detector bench's first step).
+2. The CTLE output's spectrum for the bench's pattern is the line spectrum of one PRBS7 PAM4
+   period (127 symbols, lines every 78.7 MHz, the symbols' DFT repeated every 10 GHz times
+   the pulse and edge shape) times |H_k|^2; for random PAM4 it is the continuous
+   2 var UI sinc^2(f UI) sinc^2(f t_edge) |H_k|^2. Each band's mean square is that spectrum
+   through the first-order band.
+3. With unit pass gains the ratio R_k = <hp^2> / <lp^2> rises with the code. Bands at
+   4.39 GHz (high) and 0.30 GHz (low) give, at tt (detector bench, ac with the detector on the
+   CTLE): R = 1.14, 1.43, 1.89, 2.44, 3.02, 3.57, 4.09, 4.54 for codes 0..7 (PRBS7; random
+   PAM4 0.94 .. 3.83), a rise of 11 to 32 % a code (18 to 29 % for codes 2..6); a lower low
+   band or a higher high band changed these by a few points only.
+4. The balance g_lp^2 <lp^2> = g_hp^2 <hp^2> falls at R = (g_lp / g_hp)^2. It is set at the
+   geometric mean of R at each corner's best code (tt code 4, ss code 3 by the lane's
+   calculation: R = 3.10 and 2.84 with the design's first ac), so g_hp / g_lp = 0.58
+   (g_lp = 1: a plain RC; g_hp: Chp / (Chp + Cdh + the rectifier's gate)). The detector bench
+   prints where the balance crosses (balance_code: 3.95 at tt) and the weighted balance of
+   every code.
+
+Offset budget. The weighted balance at the rectifier outputs, k (g_lp^2 <lp^2> - g_hp^2
+<hp^2>), is at tt +0.75 mV at best - 2 (code 2), +0.38 mV at best - 1, -0.44 mV at best + 1
+and -0.85 mV at best + 2 (code 6). The pattern within one period and the integrator's leak
+move the integrated result by about 0.2 mV of that (notar/det_bands.py predict_decision over
+seven start phases). So the detector's whole offset, referred to the rectifier outputs, must
+stay below about 0.5 mV for the best +-2 cases (0.2 mV for +-1): the rectifiers' out0
+difference plus the integrator's input offset plus the comparator's offset divided by the
+integrator's gain over the window (int_gain_per_s x int_tau_s x (1 - exp(-12.7 ns /
+int_tau_s)), about 4.7 at tt). The nominal circuit is symmetric: the block bench prints
+int_offset_v and cmp_offset_v below 1 nV at tt. Random mismatch at ASAP7's 15 mV / sqrt(nfin)
+threshold sigma would give about 7.5 mV (two rectifiers' followers, 4 fins each), 7.5 mV
+(integrator pair, 8 fins) and 1.3 mV (comparator, 6 mV over 4.7): about 11 mV sigma, twenty
+times the budget. No row runs the detector under mismatch; to hold its sign under mismatch it
+needs an offset cancel (the logic swapping the bands between the two rectifiers and the
+integrator's inputs on alternate windows, so that the offsets cancel in the pair of
+decisions) or devices some 400 times larger. Neither is built.
+
+Bench `detector` (`python3 -m notar.bench --mode detector`): the block figures; the best code
+(until the model's eyes are wired in: the lane's ac design calculation on the bench's own ac,
+marked best_code_source = 1); the band table; then a transient at best - 2 and best + 2 with
+det_rst high to 3 ns and det_ck rising one PRBS7 period (12.7 ns) later and 0.8 ns after that.
+sign_errors counts the cases where a decision differs from "more boost below the best, less
+above".
