@@ -21,7 +21,7 @@ NOTAR detector blocks: band_filter ac, rectifier, integrator and det_cmp transie
 *   integrator: driven by two rectifiers (their 50 kohm outputs), one of them with a DC
 *     difference on its input so that inp - inn is a few mV; loaded by det_cmp (ck low).
 *   det_cmp: a slow differential ramp through 50 kohm a side with 200 fF to vss a side (the
-*     integrator's output), up in one copy and down in the other, clocked at 1 GHz through
+*     integrator's output), up in one copy and down in the other, clocked at 2 GHz through
 *     50 ohm with 15 ps edges; q loaded by 1 fF (a register pin).
 * How the figures are taken:
 *   band filter: |H|^2 of a first-order high-pass obeys 1/|H|^2 = (1 + fc^2/f^2)/g^2, so two
@@ -103,26 +103,27 @@ Rick ick 0 50
 Xic iop ion ick icq icqb vdd 0 det_cmp
 Xic0 i0p i0n ick ic0q ic0qb vdd 0 det_cmp
 
-* ---- det_cmp: ramps of -4 mV to +4 mV (up) and +4 to -4 mV (down) over 18 ns, CM vdd - 0.25 V,
-* through 50 kohm with 200 fF a side; ck 1 GHz, 0..vdd, 25 ps ramps (15 ps 20-80 %), behind 50 ohm
+* ---- det_cmp: ramps of -2 mV to +6 mV (up) and +2 to -6 mV (down) over 16 ns, CM vdd - 0.25 V,
+* through 50 kohm with 200 fF a side (the pins lag the sources by about 10 ns, so the sources
+* cross zero early); ck 2 GHz, 0..vdd, 25 ps ramps (15 ps 20-80 %), behind 50 ohm
 .param ccm = {vdd - 0.25*res_scale}
-Vcup_p scup_p 0 PWL(0 {ccm - 0.002} 2n {ccm - 0.002} 20n {ccm + 0.002})
-Vcup_n scup_n 0 PWL(0 {ccm + 0.002} 2n {ccm + 0.002} 20n {ccm - 0.002})
+Vcup_p scup_p 0 PWL(0 {ccm - 0.001} 16n {ccm + 0.003})
+Vcup_n scup_n 0 PWL(0 {ccm + 0.001} 16n {ccm - 0.003})
 Rcup_p scup_p cup_p 50k
 Rcup_n scup_n cup_n 50k
 Ccup_p cup_p 0 {200f*cap_scale}
 Ccup_n cup_n 0 {200f*cap_scale}
 Xcup cup_p cup_n cck cupq cupqb vdd 0 det_cmp
 Ccupq cupq 0 1f
-Vcdn_p scdn_p 0 PWL(0 {ccm + 0.002} 2n {ccm + 0.002} 20n {ccm - 0.002})
-Vcdn_n scdn_n 0 PWL(0 {ccm - 0.002} 2n {ccm - 0.002} 20n {ccm + 0.002})
+Vcdn_p scdn_p 0 PWL(0 {ccm + 0.001} 16n {ccm - 0.003})
+Vcdn_n scdn_n 0 PWL(0 {ccm - 0.001} 16n {ccm + 0.003})
 Rcdn_p scdn_p cdn_p 50k
 Rcdn_n scdn_n cdn_n 50k
 Ccdn_p cdn_p 0 {200f*cap_scale}
 Ccdn_n cdn_n 0 {200f*cap_scale}
 Xcdn cdn_p cdn_n cck cdnq cdnqb vdd 0 det_cmp
 Ccdnq cdnq 0 1f
-Vcck scck 0 PULSE(0 {vdd} 0.4875n 25p 25p 475p 1n)
+Vcck scck 0 PULSE(0 {vdd} 0.2375n 25p 25p 225p 0.5n)
 Rcck scck cck 50
 
 .control
@@ -220,8 +221,8 @@ set s_int_gain_per_s = "$&int_gain_per_s"
 set s_int_tau_s = "$&int_tau_s"
 set s_int_offset_v = "$&int_offset_v"
 set s_int_input_mv = "$&int_input_mv"
-* det_cmp: the pin difference at each ck rise (ck at the bench source crosses vdd/2 at k ns + 0.5 ns)
-* and q 0.45 ns later, read on a uniform 1 ps grid (linearize) so no measure repeats in the loop
+* det_cmp: the pin difference at each ck rise (ck at the bench source crosses vdd/2 at
+* 0.25 ns + k x 0.5 ns) and q 0.3 ns later, read on a uniform 1 ps grid (linearize) so no measure repeats in the loop
 let cu = v(cup_p) - v(cup_n)
 let cd = v(cdn_p) - v(cdn_n)
 let qu = v(cupq)
@@ -231,18 +232,18 @@ linearize cu cd qu qd vddv
 let vhalf = mean(vddv)/2
 let up_sw = 1e99
 let dn_sw = 1e99
-let k = 3
+let k = 4
 let uprev = 0
 let dprev = 0
 let qu_prev = 0
 let qd_prev = 1
 let nup = 0
 let ndn = 0
-while k < 20
-  let ick = floor((k*1e-9 + 0.5e-9)/1e-12 + 0.5)
-  let iq = floor((k*1e-9 + 0.95e-9)/1e-12 + 0.5)
-  let ucur = cu[ick]
-  let dcur = cd[ick]
+while k < 41
+  let icx = floor((k*0.5e-9 + 0.25e-9)/1e-12 + 0.5)
+  let iq = floor((k*0.5e-9 + 0.55e-9)/1e-12 + 0.5)
+  let ucur = cu[icx]
+  let dcur = cd[icx]
   let qub = qu[iq] gt vhalf
   let qdb = qd[iq] gt vhalf
   if up_sw > 1e98

@@ -18,7 +18,7 @@
 * | inp | in  | analog | CTLE outp: CM vdd - 0.152 V x res_scale (0.548 / 0.492 / 0.605 V tt/ss/ff),  |
 * |     |     |        | up to +-200 mV diff                                                        |
 * | inn | in  | analog | CTLE outn, as inp                                                          |
-* | hpp | out | analog | high band, DC at the input CM (through Rhp from cm), about 40..70 mV rms diff |
+* | hpp | out | analog | high band, DC at the input CM (through Rhp from cm), about 35..75 mV rms diff |
 * | hpn | out | analog | as hpp                                                                     |
 * | lpp | out | analog | low band, DC equal to inp's (no DC current flows), about 30..35 mV rms diff   |
 * | lpn | out | analog | as lpp                                                                     |
@@ -28,16 +28,20 @@
 * Expected node voltages (tt / ss / ff): cm, hpp, hpn, lpp, lpn at the CTLE output CM,
 * 0.548 / 0.492 / 0.605 V (the rectifiers draw no gate current).
 *
+* Block bench (490 ohm sources, rectifiers as load): high band 4.39 / 3.36 GHz, gain 0.579 / 0.586;
+* low band 300 / 227 MHz, gain 1.000 at tt / ss. Both corners move with res_scale x cap_scale
+* (1.32 at ss, 0.72 at ff) together, so their ratio and the gains hold at every corner.
+*
 * Choice of the bands and weights (scripts: notar/det_bands.py; docs/interfaces.md, "Boost
 * detector"): the CTLE output of PRBS7 PAM4 through the channel, per boost code, from the ac of
 * driver, channel and lane, gives each band's mean square through first-order filters. With the
-* high band at 4.2 GHz and the low band at 0.3 GHz the ratio R = <hp^2> / <lp^2> rises by 18 to
-* 34 % a code near the middle codes, and R at the code of the largest calculated eye is about 3.3
-* at tt (code 4) and ss (code 3). The balance g_hp^2 R = g_lp^2 is put there: g_hp = 1/sqrt(3.25)
-* = 0.555 with g_lp = 1. At best -2 the low band's weighted square then exceeds the high band's by
-* about 35..45 %, at best +2 it falls short by about as much; the detector's offset budget (sum of
-* the rectifiers', integrator's and comparator's, referred to the rectifier outputs) is the
-* smaller of those differences times k <lp^2>, as docs/interfaces.md states.
+* high band at 4.39 GHz and the low band at 0.30 GHz the ratio R = <hp^2> / <lp^2> (PRBS7 PAM4)
+* rises by 18 to 29 % a code over codes 2..6 (tt), and R at the code of the largest calculated
+* eye is 3.10 at tt (code 4) and 2.84 at ss (code 3). The balance g_hp^2 R = g_lp^2 is put at
+* their geometric mean: g_hp = 1 / sqrt(2.97) = 0.58 with g_lp = 1. At best - 2 the low band's
+* weighted square then exceeds the high band's by about 0.75 mV at the rectifier outputs (tt),
+* at best + 2 it falls short by 0.85 mV; that is the detector's offset budget (rectifiers,
+* integrator, comparator over the integrator's gain), as docs/interfaces.md states.
 *
 * Load on the CTLE outputs (a side): DC 50 kohm to cm; at 5 GHz the high band (Rhp + 1/(s Chp),
 * about 19 kohm), the low band (Rlp, 40 kohm) and Rcm (50 kohm) in parallel, about 11 kohm, i.e.

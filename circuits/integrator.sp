@@ -6,13 +6,14 @@
 * loads RL to vdd with integration capacitors Ci to vss on each output (a leaky gm-C integrator);
 * an NMOS switch Nrst across the outputs clears their difference while rst is high.
 *   d(outp - outn)/dt = (gm / Ci) (inp - inn) - (outp - outn) / tau,  tau = (RL || ro) Ci
-* gm / Ci about 0.7e9 /s, tau about 9 ns, DC gain gm RL about 7 (tt). The sign: inp above inn
+* Block bench (driven by two rectifiers, loaded by det_cmp): gm / Ci = 7.7e8 / 4.7e8 /s and
+* tau = (RL || ro) Ci = 7.4 / 10.9 ns at tt / ss, DC gain gain x tau 5.7 / 5.1. The sign: inp above inn
 * (the low band's weighted energy above the high band's) makes outp rise above outn.
 *
 * Pins
 * | pin  | dir | domain | level / swing                                                           |
 * |------|-----|--------|-------------------------------------------------------------------------|
-* | inp  | in  | analog | rectifier out of the low band: 0.27..0.37 V, a few mV of signal           |
+* | inp  | in  | analog | rectifier out of the low band: 0.30..0.40 V (ss..ff), about 1 mV of signal |
 * | inn  | in  | analog | rectifier out of the high band, as inp                                    |
 * | outp | out | analog | CM vdd - 0.25 V x res_scale (0.45 / 0.38 / 0.52 V tt/ss/ff), +-50 mV diff at most |
 * | outn | out | analog | as outp                                                                 |
@@ -23,7 +24,7 @@
 *
 * Bias: 10 uA (tail, two lvt fins), 7 uW at tt.
 * Expected node voltages (tt / ss / ff, inputs equal at the rectifiers' out0): outp = outn =
-* vdd - 5 uA x RL: 0.45 / 0.38 / 0.52 V; s = out0 - Vgs: about 0.13 / 0.09 / 0.17 V (the tail
+* vdd - 5 uA x RL: 0.45 / 0.38 / 0.52 V; s = out0 - Vgs: about 0.16 / 0.12 / 0.2 V (the tail
 * keeps 3 kT/q or more at 100 C, so it stays near its 10 uA).
 .subckt integrator inp inn outp outn rst vbn vdd vss
 * Pair: 8 slvt fins each at 5 uA (0.6 uA a fin): weak inversion, the most gm for the current

@@ -7,13 +7,17 @@ $SIGNOFF_NETLIST):
  1. the detector's blocks (benches/det_blocks.sp, the block bench det_blocks): the figures
     that the C++ model reads (docs/interfaces.md, "Boost detector"), printed under their
     names. With --blocks-only the bench stops here (what the model's extraction needs).
- 2. the best boost code. TEMPORARY STAND-IN until the model's eyes are wired in: the lane
-    bench's ac design calculation (notar.lanerun.pulse_design, peak-distortion eye at each
-    code's own eye centre, the code of the highest one) on the ac of this bench's own deck
-    (driver, channel, pads, termination, CTLE and its whole load, detector included, clocks
-    held low). The figure best_code_source says which (1 = this stand-in).
-    The same ac gives the band calculation (notar.det_bands) with the bands measured in
-    step 1: each code's ratio of high-band to low-band mean square and the weighted balance.
+ 2. the best boost code: the code that maximises the model's smallest eye. The C++ model is
+    built (make model), its parameters are extracted at the corner by notar/model_params.py
+    (front end, CTLE per code, DAC and slicer benches, with this run's detector figures; no
+    supply or temperature ends, which the eyes do not use), and build/model/notar_model eyes
+    gives best_boost_code (best_code_source = 0). With --best design (while designing only,
+    never the row's source) the lane bench's ac design calculation stands in
+    (notar.lanerun.pulse_design on this bench's own ac, best_code_source = 1).
+    The ac of this bench's own deck (driver, channel, pads, termination, CTLE and its whole
+    load, detector included, clocks held low) gives the band calculation (notar.det_bands)
+    with the bands measured in step 1: each code's ratio of high-band to low-band mean square
+    and the weighted balance.
  3. a transient at best - 2 and at best + 2 (a code outside 0..7 is not a case): the bench
     driver's PRBS7 PAM4 through the channel, rx_pad, rx_term, rx_bias, CTLE, os_short (off),
     the three threshold DACs and slicers clocked at 10 GHz through clk_buf (each slicer's q
@@ -45,7 +49,7 @@ DECISION_GAP = 0.8e-9      # det_ck's two rises are this far apart (1.25 GHz, fr
 N_DECISIONS = 2
 CK_HIGH = 0.4e-9           # det_ck high time
 AC_STEP, AC_MAX = 50e6, 32e9
-BEST_STAND_IN = 1          # best_code_source: 1 = the lane's ac design calculation (stand-in)
+BEST_MODEL, BEST_STAND_IN = 0, 1   # best_code_source: the model's eyes, or the design stand-in
 DET_BLOCK_NAMES = ["bf_hp_corner_hz", "bf_hp_gain", "bf_lp_corner_hz", "bf_lp_gain",
                    "rect_k_v_per_v2", "rect_out0_v", "int_gain_per_s", "int_tau_s",
                    "int_offset_v", "cmp_offset_v"]
@@ -54,6 +58,9 @@ DET_BLOCK_NAMES = ["bf_hp_corner_hz", "bf_hp_gain", "bf_lp_corner_hz", "bf_lp_ga
 def add_arguments(ap):
     ap.add_argument("--blocks-only", action="store_true",
                     help="run the detector's block bench only (the model's parameters)")
+    ap.add_argument("--best", choices=["model", "design"], default="model",
+                    help="best code from the model's eyes (the row's source) or, while "
+                         "designing, from the lane's ac design calculation")
 
 
 def children_cpu():
@@ -216,6 +223,46 @@ def cases_for(best):
     return out
 
 
+def best_code_model(env, fig):
+    """The model's best code at this corner: build the model, extract its parameters here
+    (this run's detector figures; no supply or temperature ends), run notar_model eyes.
+    Returns (best_boost_code, the eyes' figures)."""
+    import subprocess
+    from . import model_params
+    p = subprocess.run(["make", "-s", "model"], cwd=env.root, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise ValueError("make model failed (exit %d): %s" % (p.returncode, (p.stderr or p.stdout)[-1500:]))
+    det_file = env.out("detector_block_figures.txt")
+    with open(det_file, "w") as f:
+        f.write("# detector block figures of this run (benches/det_blocks.sp)\n")
+        for n in DET_BLOCK_NAMES:
+            f.write("%s = %.9g\n" % (n, fig[n]))
+    penv = model_params.Env(env)
+    try:
+        P, notes = model_params.extract(penv, det_file, ends=False, log=env.note)
+    except (model_params.ExtractError, RuntimeError) as e:
+        raise ValueError("model extraction: %s" % e)
+    params = env.out("params.txt")
+    model_params.write_params(params, P, notes, "python3 -m notar.bench --mode detector",
+                              "corner %s, run folder %s" % (env.corner, env.dir))
+    exe = os.path.join(env.root, "build/model/notar_model")
+    p = subprocess.run([exe, "eyes", "--params", params, "--channel", env.out("channel_s21.txt")],
+                       cwd=env.root, capture_output=True, text=True)
+    with open(env.out("model_eyes.log"), "w") as f:
+        f.write(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise ValueError("notar_model eyes failed (exit %d; model_eyes.log)" % p.returncode)
+    eyes = spice.figures(p.stdout)
+    need = ["best_boost_code"] + ["eye_height_code%d_mv" % c for c in range(8)]
+    missing = [n for n in need if n not in eyes]
+    if missing:
+        raise ValueError("notar_model eyes printed no %s" % ", ".join(missing))
+    best = int(eyes["best_boost_code"])
+    if not 0 <= best <= 7:
+        raise ValueError("notar_model eyes gave boost code %d" % best)
+    return best, eyes
+
+
 # ------------------------------------------------------------------ 3. transient
 
 def decisions(t, ck, diff, q, vdd, settle=0.3e-9):
@@ -287,14 +334,23 @@ def main(env, args):
             return 0
 
         f, hs = ac_codes(env)
-        best, res = best_code_design(f, hs)
-        note("STAND-IN for the model's best code: the lane bench's ac design calculation "
-             "(notar.lanerun.pulse_design) on this bench's ac; the model's eyes are not wired in")
+        design_best, res = best_code_design(f, hs)
         for c, r in enumerate(res):
-            note("boost code %d: calculated eye %.1f mV at its centre" %
+            note("boost code %d: lane's design calculation, eye %.1f mV at its centre" %
                  (c, r.get("eye_at_centre", r["eye"]) * 1e3))
-        say("best_code", best, "%d")
-        say("best_code_source", BEST_STAND_IN, "%d")
+        say("design_best_code", design_best, "%d")
+        if args.best == "model":
+            best, eyes = best_code_model(env, fig)
+            for c in range(8):
+                say("model_eye_height_code%d_mv" % c, eyes["eye_height_code%d_mv" % c])
+            say("best_code", best, "%d")
+            say("best_code_source", BEST_MODEL, "%d")
+        else:
+            note("STAND-IN for the model's best code: the lane bench's ac design calculation "
+                 "(notar.lanerun.pulse_design) on this bench's ac (--best design)")
+            best = design_best
+            say("best_code", best, "%d")
+            say("best_code_source", BEST_STAND_IN, "%d")
         bands = {k: fig[k] for k in ("bf_hp_corner_hz", "bf_hp_gain", "bf_lp_corner_hz", "bf_lp_gain")}
         rows = det_bands.ratio_table(f, hs, bands)
         for r in rows:
