@@ -232,8 +232,24 @@ def predict_decision(t, v, p, t_rst, t_dec, tau_rect=1e-9):
 
 # ------------------------------------------------------------------ command line
 
-DEFAULT_BANDS = {"bf_hp_corner_hz": 4.2e9, "bf_hp_gain": 0.555,
+# The band filter's figures at tt (det_blocks), for a folder that holds no detector_figures.json
+DEFAULT_BANDS = {"bf_hp_corner_hz": 4.39e9, "bf_hp_gain": 0.579,
                  "bf_lp_corner_hz": 0.30e9, "bf_lp_gain": 1.0}
+
+
+def folder_bands(folder, fallback):
+    """The bands that the detector bench measured in that run (detector_figures.json), else
+    `fallback`; returns (bands, where they came from)."""
+    import json
+    p = os.path.join(folder, "detector_figures.json")
+    if os.path.exists(p):
+        with open(p) as f:
+            fig = json.load(f)
+        missing = [k for k in DEFAULT_BANDS if k not in fig]
+        if missing:
+            raise ValueError("%s has no %s" % (p, ", ".join(missing)))
+        return {k: float(fig[k]) for k in DEFAULT_BANDS}, p
+    return dict(fallback), "the command line"
 
 
 def main(argv=None):
@@ -241,12 +257,16 @@ def main(argv=None):
     ap.add_argument("folders", nargs="+", help="run folders holding boost_ac_<code>.txt")
     ap.add_argument("--best", type=int, nargs="*", default=None,
                     help="best boost code of each folder, in order (for the weight)")
+    ap.add_argument("--given-bands", action="store_true",
+                    help="use the bands of the command line even where a run has its own")
     for k, v in DEFAULT_BANDS.items():
         ap.add_argument("--" + k.replace("_", "-"), type=float, default=v)
     a = ap.parse_args(argv)
-    bands = {k: getattr(a, k) for k in DEFAULT_BANDS}
+    given = {k: getattr(a, k) for k in DEFAULT_BANDS}
     at_best = []
     for i, d in enumerate(a.folders):
+        bands, src = (given, "the command line") if a.given_bands else folder_bands(d, given)
+        print("# bands from %s" % src)
         f, hs = read_ac(d)
         rows = ratio_table(f, hs, bands)
         print("# %s: high band %.3g Hz, gain %.3g; low band %.3g Hz, gain %.3g"

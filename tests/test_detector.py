@@ -195,3 +195,18 @@ def test_predicted_decision_follows_the_band_that_dominates():
     x2 = (8e9 / p["bf_hp_corner_hz"]) ** 2
     want_hi = -1e9 * 2.0 * (0.05 ** 2 / 2 * p["bf_hp_gain"] ** 2 * x2 / (1 + x2)) * 15e-9
     assert hi == pytest.approx(want_hi, rel=0.05)
+
+
+def test_folder_bands_reads_the_runs_own_and_refuses_a_partial_file(tmp_path):
+    import json
+    fb = dict(det_bands.DEFAULT_BANDS)
+    b, src = det_bands.folder_bands(str(tmp_path), fb)
+    assert b == fb and src == "the command line"
+    fig = dict(fb, bf_hp_corner_hz=3.3e9, sign_errors=0)
+    (tmp_path / "detector_figures.json").write_text(json.dumps(fig))
+    b, src = det_bands.folder_bands(str(tmp_path), fb)
+    assert b["bf_hp_corner_hz"] == 3.3e9 and "sign_errors" not in b
+    del fig["bf_lp_gain"]
+    (tmp_path / "detector_figures.json").write_text(json.dumps(fig))
+    with pytest.raises(ValueError, match="bf_lp_gain"):
+        det_bands.folder_bands(str(tmp_path), fb)
