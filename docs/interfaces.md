@@ -116,9 +116,14 @@ needs an offset cancel (the logic swapping the bands between the two rectifiers 
 integrator's inputs on alternate windows, so that the offsets cancel in the pair of
 decisions) or devices some 400 times larger. Neither is built.
 
+Passive spread (docs/failures/detector-bands-move-with-rc-spread.md): the band corners are
+R x C and move by 0.76 / 1.38 at ss / ff; the balance set at tt then falls outside best +-2 at
+ss and ff. The bands and the weight above hold at tt only; the fix is open.
+
 Bench `detector` (`python3 -m notar.bench --mode detector`): the block figures; the best code
-(until the model's eyes are wired in: the lane's ac design calculation on the bench's own ac,
-marked best_code_source = 1); the band table; then a transient at best - 2 and best + 2 with
+from the model's eyes (notar/model_params.py extraction at the corner with this run's detector
+figures, then build/model/notar_model eyes; best_code_source = 0; `--best design` puts the
+lane's ac design calculation in its place while designing, best_code_source = 1); the band table; then a transient at best - 2 and best + 2 with
 det_rst high to 3 ns and det_ck rising one PRBS7 period (12.7 ns) later and 0.8 ns after that.
 sign_errors counts the cases where a decision differs from "more boost below the best, less
 above".

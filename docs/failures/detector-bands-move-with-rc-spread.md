@@ -1,0 +1,22 @@
+# Detector: RC band corners move with the passive spread by more than two boost codes
+
+Symptom: at tt the detector's balance falls between boost codes 3 and 4 (best 4) and both cases
+of the detector bench decide right. At ff the block bench puts the high band at 5.97 GHz and the
+low band at 413 MHz (tt: 4.39 GHz, 300 MHz), the band ratio at ff's best code (5) is 1.43 against
+the 2.97 that the weight balances, and the weighted balance is positive at every code: the
+detector asks for more boost at every code, so best + 2 is judged wrong. At ss the bands fall to
+3.36 GHz and 227 MHz and the ratio rises at every code: less boost at best - 2.
+Cause: each band's corner is 1/(2 pi R C); the locked corners move res_scale and cap_scale
+together (1.15 x 1.15 at ss, 0.85 x 0.85 at ff), so both corners move by a factor 0.76 or 1.38.
+The CTLE's own zero moves the same way and the best code follows it, but the channel and the
+symbol spectrum do not move: the band ratio at each corner's best code changes by a factor of
+about 2 from ss to ff, while two codes change it by 1.4 to 1.9. A search over first-order bands
+(high band 1 to 20 GHz, low band 30 MHz to 3 GHz; notar/det_bands.py on the three corners' ac,
+best codes 4 / 3 / 5) found no pair with one weight that holds the sign at best +-2 at all
+three corners: the best pair misses by 7 % in the ratio.
+Fix: not made in this change. What would hold: a band whose corner does not follow R x C, i.e.
+a clock-referenced (switched-capacitor) low band whose corner is a capacitor ratio times the
+clock, or a low band on a MOS capacitor (corner moving with res_scale only: the same search then
+leaves 7 to 13 % of margin), or a weight that the logic trims at each corner. The first needs a
+clock on the band filter (its ports have none); the second bends the rule that every capacitor
+scales with cap_scale and needs the lead's word; the third needs a weight port and a register.
