@@ -19,7 +19,7 @@ boost and threshold codes from a design calculation that the lane bench states a
  500 mVppd   15 ps   7 dB @5 GHz  |                          |  os_short across out  +--[slicer mid]--demux8--> mid_q[7:0]
                                   +-- 150 fF pad each side   |                       +--[slicer lo ]--demux8--> lo_q[7:0]
                                                              |                       |         ^ thp/thn from thr_dac (7 b)
-                                                  rx_bias <- iref                    +--(band-energy detector: not built)
+                                                  rx_bias <- iref                    +--band_filter--2 rectifiers--integrator--det_cmp--> det_q
  bench clocks: ck10 (eye centre), ck5/ck2g5/ck1g25 (+ complements) -> clk_buf (one each) -> slicers, demux
 ```
 
