@@ -210,3 +210,37 @@ def test_folder_bands_reads_the_runs_own_and_refuses_a_partial_file(tmp_path):
     (tmp_path / "detector_figures.json").write_text(json.dumps(fig))
     with pytest.raises(ValueError, match="bf_lp_gain"):
         det_bands.folder_bands(str(tmp_path), fb)
+
+
+def _det_instances(lines, vdd_det):
+    """The detector's instances as (cell, ports with the supply named VDD), in file order."""
+    out = []
+    for ln in lines:
+        w = ln.split()
+        if w and w[0][0] in "Xx" and w[-1] in ("band_filter", "rectifier", "integrator", "det_cmp"):
+            ports = ["VDD" if p == vdd_det else ("VSS" if p in ("0", "vss") else p) for p in w[1:-1]]
+            out.append((w[-1], ports))
+    return out
+
+
+def test_bench_hangs_the_detector_as_rx_lane_does():
+    import os
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    with open(os.path.join(root, "circuits", "rx_lane.sp")) as f:
+        lane = _det_instances(f.read().splitlines(), "vdd_det")
+    bench = _det_instances(detector.det_ports_lines(), "vdd_det")
+    assert [c for c, _ in lane] == ["band_filter", "rectifier", "rectifier", "integrator", "det_cmp"]
+    # same connectivity up to the names of the nets inside (rename the bench's to the lane's)
+    names = {}
+    for (cl, pl), (cb, pb) in zip(sorted(lane), sorted(bench)):
+        assert cl == cb and len(pl) == len(pb)
+        for a, b in zip(pl, pb):
+            assert names.setdefault(b, a) == a, (cl, a, b)
+    # the integrator's inp is the low band's rectifier, inn the high band's (det_q = 1: more boost)
+    integ = dict(lane)["integrator"]
+    rect = [p for c, p in lane if c == "rectifier"]
+    lp_out = [p[2] for p in rect if p[0] == "lpp"][0]
+    hp_out = [p[2] for p in rect if p[0] == "hpp"][0]
+    assert integ[0] == lp_out and integ[1] == hp_out
+    cmp = dict(lane)["det_cmp"]
+    assert cmp[:4] == [integ[2], integ[3], "det_ck", "det_q"]
