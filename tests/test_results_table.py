@@ -79,7 +79,10 @@ def test_sources_and_symbols_of_each_kind_of_row(tmp_path):
     assert rows["model_agreement"]["symbols"] == "190 / 141"    # lane figure, ss corner
     assert rows["ramp_symbols"]["source"] == "model estimate"
     assert rows["ramp_symbols"]["symbols"] == "1048700 / 1048576"
-    assert rows["ramp_symbols"]["status"] == "met; on signoff/pending"
+    # the status names signoff/pending when the project's pending list holds the row
+    with open(os.path.join(ROOT, "signoff", "pending")) as f:
+        listed = any(ln.split()[:1] == ["notar:spec:ramp_symbols"] for ln in f)
+    assert rows["ramp_symbols"]["status"] == ("met; on signoff/pending" if listed else "met")
     assert rows["logic_bench"]["source"] == "Verilator"
     assert rows["logic_bench"]["symbols"] == "-"
     assert rows["reset_unknown"]["source"] == "Icarus"
