@@ -19,8 +19,8 @@
   model shows the change as soon as the CTLE bench does: its parameters come from that bench.
   Checked in the model by scaling the eight CTLE gains of the tt parameters by 0.668 (a trial
   file, not committed): the logic's bench then passes all 7 cases (trained boost 4, thresholds
-  100/64/27 against eye centres 99.1/63.9/27.6) and the ramp run has no error in 10^6 symbols.
+  99/64/28 against eye centres 98.2/63.9/28.6) and the ramp run has no error in 10^6 symbols.
 - Seen beside it: with the detector's block figures of each corner, the model's detector balance
-  (det_q changes sign) falls between boost codes 3 and 4 at tt, 1 and 2 at ss, and above 7 at ff
+  (det_q changes sign) falls between boost codes 4 and 5 at tt, 1 and 2 at ss, and above 7 at ff
   (det_q = 1 at every code), while the model's largest eye is at code 5, 4 and 7: the band
   filters' corners move with the passive spread (high band 4.4, 3.4, 6.0 GHz at tt, ss, ff).
