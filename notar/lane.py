@@ -83,6 +83,13 @@ def main(env, args):
         env.channel = args.channel
         env.channel_path()
     cpu0 = children_cpu()
+    if args.stop_after is None:
+        try:
+            import matplotlib  # noqa: F401  (the eye plot at the end: fail now, not after the run)
+        except ImportError:
+            print("lane: matplotlib is missing (run `make setup`, and signoff with build/venv/bin "
+                  "first on PATH, as make does)", file=sys.stderr)
+            return 1
     try:
         say("channel_loss_db", channel_loss(env))
         say("driver_swing_mvppd", driver_swing(env, driver.symbols(64)))

@@ -140,3 +140,25 @@ def test_lane_mode_lists_its_options():
 def test_signoff_runs_the_lane_through_the_bench_entry():
     text = open(os.path.join(ROOT, "signoff", "notar.toml")).read()
     assert 'command = "python3 -m notar.bench --mode lane"' in text
+
+
+def test_lane_without_matplotlib_fails_before_any_run(tmp_path, monkeypatch, capsys):
+    """The eye plot needs matplotlib: a lane started without it fails at once, before the
+    half hour of transients, and says what to do."""
+    import builtins
+    real = builtins.__import__
+
+    def no_mpl(name, *a, **k):
+        if name == "matplotlib" or name.startswith("matplotlib."):
+            raise ImportError("no matplotlib here")
+        return real(name, *a, **k)
+
+    monkeypatch.delitem(sys.modules, "matplotlib", raising=False)
+    monkeypatch.setattr(builtins, "__import__", no_mpl)
+    import notar.lanerun as lr
+    monkeypatch.setattr(lr, "channel_loss", lambda env: pytest.fail("ran a simulation"))
+    import notar.lane as lane
+    monkeypatch.setattr(lane, "channel_loss", lambda env: pytest.fail("ran a simulation"))
+    rc = bench.main(["--mode", "lane"], environ=signoff_env(tmp_path))
+    assert rc == 1
+    assert "matplotlib is missing" in capsys.readouterr().err
