@@ -43,51 +43,66 @@
 * threshold DAC's outputs do (same law, vbn-mirrored current into resistors from vdd); it leaves the
 * 0.50..0.58 V window by about 10 mV at ss and 25 mV at ff.
 .subckt ctle inp inn outp outn b0 b1 b2 vbn vdd vss
-* Loads: RL sets the common-mode drop (0.31 mA x 490 = 0.152 V) and, with gm, the gain. The stage's
-* gain-peaking product is gm RL = (gm/Id) x 0.152 V, so gm/Id must be high (about 22 /V at tt):
-* see the input pair. The output node (2.2 fF of its own plus about 2.8 fF of load, 5.8 fF with the
-* slicers clocked: three slicers and os_short) and the 482 ohm output resistance (RL || ro, tt) give a
-* pole between 55 and 65 GHz, far above 5 GHz.
+* Loads: RL sets the common-mode drop (0.31 mA x 490 = 0.152 V); Rsh across the outputs carries
+* no common-mode current, so it sets the differential gain without moving the common mode:
+* each half sees RL || Rsh/2 = 490 || 435 = 230 ohm, which sets the outer PAM4 level at the
+* slicer inputs to about 75 mV at the best code (two thirds of it, plus three sigma of slicer
+* offset, inside the DAC's +-127 mV; see docs/interfaces.md, "CTLE gain against the DAC's reach").
+* The output node (2.2 fF of its own plus about 2.8 fF of load) and the 227 ohm output
+* resistance (tt) put the output pole above 100 GHz.
 RLp vdd outp {490*res_scale}
 RLn vdd outn {490*res_scale}
+Rsh outp outn {870*res_scale}
 * Input pair: 160 slvt fins at about 1.9 uA a fin (weak to moderate inversion): gm/Id 22 /V at
-* tt, 17 /V at ss (100 C), 25 /V at ff; gm 6.8 / 5.4 / 7.8 mS a side, gm RL about 3.3 at tt. Vgs 0.22 V leaves 0.23 V for the
-* tails from the 0.45 V input common mode. Offset sigma 15 mV/sqrt(160) x sqrt(2) = 1.7 mV (input).
+* tt, 17 /V at ss (100 C), 25 /V at ff; gm 6.8 / 5.4 / 7.8 mS a side. Vgs 0.22 V leaves 0.23 V
+* for the tails from the 0.45 V input common mode. Offset sigma 15 mV/sqrt(160) x sqrt(2) = 1.7 mV
+* (input), 0.5 mV at the output.
 N1 outn inp sp vss nmos_slvt l=20n nfin=160
 N2 outp inn sn vss nmos_slvt l=20n nfin=160
 * Tails: 64 lvt fins each on vbn (the interface's 5 uA a fin): 0.31 mA a side. Split tails leave the
 * DC current out of Rs, so the degeneration costs no headroom.
 Ntp sp vbn vss vss nmos_lvt l=20n nfin=64
 Ntn sn vbn vss vss nmos_lvt l=20n nfin=64
-* Degeneration: Rs/2 = 550 ohm a side, 1 + gm Rs/2 about 4.7, so the DC gain is gm RL / 4.7 = 0.72
-* (measured 0.73, -2.7 dB, at tt) and the most that the zero can lift the gain is about 13 dB.
-Rs sp sn {1.1k*res_scale}
-* Fixed source capacitance: 10 fF a side puts the code-0 zero near 29 GHz, so code 0 peaks by a
-* small positive amount (0.1 to 0.3 dB) rather than a small droop from the output pole.
-Cfp sp vss {10f*cap_scale}
-Cfn sn vss {10f*cap_scale}
-* Boost capacitors: Cu = 30 fF a side, binary weighted; code 7 adds 210 fF (zero near 1.3 GHz at tt),
-* giving 7 to 9 dB at 5 GHz over the corners while every code step still adds peaking (0.5 dB or more
-* at the top). Switch fins scale with the capacitor (32, 64, 128 slvt fins, gate at vdd when on):
-* on-resistance about 6.6 kohm/fin at ss, so each switch stays near 1/5 of its capacitor's
-* reactance at 5 GHz; off, its 11 aF/fin drain junction in series leaves under 1.5 fF.
-C0p sp x0p {30f*cap_scale}
-C0n sn x0n {30f*cap_scale}
-C1p sp x1p {60f*cap_scale}
-C1n sn x1n {60f*cap_scale}
-C2p sp x2p {120f*cap_scale}
-C2n sn x2n {120f*cap_scale}
-Ns0p x0p b0 vss vss nmos_slvt l=20n nfin=32
-Ns0n x0n b0 vss vss nmos_slvt l=20n nfin=32
-Ns1p x1p b1 vss vss nmos_slvt l=20n nfin=64
-Ns1n x1n b1 vss vss nmos_slvt l=20n nfin=64
-Ns2p x2p b2 vss vss nmos_slvt l=20n nfin=128
-Ns2n x2n b2 vss vss nmos_slvt l=20n nfin=128
+* Degeneration at DC: Rs/2 = 645 ohm a side, 1 + gm Rs/2 about 5.4 at tt, so the DC gain is
+* gm (RL || Rsh/2) / 5.4 = 0.30 (-10.4 dB; the bench measures -10.1 dB at tt).
+Rs sp sn {1.29k*res_scale}
+* Low-frequency shelf: Rx in series with Cx on each source lowers the degeneration from 645 to
+* 645 || 4300 = 561 ohm above about 0.3 GHz (gain zero 1/(2 pi (Rs/2 + Rx) Cx) = 0.29 GHz, pole
+* 0.33 GHz at tt): about 0.9 dB of gain step that takes out the slow tail of the channel's skin
+* loss (the pulse's cursors 2 to 10 UI late), which the boost zero cannot reach. Its size is
+* held by code 0's peaking (at most 1 dB at ss, of which the shelf is about 0.75 dB).
+Rxp sp xlp {4.3k*res_scale}
+Rxn sn xln {4.3k*res_scale}
+Cxp xlp vss {110f*cap_scale}
+Cxn xln vss {110f*cap_scale}
+* Boost capacitors: Cu = 24 fF a side, binary weighted (24, 48, 96 fF), each to vss through an
+* NMOS switch driven by its code bit. Code 7 adds 168 fF a side (boost zero near 1.5 GHz at tt).
+* Switches: 6, 12, 24 slvt fins (the same on-resistance times capacitance for every bit, so the
+* weights stay binary), about 1 kohm for the 24 fF bit at ss (6.6 kohm a fin), about 0.7 kohm
+* at ff: the switch resistance in series with each capacitor caps the boost near 5 GHz, and it
+* is highest at ss where the R C product of the capacitor and Rs is too, so the peaking at 5 GHz
+* holds within about 1 dB over the corners (code 7: 7.5 dB ss, 7.5 tt, 6.6 ff) rather than
+* the 2 dB spread of low-resistance switches, and the codes' steps stay 0.5 to 1.4 dB.
+* Off, a switch's drain junction (about 11 aF a fin) in series leaves under 0.3 fF.
+C0p sp x0p {24f*cap_scale}
+C0n sn x0n {24f*cap_scale}
+C1p sp x1p {48f*cap_scale}
+C1n sn x1n {48f*cap_scale}
+C2p sp x2p {96f*cap_scale}
+C2n sn x2n {96f*cap_scale}
+Ns0p x0p b0 vss vss nmos_slvt l=20n nfin=6
+Ns0n x0n b0 vss vss nmos_slvt l=20n nfin=6
+Ns1p x1p b1 vss vss nmos_slvt l=20n nfin=12
+Ns1n x1n b1 vss vss nmos_slvt l=20n nfin=12
+Ns2p x2p b2 vss vss nmos_slvt l=20n nfin=24
+Ns2n x2n b2 vss vss nmos_slvt l=20n nfin=24
 * Wire loads
 Cw_outp outp vss {cwire}
 Cw_outn outn vss {cwire}
 Cw_sp sp vss {cwire}
 Cw_sn sn vss {cwire}
+Cw_xlp xlp vss {cwire}
+Cw_xln xln vss {cwire}
 Cw_x0p x0p vss {cwire}
 Cw_x0n x0n vss {cwire}
 Cw_x1p x1p vss {cwire}
