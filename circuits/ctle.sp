@@ -2,14 +2,17 @@
 *
 * What it is: the only gain stage between the termination and the three slicers. It flattens the
 * channel's loss at 5 GHz (7 dB) with a zero set by the degeneration capacitor, chosen by the boost
-* code b2 b1 b0 (b0 least significant), and shifts the input common mode (vtt, about 0.45 V) up to
-* vdd - 0.15 V for the slicers' NMOS input pairs.
+* code b2 b1 b0 (b0 least significant), shifts the input common mode (vtt, about 0.45 V) up to
+* vdd - 0.15 V for the slicers' NMOS input pairs, and sets the outer PAM4 level at the slicer
+* inputs so that the threshold DAC (+-127 mV) reaches it with the slicer's offset on top.
 * Topology: NMOS differential pair N1/N2 (slvt) with split tail sinks Ntp/Ntn (lvt, mirrored from
-* vbn); degeneration resistor Rs between the two sources; on each source a fixed capacitor Cf to vss
-* and three binary-weighted capacitors (1, 2, 4 x Cu) to vss through NMOS switches driven by the code
-* bits; resistor loads RL to vdd. No current flows in Rs or the capacitors at DC.
-* Half circuit: H(s) = gm RL / (1 + gm Zs), Zs = Rs/2 || 1/(s Cs), so the zero is at
-* 1/(2 pi (Rs/2) Cs) and the pole at (1 + gm Rs/2) times that; DC gain gm RL / (1 + gm Rs/2).
+* vbn); degeneration resistor Rs between the two sources; on each source a fixed low-frequency
+* shelf branch (Rx in series with Cx to vss) and three binary-weighted capacitors (1, 2, 4 x Cu)
+* to vss through NMOS switches driven by the code bits; resistor loads RL to vdd and a shunt
+* resistor Rsh across the outputs. No current flows in Rs, Rx, Rsh or the capacitors at DC.
+* Half circuit: H(s) = gm RL' / (1 + gm Zs), RL' = RL || Rsh/2, Zs = Rs/2 || (Rx + 1/(s Cx))
+* || (Ron + 1/(s Cs)), Cs the switched capacitance and Ron its switches' resistance; DC gain
+* gm RL' / (1 + gm Rs/2).
 *
 * Pins
 * | pin  | dir | domain | level / swing                                                           |
@@ -17,7 +20,8 @@
 * | inp  | in  | analog | pad / termination, CM vtt (0.45 V), +-250 mV diff at most                  |
 * | inn  | in  | analog | as inp                                                                  |
 * | outp | out | analog | to the slicers' inp; CM vdd - 0.152 V x res_scale (0.548 V tt, 0.492 V ss, |
-* |      |     |        | 0.605 V ff); in phase with inp - inn; DC gain -2.8 dB (0.72)               |
+* |      |     |        | 0.605 V ff); in phase with inp - inn; DC gain -10.2 dB (0.31); outer PAM4  |
+* |      |     |        | level about +-75 mV differential at the best boost code                   |
 * | outn | out | analog | to the slicers' inn, as outp                                            |
 * | b0   | in  | CMOS   | boost bit 0 (weight 1 x Cu), 0 or vdd, static                              |
 * | b1   | in  | CMOS   | boost bit 1 (weight 2 x Cu)                                              |
@@ -29,16 +33,24 @@
 * Bias: two tails of 64 lvt fins, 0.31 mA each (5 uA a fin less the channel-length effect at
 * Vds = 0.23 V); supply current 0.62 mA (0.43 mW at tt), the same at every code.
 * Expected node voltages (tt / ss / ff): outp, outn 0.548 / 0.492 / 0.605 V; sources sp, sn
-* 0.229 / 0.231 / 0.237 V (so the tails keep 0.23 V across them, in saturation); switch drains
-* x0p..x2n 0 V (on or off: no DC path but the switches).
+* 0.229 / 0.231 / 0.237 V (so the tails keep 0.23 V across them, in saturation); shelf nodes
+* xlp, xln at the source voltage; switch drains x0p..x2n 0 V (on or off: no DC path but the
+* switches).
 * Figures from the CTLE ac bench (real front end, three slicers and os_short as load), peaking at
-* 5 GHz over 10 MHz: code 0 0.13 / 0.28 / 0.07 dB, code 7 8.5 / 8.9 / 7.2 dB, monotonic at every
-* corner; the bench prints them with each run.
-* Output resistance (RL || ro, a side): 482 / 551 / 410 ohm. Output node: 2.2 fF of its own; the bench's
-* load adds about 2.8 fF a side (three slicers about 0.44 fF each with ck low, about 1.0 fF each while
-* clocked at 10 GHz, as the slicer bench reports; os_short off 1.5 fF; wires).
-* Input capacitance a side at 5 GHz (tt): 4.0 fF at code 0, 6.9 fF at code 7 (the degeneration
-* lets more of Cgs through as the boost rises); the pad's 150 fF dominates the input node.
+* 5 GHz over 10 MHz, tt / ss / ff: code 0 0.85 / 0.81 / 0.86 dB, code 7 7.56 / 7.54 / 6.63 dB,
+* monotonic at every corner (steps 0.5 to 1.5 dB); DC gain -10.17 / -10.20 / -10.32 dB; the
+* bench prints them with each run.
+* Outer PAM4 level at the slicer inputs (the lane's ac calculation, bench ctle_budget) at the
+* best code: 77 mV ss (code 4), 74 mV tt (code 5), 65 mV ff (code 6); at most 88 mV over the
+* codes within two of the best at any corner, so that level plus 25.5 mV (three sigma of slicer
+* offset) stays 13.9 mV or more inside the DAC's 127 mV (docs/interfaces.md, "CTLE gain against
+* the DAC's reach").
+* Output resistance (RL || Rsh/2 || ro, a side, measured): 229 / 263 / 195 ohm. Output node:
+* 2.2 fF of its own; the bench's load adds about 2.8 fF a side (three slicers about 0.44 fF each
+* with ck low, about 1.0 fF each while clocked at 10 GHz, as the slicer bench reports; os_short
+* off 1.5 fF; wires); the detector's band filters add theirs.
+* Input capacitance a side at 5 GHz (tt, differential drive): 3.3 fF at code 0, 4.3 fF at code 7;
+* the pad's 150 fF dominates the input node.
 * Output common mode: a fixed mirrored current through RL, so it moves with res_scale (+-15 %) as the
 * threshold DAC's outputs do (same law, vbn-mirrored current into resistors from vdd); it leaves the
 * 0.50..0.58 V window by about 10 mV at ss and 25 mV at ff.
@@ -46,10 +58,12 @@
 * Loads: RL sets the common-mode drop (0.31 mA x 490 = 0.152 V); Rsh across the outputs carries
 * no common-mode current, so it sets the differential gain without moving the common mode:
 * each half sees RL || Rsh/2 = 490 || 435 = 230 ohm, which sets the outer PAM4 level at the
-* slicer inputs to about 75 mV at the best code (two thirds of it, plus three sigma of slicer
-* offset, inside the DAC's +-127 mV; see docs/interfaces.md, "CTLE gain against the DAC's reach").
-* The output node (2.2 fF of its own plus about 2.8 fF of load) and the 227 ohm output
-* resistance (tt) put the output pole above 100 GHz.
+* slicer inputs to about 75 mV at the best code (the threshold training steps a slicer to that
+* level's median; with three sigma of slicer offset on top it must lie inside the DAC's +-127 mV:
+* docs/interfaces.md, "CTLE gain against the DAC's reach").
+* The output node (2.2 fF of its own plus 2.8 fF of load with the slicers in reset, about 5.8 fF
+* clocked) and the output resistance (229 ohm at tt) put the output pole between 120 and 140 GHz,
+* far above 5 GHz, with room for the detector's band filters.
 RLp vdd outp {490*res_scale}
 RLn vdd outn {490*res_scale}
 Rsh outp outn {870*res_scale}

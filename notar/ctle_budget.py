@@ -142,7 +142,7 @@ def code_levels(env, results, symbols):
 def table(corner, results, levels, best, sigma_mv, run):
     rows = ["Outer levels at the slicer inputs against the threshold DAC's reach, corner %s "
             "(%s)." % (corner, run), "",
-            "| code | calculated eye (mV) | outer median hi / lo (mV) | + 3 sigma offset (mV) "
+            "| code | calculated eye (mV) | outer median hi / lo (mV) | farther median + 3 sigma (mV) "
             "| reach (mV) | margin (mV) |",
             "|---|---|---|---|---|---|"]
     for c in budget_codes(best):

@@ -115,7 +115,7 @@ How the codes are chosen until the logic trains them:
 | rx_pad | circuits/rx_pad.sp | 150 fF pad capacitance and gate-off NMOS/PMOS clamps to the rails (first cut: no discharge current is claimed) |
 | rx_term | circuits/rx_term.sp | 2 x 50 ohm to the tap vtt, 1 pF on the tap |
 | rx_bias | circuits/rx_bias.sp | 20 uA reference into a 4-fin nmos_lvt diode (vbn); vtt from a 10 k / 18 k divider |
-| ctle | circuits/ctle.sp | source-degenerated slvt pair, split lvt tails, 1.1 kohm degeneration, binary switched capacitors, 490 ohm loads |
+| ctle | circuits/ctle.sp | source-degenerated slvt pair, split lvt tails, 1.29 kohm degeneration with a fixed low-frequency shelf (4.3 kohm + 110 fF a side), binary switched capacitors (24, 48, 96 fF) behind small switches, 490 ohm loads and 870 ohm across the outputs: DC gain -10.2 dB, code 7 peaking 7.5 dB (ss), outer PAM4 level 65 to 77 mV at the best code, inside the threshold DAC's reach with the slicer's offset (interfaces, "CTLE gain against the DAC's reach") |
 | os_short | circuits/os_short.sp | transmission gate across the CTLE outputs |
 | thr_dac | circuits/thr_dac.sp | 7-bit threshold DAC |
 | slicer | circuits/slicer.sp | StrongARM with threshold pair and SR output latch |
