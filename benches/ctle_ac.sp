@@ -11,7 +11,7 @@ NOTAR ctle ac bench: CTLE peaking at 5 GHz over 10 MHz for the 8 boost codes, re
 *   the circuit, one copy per code, each with its own code sources and its own CTLE supply source.
 * What passes (the specification's CTLE rows, slow corner): peaking_code0_db <= 1,
 *   peaking_code7_db >= 6, monotonic_codes = 8 (every corner). The other figures are printed for
-*   the interfaces: dc_gain_code0_db (target -3 dB), output_cm_v (target vdd - 0.15 V), vtt_v,
+*   the interfaces: dc_gain_code0_db (target -10 dB), output_cm_v (target vdd - 0.15 V), vtt_v,
 *   vbn_v, ctle_supply_ma (CTLE alone, from its own supply source). The measures behind the
 *   peaking, gain_10meg_code<k>_db and gain_5g_code<k>_db, are printed too (for the model's CTLE
 *   per code). Code 0's peaking must also stay above 0 dB: a lone maximum met only by a negative
