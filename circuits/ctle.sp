@@ -90,13 +90,13 @@ Rxn sn xln {4.3k*res_scale}
 Cxp xlp vss {110f*cap_scale}
 Cxn xln vss {110f*cap_scale}
 * Boost capacitors: Cu = 24 fF a side, binary weighted (24, 48, 96 fF), each to vss through an
-* NMOS switch driven by its code bit. Code 7 adds 168 fF a side (boost zero near 1.5 GHz at tt).
+* NMOS switch driven by its code bit. Code 7 adds 168 fF a side (boost zero near 1.7 GHz at tt, switches aside).
 * Switches: 6, 12, 24 slvt fins (the same on-resistance times capacitance for every bit, so the
-* weights stay binary), about 1 kohm for the 24 fF bit at ss (6.6 kohm a fin), about 0.7 kohm
-* at ff: the switch resistance in series with each capacitor caps the boost near 5 GHz, and it
+* weights stay binary), about 1.1 kohm for the 24 fF bit at ss (6.6 kohm a fin), less at tt
+* and ff: the switch resistance in series with each capacitor caps the boost near 5 GHz, and it
 * is highest at ss where the R C product of the capacitor and Rs is too, so the peaking at 5 GHz
 * holds within about 1 dB over the corners (code 7: 7.5 dB ss, 7.5 tt, 6.6 ff) rather than
-* the 2 dB spread of low-resistance switches, and the codes' steps stay 0.5 to 1.4 dB.
+* the 2 dB spread of low-resistance switches, and the codes' steps stay 0.5 to 1.5 dB.
 * Off, a switch's drain junction (about 11 aF a fin) in series leaves under 0.3 fF.
 C0p sp x0p {24f*cap_scale}
 C0n sn x0n {24f*cap_scale}
