@@ -90,7 +90,8 @@ Rxn sn xln {4.3k*res_scale}
 Cxp xlp vss {110f*cap_scale}
 Cxn xln vss {110f*cap_scale}
 * Boost capacitors: Cu = 24 fF a side, binary weighted (24, 48, 96 fF), each to vss through an
-* NMOS switch driven by its code bit. Code 7 adds 168 fF a side (boost zero near 1.7 GHz at tt, switches aside).
+* NMOS switch driven by its code bit. Code 7 adds 168 fF a side (boost zero near 1.7 GHz at tt,
+* switches aside).
 * Switches: 6, 12, 24 slvt fins (the same on-resistance times capacitance for every bit, so the
 * weights stay binary), about 1.1 kohm for the 24 fF bit at ss (6.6 kohm a fin), less at tt
 * and ff: the switch resistance in series with each capacitor caps the boost near 5 GHz, and it
