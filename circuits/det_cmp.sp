@@ -21,7 +21,7 @@
 * Expected node voltages: ck low: p, m, xp, xm at vdd, sp = sm = 0, q / qb held; ck high: s falls
 * to vss, one of xp / xm goes to vss (xp when inp wins), the other back to vdd.
 * Block bench (ramps through 50 kohm and 200 fF, the integrator's output): offset under 1 nV at
-* tt and ss, switching points of the up and down ramps within one 0.25 mV step.
+* every corner, switching points of the up and down ramps within one 0.25 mV step.
 * Offset: nominal circuit symmetric (no systematic offset); from mismatch (15 mV / sqrt(nfin) a
 * device) about 15 * sqrt(2/16) = 5.3 mV from the pair and 15 * sqrt(2/8) = 7.5 mV from the
 * latch NMOS, attenuated by the pair's gain during integration: about 6 mV sigma in all

@@ -6,8 +6,8 @@
 * loads RL to vdd with integration capacitors Ci to vss on each output (a leaky gm-C integrator);
 * an NMOS switch Nrst across the outputs clears their difference while rst is high.
 *   d(outp - outn)/dt = (gm / Ci) (inp - inn) - (outp - outn) / tau,  tau = (RL || ro) Ci
-* Block bench (driven by two rectifiers, loaded by det_cmp): gm / Ci = 7.7e8 / 4.7e8 /s and
-* tau = (RL || ro) Ci = 7.4 / 10.9 ns at tt / ss, DC gain gain x tau 5.7 / 5.1. The sign: inp above inn
+* Block bench (driven by two rectifiers, loaded by det_cmp): gm / Ci = 7.2e8 / 4.7e8 / 9.8e8 /s
+* and tau = (RL || ro) Ci = 8.4 / 10.9 / 6.1 ns at tt / ss / ff, DC gain gain x tau 6.0 / 5.1 / 6.0. The sign: inp above inn
 * (the low band's weighted energy above the high band's) makes outp rise above outn.
 *
 * Pins
