@@ -98,6 +98,10 @@ detector bench writes, `boost_ac_<code>.txt`, after the CTLE changes):
    (g_lp = 1: a plain RC; g_hp: Chp / (Chp + Cdh + the rectifier's gate)). The detector bench
    prints where the balance crosses (balance_code: 3.95 at tt) and the weighted balance of
    every code.
+5. The model's eyes, wired in afterwards, put the best codes one higher: 5 at tt, 4 at ss and
+   7 at ff (detector bench, best_code). At tt the balance (3.95) still lies between best - 2
+   and best + 2; a weight re-centred on the model's tt best would be g_hp / g_lp = 1 /
+   sqrt(3.57) = 0.53.
 
 Offset budget. The weighted balance at the rectifier outputs, k (g_lp^2 <lp^2> - g_hp^2
 <hp^2>), is at tt +0.75 mV at best - 2 (code 2), +0.38 mV at best - 1, -0.44 mV at best + 1
@@ -117,8 +121,10 @@ integrator's inputs on alternate windows, so that the offsets cancel in the pair
 decisions) or devices some 400 times larger. Neither is built.
 
 Passive spread (docs/failures/detector-bands-move-with-rc-spread.md): the band corners are
-R x C and move by 0.76 / 1.38 at ss / ff; the balance set at tt then falls outside best +-2 at
-ss and ff. The bands and the weight above hold at tt only; the fix is open.
+R x C and move by 0.76 / 1.38 at ss / ff; the balance set at tt then falls outside best +-2:
+at ss the balance crosses at code 1.17 (best 4: code 2 reads "less boost", wrong), at ff it
+does not cross at all (every code reads "more boost"). No pair of first-order RC bands with one
+weight holds all three corners (notar/det_bands.py over the three corners' ac). The fix is open.
 
 Bench `detector` (`python3 -m notar.bench --mode detector`): the block figures; the best code
 from the model's eyes (notar/model_params.py extraction at the corner with this run's detector
