@@ -39,30 +39,35 @@
 * driver, channel and lane, gives each band's mean square through first-order filters. With the
 * high band at 4.39 GHz and the low band at 0.30 GHz the ratio R = <hp^2> / <lp^2> (PRBS7 PAM4)
 * rises by 18 to 29 % a code over codes 2..6 (tt), and R at the code of the largest calculated
-* eye is 3.10 at tt (code 4) and 2.84 at ss (code 3). The balance g_hp^2 R = g_lp^2 is put at
-* their geometric mean: g_hp = 1 / sqrt(2.97) = 0.58 with g_lp = 1. At best - 2 the low band's
-* weighted square then exceeds the high band's by about 0.75 mV at the rectifier outputs (tt),
-* at best + 2 it falls short by 0.85 mV; that is the detector's offset budget (rectifiers,
-* integrator, comparator over the integrator's gain), as docs/interfaces.md states.
+* eye is 3.10 at tt (code 4) and 2.84 at ss (code 3); the first cut put the balance
+* g_hp^2 R = g_lp^2 at their geometric mean (g_hp = 0.58, g_lp = 1). The model's eyes then gave
+* best codes 5 / 4 / 7 at tt / ss / ff, and with g_hp = 0.58 ss's best - 2 read "less boost"
+* (the bands move with the passive spread: docs/failures/detector-bands-move-with-rc-spread.md).
+* No weight centres every corner; g_hp = 0.53 is the middle, in the ratio, of the weights that
+* keep both signs at the cases that the bench judged (tt best + 2 needs g_hp above about 0.49,
+* ss best - 2 below about 0.57, from the rectifier differences of those runs), and it also
+* re-centres the balance on tt's best code (1 / sqrt(3.57) = 0.53). The detector's offset budget
+* (rectifiers, integrator, comparator over the integrator's gain) is the balance left at best +-2,
+* a few tenths of a mV at the rectifier outputs, as docs/interfaces.md states.
 *
 * Load on the CTLE outputs (a side): DC 50 kohm to cm; at 5 GHz the high band (Rhp + 1/(s Chp),
 * about 19 kohm), the low band (Rlp, 40 kohm) and Rcm (50 kohm) in parallel, about 11 kohm, i.e.
-* 4 % of the CTLE's 480 ohm output (0.4 dB less gain at 5 GHz); 2.1 fF of Chp at low frequency,
+* 4 % of the CTLE's 480 ohm output (0.4 dB less gain at 5 GHz); 1.9 fF of Chp at low frequency,
 * 0.15 fF of wire.
 .subckt band_filter inp inn hpp hpn lpp lpn vss
 * Common-mode tap: 50 kohm a side (100 kohm across the CTLE outputs, 0.1 dB of DC gain) gives the
 * high band its DC level at the CTLE common mode, the level the low band also carries.
 Rcmp inp cm {50k*res_scale}
 Rcmn inn cm {50k*res_scale}
-* High band: Rhp 10 kohm and 3.8 fF in all (4.2 GHz). Chp 2.1 fF of it in series sets the pass
-* gain to 0.555 (the weight); Cdh 1.25 fF plus the rectifier's gate and wire (about 0.45 fF) is the
-* rest. 10 kohm keeps the capacitors well above the parasitics and the branch near 19 kohm at 5 GHz.
-Chpp inp hpp {2.1f*cap_scale}
-Chpn inn hpn {2.1f*cap_scale}
+* High band: Rhp 10 kohm and 3.63 fF in all (4.39 GHz at tt). Chp 1.92 fF of it in series sets the
+* pass gain to 0.53 (the weight); Cdh 1.43 fF plus the rectifier's gate and wire (0.28 fF, from
+* the block bench) is the rest. 10 kohm keeps the capacitors well above the parasitics and the branch near 19 kohm at 5 GHz.
+Chpp inp hpp {1.92f*cap_scale}
+Chpn inn hpn {1.92f*cap_scale}
 Rhpp hpp cm {10k*res_scale}
 Rhpn hpn cm {10k*res_scale}
-Cdhp hpp vss {1.25f*cap_scale}
-Cdhn hpn vss {1.25f*cap_scale}
+Cdhp hpp vss {1.43f*cap_scale}
+Cdhn hpn vss {1.43f*cap_scale}
 * Low band: 40 kohm and 13 fF (with 0.45 fF of gate and wire, 0.30 GHz): well below the 1.3 GHz
 * zero of the highest boost code, so the low band hardly moves with the code; 40 kohm keeps the
 * branch off the CTLE's output.

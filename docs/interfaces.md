@@ -92,23 +92,29 @@ detector bench writes, `boost_ac_<code>.txt`, after the CTLE changes):
    CTLE): R = 1.14, 1.43, 1.89, 2.44, 3.02, 3.57, 4.09, 4.54 for codes 0..7 (PRBS7; random
    PAM4 0.94 .. 3.83), a rise of 11 to 32 % a code (18 to 29 % for codes 2..6); a lower low
    band or a higher high band changed these by a few points only.
-4. The balance g_lp^2 <lp^2> = g_hp^2 <hp^2> falls at R = (g_lp / g_hp)^2. It is set at the
-   geometric mean of R at each corner's best code (tt code 4, ss code 3 by the lane's
-   calculation: R = 3.10 and 2.84 with the design's first ac), so g_hp / g_lp = 0.58
-   (g_lp = 1: a plain RC; g_hp: Chp / (Chp + Cdh + the rectifier's gate)). The detector bench
-   prints where the balance crosses (balance_code: 3.95 at tt) and the weighted balance of
-   every code.
-5. The model's eyes, wired in afterwards, put the best codes one higher: 5 at tt, 4 at ss and
-   7 at ff (detector bench, best_code). At tt the balance (3.95) still lies between best - 2
-   and best + 2; a weight re-centred on the model's tt best would be g_hp / g_lp = 1 /
-   sqrt(3.57) = 0.53.
+4. The balance g_lp^2 <lp^2> = g_hp^2 <hp^2> falls at R = (g_lp / g_hp)^2. The first cut set
+   it at the geometric mean of R at each corner's best code by the lane's design calculation
+   (tt code 4, ss code 3: R = 3.10 and 2.84), g_hp / g_lp = 0.58 (g_lp = 1: a plain RC; g_hp:
+   Chp / (Chp + Cdh + the rectifier's gate)).
+5. The model's eyes, wired in afterwards, put the best codes at 5 (tt), 4 (ss) and 7 (ff).
+   With g_hp = 0.58 ss's best - 2 (code 2) read "less boost" (rectifier difference -0.06 mV,
+   integrator -0.81 mV at the decision), tt's best + 2 read right with -0.91 mV at the
+   rectifiers. No weight centres every corner (the bands move with the passive spread, below);
+   the weights that keep both of those signs lie between about 0.49 and 0.57, and g_hp = 0.53
+   is their middle. It also re-centres the balance on tt's best code (1 / sqrt(3.57) = 0.53):
+   the detector bench prints balance_code 4.98 at tt, 1.73 at ss (where the line calculation
+   and the transistors disagree by about a code: the transient reads code 2 right, with little
+   to spare) and none at ff (every code reads "more boost").
 
 Offset budget. The weighted balance at the rectifier outputs, k (g_lp^2 <lp^2> - g_hp^2
-<hp^2>), is at tt +0.75 mV at best - 2 (code 2), +0.38 mV at best - 1, -0.44 mV at best + 1
-and -0.85 mV at best + 2 (code 6). The pattern within one period and the integrator's leak
+<hp^2>), is at tt (best 5, g_hp = 0.53) +0.66 mV at best - 2 (code 3), +0.33 mV at best - 1,
+-0.34 mV at best + 1 and -0.65 mV at best + 2 (code 7); the transient's rectifier differences
+were +0.79 and -0.38 mV at best - 2 and + 2 (tt), +0.22 and -1.34 mV at ss, and the
+integrator held +3.27 / -2.11 mV (tt) and +0.20 / -5.45 mV (ss) at the decision. The pattern within one period and the integrator's leak
 move the integrated result by about 0.2 mV of that (notar/det_bands.py predict_decision over
 seven start phases). So the detector's whole offset, referred to the rectifier outputs, must
-stay below about 0.5 mV for the best +-2 cases (0.2 mV for +-1): the rectifiers' out0
+stay below about 0.3 mV for the best +-2 cases at tt (0.2 mV for +-1; at ss's best - 2 the
+transistors leave 0.2 mV): the rectifiers' out0
 difference plus the integrator's input offset plus the comparator's offset divided by the
 integrator's gain over the window (int_gain_per_s x int_tau_s x (1 - exp(-12.7 ns /
 int_tau_s)), about 4.7 at tt). The nominal circuit is symmetric: the block bench prints

@@ -1,11 +1,12 @@
 # Detector: RC band corners move with the passive spread by more than two boost codes
 
-Symptom: at tt the detector's balance falls between boost codes 3 and 4 (best 4) and both cases
-of the detector bench decide right. At ff the block bench puts the high band at 5.97 GHz and the
+Symptom: with the first weight (g_hp = 0.58) the balance falls between boost codes 3 and 4 at tt
+and both cases of the detector bench decide right there. At ff the block bench puts the high band at 5.97 GHz and the
 low band at 413 MHz (tt: 4.39 GHz, 300 MHz), the band ratio at ff's best code (5) is 1.43 against
 the 2.97 that the weight balances, and the weighted balance is positive at every code: the
 detector asks for more boost at every code, so best + 2 is judged wrong. At ss the bands fall to
-3.36 GHz and 227 MHz and the ratio rises at every code: less boost at best - 2.
+3.36 GHz and 227 MHz and the ratio rises at every code: the bench read "less boost" at ss's
+best - 2 (code 2, best 4 by the model).
 Cause: each band's corner is 1/(2 pi R C); the locked corners move res_scale and cap_scale
 together (1.15 x 1.15 at ss, 0.85 x 0.85 at ff), so both corners move by a factor 0.76 or 1.38.
 The CTLE's own zero moves the same way and the best code follows it, but the channel and the
@@ -14,9 +15,15 @@ about 2 from ss to ff, while two codes change it by 1.4 to 1.9. A search over fi
 (high band 1 to 20 GHz, low band 30 MHz to 3 GHz; notar/det_bands.py on the three corners' ac,
 best codes 4 / 3 / 5) found no pair with one weight that holds the sign at best +-2 at all
 three corners: the best pair misses by 7 % in the ratio.
-Fix: not made in this change. What would hold: a band whose corner does not follow R x C, i.e.
-a clock-referenced (switched-capacitor) low band whose corner is a capacitor ratio times the
+Fix, in part: with the model's best codes (5 / 4 / 7 at tt / ss / ff) the weight was moved from
+g_hp = 0.58 to 0.53, the middle of the weights that keep the sign at tt's best + 2 and ss's
+best - 2 (from the rectifier differences of the first runs). The detector bench then reads
+every case right at tt and ss (and ff's one case), but ss's best - 2 holds with 0.2 mV at the
+integrator and 0.22 mV at the rectifiers: the spread still eats most of the margin.
+What would hold with margin: a band whose corner does not follow R x C, i.e. a
+clock-referenced (switched-capacitor) low band whose corner is a capacitor ratio times the
 clock, or a low band on a MOS capacitor (corner moving with res_scale only: the same search then
-leaves 7 to 13 % of margin), or a weight that the logic trims at each corner. The first needs a
-clock on the band filter (its ports have none); the second bends the rule that every capacitor
-scales with cap_scale and needs the lead's word; the third needs a weight port and a register.
+leaves 7 to 13 % of margin in the ratio), or a weight that the logic trims at each corner. The
+first needs a clock on the band filter (its ports have none); the second bends the rule that
+every capacitor scales with cap_scale and needs the lead's word; the third needs a weight port
+and a register. None is built.
