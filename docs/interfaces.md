@@ -127,10 +127,11 @@ integrator's inputs on alternate windows, so that the offsets cancel in the pair
 decisions) or devices some 400 times larger. Neither is built.
 
 Passive spread (docs/failures/detector-bands-move-with-rc-spread.md): the band corners are
-R x C and move by 0.76 / 1.38 at ss / ff; the balance set at tt then falls outside best +-2:
-at ss the balance crosses at code 1.17 (best 4: code 2 reads "less boost", wrong), at ff it
-does not cross at all (every code reads "more boost"). No pair of first-order RC bands with one
-weight holds all three corners (notar/det_bands.py over the three corners' ac). The fix is open.
+R x C and move by 0.76 / 1.38 at ss / ff against the channel's spectrum. No pair of first-order
+RC bands with one weight centres the balance at all three corners (notar/det_bands.py over the
+three corners' ac). With g_hp = 0.58 ss's best - 2 read "less boost"; with 0.53 the bench reads
+every case right, but ss's best - 2 holds by 0.2 mV at the integrator. A band corner that does
+not follow R x C (or a trimmed weight) would give margin; it is not built.
 
 Bench `detector` (`python3 -m notar.bench --mode detector`): the block figures; the best code
 from the model's eyes (notar/model_params.py extraction at the corner with this run's detector
