@@ -29,10 +29,12 @@
 * 0.548 / 0.492 / 0.605 V (the rectifiers draw no gate current).
 *
 * Block bench (490 ohm sources, rectifiers as load): high band 4.39 / 3.36 / 5.97 GHz, gain
-* 0.579 / 0.586 / 0.570; low band 300 / 227 / 413 MHz, gain 1.000 at tt / ss / ff. Both corners
+* 0.529 / 0.536 / 0.521; low band 300 / 227 / 413 MHz, gain 1.000 at tt / ss / ff. Both corners
 * move with res_scale x cap_scale (1.32 at ss, 0.72 at ff) together: their ratio and the gains
-* hold, but the bands move against the channel's spectrum, and the balance set at tt leaves
-* best +-2 at ss and ff (docs/failures/detector-bands-move-with-rc-spread.md).
+* hold, but the bands move against the channel's spectrum (docs/failures/
+* detector-bands-move-with-rc-spread.md): the balance is at code 4.98 at tt, 1.73 at ss and
+* above code 7 at ff; the detector bench reads every case right at every corner, ss's
+* best - 2 with 0.2 mV to spare at the integrator.
 *
 * Choice of the bands and weights (scripts: notar/det_bands.py; docs/interfaces.md, "Boost
 * detector"): the CTLE output of PRBS7 PAM4 through the channel, per boost code, from the ac of
