@@ -1,100 +1,141 @@
 * thr_dac -- 7-bit threshold DAC of one NOTAR slicer
 *
-* What it is: sets the slicer threshold thp - thn = (2k - 127) mV for code k (d6..d0), with the
-* common mode of thp / thn at about vdd - 0.15 V, the common mode of the CTLE outputs, so the
-* slicer's threshold pair works at the same point as its main pair (gain ratio 1, see slicer).
-* Topology: binary-weighted current steering. Bit b owns 2^b unit sinks of Iu = 2.0 uA (nmos_lvt
-* fins on a local bias vbu mirrored from vbn) and steers them into thn when d_b = 1, into thp when
-* d_b = 0. Loads: R from a shared node t to each output, Rcm from vdd to t (resistor drops from
-* vdd, so the common mode tracks vdd). The total current 127 Iu is the same for every code.
-*   thp - thn = R Iu (2k - 127)            R Iu = 1.0 mV   (R = 503 ohm, Iu = 1.99 uA at tt)
-*   CM = vdd - Rcm 127 Iu - R 127 Iu / 2   = vdd - 86.5 mV - 63.5 mV = vdd - 0.150 V (tt)
-* Both terms scale with res_scale and the mirrored current: CM drop 0.150 / 0.165 / 0.140 V and
-* step 2.0 / 2.19 / 1.87 mV at tt / ss / ff (DC), the same law as the CTLE's output common mode.
+* What it is: sets the slicer threshold thp - thn = (2k - 127) mV x vdd / 0.70 V for code k (d6..d0),
+* with the common mode of thp / thn near the CTLE's output common mode (vdd - 0.15 V at tt), so the
+* slicer's threshold pair works at the same point as its main pair (gain ratio near 1, see slicer).
+* Topology: voltage-mode R-2R, one ladder a side. Each bit has two CMOS inverters: the first (d_b ->
+* db_b) drives leg b of the thn ladder, the second (db_b -> dd_b) leg b of the thp ladder, so the thp
+* ladder carries code k and the thn ladder 127 - k. The ladders' outputs (MSB nodes) are thp and thn
+* themselves; an attenuating resistor Ra from each to a shared node t (Rt to vdd, a vbn-mirrored sink
+* to vss) scales the ladder swing down to 2 mV a code and lifts the common mode to vdd - 0.15 V.
+* Law (ladder Thevenin: vdd k / 128 behind R; attenuation a = Ra / (R + Ra) = 0.18286):
+*   thp - thn = a vdd (2k - 127) / 128 = (2k - 127) mV x vdd / 0.700 V
+*   CM = a vdd 127 / 256 + (1 - a) t,   t = vdd - Rt (Icm + 2 I_Ra)
+* The step is a ratio of resistors times vdd: the resistors' +-15 % spread and the bias current do not
+* enter it, and no current source's mismatch does (the only sink, on t, moves the common mode alone).
+* The drivers' on-resistance (about 210 ohm, 1.3 % of a leg) is taken out of each leg resistor, so a
+* leg is 2R at tt; what is left of it over corners and temperature bends the midscale step by under
+* 0.1 step (R-2R with legs 2R (1 + e): midscale step error about -40 e steps).
 *
 * Pins
 * | pin   | dir | domain | level / swing                                                      |
 * |-------|-----|--------|--------------------------------------------------------------------|
-* | d0..6 | in  | CMOS   | code bits, d0 least significant; static (set by the training logic) |
-* | thp   | out | analog | to slicer thp: t - R (127 - k) Iu, 0.487..0.613 V at tt              |
-* | thn   | out | analog | to slicer thn: t - R k Iu                                          |
-* | vbn   | in  | bias   | rx_bias vbn, about 0.34 V: one nmos_lvt fin there carries 5 uA      |
+* | d0..6 | in  | CMOS   | code bits, d0 least significant; static (set by the training logic); |
+* |       |     |        | each drives one 24 / 32-fin slvt inverter (about 3 fF)                 |
+* | thp   | out | analog | to slicer thp: CM + (2k - 127)/2 mV (x vdd / 0.7 V)                    |
+* | thn   | out | analog | to slicer thn: CM - (2k - 127)/2 mV                                   |
+* | vbn   | in  | bias   | rx_bias vbn, about 0.34 V: one nmos_lvt fin there carries 5 uA (here 8   |
+* |       |     |        | fins with the drain at t, about 45 uA)                                |
 * | vdd   | sup |        | 0.700 V (0.665..0.735 V)                                           |
 * | vss   | sup |        | 0 V                                                                |
 *
-* Bias currents (tt): reference 5 uA + 1.7 uA, steered 127 x 1.99 = 252 uA; total 259 uA (0.18 mW).
-* Expected node voltages (tt): vbu 0.283 V, pb about vdd - 0.30 V, t = vdd - 86.5 mV = 0.614 V,
-* thp / thn 0.550 V -+ (2k - 127)/2 mV, unit source nodes cs<b> 0.40..0.41 V.
-* Output resistance about 500 ohm a side; 20 fF on each output holds the slicer's kickback
-* (time constant about 10 ps, settled within a cycle; about 1.5 mV pp left at thp - thn).
+* Bias and power: no bias current but the common-mode sink (45 uA); the ladders draw 90 to 175 uA
+*   from vdd by code. Supply current 134..219 uA by code at tt (0.135 mW mean over the codes; 0.113
+*   at ss, 0.169 at ff), 142 uA (0.10 mW) at code 64 while the slicer toggles (slicer_dc bench).
+* Expected node voltages (tt): t 0.594 V; thp / thn 0.549 V +- (2k - 127)/2 mV; driver outputs
+*   db<b> / dd<b> at 0 or vdd; ladder nodes p<b> / n<b> between 0.01 and 0.66 V by code (p0 0.008 V,
+*   p3 0.061 V, p5 0.243 V at code 0; the n ladder mirrors it).
+* Output resistance a R = 1.46 kohm a side, 40 fF each side (58 ps).
+*
+* Figures (DAC alone at its operating point, all 128 codes, 20 uA reference diode; and the
+* slicer_dc bench, slicer-referred, at tt / ss / ff):
+*   DAC step (thp - thn)          2.000 / 1.897 / 2.101 mV      reach +-127.0 / +-120.5 / +-133.4 mV
+*   largest step error (DNL)      0.01 / 0.09 / 0.04 steps (at midscale, 63 -> 64: +0.01 / -0.09 /
+*                                 +0.04); INL under 0.05 step at every corner
+*   common mode                   0.549 / 0.516 / 0.582 V (CTLE outputs 0.548 / 0.492 / 0.605 V:
+*                                 within 25 mV; vdd - 0.15 V is 0.550 / 0.515 / 0.585 V)
+*   slicer threshold step         2.023 / 1.913 / 2.123 mV (threshold_step_mv: least squares over
+*                                 codes 0, 32, 64, 96, 127); thresholds within 0.5 / 2.2 / 2.9 % of
+*                                 the 254 mV span of the nominal (2k - 127) mV law, the supply ratio
+*                                 accounting for all but about 1 % (threshold_err_max_pct_span)
+*   settling after a code step    0.12 mV left 400 ps after a 64 mV step (dac_settle_err_mv, tt)
+*   slicer kickback on thp - thn  1.1 / 0.9 / 1.7 mV pp (dac_kick_mv, toggling at 10 GHz)
+*   drift 0 -> 100 C (tt process, DAC alone, codes held): at most 0.19 mV at any code (+0.17 mV at
+*                                 code 0, -0.07 / +0.07 mV at 63 / 64, -0.17 mV at 127: the
+*                                 drivers' on-resistance rises with temperature)
+*   supply: thp - thn scales with vdd (a 35 mV supply step moves a threshold by 5 % of itself,
+*                                 about 5 mV at +-100 mV; at midscale under 0.05 mV)
+*   mismatch (bench slicer): see the bench figures
 .subckt thr_dac d0 d1 d2 d3 d4 d5 d6 thp thn vbn vdd vss
-* Local bias: one lvt fin on vbn (5 uA, the current rx_bias states) into a 3-fin PMOS diode; a
-* 1-fin PMOS gives 1.7 uA into a 1-fin NMOS diode vbu, and the unit fins run at 2.0 uA (their drains
-* sit about 0.1 V above the diode's). Units a third of vbn's 5 uA a fin keep the DAC near 0.18 mW
-* (5 uA units would need 635 uA, 0.44 mW).
-Nr1 pb  vbn vss vss nmos_lvt l=20n nfin=1
-Nr2 pb  pb  vdd vdd pmos_lvt l=20n nfin=3
-Nr3 vbu pb  vdd vdd pmos_lvt l=20n nfin=1
-Nr4 vbu vbu vss vss nmos_lvt l=20n nfin=1
-* Unit sinks: 2^b lvt fins for bit b (lvt as the rest of the bias tree).
-Nu0 cs0 vbu vss vss nmos_lvt l=20n nfin=1
-Nu1 cs1 vbu vss vss nmos_lvt l=20n nfin=2
-Nu2 cs2 vbu vss vss nmos_lvt l=20n nfin=4
-Nu3 cs3 vbu vss vss nmos_lvt l=20n nfin=8
-Nu4 cs4 vbu vss vss nmos_lvt l=20n nfin=16
-Nu5 cs5 vbu vss vss nmos_lvt l=20n nfin=32
-Nu6 cs6 vbu vss vss nmos_lvt l=20n nfin=64
-* Steering switches: lvt, one fin per unit fin, so every cell has the same current density and the
-* same source voltage (cs<b> about 0.40 V tt, 0.36 V ss: the sinks stay saturated, and near the
-* diode's Vds). d_b = 1 steers into thn (thp - thn rises with the code).
-Nsn0 thn d0  cs0 vss nmos_lvt l=20n nfin=1
-Nsp0 thp db0 cs0 vss nmos_lvt l=20n nfin=1
-Nsn1 thn d1  cs1 vss nmos_lvt l=20n nfin=2
-Nsp1 thp db1 cs1 vss nmos_lvt l=20n nfin=2
-Nsn2 thn d2  cs2 vss nmos_lvt l=20n nfin=4
-Nsp2 thp db2 cs2 vss nmos_lvt l=20n nfin=4
-Nsn3 thn d3  cs3 vss nmos_lvt l=20n nfin=8
-Nsp3 thp db3 cs3 vss nmos_lvt l=20n nfin=8
-Nsn4 thn d4  cs4 vss nmos_lvt l=20n nfin=16
-Nsp4 thp db4 cs4 vss nmos_lvt l=20n nfin=16
-Nsn5 thn d5  cs5 vss nmos_lvt l=20n nfin=32
-Nsp5 thp db5 cs5 vss nmos_lvt l=20n nfin=32
-Nsn6 thn d6  cs6 vss nmos_lvt l=20n nfin=64
-Nsp6 thp db6 cs6 vss nmos_lvt l=20n nfin=64
-* Bit inverters (complements for the thp-side switches): 1-fin rvt, static, negligible current.
-Ni0p db0 d0 vdd vdd pmos_rvt l=20n nfin=1
-Ni0n db0 d0 vss vss nmos_rvt l=20n nfin=1
-Ni1p db1 d1 vdd vdd pmos_rvt l=20n nfin=1
-Ni1n db1 d1 vss vss nmos_rvt l=20n nfin=1
-Ni2p db2 d2 vdd vdd pmos_rvt l=20n nfin=1
-Ni2n db2 d2 vss vss nmos_rvt l=20n nfin=1
-Ni3p db3 d3 vdd vdd pmos_rvt l=20n nfin=1
-Ni3n db3 d3 vss vss nmos_rvt l=20n nfin=1
-Ni4p db4 d4 vdd vdd pmos_rvt l=20n nfin=1
-Ni4n db4 d4 vss vss nmos_rvt l=20n nfin=1
-Ni5p db5 d5 vdd vdd pmos_rvt l=20n nfin=1
-Ni5n db5 d5 vss vss nmos_rvt l=20n nfin=1
-Ni6p db6 d6 vdd vdd pmos_rvt l=20n nfin=1
-Ni6n db6 d6 vss vss nmos_rvt l=20n nfin=1
-* Loads: R sets 1 mV a unit; Rcm adds the rest of the 150 mV common-mode drop.
-Rcm vdd t   {343*res_scale}
-Rp  t   thp {503*res_scale}
-Rn  t   thn {503*res_scale}
-* Output hold capacitors against the slicer's kickback (to vss; the slicer's thresholds are read
-* differentially).
-Cp  thp vss {20f*cap_scale}
-Cn  thn vss {20f*cap_scale}
+* Bit drivers: slvt inverters, 24-fin NMOS and 32-fin PMOS (about 210 ohm on either side at tt, 250
+* at ss, 175 at ff: the PMOS has 1.33 x the NMOS's resistance a fin, so the two states of a leg match
+* and the code does not bend the law). Their threshold mismatch (15 mV / sqrt(24) = 3 mV) moves a
+* leg's resistance by under 0.02 %: the DAC adds no code-dependent mismatch of note. Static, so they
+* draw no current but the ladders'.
+
+Nan0 db0 d0 vss vss nmos_slvt l=20n nfin=24
+Nap0 db0 d0 vdd vdd pmos_slvt l=20n nfin=32
+Nbn0 dd0 db0 vss vss nmos_slvt l=20n nfin=24
+Nbp0 dd0 db0 vdd vdd pmos_slvt l=20n nfin=32
+Nan1 db1 d1 vss vss nmos_slvt l=20n nfin=24
+Nap1 db1 d1 vdd vdd pmos_slvt l=20n nfin=32
+Nbn1 dd1 db1 vss vss nmos_slvt l=20n nfin=24
+Nbp1 dd1 db1 vdd vdd pmos_slvt l=20n nfin=32
+Nan2 db2 d2 vss vss nmos_slvt l=20n nfin=24
+Nap2 db2 d2 vdd vdd pmos_slvt l=20n nfin=32
+Nbn2 dd2 db2 vss vss nmos_slvt l=20n nfin=24
+Nbp2 dd2 db2 vdd vdd pmos_slvt l=20n nfin=32
+Nan3 db3 d3 vss vss nmos_slvt l=20n nfin=24
+Nap3 db3 d3 vdd vdd pmos_slvt l=20n nfin=32
+Nbn3 dd3 db3 vss vss nmos_slvt l=20n nfin=24
+Nbp3 dd3 db3 vdd vdd pmos_slvt l=20n nfin=32
+Nan4 db4 d4 vss vss nmos_slvt l=20n nfin=24
+Nap4 db4 d4 vdd vdd pmos_slvt l=20n nfin=32
+Nbn4 dd4 db4 vss vss nmos_slvt l=20n nfin=24
+Nbp4 dd4 db4 vdd vdd pmos_slvt l=20n nfin=32
+Nan5 db5 d5 vss vss nmos_slvt l=20n nfin=24
+Nap5 db5 d5 vdd vdd pmos_slvt l=20n nfin=32
+Nbn5 dd5 db5 vss vss nmos_slvt l=20n nfin=24
+Nbp5 dd5 db5 vdd vdd pmos_slvt l=20n nfin=32
+Nan6 db6 d6 vss vss nmos_slvt l=20n nfin=24
+Nap6 db6 d6 vdd vdd pmos_slvt l=20n nfin=32
+Nbn6 dd6 db6 vss vss nmos_slvt l=20n nfin=24
+Nbp6 dd6 db6 vdd vdd pmos_slvt l=20n nfin=32
+* Ladders (R = 8 kohm, legs 2R): leg resistors 2R less the drivers' 209 ohm; the termination leg, with
+* no driver, is 2R. R sets the power (ladder current 2 x 0.7 V / (about 3R) and the attenuator) and
+* the output resistance a R = 1.46 kohm.
+Rlp0 dd0 p0 {15791*res_scale}
+Rlp1 dd1 p1 {15791*res_scale}
+Rlp2 dd2 p2 {15791*res_scale}
+Rlp3 dd3 p3 {15791*res_scale}
+Rlp4 dd4 p4 {15791*res_scale}
+Rlp5 dd5 p5 {15791*res_scale}
+Rlp6 dd6 thp {15791*res_scale}
+Rsp0 p0 p1 {8000*res_scale}
+Rsp1 p1 p2 {8000*res_scale}
+Rsp2 p2 p3 {8000*res_scale}
+Rsp3 p3 p4 {8000*res_scale}
+Rsp4 p4 p5 {8000*res_scale}
+Rsp5 p5 thp {8000*res_scale}
+Rtp p0 vss {16000*res_scale}
+Rln0 db0 n0 {15791*res_scale}
+Rln1 db1 n1 {15791*res_scale}
+Rln2 db2 n2 {15791*res_scale}
+Rln3 db3 n3 {15791*res_scale}
+Rln4 db4 n4 {15791*res_scale}
+Rln5 db5 n5 {15791*res_scale}
+Rln6 db6 thn {15791*res_scale}
+Rsn0 n0 n1 {8000*res_scale}
+Rsn1 n1 n2 {8000*res_scale}
+Rsn2 n2 n3 {8000*res_scale}
+Rsn3 n3 n4 {8000*res_scale}
+Rsn4 n4 n5 {8000*res_scale}
+Rsn5 n5 thn {8000*res_scale}
+Rtn n0 vss {16000*res_scale}
+* Attenuator and common mode: Ra = R a / (1 - a) = 1.79 kohm from each output to t; t = vdd - 0.106 V
+* at tt from Rt and the sink plus the ladders' current through Ra (about 25 uA a side). The sink is a
+* fixed current (8 lvt fins on vbn, 45 uA), so part of the drop scales with res_scale as the CTLE's
+* does; its mismatch (about 8 % sigma) moves the common mode by about 3 mV, the threshold not at all.
+Rap thp t {1790*res_scale}
+Ran thn t {1790*res_scale}
+Rt vdd t {1130*res_scale}
+Ncm t vbn vss vss nmos_lvt l=20n nfin=8
+* Output hold capacitors against the slicer's kickback: 40 fF a side on 1.46 kohm, 58 ps (a code
+* change settles to 0.5 step within about 6 decisions of 100 ps from full scale).
+Cp thp vss {40f*cap_scale}
+Cn thn vss {40f*cap_scale}
 * Wire loads
-Cw_pb  pb  vss {cwire}
-Cw_vbu vbu vss {cwire}
-Cw_t   t   vss {cwire}
-Cw_cs0 cs0 vss {cwire}
-Cw_cs1 cs1 vss {cwire}
-Cw_cs2 cs2 vss {cwire}
-Cw_cs3 cs3 vss {cwire}
-Cw_cs4 cs4 vss {cwire}
-Cw_cs5 cs5 vss {cwire}
-Cw_cs6 cs6 vss {cwire}
+Cw_t t vss {cwire}
 Cw_db0 db0 vss {cwire}
 Cw_db1 db1 vss {cwire}
 Cw_db2 db2 vss {cwire}
@@ -102,6 +143,25 @@ Cw_db3 db3 vss {cwire}
 Cw_db4 db4 vss {cwire}
 Cw_db5 db5 vss {cwire}
 Cw_db6 db6 vss {cwire}
+Cw_dd0 dd0 vss {cwire}
+Cw_dd1 dd1 vss {cwire}
+Cw_dd2 dd2 vss {cwire}
+Cw_dd3 dd3 vss {cwire}
+Cw_dd4 dd4 vss {cwire}
+Cw_dd5 dd5 vss {cwire}
+Cw_dd6 dd6 vss {cwire}
+Cw_p0 p0 vss {cwire}
+Cw_p1 p1 vss {cwire}
+Cw_p2 p2 vss {cwire}
+Cw_p3 p3 vss {cwire}
+Cw_p4 p4 vss {cwire}
+Cw_p5 p5 vss {cwire}
+Cw_n0 n0 vss {cwire}
+Cw_n1 n1 vss {cwire}
+Cw_n2 n2 vss {cwire}
+Cw_n3 n3 vss {cwire}
+Cw_n4 n4 vss {cwire}
+Cw_n5 n5 vss {cwire}
 Cw_thp thp vss {cwire}
 Cw_thn thn vss {cwire}
 .ends thr_dac

@@ -37,8 +37,10 @@ The stretch row doubles `cwire` to 0.3 fF at the slow corner.
   slicer inputs is 120 to 180 mV differential with the boost code that suits the channel, and two
   thirds of it fits the DAC's +-127 mV.
 - `thr_dac` outputs `thp`/`thn`: common mode within 30 mV of the CTLE output common mode at every
-  corner (also a resistor drop from vdd), difference set by the 7-bit code.
-- Slicer threshold for DAC code k: (2k - 127) mV, input-referred; `q` = 1 when `inp - inn` exceeds it.
+  corner (a resistor network from vdd with a fixed-current sink), difference set by the 7-bit code.
+- Slicer threshold for DAC code k: (2k - 127) mV at vdd = 0.70 V, input-referred; `q` = 1 when
+  `inp - inn` exceeds it. The step is a supply ratio, 2 mV x vdd / 0.70 V (1.90 / 2.10 mV at the
+  ss / ff supplies); the slicer_dc and thr_dac_dc benches print it at each corner.
 
 ## Clocks (all from the bench, each through its own `clk_buf`)
 - Each bench clock is a 0 to vdd square wave with 15 ps edges behind 50 ohm, into a `clk_buf`.
