@@ -13,6 +13,9 @@ slicer_dc -- threshold law, offset, clock-to-q, kickback and currents of slicer 
 *   input step at the start, 1 ns to settle, then a 16 ns ramp; the toggle segment starts at 103 ns.
 * What passes (targets from "NOTAR: levels and timing between blocks", data path levels):
 *   thresholds within +-10 % of the 254 mV span of (2k - 127) mV at tt (threshold_err_max_pct_span <= 10); offset_mv small;
+*   dac_step_mv and dac_reach_mv: the DAC's own law (2 mV and 127 mV x vdd / 0.7 V);
+*   dac_settle_err_mv: the largest distance of thp - thn from its final value 400 ps (4 decisions)
+*   after each code step of the ramps (0 -> 32 -> 63 -> 64 -> 96 -> 127; 63 -> 64 toggles every bit);
 *   toggle_errors = 0 (5 mV overdrive resolved every cycle); reset_level_v near vdd (full
 *   precharge in the low half); dac_cm_v within 30 mV of vdd - 0.15 V;
 *   slicer_supply_ua * vdd <= 0.25 mW, dac_supply_ua * vdd <= 0.3 mW.
@@ -82,6 +85,17 @@ let threshold_step_mv = sxy/sxx
 echo "threshold_step_mv = $&threshold_step_mv"
 let offset_mv = (threshold_code63_mv + threshold_code64_mv)/2
 echo "offset_mv = $&offset_mv"
+* the DAC's own law, from thp - thn: step between the end codes, its value at midscale, and the
+* step per volt of supply (the law is a supply ratio: step = dac_step_mv_per_v x vdd)
+let dac_step_mv = (dac_code127_mv - dac_code0_mv)/127
+echo "dac_step_mv = $&dac_step_mv"
+let dac_offset_mv = (dac_code63_mv + dac_code64_mv)/2
+echo "dac_offset_mv = $&dac_offset_mv"
+let dac_step_mv_per_v = dac_step_mv/v(vdd)[0]
+echo "dac_step_mv_per_v = $&dac_step_mv_per_v"
+let dac_reach_mv = (dac_code127_mv - dac_code0_mv)/2
+echo "dac_reach_mv = $&dac_reach_mv"
+@SETTLE@
 let e0 = abs(threshold_code0_mv + 127)
 let e1 = abs(threshold_code32_mv + 63)
 let e2 = abs(threshold_code64_mv - 1)

@@ -65,7 +65,15 @@ for i,k in enumerate(codes):
     ctl.append(f"echo \"dac_code{k}_mv = $&dac_code{k}_mv\"")
     ctl.append(f"echo \"threshold_code{k}_mv = $&threshold_code{k}_mv\"")
 ctl='\n'.join(ctl)
-tpl=tpl.replace('@MEAS@',ctl)
+# DAC settling: thp - thn 400 ps after each code step against its value 0.9 ns after it (static)
+st=["let dac_settle_err_mv = 0"]
+steps=[(T0+SEG*i, codes[i]) for i in range(1, len(codes))]
+for n,(ts,k) in enumerate(steps):
+    st.append(f"let sa{n} = 1e3\nlet sb{n} = 1e3\nmeas tran sa{n} find vthr at={ts+0.4:.3f}n\nmeas tran sb{n} find vthr at={ts+0.9:.3f}n")
+    st.append(f"if (sa{n} > 100) or (sb{n} > 100)\n  echo \"ERROR: DAC level not found after the code step at {ts:.3f} ns\"\n  quit 2\nend")
+    st.append(f"if 1000*abs(sa{n} - sb{n}) > dac_settle_err_mv\n  let dac_settle_err_mv = 1000*abs(sa{n} - sb{n})\nend")
+st.append('echo "dac_settle_err_mv = $&dac_settle_err_mv"')
+tpl=tpl.replace('@MEAS@',ctl).replace('@SETTLE@','\n'.join(st))
 tpl=tpl.replace('@TOG@','%.3f'%tog).replace('@TOGS@','%.3f'%(tog+0.5)).replace('@TOGE@','%.3f'%(tog+0.5+TOGN*0.1))
 tpl=tpl.replace('@RAMPSTEP@','%.4f'%(2*W/(SEG-1.0)*0.1))
 tpl=tpl.replace('@DCM@','%.3f'%(T0+SEG*3+0.9))
