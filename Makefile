@@ -16,7 +16,7 @@ PLOTS := docs/plots
 -include mk/*.mk
 
 help: ## list the targets
-	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
+	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
 
 setup: ## install the Python packages the benches and tests import (build/venv)
 	python3 -m venv $(VENV)

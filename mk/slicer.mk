@@ -1,0 +1,7 @@
+# Threshold path: slicer, threshold DAC and the mismatch bench.
+
+slicer-benches: ## the threshold path's benches at one corner: thr_dac_dc, slicer_dc, slicer (mismatch run): make slicer-benches CORNER=ss
+	for b in thr_dac_dc slicer_dc slicer; do \
+	  signoff sim $(CONFIG) $$b --corner $(CORNER) --out build/signoff/$${b}_$(CORNER) || exit 1; done
+
+.PHONY: slicer-benches

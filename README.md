@@ -110,8 +110,8 @@ once and cost about 28 CPU minutes each; that is just over the aim of 30 minutes
 |---|---|
 | `circuits/` | one leaf block a file (SPICE subcircuits), and the levels above: `demux8.sp`, `rx_lane.sp` |
 | `channel/` | the RLGC channel netlist and its generator `fit_channel.py` |
-| `benches/` | `ctle_ac.sp` (sign-off bench `ctle`), `slicer_dc.sp`, `demux8_tran.sp`, `channel_ac.sp`, `channel_pulse.py` |
-| `notar/` | the lane bench (`lane.py`, sign-off bench `lane`), the driver, PRBS7 source and measurements |
+| `benches/` | `ctle_ac.sp` (sign-off bench `ctle`), `slicer_dc.sp`, `thr_dac_dc.sp`, `demux8_tran.sp`, `channel_ac.sp`, `channel_pulse.py` |
+| `notar/` | the lane bench (`lane.py`, sign-off bench `lane`), the slicer and DAC mismatch bench (`slicer_mc.py`, sign-off bench `slicer`), the driver, PRBS7 source and measurements |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | pytest tests of every measurement the project writes |
 | `docs/` | datasheet, interfaces between blocks, design-failure notes, plots |
