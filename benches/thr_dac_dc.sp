@@ -31,10 +31,11 @@ Vd5 d5 0 0
 Vd6 d6 0 0
 Xdac d0 d1 d2 d3 d4 d5 d6 thp thn vbn vdd_da 0 thr_dac
 .control
+setplot const
 let vsup = @vdd[dc]
-let const.dif = vector(128)
-let const.cmv = vector(128)
-let const.isup = vector(128)
+let dif = vector(128)
+let cmv = vector(128)
+let isup = vector(128)
 let k = 0
 while k < 128
   let kk = k
@@ -104,8 +105,8 @@ echo "dac_supply_max_ua = $&dac_supply_max_ua"
 let dac_power_mean_uw = 1e6*abs(mean(isup))*vsup
 echo "dac_power_mean_uw = $&dac_power_mean_uw"
 * drift: codes 0, 63, 64, 127 at 0 C and at 100 C
-let const.dcold = vector(4)
-let const.dhot = vector(4)
+let dcold = vector(4)
+let dhot = vector(4)
 let codes = vector(4)
 let codes[0] = 0
 let codes[1] = 63

@@ -48,14 +48,23 @@
 *                                 codes 0, 32, 64, 96, 127); thresholds within 0.5 / 2.2 / 2.9 % of
 *                                 the 254 mV span of the nominal (2k - 127) mV law, the supply ratio
 *                                 accounting for all but about 1 % (threshold_err_max_pct_span)
-*   settling after a code step    0.12 mV left 400 ps after a 64 mV step (dac_settle_err_mv, tt)
+*   settling after a code step    0.12 / 0.50 / 0.01 mV left 400 ps (4 decisions) after a 64 mV step
+*                                 (dac_settle_err_mv; the logic ignores 8 decisions after a step)
 *   slicer kickback on thp - thn  1.1 / 0.9 / 1.7 mV pp (dac_kick_mv, toggling at 10 GHz)
-*   drift 0 -> 100 C (tt process, DAC alone, codes held): at most 0.19 mV at any code (+0.17 mV at
-*                                 code 0, -0.07 / +0.07 mV at 63 / 64, -0.17 mV at 127: the
-*                                 drivers' on-resistance rises with temperature)
+*   drift 0 -> 100 C, codes held  DAC alone (thr_dac_dc, codes 0, 63, 64, 127, the corner's process
+*                                 and supply): at most 0.17 / 0.18 / 0.17 mV (+0.17 mV at code 0,
+*                                 -0.17 mV at 127: the drivers' on-resistance rises with temperature).
+*                                 Through the trimmed slicer (bench slicer_drift, tt, six samples):
+*                                 the residual offsets move by -0.4 .. +1.8 mV, the slicer's own
+*                                 mismatch offset, not the DAC's
 *   supply: thp - thn scales with vdd (a 35 mV supply step moves a threshold by 5 % of itself,
 *                                 about 5 mV at +-100 mV; at midscale under 0.05 mV)
-*   mismatch (bench slicer): see the bench figures
+*   mismatch (bench slicer, 30 fixed-seed samples, every device of slicer and DAC at 15 mV /
+*                                 sqrt(nfin)): trimmed offset at most 2.18 / 2.09 / 2.53 mV; raw
+*                                 offset sigma 6.61 / 6.61 / 7.04 mV, worst 13.9 / 13.9 / 14.9 mV;
+*                                 trim codes 57..70 / 57..70 / 58..70. The DAC at the trimmed codes
+*                                 stays within 0.13 mV of its law: its devices' mismatch adds no
+*                                 code-dependent error of note (drivers only, 1.3 % of a leg)
 .subckt thr_dac d0 d1 d2 d3 d4 d5 d6 thp thn vbn vdd vss
 * Bit drivers: slvt inverters, 24-fin NMOS and 32-fin PMOS (about 210 ohm on either side at tt, 250
 * at ss, 175 at ff: the PMOS has 1.33 x the NMOS's resistance a fin, so the two states of a leg match

@@ -26,7 +26,7 @@ the driver's 0.45 V common mode; code bits and os_en come through 1 kohm.
    approximation search from the MSB: code = 0; for b = 6 downto 0: try code | 2^b, count the ones
    of N_OS decisions after SETTLE decisions ignored, keep the bit if ones > N_OS / 2. Then the counts
    at the result k and at k + 1 (k < 127) are taken again and the code whose count is nearer N_OS / 2
-   is kept (ties: k). This bench uses N_OS = 8 and SETTLE = 3 (the logic's register fields; its
+   is kept (ties: k). This bench uses N_OS = 8 and SETTLE = 2 (the logic's register fields; its
    defaults are 64 and 8). Each count is one transient that starts from the operating point at the
    trial codes: the DAC's own settling after a code step is the slicer_dc bench's figure
    (dac_settle_err_mv). A count whose three codes equal an earlier trial's is taken from that run
@@ -38,9 +38,18 @@ the driver's 0.45 V common mode; code bits and os_en come through 1 kohm.
    threshold is the CTLE output difference (the slicer's inp - inn) at the clock edges between which
    its decisions first flip, taken on the way up and on the way down; the residual offset is their
    mean, the hysteresis their difference. A slicer that does not flip inside the ramp gets a ramp
-   four times wider (and fails the bench if it still does not).
+   WIDE = 4 times wider at the same step (and fails the bench if it still does not).
    Raw offset: the residual less thp - thn at the trimmed code (read in the same run), i.e. the
    input-referred offset with the DAC at zero difference.
+
+Design runs (not the sign-off bench): `--groups N` runs the first N runs of three samples only;
+`--drift` then measures each sample's residual again at 0 C and at 100 C with its codes held (the
+corner's process, supply and passives; bench slicer_drift, make slicer-drift), and prints
+residual_drift_max_mv, the largest |residual at 100 C - residual at 0 C|.
+
+CPU time: 422 / 496 / 508 CPU s at tt / ss / ff (91 to 100 ngspice runs of about 190 transistors,
+one thread each, in sequence), measured on a machine shared with other jobs (load 8 to 11 on 8
+cores), where a run takes more CPU time than on an idle one.
 
 Figures: offset_trimmed_max_mv (largest |residual|), samples, raw_offset_sigma_mv,
 raw_offset_worst_mv (largest |raw|), trim_code_min / _max / _mean / _sigma, hysteresis_max_mv,
@@ -60,10 +69,11 @@ from .spice import SpiceError
 
 T_CK = 100e-12          # 10 GHz decisions
 N_OS = 8                # decisions counted a trial
-SETTLE = 3              # decisions ignored at the start of a trial
+SETTLE = 2              # decisions ignored at the start of a trial
 N_BITS = 7
-RAMP_MV = 3.0           # residual ramp: -RAMP_MV .. +RAMP_MV .. -RAMP_MV at the slicer inputs
+RAMP_MV = 3.5           # residual ramp: -RAMP_MV .. +RAMP_MV .. -RAMP_MV at the slicer inputs
 RAMP_STEP_MV = 0.5      # ramp step a decision at the slicer inputs
+WIDE = 4                # a slicer that does not flip gets a ramp this many times wider, same step
 FRONT_GAIN = 0.36       # bench source to slicer input: 50 ohm into the 50 ohm termination (1/2),
                         # then the CTLE's DC gain (0.72); used only to place the ramp (the slicer
                         # input is read, not assumed)
@@ -418,7 +428,7 @@ class Group:
         return ones
 
     def residual(self, codes, span_mv=RAMP_MV):
-        pwl, n_up, tstop = pad_ramp(span_mv, RAMP_STEP_MV * span_mv / RAMP_MV, SETTLE)
+        pwl, n_up, tstop = pad_ramp(span_mv, RAMP_STEP_MV, SETTLE)
         edges, decs, vin, vth = self.run("ramp%g" % span_mv, codes, 0, pwl, tstop)
         # edges 0..SETTLE-1 sit at the start; the ramp's top is SETTLE + n_up edges in
         i0 = SETTLE
@@ -437,6 +447,44 @@ class Group:
         return out
 
 
+_TEMP = re.compile(r"^\s*\.temp\s+\S+\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def header_at_temp(text, temp_c):
+    """The corner header with its .temp line set to temp_c; BenchError if it has not one."""
+    if len(_TEMP.findall(text)) != 1:
+        raise BenchError("the corner header has no single .temp line")
+    return _TEMP.sub(".temp %g" % temp_c, text)
+
+
+def drift_group(env, netlist_text, samples, tag, codes, temps=(0, 100)):
+    """Residual offsets of a run's samples at other temperatures with the codes held (the
+    process, supply and passives of the corner). Returns {temp: [residual mV]}, CPU s, runs."""
+    with open(env.header) as f:
+        head = f.read()
+    out, cpu, runs = {}, 0.0, 0
+    for t in temps:
+        h = os.path.join(env.dir, "header_%gC.spice" % t)
+        with open(h, "w") as f:
+            f.write(header_at_temp(head, t))
+        e = type("E", (), {})()
+        e.__dict__.update(env.__dict__)
+        e.header = h
+        e.corner = "%s at %g C" % (env.corner, t)
+        g = Group(e, netlist_text, samples, "%s_%gC" % (tag, t))
+        res = g.residual(codes)
+        if any(isinstance(r, BenchError) for r in res):
+            wide = g.residual(codes, span_mv=WIDE * RAMP_MV)
+            res = [w if isinstance(r, BenchError) else r for r, w in zip(res, wide)]
+        for (name, _), r in zip(samples, res):
+            if isinstance(r, BenchError):
+                raise BenchError("sample %s at %g C: %s" % (name, t, r))
+        out[t] = [r[0] for r in res]
+        cpu += g.cpu
+        runs += g.runs
+    return out, cpu, runs
+
+
 def run_group(env, netlist_text, samples, tag, log):
     g = Group(env, netlist_text, samples, tag)
     codes, trace = sar_trim(g.count)
@@ -444,7 +492,7 @@ def run_group(env, netlist_text, samples, tag, log):
         log("  %s trial codes %s ones %s" % (tag, trial, ones))
     res = g.residual(codes)
     if any(isinstance(r, BenchError) for r in res):
-        wide = g.residual(codes, span_mv=4 * RAMP_MV)
+        wide = g.residual(codes, span_mv=WIDE * RAMP_MV)
         res = [w if isinstance(r, BenchError) else r for r, w in zip(res, wide)]
     out = []
     for (name, seed), code, r in zip(samples, codes, res):
@@ -463,10 +511,16 @@ def main(argv=None):
     t0 = time.time()
     results, cpu, runs = [], 0.0, 0
     groups = [SEEDS[i:i + len(POSITIONS)] for i in range(0, len(SEEDS), len(POSITIONS))]
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
+    drift = "--drift" in argv
+    if drift:
+        argv.remove("--drift")
     if argv[:1] == ["--groups"]:
         # design runs only: the first N runs of three samples (the bench runs them all)
         groups = groups[:int(argv[1])]
+    elif argv:
+        raise SystemExit("usage: python3 -m notar.slicer_mc [--groups N] [--drift]")
+    drifts = []
     try:
         for gi, samples in enumerate(groups):
             if len(samples) != len(POSITIONS):
@@ -480,8 +534,21 @@ def main(argv=None):
                       "DAC at the code %+.3f mV, hysteresis %.3f mV"
                       % (s["name"], s["seed"], s["code"], s["residual_mv"], s["raw_mv"],
                          s["dac_mv"], s["hysteresis_mv"]))
+            if drift:
+                d, c, n = drift_group(env, netlist_text, samples, "g%02d" % gi,
+                                      [x["code"] for x in r])
+                cpu += c
+                runs += n
+                for i, s in enumerate(r):
+                    ds = {t: d[t][i] for t in d}
+                    drifts.append(ds[100] - ds[0])
+                    print("sample %s: residual %+.3f mV at 0 C, %+.3f mV at the corner, %+.3f mV at "
+                          "100 C (codes held)" % (s["name"], ds[0], s["residual_mv"], ds[100]))
             sys.stdout.flush()
         figs = summary(results)
+        if drift:
+            figs["residual_drift_max_mv"] = abs(worst_abs(drifts))
+            figs["residual_drift_worst_signed_mv"] = worst_abs(drifts)
     except (BenchError, SpiceError) as e:
         print("ERROR: %s" % e)
         return 2

@@ -262,3 +262,23 @@ def test_a_repeated_trial_is_taken_from_its_first_run(tmp_path):
     assert g.count([10, 70, 64]) == [mc.N_OS, 0, 0]
     assert g.count([10, 70, 63]) == [mc.N_OS, 0, mc.N_OS]
     assert calls == [[10, 70, 64], [10, 70, 63]]
+
+
+def test_header_at_temp_sets_the_one_temp_line():
+    h = "* tt\n.include m.pm\n.temp 25\n.param vdd=0.7\n"
+    assert mc.header_at_temp(h, 100) == "* tt\n.include m.pm\n.temp 100\n.param vdd=0.7\n"
+    assert ".temp 0\n" in mc.header_at_temp(h, 0)
+    with pytest.raises(mc.BenchError):
+        mc.header_at_temp("* no temperature\n", 0)
+    with pytest.raises(mc.BenchError):
+        mc.header_at_temp(h + ".temp 27\n", 0)
+
+
+def test_unknown_arguments_are_refused(monkeypatch, tmp_path):
+    for k, v in (("SIGNOFF_HEADER", tmp_path / "h"), ("SIGNOFF_NETLIST", tmp_path / "n")):
+        open(v, "w").write("*\n")
+        monkeypatch.setenv(k, str(v))
+    for k, v in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "0.7"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(k, v)
+    with pytest.raises(SystemExit):
+        mc.main(["--samples", "3"])
