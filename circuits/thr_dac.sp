@@ -21,7 +21,7 @@
 * | pin   | dir | domain | level / swing                                                      |
 * |-------|-----|--------|--------------------------------------------------------------------|
 * | d0..6 | in  | CMOS   | code bits, d0 least significant; static (set by the training logic); |
-* |       |     |        | each drives one 24 / 32-fin slvt inverter (about 3 fF)                 |
+* |       |     |        | each drives one 24 / 32-fin slvt inverter (56 gate fins)               |
 * | thp   | out | analog | to slicer thp: CM + (2k - 127)/2 mV (x vdd / 0.7 V)                    |
 * | thn   | out | analog | to slicer thn: CM - (2k - 127)/2 mV                                   |
 * | vbn   | in  | bias   | rx_bias vbn, about 0.34 V: one nmos_lvt fin there carries 5 uA (here 8   |
@@ -36,9 +36,11 @@
 *   db<b> / dd<b> at 0 or vdd; ladder nodes p<b> / n<b> between 0.01 and 0.66 V by code (p0 0.008 V,
 *   p3 0.061 V, p5 0.243 V at code 0; the n ladder mirrors it).
 * Output resistance a R = 1.46 kohm a side, 40 fF each side (58 ps).
+* Devices: 29 transistors (14 inverters and the sink; the current-steering DAC it replaces had 39),
+* 31 resistors, 2 capacitors.
 *
-* Figures (DAC alone at its operating point, all 128 codes, 20 uA reference diode; and the
-* slicer_dc bench, slicer-referred, at tt / ss / ff):
+* Figures at tt / ss / ff: bench thr_dac_dc (the DAC alone at its operating point, all 128 codes,
+* vbn from the 20 uA reference diode), bench slicer_dc (slicer-referred) and bench slicer:
 *   DAC step (thp - thn)          2.000 / 1.897 / 2.101 mV      reach +-127.0 / +-120.5 / +-133.4 mV
 *   largest step error (DNL)      0.01 / 0.09 / 0.04 steps (at midscale, 63 -> 64: +0.01 / -0.09 /
 *                                 +0.04); INL under 0.05 step at every corner

@@ -4,7 +4,9 @@ Run by the sign-off command as a command bench (`python3 -m notar.slicer_mc`, ce
 thr_dac, os_short, ctle, rx_pad, rx_term, rx_bias, clk_buf), once a corner. It reads
 SIGNOFF_HEADER (models, temperature, corner parameters) and SIGNOFF_NETLIST (the leaf cells),
 works in SIGNOFF_DIR and prints `name = number` figures. It exits non-zero when a simulation
-fails or a measurement cannot be made.
+fails or a measurement cannot be made. Run it alone with `make sim BENCH=slicer CORNER=ss`.
+What passes: the specification's rows slicer_offset_trimmed (offset_trimmed_max_mv at most 10 mV)
+and slicer_samples (samples at least 30), at every corner.
 
 Mismatch: ASAP7 has no statistical models, so every transistor of slicer and thr_dac gets the
 instance parameter delvtrand (volts) = 15 mV / sqrt(nfin) x a gaussian drawn from a fixed seed
@@ -40,7 +42,8 @@ the driver's 0.45 V common mode; code bits and os_en come through 1 kohm.
    mean, the hysteresis their difference. A slicer that does not flip inside the ramp gets a ramp
    WIDE = 4 times wider at the same step (and fails the bench if it still does not).
    Raw offset: the residual less thp - thn at the trimmed code (read in the same run), i.e. the
-   input-referred offset with the DAC at zero difference.
+   input-referred offset with the DAC at zero difference, taking the slicer's threshold gain
+   (threshold over thp - thn) as 1; slicer_dc measures it within about 1 % of 1 at each corner.
 
 Design runs (not the sign-off bench): `--groups N` runs the first N runs of three samples only;
 `--drift` then measures each sample's residual again at 0 C and at 100 C with its codes held (the
