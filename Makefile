@@ -19,7 +19,7 @@ PLOTS := docs/plots
 -include mk/*.mk
 
 help: ## list the targets
-	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
+	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
 
 setup: ## install the Python packages the benches and tests import (build/venv)
 	rm -f $(VENV_DONE)
