@@ -15,6 +15,7 @@
   (notar/decks.py clock_sources, notar/driver.py): a complement's delay is its clock's
   plus half a period on that grid, so coinciding edges coincide exactly and distinct
   ones lie at least 10 fs apart; the driver's knots are exact (k UI +- 12.5 ps). Tests:
-  tests/test_lane.py (edges on the grid, complements meet, knots exact past 10 ns). The
-  lane's figures move a little with the sampling instant rounded to 10 fs and the late
-  edges corrected.
+  tests/test_lane.py (edges on the grid, complements meet, knots exact past 10 ns). At tt
+  through the project's channel the lane's figures moved a little (a whole run before and
+  after, 170 symbols, 137 compared, 0 errors both): smallest eye 81.54 to 81.72 mV and
+  0.7835 to 0.7861 UI, energy 0.068279 to 0.068281 pJ/bit.
