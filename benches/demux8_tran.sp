@@ -4,18 +4,19 @@ demux8_tran: 1:8 demux and clock buffers, PRBS7 at 10 Gb/s, transient
 *   ck1g25b into the demux flops). One demux8 gets a 137-bit PRBS7 pattern (x^7+x^6+1,
 *   seed all ones) at 10 Gb/s; its eight outputs are compared with the sent bits, word by
 *   word, for 9 words (72 bits, words 2 to 10) after the pipeline has filled.
-* How it is run: as a sign-off deck (the corner header, dff and clk_buf come from the
-*   sign-off command; demux8 is included from the project's root, $ROOT), or by hand with
-*   the development runner and ROOT set to the project's root:
-*     ROOT=$PWD run_deck.sh ss benches/demux8_tran.sp circuits/dff.sp circuits/clk_buf.sp
+* How it is run: as a sign-off deck (the corner header, dlat and clk_buf come from the
+*   sign-off command; demux8 is included from the project's root, $ROOT):
+*     signoff sim signoff/notar.toml demux8 --corner ss
+*   or by hand with the development runner and ROOT set to the project's root:
+*     ROOT=$PWD run_deck.sh ss benches/demux8_tran.sp circuits/dlat.sp circuits/clk_buf.sp
 *   (passing circuits/demux8.sp as a cell file as well only adds an ignored redefinition).
 * What passes: demux_errors = 0 over demux_bits_compared = 72 at every corner;
 *   clkbuf_edge_ps <= 15 at ss; demux_supply_ua * vdd and clkbuf_supply_ua * vdd each
 *   under about 1 mW. The deck exits non-zero when a measure finds nothing.
-* Run time: about 10 minutes of one CPU a corner (1 ps output step, 9 ns, some 1,600
-*   BSIM-CMG transistors).
-* Figures: demux_errors, demux_bits_compared, clk_to_q_ps (first-stage dff at 5 GHz,
-*   ck5 at the flop pin to q, worse of rising and falling q), clkbuf_delay_ps and
+* Run time: about 5 minutes of one CPU a corner (1 ps output step, 9 ns, some 700
+*   BSIM-CMG transistors: 630 in the three demux8, 56 in the clock buffers).
+* Figures: demux_errors, demux_bits_compared, clk_to_q_ps (first stage at 5 GHz: ck5 at
+*   the latch pins to s1l, the a-path output, worse of rising and falling), clkbuf_delay_ps and
 *   clkbuf_edge_ps (ck10 buffer into 3 x 5 fF: 50 % in to 50 % out, and 20-80 % at out,
 *   worse of rise and fall), demux_supply_ua (the data-fed demux8, average over 8
 *   words), clkbuf_supply_ua (all seven clk_buf together), d_to_ck5_ps (a d transition at

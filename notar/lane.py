@@ -249,8 +249,9 @@ def run_lane(env, name, syms, timing, codes, boost, tstep=1e-12):
     lines = deck_head(env, "whole lane: PRBS7 PAM4 through the channel into rx_lane") + \
         lane_sources(env, syms, timing, codes, boost) + [
         # second-order Gear (trapezoidal rings on the stiff 50 ohm clock inputs), KLU,
-        # 1 ps largest step: the edges are 15 ps or slower
-        ".option method=gear maxord=2 klu",
+        # 1 ps largest step: the edges are 15 ps or slower; rshunt (1 Tohm from every node,
+        # under a pA) lets the operating point converge with the demux's dynamic latches
+        ".option method=gear maxord=2 klu rshunt=1e12",
         ".tran %gp %gp 0 %gp" % (tstep * 1e12, tstop * 1e12, tstep * 1e12),
         ] + ctrl
     t0 = time.time()
@@ -288,7 +289,8 @@ def boost_design(env, syms):
                     % (out % code))
     ctrl.append(".endc")
     statics = lane_sources(env, syms[:4], static_timing(), {s: 64 for s in SLICERS}, 0, ac=True)
-    lines = deck_head(env, "boost code design: ac of driver, channel and whole lane") + statics + ctrl
+    lines = deck_head(env, "boost code design: ac of driver, channel and whole lane") + statics + \
+        [".option rshunt=1e12"] + ctrl
     run_deck(env, "boost_ac", lines)
     results = []
     for code in range(8):

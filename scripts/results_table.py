@@ -127,7 +127,7 @@ BLOCK_FIGURES = [
     ("slicer_dc", "dac_cm_v", "DAC output common mode", "V"),
     ("demux8", "demux_errors", "demux errors", "bits"),
     ("demux8", "demux_bits_compared", "demux bits compared", "bits"),
-    ("demux8", "clk_to_q_ps", "dff clock-to-q at 5 GHz", "ps"),
+    ("demux8", "clk_to_q_ps", "demux first-stage clock-to-q at 5 GHz", "ps"),
     ("demux8", "clkbuf_delay_ps", "clk_buf delay (demux bench)", "ps"),
     ("demux8", "clkbuf_edge_ps", "clk_buf edge 20-80 %, ck10 load (demux bench)", "ps"),
     ("channel_ac", "channel_loss_db", "channel loss at 5 GHz", "dB"),

@@ -2,9 +2,17 @@
 
 - Symptom: the first whole-lane transient at tt (17 ns, 170 symbols) took 25 minutes of one
   CPU, and the 48-symbol timing run before it 10 minutes; four corners at once would not fit
-  the CI's aim of 30 minutes.
-- Cause: about 1,800 BSIM-CMG devices, 85 % of them in the 63 flip-flops of the three demuxes,
-  at about 30,000 time points (0.57 ps on average, 1 ps at most).
+  the CI's aim of 30 minutes. Later, with a 16-symbol timing run, the lane bench at tt still
+  took 1840 to 2140 CPU s (about 5 to 5.7 CPU s a bit).
+- Cause: about 1,800 BSIM-CMG devices, 85 % of them in the 63 flip-flops of the three demuxes
+  (24 devices each), at about 30,000 time points (0.57 ps on average, 1 ps at most). ngspice
+  evaluates every device at every Newton iteration, so the cost goes with the device count:
+  in the 16-symbol timing run each iteration cost about 3.8 ms for the 283 devices outside
+  the demux and about 8.6 us more for each demux device, at 3 to 3.2 iterations a time point
+  whatever the demux.
 - Fix (in part): 0.5 ps to 1 ps largest step, KLU, a 16-symbol timing run, and the boost code
-  taken from an ac design calculation instead of transients. A corner still takes about
-  30 minutes; CI runs the corners at once. Not fixed: the demux's transistor count.
+  taken from an ac design calculation instead of transients. Then the demux was rebuilt of
+  single-clock latches (circuits/dlat.sp, six devices; 35 of them a demux8, 210 devices
+  against 504): see docs/sweeps/demux_lane_cpu_tt.txt for the lane's CPU time before and
+  after. Not fixed: the boost-code ac run (640 points at 8 codes, about 100 CPU s) and the
+  283 devices outside the demux, which alone cost about 1 CPU s a bit.
