@@ -13,8 +13,9 @@ demux8_tran: 1:8 demux and clock buffers, PRBS7 at 10 Gb/s, transient
 * What passes: demux_errors = 0 over demux_bits_compared = 72 at every corner;
 *   clkbuf_edge_ps <= 15 at ss; demux_supply_ua * vdd and clkbuf_supply_ua * vdd each
 *   under about 1 mW. The deck exits non-zero when a measure finds nothing.
-* Run time: about 5 minutes of one CPU a corner (1 ps output step, 9 ns, some 700
-*   BSIM-CMG transistors: 630 in the three demux8, 56 in the clock buffers).
+* Run time: 190 to 240 CPU s a corner on a shared machine (ss and ff, 2026-12-19; 1 ps
+*   output step, 9 ns, 716 BSIM-CMG transistors: 630 in the three demux8, 56 in the clock
+*   buffers, 30 in the bench). The 21-flop demux took about 10 CPU minutes.
 * Figures: demux_errors, demux_bits_compared, clk_to_q_ps (first stage at 5 GHz: ck5 at
 *   the latch pins to s1l, the a-path output, worse of rising and falling), clkbuf_delay_ps and
 *   clkbuf_edge_ps (ck10 buffer into 3 x 5 fF: 50 % in to 50 % out, and 20-80 % at out,

@@ -41,7 +41,24 @@
 * 300 ps before T, q0 the bit sampled 700 ps before that (at a ck5 fall), and the word
 * is out at T plus one latch delay.
 *
-* Sampling window: see SAMPLING below (from copies of the demux bench with d shifted).
+* Sampling window, from copies of the demux bench with d shifted against the clocks
+* (benches/demux8_tran.sp with dshift set, 72 bits an offset; "transition" is d's 50 %
+* point at the d pin, against the nearest ck5 edge at the latch pins, d_to_ck5_ps):
+*   ss: zero errors with transitions from 6.6 ps after one ck5 edge (offset -45 ps) to
+*     28.4 ps before the next (offset +20 ps); 17 errors in 72 bits with transitions
+*     18.5 ps before the edge (offset +30 ps), 33 with 8.4 ps (offset +40 ps).
+*   ff: zero errors with transitions from 12.3 ps after an edge (offset -45 ps) to 22.7 ps
+*     before the next (offset +20 ps); 17 errors with 12.7 ps (offset +30 ps), 33 with
+*     2.6 ps (offset +40 ps).
+*   tt (sign-off deck, offset 0): zero errors, transitions 44.7 ps before the edge.
+*   A dlat keeps what it had when its clock rose only if d has passed both of its stages by
+*   then, so the window closes 18 to 28 ps before the edge at ss (13 to 23 ps at ff), where
+*   the old static flops (one transmission gate) closed about 6 ps before it: the zero-error
+*   window is at least 65 ps of the 100 ps bit at ss and at ff (the old demux: at least 85 ps
+*   at ss, 75 ps at ff). In the lane, with ck5 at the middle of the slicer's output bit, d
+*   changes about 45 to 50 ps before each ck5 edge, which leaves about 20 ps at ss for a
+*   late slicer decision. Wider needs faster latch stages (more fins; fins cost no
+*   simulation time, the device count does).
 *
 * Pins
 * | name    | dir | domain        | level |
@@ -57,7 +74,10 @@
 * | vdd     | supply |            | 0.665 .. 0.735 V |
 * | vss     | supply |            | 0 V |
 *
-* Bias: none (dynamic CMOS). Supply current from switching only; see SUPPLY below.
+* Bias: none (dynamic CMOS). Supply current from switching only; the demux bench prints
+* it with PRBS7 data: 32.9 uA at tt, 30.5 uA at ss, 36.9 uA at ff (the 21-flop demux drew
+* 56 / 52 / 64 uA). Clock-to-q of the first stage (ck5 at the latch pins to s1l):
+* 18.5 ps at tt, 25.5 ps at ss, 14.6 ps at ff.
 * Expected node levels: every node at 0 or vdd between edges (a held node within a few mV).
 *   Stage nets: s1l = bit sampled at the last ck5 rise, s1e = bit sampled at the ck5 fall
 *   before it (one bit earlier), both changing after each ck5 rise;

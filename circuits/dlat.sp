@@ -12,7 +12,7 @@
 * rises, which turns stage 2's pull-down off, so q keeps its value: the latch holds.
 * q is held actively in one state (q = 0 through the pull-down while qb = 1) and on its own
 * capacitance in the other (q = 1 while ck is high), for at most half the slowest demux
-* clock (400 ps): leakage moves it by a few mV (below).
+* clock (400 ps); in the demux bench and the lane every held level read as a full level.
 * At DC with every clock low (the bench's clocks start low), every latch is transparent and
 * every node is driven: the operating point has no floating node of this cell.
 *

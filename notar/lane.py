@@ -248,10 +248,11 @@ def run_lane(env, name, syms, timing, codes, boost, tstep=1e-12):
     ctrl.append(".endc")
     lines = deck_head(env, "whole lane: PRBS7 PAM4 through the channel into rx_lane") + \
         lane_sources(env, syms, timing, codes, boost) + [
-        # second-order Gear (trapezoidal rings on the stiff 50 ohm clock inputs), KLU,
-        # 1 ps largest step: the edges are 15 ps or slower; rshunt (1 Tohm from every node,
-        # under a pA) lets the operating point converge with the demux's dynamic latches
-        ".option method=gear maxord=2 klu rshunt=1e12",
+        # second-order Gear (trapezoidal rings on the stiff 50 ohm clock inputs), 1 ps
+        # largest step: the edges are 15 ps or slower; rshunt (1 Tohm from every node, under
+        # a pA) lets the operating point converge with the demux's dynamic latches; the
+        # default sparse solver (KLU stopped the timing run with "timestep too small")
+        ".option method=gear maxord=2 rshunt=1e12",
         ".tran %gp %gp 0 %gp" % (tstep * 1e12, tstop * 1e12, tstep * 1e12),
         ] + ctrl
     t0 = time.time()

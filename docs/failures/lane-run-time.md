@@ -13,6 +13,8 @@
 - Fix (in part): 0.5 ps to 1 ps largest step, KLU, a 16-symbol timing run, and the boost code
   taken from an ac design calculation instead of transients. Then the demux was rebuilt of
   single-clock latches (circuits/dlat.sp, six devices; 35 of them a demux8, 210 devices
-  against 504): see docs/sweeps/demux_lane_cpu_tt.txt for the lane's CPU time before and
-  after. Not fixed: the boost-code ac run (640 points at 8 codes, about 100 CPU s) and the
-  283 devices outside the demux, which alone cost about 1 CPU s a bit.
+  against 504). The lane bench at tt went from 2125 to 1089 CPU s (5.71 to 2.93 CPU s a bit,
+  same decisions, eyes within 0.002 mV; docs/sweeps/demux_lane_cpu_tt.txt). Not fixed: the
+  aim of 2 CPU s a bit. What is left is the 283 devices outside the demux (slicers 90,
+  threshold DACs 117, clock buffers 56), which cost about as much as the new demux, and the
+  boost-code ac run (640 points at 8 codes on the sparse solver, about a minute).

@@ -16,6 +16,11 @@
   clock, not the slicer's.
 - Fix: the demux's leaf is now a single-clock latch (dlat) whose input is two transistor
   gates and no transmission gate, so no charge of the demux reaches q. In the lane at tt the
-  held q now stays within a few mV of its rail (figures and plot in
-  docs/sweeps/demux_lane_cpu_tt.txt and docs/plots/slicer_q_while_keeper_holds_vs_time_tt.png).
-  The slicer's output stage is unchanged.
+  held q now stays at 0.695 V or above while high and at 0.006 V or below while low, at all
+  three slicers over the 170-symbol run (docs/sweeps/demux_lane_cpu_tt.txt;
+  docs/plots/slicer_q_while_keeper_holds_vs_time_tt.png, `make demux-compare`).
+  At ss and ff, copies of the lane's 16-symbol timing run deck (lane_pre.sp of the tt run,
+  its clocks and codes, with the corner's header: models, temperature, supply; run by hand,
+  not a sign-off bench) give a held q within 6 mV of vdd and 7 mV of vss at every slicer
+  (ss: 0.659 / 0.005 V at vdd 0.665 V; ff: 0.728 / 0.007 V at 0.735 V), so the first
+  latches see full levels whenever they sample. The slicer's output stage is unchanged.
