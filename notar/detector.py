@@ -21,7 +21,7 @@ $SIGNOFF_NETLIST):
  3. a transient at best - 2 and at best + 2 (a code outside 0..7 is not a case): the bench
     driver's PRBS7 PAM4 through the channel, rx_pad, rx_term, rx_bias, CTLE, os_short (off),
     the three threshold DACs and slicers clocked at 10 GHz through clk_buf (each slicer's q
-    loaded by the demux's first stage, two dff clocked by ck5 / ck5b through clk_buf), and
+    loaded by the demux's first stage, two dlat clocked by ck5 / ck5b through clk_buf), and
     the detector: band_filter, two rectifiers, integrator, det_cmp on its own supply sense
     source. det_rst is high until T_RST and det_ck rises at T_RST + one PRBS7 period and
     DECISION_GAP before that; both come through 50 ohm with 15 ps edges (20-80 %).
@@ -144,9 +144,9 @@ def bench_lines(env, syms, boost, codes, t_sample, ac=False, det_rst_fall=None, 
         L.append("Xdac_%s %s thp_%s thn_%s vbn vdd 0 thr_dac"
                  % (s, " ".join("%s_d%d" % (s, j) for j in range(7)), s, s))
         L.append("Xslc_%s outp outn thp_%s thn_%s ck10_i %s_q %s_qb vdd 0 slicer" % (s, s, s, s, s))
-        # the demux's first stage loads each slicer: one flop on ck5, one on ck5b
-        L.append("Xd1a_%s %s_q ck5_i %s_l1a %s_l1ab vdd 0 dff" % (s, s, s, s))
-        L.append("Xd1b_%s %s_q ck5b_i %s_l1b %s_l1bb vdd 0 dff" % (s, s, s, s))
+        # the demux's first stage loads each slicer: one latch on ck5, one on ck5b (demux8.sp)
+        L.append("Xd1a_%s %s_q ck5_i %s_l1a %s_l1ab vdd 0 dlat" % (s, s, s, s))
+        L.append("Xd1b_%s %s_q ck5b_i %s_l1b %s_l1bb vdd 0 dlat" % (s, s, s, s))
     for c in ("ck10", "ck5", "ck5b"):
         L.append("X%s %s %s_i vdd 0 clk_buf" % (c, c, c))
     L += det_ports_lines()
@@ -306,7 +306,7 @@ def run_case(env, tag, code, codes, t_sample):
     vecs = ["v(int_p)-v(int_n)", "v(det_ck)", "v(det_q)", "i(vs_det)", "v(rect_lp)-v(rect_hp)"]
     lines = head(env, "detector bench: transient at boost code %d" % code) + \
         bench_lines(env, syms, code, codes, t_sample, det_rst_fall=t_rst, det_rises=rises) + [
-            ".option method=gear maxord=2 klu",
+            ".option method=gear maxord=2 rshunt=1e12",
             ".tran 1p %gp 0 2p" % (t_stop * 1e12),
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             "wrdata %s %s" % (fn, " ".join(vecs)), ".endc"]
