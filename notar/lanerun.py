@@ -147,8 +147,11 @@ def boost_design(env, syms):
                     % (out % code))
     ctrl.append(".endc")
     statics = lane_sources(env, syms[:4], static_timing(), {s: 64 for s in SLICERS}, 0, ac=True)
+    # rshunt 1 Gohm from every node (under 1 nA at vdd): with every clock held low the demux's
+    # dynamic latches and the detector's comparator leave nodes that only leakage sets, and at
+    # 1 Tohm the operating point failed at some codes (docs/failures/lane-ac-operating-point.md)
     lines = deck_head(env, "boost code design: ac of driver, channel and whole lane") + statics + \
-        [".option rshunt=1e12"] + ctrl
+        [".option rshunt=1e9"] + ctrl
     run_deck(env, "boost_ac", lines)
     results = []
     for code in range(8):
