@@ -10,6 +10,11 @@
 // A step that would leave 0..7 is not taken and sets pushed (the CTLE's reach is exhausted).
 // A step opposite to the one before is a reversal; converged rises when n_rev reversals are seen
 // (the loop dithers across the detector's balance point) and the boost is then held.
+// At a rail: n_rev steps in a row that would leave 0..7 (the boost held at 0 or 7 while the
+// detector keeps asking past it) also end the adaptation: converged and at_limit rise and the
+// boost is held at the rail. This is the CTLE at the end of its range, not a failure in itself:
+// whether the link works there is the link check's question (train_seq). A step taken resets
+// the count of pushes in a row.
 // While en = 0 the loop is idle with det_rst = 1 and det_ck = 0; raising en loads boost = init.
 `default_nettype none
 
@@ -29,6 +34,7 @@ module boost_loop (
     output logic       det_q_s,    // det_q after the synchroniser; reset 0
     output logic       converged,  // n_rev reversals seen, boost held; reset 0
     output logic       pushed,     // a step beyond 0..7 was asked since en rose; reset 0
+    output logic       at_limit,   // converged at a rail: n_rev pushes in a row at 0 or 7; reset 0
     output logic [7:0] votes       // votes since en rose (saturating at 255); reset 0
 );
 
@@ -42,14 +48,17 @@ module boost_loop (
     logic              last_up;      // direction of the last step
     logic              stepped;      // a step has been taken since en rose
     logic              en_q;         // en, one cycle late (edge detect)
+    logic [3:0]        npush;        // steps in a row asked beyond the rail
 
     logic signed [4:0] acc_n;        // acc after this vote
     logic signed [4:0] db_s;
     logic              up_req;       // this vote reaches +db (else, if at -db, a step down)
+    logic              rail;         // the step asked would leave 0..7
     always_comb begin
         db_s   = $signed({1'b0, db});
         acc_n  = det_q_s ? acc + 5'sd1 : acc - 5'sd1;
         up_req = (acc_n >= db_s);
+        rail   = up_req ? (boost == 3'd7) : (boost == 3'd0);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -71,12 +80,14 @@ module boost_loop (
             det_ck    <= 1'b0;
             converged <= 1'b0;
             pushed    <= 1'b0;
+            at_limit  <= 1'b0;
             votes     <= 8'd0;
             acc       <= 5'sd0;
             revs      <= 4'd0;
             last_up   <= 1'b0;
             stepped   <= 1'b0;
             en_q      <= 1'b0;
+            npush     <= 4'd0;
         end else begin
             en_q <= en;
             if (!en) begin
@@ -88,10 +99,12 @@ module boost_loop (
                 boost     <= init;
                 converged <= 1'b0;
                 pushed    <= 1'b0;
+                at_limit  <= 1'b0;
                 votes     <= 8'd0;
                 acc       <= 5'sd0;
                 revs      <= 4'd0;
                 stepped   <= 1'b0;
+                npush     <= 4'd0;
                 det_rst   <= 1'b1;
                 det_ck    <= 1'b0;
                 cnt       <= 16'd0;
@@ -130,12 +143,19 @@ module boost_loop (
                                 acc     <= 5'sd0;
                                 last_up <= up_req;
                                 stepped <= 1'b1;
-                                if (up_req) begin
-                                    if (boost == 3'd7) pushed <= 1'b1;
-                                    else boost <= boost + 3'd1;
+                                if (rail) begin
+                                    pushed <= 1'b1;
+                                    if (npush != 4'd15) npush <= npush + 4'd1;
+                                    if (npush + 4'd1 >= n_rev) begin
+                                        // held at the rail, the detector still asking past it
+                                        converged <= 1'b1;
+                                        at_limit  <= 1'b1;
+                                        state     <= B_IDLE;
+                                    end
                                 end else begin
-                                    if (boost == 3'd0) pushed <= 1'b1;
-                                    else boost <= boost - 3'd1;
+                                    npush <= 4'd0;
+                                    if (up_req) boost <= boost + 3'd1;
+                                    else        boost <= boost - 3'd1;
                                 end
                                 if (stepped && (last_up != up_req)) begin
                                     if (revs != 4'd15) revs <= revs + 4'd1;

@@ -2,7 +2,8 @@
 //
 // din -> deser2 (48 thermometer bits) -> therm2gray -> rx_word (16 Gray symbols) -> prbs7_pam4_chk.
 // The thermometer bits also feed thr_train (slicer decisions); train_seq runs reset, offset
-// cancel, boost adaptation (boost_loop with det_rst, det_ck, det_q) and threshold training, and
+// cancel, boost adaptation (boost_loop with det_rst, det_ck, det_q), threshold training and a link
+// check (the PRBS7 checker locked and clean over N_LINK symbols with the trained codes), and
 // drives the codes, each of which the registers can override. rst_n is asserted asynchronously
 // and released through a two-flop synchroniser on clk. Every output is a flop or a constant
 // (pready), so all are defined from reset. Latencies: din word to rx_word 2 clk cycles.
@@ -57,15 +58,17 @@ module notar_core (
     logic [11:0] n_os, n_thr;
     logic [7:0]  settle;
     logic [3:0]  lat, db, n_rev, rst_cyc;
-    logic [15:0] int_cyc, to_os, to_boost, to_thr;
-    logic [26:0] status;
+    logic [15:0] int_cyc, to_os, to_boost, to_thr, to_link;
+    logic [19:0] n_link;
+    logic [6:0]  eye_min;
+    logic [29:0] status;
     logic [31:0] codes, prbs_sym, prbs_err;
     logic [31:0] bub_cnt;
 
     // ---- PRBS checker and bubble counter
-    logic locked;
+    logic locked, chk_cmp, chk_err;
     prbs7_pam4_chk u_chk (.clk, .rst_n(rst_n_s), .word(rx_word), .clear,
-                          .locked, .sym_cnt(prbs_sym), .err_cnt(prbs_err));
+                          .locked, .sym_cnt(prbs_sym), .err_cnt(prbs_err), .cmp(chk_cmp), .cmp_err(chk_err));
 
     always_ff @(posedge clk or negedge rst_n_s) begin
         if (!rst_n_s)                          bub_cnt <= 32'd0;
@@ -88,26 +91,28 @@ module notar_core (
         .thr_hi(tt_thr_hi), .thr_mid(tt_thr_mid), .thr_lo(tt_thr_lo),
         .busy(tt_busy), .done(tt_done), .bad(tt_bad));
 
-    logic       bl_en, bl_converged, bl_pushed, det_q_s, bl_det_rst, bl_det_ck;
+    logic       bl_en, bl_converged, bl_pushed, bl_at_limit, det_q_s, bl_det_rst, bl_det_ck;
     logic [2:0] bl_boost;
     logic [7:0] bl_votes;
     boost_loop u_boost (
         .clk, .rst_n(rst_n_s), .en(bl_en), .init(boost_init), .int_cyc, .rst_cyc, .db, .n_rev,
         .det_q, .boost(bl_boost), .det_rst(bl_det_rst), .det_ck(bl_det_ck), .det_q_s,
-        .converged(bl_converged), .pushed(bl_pushed), .votes(bl_votes));
+        .converged(bl_converged), .pushed(bl_pushed), .at_limit(bl_at_limit), .votes(bl_votes));
 
     logic [2:0] ts_boost, phase, fail_phase;
     logic [6:0] ts_hi, ts_mid, ts_lo;
-    logic       ts_os_en, done, fail;
-    logic [1:0] fail_cause;
+    logic        ts_os_en, done, fail, at_limit;
+    logic [4:0]  fail_cause;
+    logic [20:0] link_sym;
     train_seq u_seq (
-        .clk, .rst_n(rst_n_s), .start, .auto_start, .to_os, .to_boost, .to_thr,
+        .clk, .rst_n(rst_n_s), .start, .auto_start, .to_os, .to_boost, .to_thr, .to_link, .n_link, .eye_min,
         .tt_start_os, .tt_start_thr, .tt_abort, .tt_done, .tt_bad,
         .tt_code_hi, .tt_code_mid, .tt_code_lo, .tt_off_hi, .tt_off_mid, .tt_off_lo,
-        .tt_thr_hi, .tt_thr_mid, .tt_thr_lo,
-        .bl_en, .bl_converged, .bl_pushed, .bl_boost, .bl_init(boost_init),
+        .tt_med_hi, .tt_med_lo, .tt_thr_hi, .tt_thr_mid, .tt_thr_lo,
+        .bl_en, .bl_converged, .bl_pushed, .bl_at_limit, .bl_boost, .bl_init(boost_init),
+        .chk_cmp, .chk_err,
         .boost(ts_boost), .thr_hi(ts_hi), .thr_mid(ts_mid), .thr_lo(ts_lo), .os_en(ts_os_en),
-        .phase, .done, .fail, .fail_phase, .fail_cause);
+        .phase, .done, .fail, .fail_phase, .fail_cause, .at_limit, .link_sym);
 
     // ---- overrides, registered outputs
     always_ff @(posedge clk or negedge rst_n_s) begin
@@ -130,16 +135,17 @@ module notar_core (
         end
     end
 
-    assign status = {bl_boost, bl_votes, 2'd0, tt_busy, bl_pushed, det_q_s, locked, fail_cause, fail_phase, fail, done, phase};
+    assign status = {fail_cause[4:2], bl_boost, bl_votes, 1'b0, at_limit, tt_busy, bl_pushed, det_q_s, locked,
+                     fail_cause[1:0], fail_phase, fail, done, phase};
     assign codes  = {1'b0, thr_lo, 1'b0, thr_mid, 1'b0, thr_hi, 4'd0, os_en, boost};
 
     regs u_regs (
         .clk, .rst_n(rst_n_s), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
         .start, .auto_start, .clear, .ovr_en, .ovr_boost, .ovr_os_en, .ovr_hi, .ovr_mid, .ovr_lo,
         .n_os, .settle, .lat, .n_thr, .int_cyc, .db, .n_rev, .boost_init, .rst_cyc,
-        .to_os, .to_boost, .to_thr,
+        .to_os, .to_boost, .to_thr, .to_link, .n_link, .eye_min,
         .status, .codes, .offsets({tt_off_lo, 1'b0, tt_off_mid, 1'b0, tt_off_hi}),
-        .medians({tt_med_lo, 1'b0, tt_med_hi}), .prbs_sym, .prbs_err, .bubbles(bub_cnt));
+        .medians({tt_med_lo, 1'b0, tt_med_hi}), .prbs_sym, .prbs_err, .bubbles(bub_cnt), .link_sym);
 
 endmodule
 

@@ -11,6 +11,9 @@
 // sym_cnt counts the symbols compared while locked, err_cnt the wrong ones; both saturate at
 // 2^32 - 1 and are cleared by clear. A word's comparison reaches the counters and the lock one
 // clk cycle later (pipelined); a word compared while locked counts even if the lock then drops.
+// cmp and cmp_err show that word to the training's link check (train_seq) in the cycle the
+// counters take it: cmp = 1 for a word compared while locked (16 symbols), cmp_err = 1 when one
+// or more of its symbols were wrong (clear does not touch them).
 `default_nettype none
 
 module prbs7_pam4_chk #(
@@ -23,7 +26,9 @@ module prbs7_pam4_chk #(
     input  wire         clear,    // 1 for a cycle: clear both counters (the lock is kept)
     output logic        locked,   // 1 while the generator is locked to the stream; reset 0
     output logic [31:0] sym_cnt,  // symbols compared while locked (saturating); reset 0
-    output logic [31:0] err_cnt   // wrong symbols while locked (saturating); reset 0
+    output logic [31:0] err_cnt,  // wrong symbols while locked (saturating); reset 0
+    output logic        cmp,      // the counters take a word compared while locked this cycle; reset 0
+    output logic        cmp_err   // that word had a wrong symbol (valid with cmp); reset 0
 );
 
     logic [6:0]  hist;      // the last 7 received bits, hist[6] the newest
@@ -37,6 +42,8 @@ module prbs7_pam4_chk #(
     logic [4:0]  nerr;      // wrong symbols against the generator in this word
     logic [4:0]  nerr_q;    // nerr of the last word (the counters take it one clock later)
     logic        cmp_q;     // the last word was compared while locked
+    assign cmp     = cmp_q;
+    assign cmp_err = (nerr_q != 5'd0);
 
     // the generator's next 32 bits after the 7 in h (h[6] the newest), with h below them
     function automatic logic [38:0] gen32(input logic [6:0] h);

@@ -11,21 +11,26 @@
 //  0x04  OVR_EN    [0] boost  [1] thr_hi  [2] thr_mid  [3] thr_lo  [4] os_en  (all 0): 1 = the
 //                  value of OVR_VAL drives that output instead of the training
 //  0x08  OVR_VAL   [2:0] boost (0)  [3] os_en (0)  [14:8] thr_hi (64)  [22:16] thr_mid (64)  [30:24] thr_lo (64)
-//  0x0C  STATUS    RO [2:0] phase  [3] done  [4] fail  [7:5] fail_phase  [9:8] fail_cause
-//                  [10] prbs locked  [11] det_q (synchronised)  [12] boost pushed at a rail  [13] thr_train busy  [23:16] boost votes
-//                  [26:24] boost code the loop reached (kept after a failure, while the pins hold 0)
+//  0x0C  STATUS    RO [2:0] phase (0 idle, 1 reset, 2 offset, 3 boost, 4 thresh, 7 link, 5 done, 6 failed)
+//                  [3] done  [4] fail  [7:5] fail_phase  [9:8] fail_cause: [8] time-out, [9] out of reach
+//                  [10] prbs locked  [11] det_q (synchronised)  [12] boost pushed at a rail  [13] thr_train busy
+//                  [14] boost at limit (the boost converged at 0 or 7, the detector asking past it)
+//                  [23:16] boost votes  [26:24] boost code the loop reached (kept after a failure, while the pins hold 0)
+//                  [27] fail_cause eye closed (thresh)  [28] fail_cause no lock (link)  [29] fail_cause link errors (link)
 //  0x10  CODES     RO the codes driven: [2:0] boost  [3] os_en  [14:8] thr_hi  [22:16] thr_mid  [30:24] thr_lo
 //  0x14  OFFSETS   RO [6:0] off_hi  [14:8] off_mid  [22:16] off_lo
 //  0x18  MEDIANS   RO [6:0] med_hi  [14:8] med_lo
 //  0x1C  CNT_OS    [11:0] N_OS (64)  [23:16] SETTLE (8)  [27:24] LAT (4)
-//  0x20  CNT_THR   [11:0] N_THR (2048)
+//  0x20  CNT_THR   [11:0] N_THR (2048)  [22:16] EYE_MIN (6): thresh fails when an outer median is nearer its offset
 //  0x24  BOOST     [15:0] INT_CYC (32)  [19:16] DB (3)  [23:20] N_REV (4)  [26:24] BOOST_INIT (3)  [31:28] RST_CYC (2)
 //  0x28  TO_A      [15:0] TO_OS (64)  [31:16] TO_BOOST (1024)   (units of 16 word clocks)
-//  0x2C  TO_B      [15:0] TO_THR (1024)
+//  0x2C  TO_B      [15:0] TO_THR (1024)  [31:16] TO_LINK (1024)
 //  0x30  PRBS_SYM  RO symbols compared while locked
 //  0x34  PRBS_ERR  RO wrong symbols while locked
 //  0x38  BUBBLES   RO thermometer bubbles counted (saturating)
-//  0x3C  ID        RO 32'h4E54_0001 ("NT", version 1)
+//  0x3C  ID        RO 32'h4E54_0002 ("NT", version 2: link check, boost at limit)
+//  0x40  LINK      [19:0] N_LINK (16384): symbols the link check compares clean before DONE
+//  0x44  LINK_SYM  RO [20:0] symbols the link check compared clean
 `default_nettype none
 
 module regs (
@@ -62,14 +67,18 @@ module regs (
     output logic [15:0] to_os,       // reset 64
     output logic [15:0] to_boost,    // reset 1024
     output logic [15:0] to_thr,      // reset 1024
+    output logic [15:0] to_link,     // reset 1024
+    output logic [19:0] n_link,      // reset 16384
+    output logic [6:0]  eye_min,     // reset 6
     // read-only inputs
-    input  wire  [26:0] status,      // STATUS[26:0] as above
+    input  wire  [29:0] status,      // STATUS[29:0] as above
     input  wire  [31:0] codes,       // CODES
     input  wire  [22:0] offsets,     // OFFSETS[22:0]
     input  wire  [14:0] medians,     // MEDIANS[14:0]
     input  wire  [31:0] prbs_sym,    // PRBS_SYM
     input  wire  [31:0] prbs_err,    // PRBS_ERR
-    input  wire  [31:0] bubbles      // BUBBLES
+    input  wire  [31:0] bubbles,     // BUBBLES
+    input  wire  [20:0] link_sym     // LINK_SYM
 );
 
     logic       unused_addr;   // byte lanes: words only
@@ -90,19 +99,21 @@ module regs (
             6'h00: rdata = {29'd0, 1'b0, auto_start, 1'b0};
             6'h01: rdata = {27'd0, ovr_en};
             6'h02: rdata = {1'b0, ovr_lo, 1'b0, ovr_mid, 1'b0, ovr_hi, 4'd0, ovr_os_en, ovr_boost};
-            6'h03: rdata = {5'd0, status};
+            6'h03: rdata = {2'd0, status};
             6'h04: rdata = codes;
             6'h05: rdata = {9'd0, offsets};
             6'h06: rdata = {17'd0, medians};
             6'h07: rdata = {4'd0, lat, settle, 4'd0, n_os};
-            6'h08: rdata = {20'd0, n_thr};
+            6'h08: rdata = {9'd0, eye_min, 4'd0, n_thr};
             6'h09: rdata = {rst_cyc, 1'b0, boost_init, n_rev, db, int_cyc};
             6'h0A: rdata = {to_boost, to_os};
-            6'h0B: rdata = {16'd0, to_thr};
+            6'h0B: rdata = {to_link, to_thr};
             6'h0C: rdata = prbs_sym;
             6'h0D: rdata = prbs_err;
             6'h0E: rdata = bubbles;
-            6'h0F: rdata = 32'h4E54_0001;
+            6'h0F: rdata = 32'h4E54_0002;
+            6'h10: rdata = {12'd0, n_link};
+            6'h11: rdata = {11'd0, link_sym};
             default: begin
                 rdata  = 32'd0;
                 mapped = 1'b0;
@@ -135,6 +146,9 @@ module regs (
             to_os      <= 16'd64;
             to_boost   <= 16'd1024;
             to_thr     <= 16'd1024;
+            to_link    <= 16'd1024;
+            n_link     <= 20'd16384;
+            eye_min    <= 7'd6;
         end else begin
             start   <= 1'b0;
             clear   <= 1'b0;
@@ -160,7 +174,10 @@ module regs (
                         settle <= pwdata[23:16];
                         lat    <= pwdata[27:24];
                     end
-                    6'h08: n_thr <= pwdata[11:0];
+                    6'h08: begin
+                        n_thr   <= pwdata[11:0];
+                        eye_min <= pwdata[22:16];
+                    end
                     6'h09: begin
                         int_cyc    <= pwdata[15:0];
                         db         <= pwdata[19:16];
@@ -172,7 +189,11 @@ module regs (
                         to_os    <= pwdata[15:0];
                         to_boost <= pwdata[31:16];
                     end
-                    6'h0B: to_thr <= pwdata[15:0];
+                    6'h0B: begin
+                        to_thr  <= pwdata[15:0];
+                        to_link <= pwdata[31:16];
+                    end
+                    6'h10: n_link <= pwdata[19:0];
                     default: ;
                 endcase
             end

@@ -86,3 +86,21 @@ def test_plot_fails_on_garbled_trace(tmp_path, text):
                        capture_output=True, text=True, env=dict(os.environ, MPLCONFIGDIR=str(tmp_path)))
     assert p.returncode != 0
     assert not (tmp_path / "p.png").exists()
+
+
+def test_reset_catches_a_register_field_without_reset(tmp_path):
+    # regs' N_LINK (LINK[19:0], the link check's symbol count) loses its reset value: it is no
+    # pin, so only the reset test's read of LINK through prdata sees it: its 20 bits unknown
+    rtl = tmp_path / "rtl"
+    shutil.copytree(os.path.join(ROOT, "rtl"), rtl)
+    f = rtl / "regs.sv"
+    src = f.read_text()
+    line = "            n_link     <= 20'd16384;\n"
+    assert src.count(line) == 1
+    f.write_text(src.replace(line, ""))
+    p, fig = run_reset(tmp_path, rtl)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert fig == {"unknown_outputs": 20, "outputs_checked": 93}
+    assert re.search(r"port prdata +bits +32 unknown +20", p.stdout)
+    assert re.search(r"check LINK read: 20 unknown bits", p.stdout)
+    assert re.search(r"check STATUS read: 0 unknown bits", p.stdout)

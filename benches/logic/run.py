@@ -4,7 +4,8 @@ the C++ lane model through DPI (benches/logic/tb_logic.sv says the cases and wha
 
 Steps, all in the run folder ($SIGNOFF_DIR, default build/logic/run):
  1. build the model's command line (model/notar_model_cli.cpp) and take the model's best boost
-    code for the project's channel from `notar_model eyes` (best_boost_code);
+    code from `notar_model eyes` (best_boost_code) for the project's channel (case a) and for
+    case h's longer channel (channel_length RAIL_LENGTH, where it is 7: the boost at its rail);
  2. verilate benches/logic/tb_logic.sv with rtl/*.sv and the model's sources (C++17, -O2,
     no -march=native) into one binary, and run it;
  3. print the bench's figures `failures = N` (failed checks) and `cases = N`, the CPU seconds,
@@ -12,7 +13,7 @@ Steps, all in the run folder ($SIGNOFF_DIR, default build/logic/run):
     (training_codes_vs_time.png, benches/logic/plot_training.py).
 Inputs: model/params_tt.txt (the model's extraction at tt) and the model's channel file
 model/channel_s21.txt; NOTAR_PARAMS, NOTAR_CHANNEL, NOTAR_MODEL_SRC (space-separated C++ files
-holding the DPI entry points) and NOTAR_BEST_BOOST (skip step 1) override them.
+holding the DPI entry points) and NOTAR_BEST_BOOST and NOTAR_RAIL_BEST (both: skip step 1) override them.
 Exits non-zero when a tool or an input is missing, a build fails, the run fails or the figures
 are not printed; a failed check is a figure (failures > 0), not an exit code.
 Run: python3 benches/logic/run.py   (make logic; signoff sim signoff/notar.toml logic)
@@ -28,6 +29,7 @@ import sys
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 MODEL_SRC = ["model/notar_model.cpp", "model/notar_model_dpi.cpp"]
 CXXFLAGS = "-std=c++17 -O2"
+RAIL_LENGTH = 1.6   # case h's channel_length: the model's best boost code there is 7 (tt: eye 33 mV at 7, 28 at 6)
 
 
 def sh(cmd, cwd, log):
@@ -66,9 +68,10 @@ def main():
         print("logic: no rtl/*.sv")
         return 2
 
-    # 1. the model's best boost code for the project's channel
+    # 1. the model's best boost codes: the project's channel (case a) and case h's longer one
     best = os.environ.get("NOTAR_BEST_BOOST")
-    if best is None:
+    rail_best = os.environ.get("NOTAR_RAIL_BEST")
+    if best is None or rail_best is None:
         cli = os.path.join(out, "notar_model")
         p = sh(["g++"] + CXXFLAGS.split() + ["-I" + os.path.join(ROOT, "model"), "-o", cli,
                 os.path.join(ROOT, "model", "notar_model_cli.cpp"), os.path.join(ROOT, "model", "notar_model.cpp")],
@@ -77,15 +80,27 @@ def main():
             sys.stdout.write(p.stdout + p.stderr)
             print("logic: the model's command line did not build")
             return 1
-        p = sh([cli, "eyes", "--params", params, "--channel", channel, "--length", "1"],
-               out, os.path.join(out, "model_eyes.log"))
-        sys.stdout.write("".join("logic: model eyes: " + l + "\n" for l in (p.stdout + p.stderr).splitlines()))
-        m = re.search(r"^best_boost_code\s*=\s*(\d+)\s*$", p.stdout, re.M)
-        if p.returncode != 0 or not m:
-            print("logic: the model's eyes gave no best_boost_code")
+
+        def best_of(length, tag):
+            q = sh([cli, "eyes", "--params", params, "--channel", channel, "--length", "%g" % length],
+                   out, os.path.join(out, "model_eyes%s.log" % tag))
+            sys.stdout.write("".join("logic: model eyes (length %g): %s\n" % (length, l)
+                                     for l in (q.stdout + q.stderr).splitlines()
+                                     if l.startswith(("eye_height", "best"))))
+            m = re.search(r"^best_boost_code\s*=\s*(\d+)\s*$", q.stdout, re.M)
+            if q.returncode != 0 or not m:
+                print("logic: the model's eyes gave no best_boost_code (length %g)" % length)
+                return None
+            return m.group(1)
+
+        if best is None:
+            best = best_of(1.0, "")
+        if rail_best is None:
+            rail_best = best_of(RAIL_LENGTH, "_rail")
+        if best is None or rail_best is None:
             return 1
-        best = m.group(1)
     best = int(best)
+    rail_best = int(rail_best)
 
     # 2. verilate and run
     obj = os.path.join(out, "obj")
@@ -101,7 +116,8 @@ def main():
     cpu_build = cpu_children()
     trace = os.path.join(out, "training_trace.csv")
     run = sh([os.path.join(obj, "tb_logic"), "+params=" + params, "+channel=" + channel,
-              "+best_boost=%d" % best, "+trace=" + trace], out, os.path.join(out, "tb_logic.log"))
+              "+best_boost=%d" % best, "+rail_best=%d" % rail_best,
+              "+rail_length=%g" % RAIL_LENGTH, "+trace=" + trace], out, os.path.join(out, "tb_logic.log"))
     cpu_run = cpu_children() - cpu_build
     figures = {}
     for line in (run.stdout + run.stderr).splitlines():

@@ -43,8 +43,11 @@ module tb_logic;
     // register map (rtl/regs.sv)
     localparam logic [7:0] A_CTRL = 8'h00, A_OVR_EN = 8'h04, A_OVR_VAL = 8'h08, A_STATUS = 8'h0C,
                            A_CODES = 8'h10, A_OFFSETS = 8'h14, A_MEDIANS = 8'h18,
-                           A_PRBS_SYM = 8'h30, A_PRBS_ERR = 8'h34, A_BUBBLES = 8'h38, A_ID = 8'h3C;
-    localparam int P_OFFSET = 2, P_BOOST = 3, P_THRESH = 4, P_DONE = 5, P_FAILED = 6;
+                           A_PRBS_SYM = 8'h30, A_PRBS_ERR = 8'h34, A_BUBBLES = 8'h38, A_ID = 8'h3C,
+                           A_LINK = 8'h40, A_LINK_SYM = 8'h44;
+    localparam int P_OFFSET = 2, P_BOOST = 3, P_THRESH = 4, P_DONE = 5, P_FAILED = 6, P_LINK = 7;
+    // fail_cause bits (rtl/train_seq.sv), as {STATUS[29:27], STATUS[9:8]}
+    localparam int C_TIMEOUT = 1, C_REACH = 2, C_CLOSED = 4, C_NOLOCK = 8, C_ERRORS = 16;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -71,6 +74,8 @@ module tb_logic;
     string       case_name = "";
     string       params_path, channel_path, trace_path;
     int          best_boost = -1;
+    int          rail_best = -1;          // the model's best code on case h's channel
+    real         rail_length = 1.6;       // case h's channel_length
     int          check_symbols = 100000;
     int          max_cycles = 400000;
     int          fd = 0;
@@ -107,14 +112,14 @@ module tb_logic;
     end
 
     // ---- training trace: a line at every change of phase or code
-    logic [2:0]  tr_phase = 3'd7;
+    logic [3:0]  tr_phase = 4'hF;         // none yet
     logic [23:0] tr_codes = 24'hFFFFFF;
     always @(posedge clk) begin
         if (running && fd != 0 &&
-            (dut.phase != tr_phase || {boost, thr_hi, thr_mid, thr_lo, os_en} != tr_codes)) begin
+            ({1'b0, dut.phase} != tr_phase || {boost, thr_hi, thr_mid, thr_lo, os_en} != tr_codes)) begin
             $fwrite(fd, "%0.3f,%s,%0d,%0d,%0d,%0d,%0d,%0d\n", $realtime / 1000.0, case_name,
                     dut.phase, boost, thr_hi, thr_mid, thr_lo, os_en);
-            tr_phase = dut.phase;
+            tr_phase = {1'b0, dut.phase};
             tr_codes = {boost, thr_hi, thr_mid, thr_lo, os_en};
         end
     end
@@ -186,6 +191,11 @@ module tb_logic;
         h = null;
     endtask
 
+    // fail_cause from STATUS: {[29:27], [9:8]}
+    function automatic int cause_of(input logic [31:0] st);
+        return int'({st[29:27], st[9:8]});
+    endfunction
+
     // wait for DONE or FAILED; ended = 0 if the guard ran out (a hang)
     task automatic wait_training(output bit ended, output logic [31:0] st, output int cyc);
         ended = 1'b0;
@@ -201,9 +211,9 @@ module tb_logic;
                 break;
             end
         end
-        $display("info  %s: training %0s after %0d word clocks (%0d symbols), status 0x%08h: phase %0d done %0d fail %0d fail_phase %0d fail_cause %0d pushed %0d votes %0d loop boost %0d",
+        $display("info  %s: training %0s after %0d word clocks (%0d symbols), status 0x%08h: phase %0d done %0d fail %0d fail_phase %0d fail_cause %0d pushed %0d votes %0d loop boost %0d at_limit %0d",
                  case_name, ended ? "ended" : "did NOT end", cyc, cyc * 16, st, st[2:0], st[3],
-                 st[4], st[7:5], st[9:8], st[12], st[23:16], st[26:24]);
+                 st[4], st[7:5], cause_of(st), st[12], st[23:16], st[26:24], st[14]);
     endtask
 
     // round half away from zero of 2/3 * x, x an integer (PLAN: the 2/3 rule)
@@ -246,6 +256,19 @@ module tb_logic;
               "pins carry the codes read back, os_en = 0");
     endtask
 
+    // the link check of a DONE training: N_LINK symbols compared clean; at_limit only at a rail
+    task automatic check_link(input logic [31:0] st, input codes_t c);
+        logic [31:0] n, ls;
+        apb_read(A_LINK, n);
+        apb_read(A_LINK_SYM, ls);
+        $display("info  %s: link check compared %0d symbols clean (N_LINK %0d), boost at limit %0d",
+                 case_name, ls, n, st[14]);
+        check(n == 32'd16384 && ls >= n && ls < n + 32'd16,
+              $sformatf("link check compared %0d symbols clean before DONE (N_LINK %0d)", ls, n));
+        check(!st[14] || c.boost == 0 || c.boost == 7,
+              $sformatf("boost at limit flagged only at a rail (boost %0d, at_limit %0d)", c.boost, st[14]));
+    endtask
+
     // PRBS7 checker after training: clear, run n symbols, read the counters
     task automatic check_prbs(input int n);
         logic [31:0] st, sym, err, bub;
@@ -286,6 +309,8 @@ module tb_logic;
             $fatal(1);
         end
         void'($value$plusargs("best_boost=%d", best_boost));
+        void'($value$plusargs("rail_best=%d", rail_best));
+        void'($value$plusargs("rail_length=%f", rail_length));
         void'($value$plusargs("check_symbols=%d", check_symbols));
         void'($value$plusargs("max_cycles=%d", max_cycles));
         if ($value$plusargs("trace=%s", trace_path)) begin
@@ -303,12 +328,13 @@ module tb_logic;
         open_case("a_nominal", 1.0, 1);
         reset_core();
         apb_read(A_ID, v);
-        check(v == 32'h4E54_0001, $sformatf("ID register reads 0x%08h", v));
+        check(v == 32'h4E54_0002, $sformatf("ID register reads 0x%08h", v));
         wait_training(ended, st, cyc);
         check(ended, "training ended within the guard");
         check(st[3] && !st[4] && st[2:0] == 3'(P_DONE), "training DONE, no failure flag");
         read_codes(ca);
         check_trained(ca);
+        check_link(st, ca);
         check_prbs(check_symbols);
         close_case();
 
@@ -318,7 +344,10 @@ module tb_logic;
         wait_training(ended, st, cyc);
         check(ended, "training ended within the guard (no hang)");
         check(st[4] && !st[3] && st[2:0] == 3'(P_FAILED), "training FAILED, failure flagged in status");
-        check(st[7:5] == 3'(P_BOOST) && st[8], "failed phase is boost adaptation, by its time-out");
+        check(st[7:5] == 3'(P_LINK) && cause_of(st) == (C_TIMEOUT | C_NOLOCK),
+              "failed phase is the link check: the PRBS7 checker never locked within its time-out");
+        check(st[14] && st[26:24] == 3'd7, "the boost loop converged at its limit, 7");
+        read_codes(c);
         check_safe_held();
         close_case();
 
@@ -347,14 +376,31 @@ module tb_logic;
         check_safe_held();
         close_case();
 
-        // e: detector stuck at 1
-        open_case("e_detector_stuck", 1.0, 5);
+        // e: detector stuck at 1: the loop converges at the top code, at its limit; on the project's
+        // channel the link works there (the model's eye at code 7 is open), so training ends DONE
+        // with the at-limit flag, boost 7, and a clean link check
+        open_case("e_detector_stuck_1", 1.0, 5);
         knob("det_stuck", 1.0);
         reset_core();
         wait_training(ended, st, cyc);
-        check(ended && st[4] && !st[3], "training FAILED with det_q stuck at 1");
-        check(st[7:5] == 3'(P_BOOST) && st[8] && st[9] && st[12],
-              "failed phase is boost adaptation, by its time-out, pushed at the rail");
+        check(ended && st[3] && !st[4], "training DONE with det_q stuck at 1 (the link works at boost 7)");
+        check(st[14] && st[12] && st[26:24] == 3'd7, "boost at limit 7 flagged, pushed at the rail");
+        read_codes(c);
+        check(c.boost == 7, $sformatf("boost %0d = 7", c.boost));
+        check_link(st, c);
+        close_case();
+
+        // i: detector stuck at 0: the loop converges at the least boost, at its limit; the link does
+        // not work there, training ends FAILED by the link check, safe codes
+        open_case("i_detector_stuck_0", 1.0, 9);
+        knob("det_stuck", 0.0);
+        reset_core();
+        wait_training(ended, st, cyc);
+        check(ended && st[4] && !st[3], "training FAILED with det_q stuck at 0");
+        check(st[14] && st[12] && st[26:24] == 3'd0, "boost at limit 0 flagged, pushed at the rail");
+        check(st[7:5] == 3'(P_LINK) && (cause_of(st) == C_ERRORS || cause_of(st) == (C_TIMEOUT | C_NOLOCK)),
+              $sformatf("failed phase is the link check, by errors or no lock (fail_cause %0d)", cause_of(st)));
+        read_codes(c);
         check_safe_held();
         close_case();
 
@@ -403,6 +449,42 @@ module tb_logic;
         check(!last_slverr, "pslverr low on a mapped address");
         apb_read(8'h80, v);
         check(last_slverr, "pslverr high on an unmapped address (0x80)");
+        close_case();
+
+        // h: the best boost at the rail: a longer channel (channel_length +rail_length, default 1.6)
+        // where the model's best code is 7 and the eye is open there; the detector asks for more
+        // boost at every code, so the loop converges at the limit and training ends DONE with boost 7
+        open_case("h_boost_at_rail", rail_length, 8);
+        check(rail_best == 7, $sformatf("the model's best boost code at channel_length %0.2f is %0d (7 wanted: the case's premise)",
+                                        rail_length, rail_best));
+        reset_core();
+        wait_training(ended, st, cyc);
+        check(ended && st[3] && !st[4] && st[2:0] == 3'(P_DONE), "training DONE with the best code at the rail");
+        check(st[14], "boost at limit flagged in STATUS[14]");
+        read_codes(c);
+        check(c.boost == 7, $sformatf("boost %0d = 7, the rail", c.boost));
+        check(c.hi == two_thirds(c.off_hi, c.med_hi) && c.lo == two_thirds(c.off_lo, c.med_lo) && c.mid == c.off_mid,
+              "2/3 rule on the offsets and medians read back");
+        check_link(st, c);
+        check_prbs(check_symbols / 4);
+        close_case();
+
+        // j: an eye the medians show closed: EYE_MIN raised to 40 codes (above the nominal channel's
+        // median-to-offset distance of about 36) on the project's channel: threshold training fails
+        // with cause eye closed, safe codes
+        open_case("j_eye_closed", 1.0, 10);
+        reset_core();
+        apb_write(A_CTRL, 32'h0);                           // auto_start off, no start yet
+        apb_write(8'h20, {9'd0, 7'd40, 4'd0, 12'd2048});    // CNT_THR: EYE_MIN 40, N_THR 2048
+        apb_read(8'h20, v);
+        check(v == {9'd0, 7'd40, 4'd0, 12'd2048}, $sformatf("CNT_THR reads back 0x%08h", v));
+        apb_write(A_CTRL, 32'h1);                           // start
+        wait_training(ended, st, cyc);
+        check(ended && st[4] && !st[3], "training FAILED with EYE_MIN 40");
+        check(st[7:5] == 3'(P_THRESH) && cause_of(st) == C_CLOSED, "failed phase is threshold training, eye closed");
+        read_codes(c);
+        check(c.med_hi - c.off_hi < 40 || c.off_lo - c.med_lo < 40, "an outer median within 39 codes of its offset");
+        check_safe_held();
         close_case();
 
         if (fd != 0) $fclose(fd);

@@ -4,8 +4,11 @@
 // din = 0, det_q = 0), clk runs at 625 MHz; rst_n falls at time 0 (from X) and is
 // released after 4 clock cycles. The outputs are checked
 // (a) in reset before any clock edge, (b) in reset after 4 clock cycles, (c) 4 and (d) 64 cycles
-// after rst_n rises (training has started then). A bit counts as unknown when it is X or Z at any
-// of the four checks. Prints one line per port, then `unknown_outputs = N`, `outputs_checked = N`.
+// after rst_n rises (training has started then), and (e) through prdata, the read data of an APB
+// read of each of STATUS (0x0C: phase, done, fail, fail_phase, every fail_cause bit, boost at
+// limit, ...), LINK (0x40) and LINK_SYM (0x44) after (d), each sampled in its access cycle (the
+// status bits are not pins; prdata carries them). A bit counts as unknown when it is X or Z at
+// any of the checks. Prints one line per port, then `unknown_outputs = N`, `outputs_checked = N`.
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -16,6 +19,17 @@ module tb_reset;
     logic [23:0] din = 24'd0;
     logic        det_q = 1'b0, psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
     logic [7:0]  paddr = 8'd0;
+    task automatic apb_read_sample(input logic [7:0] a, input string when);
+        @(posedge clk); #1;
+        psel = 1'b1; penable = 1'b0; paddr = a;
+        @(posedge clk); #1;
+        penable = 1'b1;
+        #10;
+        sample(when);
+        @(posedge clk); #1;
+        psel = 1'b0; penable = 1'b0;
+    endtask
+
     logic [31:0] pwdata = 32'd0;
 
     wire [31:0] rx_word, prdata;
@@ -76,6 +90,9 @@ module tb_reset;
         repeat (60) @(posedge clk);
         #10;
         sample("64 cycles after reset");
+        apb_read_sample(8'h0C, "STATUS read");
+        apb_read_sample(8'h40, "LINK read");
+        apb_read_sample(8'h44, "LINK_SYM read");
         hi_bit = NBITS;
         nunk = 0;
         nchk = 0;
