@@ -122,3 +122,64 @@ def test_rtl_synthesises_in_yosys_without_latches():
                         "select -assert-none t:$dlatch* t:$_DLATCH_* t:$sr t:$_SR_*; stat" % files],
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
+
+
+# ---- boost_loop alone (Icarus): convergence at the balance point and at a rail
+BOOST_TB = r"""
+`timescale 1ps/1ps
+module tb_boost;
+    logic clk = 0, rst_n = 0, en = 0, det_q = 0;
+    int balance;   // det_q = 1 (more boost) while boost < balance
+    wire [2:0] boost; wire det_rst, det_ck, det_q_s, converged, pushed, at_limit; wire [7:0] votes;
+    boost_loop dut (.clk, .rst_n, .en, .init(3'd3), .int_cyc(16'd4), .rst_cyc(4'd2), .db(4'd3),
+                    .n_rev(4'd4), .det_q, .boost, .det_rst, .det_ck, .det_q_s, .converged, .pushed,
+                    .at_limit, .votes);
+    always #800 clk = ~clk;
+    always @(posedge det_ck) det_q <= (int'(boost) < balance);
+    initial begin
+        if (!$value$plusargs("balance=%d", balance)) $fatal(1);
+        repeat (3) @(posedge clk); rst_n = 1;
+        @(negedge clk) en = 1;
+        repeat (20000) begin
+            @(posedge clk);
+            if (converged) break;
+        end
+        $display("converged = %0d", converged);
+        $display("at_limit = %0d", at_limit);
+        $display("pushed = %0d", pushed);
+        $display("boost = %0d", boost);
+        $display("votes = %0d", votes);
+        $finish;
+    end
+endmodule
+"""
+
+
+def run_boost(tmp_path, balance):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed")
+    tb = tmp_path / "tb_boost.sv"
+    tb.write_text(BOOST_TB)
+    vvp = tmp_path / "tb_boost.vvp"
+    c = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-s", "tb_boost", "-o", str(vvp), str(tb),
+                        os.path.join(ROOT, "rtl", "boost_loop.sv")], capture_output=True, text=True)
+    assert c.returncode == 0, c.stdout + c.stderr
+    r = subprocess.run(["vvp", "-n", str(vvp), "+balance=%d" % balance], capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    return {m.group(1): int(m.group(2)) for m in re.finditer(r"^(\w+) = (\d+)$", r.stdout, re.M)}
+
+
+@pytest.mark.parametrize("balance, boost, votes", [
+    (9, 7, 24),    # more boost asked at every code: 3 -> 7 in 4 steps of 3 votes, then 4 pushes
+    (-1, 0, 21),   # less boost asked at every code: 3 -> 0 in 3 steps, then 4 pushes
+])
+def test_boost_loop_converges_at_a_rail_with_the_limit_flag(tmp_path, balance, boost, votes):
+    f = run_boost(tmp_path, balance)
+    assert f == {"converged": 1, "at_limit": 1, "pushed": 1, "boost": boost, "votes": votes}
+
+
+def test_boost_loop_converges_at_the_balance_point_without_the_limit_flag(tmp_path):
+    # det_q = 1 below code 5, 0 at and above it: the loop dithers between 4 and 5
+    f = run_boost(tmp_path, 5)
+    assert f["converged"] == 1 and f["at_limit"] == 0 and f["pushed"] == 0
+    assert f["boost"] in (4, 5)

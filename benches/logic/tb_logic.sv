@@ -9,22 +9,31 @@
 // lets its training run (auto start) with the register defaults:
 //   a  nominal: the project's channel (channel_length 1): training ends DONE with no failure,
 //      boost within one code of the model's best (+best_boost, from the model's `eyes`), the 2/3
-//      rule holds on the offsets and medians read back, the PRBS7 checker locked with zero errors
-//      over +check_symbols symbols after training.
-//   b  beyond reach: channel_length 3: training ends (never hangs) in FAILED by the boost
-//      phase's time-out, and the codes are held at the safe values of train_seq.
+//      rule holds on the offsets and medians read back, the link check compared N_LINK symbols
+//      clean, the at-limit flag only at a rail, the PRBS7 checker locked with zero errors over
+//      +check_symbols symbols after training.
+//   b  beyond reach: channel_length 3: the boost converges at its limit 7 and training ends
+//      (never hangs) in FAILED by the link check (the PRBS7 checker never locks: no lock with
+//      time-out), and the codes are held at the safe values of train_seq.
 //   c  offset near the DAC's end: slicer_offset_mv_mid = +100 mV: offset code moves by
 //      -100 mV / dac step (the DAC's low end), training DONE, zero PRBS errors.
 //   d  offset beyond the DAC's reach: slicer_offset_mv_lo = +140 mV: FAILED in the offset phase,
 //      out of reach, safe codes.
-//   e  detector stuck at 1 (det_stuck = 1): FAILED in the boost phase by time-out, pushed at the
-//      rail, safe codes.
+//   e  detector stuck at 1 (det_stuck = 1): the boost converges at its limit 7; the link works
+//      there on the project's channel: DONE with boost 7, the at-limit flag, a clean link check.
 //   f  reset in mid-training (rst_n low for 4 cycles in threshold training): training reruns
 //      and ends DONE, boost within one code of the best, zero PRBS errors.
 //   g  registers: a restart by CTRL.start ends DONE again; every code and os_en follow OVR_VAL
 //      while OVR_EN is set and return to the trained codes when it is cleared.
+//   h  the best boost at the rail: channel_length +rail_length (1.6), where the model's best code
+//      is 7 (+rail_best): DONE with boost 7, the at-limit flag, the 2/3 rule, a clean link check,
+//      zero PRBS errors.
+//   i  detector stuck at 0 (det_stuck = 0): the boost converges at its limit 0; the link does not
+//      work there: FAILED by the link check (no lock or errors), safe codes.
+//   j  eye closed: EYE_MIN raised to 40 codes through CNT_THR: FAILED in threshold training,
+//      cause eye closed, safe codes.
 // Prints PASS/FAIL a check, then `failures = N` (failed checks) and `cases = N`.
-// Plusargs: +params=FILE +channel=FILE +best_boost=K +trace=FILE.csv [+check_symbols=N]
+// Plusargs: +params=FILE +channel=FILE +best_boost=K +rail_best=K [+rail_length=L] +trace=FILE.csv [+check_symbols=N]
 // [+max_cycles=N] (guard of a training, far above every time-out).
 `timescale 1ps/1ps
 `default_nettype none

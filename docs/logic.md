@@ -20,33 +20,79 @@ din[23:0] --deser2--> therm[47:0] --therm2gray--> rx_word[31:0] --prbs7_pam4_chk
 | `therm2gray` | level = hi + mid + lo, Gray 0 -> 00, 1 -> 01, 2 -> 11, 3 -> 10 (notar/prbs.py); symbol i in `rx_word[2i+1:2i]`, symbol 0 the earliest; bubbles counted |
 | `prbs7_pam4_chk` | self-synchronising PRBS7 (x^7 + x^6 + 1) acquisition, then a free-running generator; counts symbols and wrong symbols while locked; never locks on all zeros |
 | `thr_train` | offset cancel and threshold training as "NOTAR work plan", interfaces 2 and 3, all three slicers at once; a step waits `LAT` word clocks, ignores `SETTLE` decisions, counts `N` decisions exactly |
-| `boost_loop` | a vote: `det_rst` for `RST_CYC` clocks, integrate `INT_CYC` clocks, `det_ck` rises, `det_q` read after a two-flop synchroniser; +-`DB` net votes step the boost; `N_REV` reversals end the adaptation |
-| `train_seq` | RESET, OFFSET, BOOST, THRESH, then DONE or FAILED; a time-out on each of OFFSET, BOOST, THRESH; status says which phase failed and why |
+| `boost_loop` | a vote: `det_rst` for `RST_CYC` clocks, integrate `INT_CYC` clocks, `det_ck` rises, `det_q` read after a two-flop synchroniser; +-`DB` net votes step the boost; `N_REV` reversals end the adaptation, and so do `N_REV` steps in a row asked past 0 or 7 (converged at the limit, `at_limit`) |
+| `train_seq` | RESET, OFFSET, BOOST, THRESH, LINK, then DONE or FAILED; a time-out on each of OFFSET, BOOST, THRESH, LINK; status says which phase failed and why, and whether the boost ended at its limit |
 | `regs` | APB3 register block; the map is in rtl/regs.sv's header |
 | `notar_core` | the top, ports as "NOTAR blocks and ports"; reset synchroniser; every output a flop |
 
+## The boost at its limit, the link check
+
+The CTLE's boost has 8 codes. On a channel where more boost would still help, the best code is
+the top one, 7, and the detector asks for more boost at every code (the model at ff on the
+project's channel; the model at tt on a channel 1.6 times the project's, channel_length 1.6,
+eyes 28 mV at code 6 and 33 mV at code 7). The detector asking past the rail is no failure in
+itself: a link that does not work is. So:
+
+- BOOST: `boost_loop` ends the adaptation either at the detector's balance point (`N_REV`
+  reversals) or at a rail: `N_REV` steps in a row asked beyond 0 or 7 while the boost is held
+  there. The latter is "converged at the limit": STATUS[14] `boost at limit` is set, and
+  training goes on to THRESH with the boost at the rail. BOOST fails only by its time-out (a
+  detector that never settles), with cause out of reach if it pushed against a rail meanwhile.
+- THRESH: besides a median at the DAC's end (out of reach), the medians show the eye closed
+  when an outer median lies within `EYE_MIN` - 1 codes of its slicer's offset code
+  (med_hi < off_hi + EYE_MIN or med_lo > off_lo - EYE_MIN; EYE_MIN, CNT_THR[22:16], default 6
+  codes, 12 mV of the nominal DAC law; the project's channel at tt gives 36 and 38 codes):
+  FAILED in THRESH, cause eye closed.
+- LINK (phase 7, run between THRESH and DONE; numbered 7 so that DONE and FAILED keep 5 and 6):
+  with the trained codes held, 32 word clocks pass (the codes' way through the lane, the
+  demux and the checker's pipeline), then the PRBS7 PAM4 checker must lock and compare
+  `N_LINK` symbols (LINK[19:0], default 16,384, in words of 16) with no wrong symbol within
+  `TO_LINK` (TO_B[31:16], default 1,024 units of 16 word clocks). A word with a wrong symbol
+  ends FAILED at once (cause link errors); the time-out with no word compared ends FAILED (cause
+  no lock, with time-out); DONE when `N_LINK` symbols compared clean (LINK_SYM reads the count).
+  Zero errors in 16,384 symbols bounds the symbol error ratio below 1.8e-4 at 95 % confidence:
+  a check that the link works, not a BER measurement (the PRBS counters do that afterwards).
+
+fail_cause (STATUS[9:8] and [29:27]): bit 0 time-out, 1 out of reach, 2 eye closed, 3 no lock,
+4 link errors; fail_phase (STATUS[7:5]) 2 OFFSET, 3 BOOST, 4 THRESH, 7 LINK.
+
+A channel beyond the CTLE's reach (the logic bench's case b, channel_length 3): the detector
+asks for more boost at every code, the loop converges at the limit 7, the medians lie far
+enough from the offsets (the slicers see the smeared levels, not an eye), and the link check
+fails: the PRBS7 checker never locks within its time-out (fail_phase 7, fail_cause 9 = no
+lock + time-out). Training ends FAILED with the safe codes after about 18,600 word clocks.
+
+## Failure and reset
+
 On a failure training ends in FAILED and holds the safe codes: boost 0, thr_hi = thr_mid =
 thr_lo = 64 (+1 mV), os_en = 0, det_rst = 1, det_ck = 0. These are also the reset values.
-Register defaults: N_OS 64, SETTLE 8, LAT 4, N_THR 2048, INT_CYC 32, DB 3, N_REV 4,
-BOOST_INIT 3, RST_CYC 2, time-outs OFFSET 1,024, BOOST 16,384, THRESH 16,384 word clocks.
-A training at the defaults takes about 2,300 word clocks (3.7 us) when it succeeds.
+Register defaults: N_OS 64, SETTLE 8, LAT 4, N_THR 2048, EYE_MIN 6, N_LINK 16,384, INT_CYC 32,
+DB 3, N_REV 4, BOOST_INIT 3, RST_CYC 2, time-outs OFFSET 1,024, BOOST 16,384, THRESH 16,384,
+LINK 16,384 word clocks. A training at the defaults takes about 3,400 word clocks (5.4 us) when
+it succeeds, the link check's 1,024 word clocks and settling included.
 
 ## Benches
 
 - `reset` (sign-off bench, `make reset`): benches/reset/run.py compiles rtl/ with Icarus
   (`-g2012`) and checks all 93 output bits of notar_core (rx_word 32, boost 3, thr_hi, thr_mid,
   thr_lo 7 each, os_en, det_ck, det_rst, prdata 32, pready, pslverr) for X or Z in reset and
-  after it: `unknown_outputs`, `outputs_checked`.
+  after it, and reads STATUS, LINK and LINK_SYM through the APB so that prdata carries the
+  status bits (fail_cause, boost at limit, ...): `unknown_outputs`, `outputs_checked`.
 - `logic` (sign-off bench, `make logic`): benches/logic/run.py verilates
   benches/logic/tb_logic.sv with rtl/ and the C++ model (model/notar_model.cpp,
   model/notar_model_dpi.cpp), parameters model/params_tt.txt and channel model/channel_s21.txt;
-  seven cases (nominal channel, a channel beyond the CTLE's reach, a slicer offset near the DAC's
-  end, one beyond it, the detector stuck, a reset in mid-training, restart and overrides) print
-  PASS/FAIL a check, then `failures` and `cases`; the training trace goes to
+  ten cases (a nominal channel, b a channel beyond the CTLE's reach: FAILED by the link check,
+  c a slicer offset near the DAC's end, d one beyond it, e the detector stuck at 1: DONE at
+  boost 7 at the limit, the link works there, f a reset in mid-training, g restart and
+  overrides, h the best boost at the rail: channel_length 1.6, DONE with boost 7 and the limit
+  flag, i the detector stuck at 0: boost 0 at the limit, FAILED by the link check, j EYE_MIN
+  raised to 40: FAILED in THRESH, eye closed) print PASS/FAIL a check, then `failures` and
+  `cases`; the training trace goes to
   training_trace.csv and `make logic-plot` copies its plot to docs/plots/training_codes_vs_time.png.
 - tests/test_logic_rtl.py (Icarus, known answers): rx_word carries the symbols sent in Gray and
   in time order; the checker counts each planted error once and does not lock on a stream that
-  is not PRBS7. tests/test_logic_benches.py: the reset test finds a register left without reset,
-  and fails on a compile error or a missing simulator; the plot script fails on a garbled trace.
+  is not PRBS7. tests/test_logic_benches.py: the reset test finds a code register and a
+  register field (N_LINK, seen only through prdata) left without reset, and fails on a compile
+  error or a missing simulator; the plot script fails on a garbled trace.
 - Fault `logic_dead_band_sign` (tests/faults/): the dead band's sign reversed; the logic bench
   must count failures.
