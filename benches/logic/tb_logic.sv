@@ -30,7 +30,7 @@
 //      zero PRBS errors.
 //   i  detector stuck at 0 (det_stuck = 0): the boost converges at its limit 0; the link does not
 //      work there: FAILED by the link check (no lock or errors), safe codes.
-//   j  eye closed: EYE_MIN raised to 40 codes through CNT_THR: FAILED in threshold training,
+//   j  eye closed: EYE_MIN raised to 64 codes through CNT_THR: FAILED in threshold training,
 //      cause eye closed, safe codes.
 // Prints PASS/FAIL a check, then `failures = N` (failed checks) and `cases = N`.
 // Plusargs: +params=FILE +channel=FILE +best_boost=K +rail_best=K [+rail_length=L] +trace=FILE.csv [+check_symbols=N]
@@ -478,21 +478,21 @@ module tb_logic;
         check_prbs(check_symbols / 4);
         close_case();
 
-        // j: an eye the medians show closed: EYE_MIN raised to 40 codes (above the nominal channel's
-        // median-to-offset distance of about 36) on the project's channel: threshold training fails
-        // with cause eye closed, safe codes
+        // j: an eye the medians show closed: EYE_MIN raised to 64 codes (more than any median can lie
+        // from an offset code near the DAC's middle; the project's channel gives about 38) on the
+        // project's channel: threshold training fails with cause eye closed, safe codes
         open_case("j_eye_closed", 1.0, 10);
         reset_core();
         apb_write(A_CTRL, 32'h0);                           // auto_start off, no start yet
-        apb_write(8'h20, {9'd0, 7'd40, 4'd0, 12'd2048});    // CNT_THR: EYE_MIN 40, N_THR 2048
+        apb_write(8'h20, {9'd0, 7'd64, 4'd0, 12'd2048});    // CNT_THR: EYE_MIN 64, N_THR 2048
         apb_read(8'h20, v);
-        check(v == {9'd0, 7'd40, 4'd0, 12'd2048}, $sformatf("CNT_THR reads back 0x%08h", v));
+        check(v == {9'd0, 7'd64, 4'd0, 12'd2048}, $sformatf("CNT_THR reads back 0x%08h", v));
         apb_write(A_CTRL, 32'h1);                           // start
         wait_training(ended, st, cyc);
-        check(ended && st[4] && !st[3], "training FAILED with EYE_MIN 40");
+        check(ended && st[4] && !st[3], "training FAILED with EYE_MIN 64");
         check(st[7:5] == 3'(P_THRESH) && cause_of(st) == C_CLOSED, "failed phase is threshold training, eye closed");
         read_codes(c);
-        check(c.med_hi - c.off_hi < 40 || c.off_lo - c.med_lo < 40, "an outer median within 39 codes of its offset");
+        check(c.med_hi - c.off_hi < 64 || c.off_lo - c.med_lo < 64, "an outer median within 63 codes of its offset");
         check_safe_held();
         close_case();
 

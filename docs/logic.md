@@ -41,7 +41,7 @@ itself: a link that does not work is. So:
 - THRESH: besides a median at the DAC's end (out of reach), the medians show the eye closed
   when an outer median lies within `EYE_MIN` - 1 codes of its slicer's offset code
   (med_hi < off_hi + EYE_MIN or med_lo > off_lo - EYE_MIN; EYE_MIN, CNT_THR[22:16], default 6
-  codes, 12 mV of the nominal DAC law; the project's channel at tt gives 36 and 38 codes):
+  codes, 12 mV of the nominal DAC law; the project's channel at tt gives 38 and 40 codes):
   FAILED in THRESH, cause eye closed.
 - LINK (phase 7, run between THRESH and DONE; numbered 7 so that DONE and FAILED keep 5 and 6):
   with the trained codes held, 32 word clocks pass (the codes' way through the lane, the
@@ -57,9 +57,9 @@ fail_cause (STATUS[9:8] and [29:27]): bit 0 time-out, 1 out of reach, 2 eye clos
 4 link errors; fail_phase (STATUS[7:5]) 2 OFFSET, 3 BOOST, 4 THRESH, 7 LINK.
 
 A channel beyond the CTLE's reach (the logic bench's case b, channel_length 3): the detector
-asks for more boost at every code, the loop converges at the limit 7, the medians lie far
-enough from the offsets (the slicers see the smeared levels, not an eye), and the link check
-fails: the PRBS7 checker never locks within its time-out (fail_phase 7, fail_cause 9 = no
+asks for more boost at every code, the loop converges at the limit 7, the medians lie 14 and
+15 codes from the offsets (medians hi/lo 78/48 at tt: the slicers see the smeared levels, so
+EYE_MIN's few codes do not call the eye closed), and the link check fails: the PRBS7 checker never locks within its time-out (fail_phase 7, fail_cause 9 = no
 lock + time-out). Training ends FAILED with the safe codes after about 18,600 word clocks.
 
 ## Failure and reset
@@ -68,8 +68,9 @@ On a failure training ends in FAILED and holds the safe codes: boost 0, thr_hi =
 thr_lo = 64 (+1 mV), os_en = 0, det_rst = 1, det_ck = 0. These are also the reset values.
 Register defaults: N_OS 64, SETTLE 8, LAT 4, N_THR 2048, EYE_MIN 6, N_LINK 16,384, INT_CYC 32,
 DB 3, N_REV 4, BOOST_INIT 3, RST_CYC 2, time-outs OFFSET 1,024, BOOST 16,384, THRESH 16,384,
-LINK 16,384 word clocks. A training at the defaults takes about 3,400 word clocks (5.4 us) when
-it succeeds, the link check's 1,024 word clocks and settling included.
+LINK 16,384 word clocks. A training at the defaults takes 3,100 to 4,700 word clocks (5 to 7.5 us)
+in the logic bench's cases that succeed, the link check's 1,024 word clocks and settling
+included; a failed link check ends after its time-out, about 18,600 word clocks (30 us).
 
 ## Benches
 
@@ -86,7 +87,7 @@ it succeeds, the link check's 1,024 word clocks and settling included.
   boost 7 at the limit, the link works there, f a reset in mid-training, g restart and
   overrides, h the best boost at the rail: channel_length 1.6, DONE with boost 7 and the limit
   flag, i the detector stuck at 0: boost 0 at the limit, FAILED by the link check, j EYE_MIN
-  raised to 40: FAILED in THRESH, eye closed) print PASS/FAIL a check, then `failures` and
+  raised to 64: FAILED in THRESH, eye closed) print PASS/FAIL a check, then `failures` and
   `cases`; the training trace goes to
   training_trace.csv and `make logic-plot` copies its plot to docs/plots/training_codes_vs_time.png.
 - tests/test_logic_rtl.py (Icarus, known answers): rx_word carries the symbols sent in Gray and
