@@ -61,22 +61,32 @@
 * high band its DC level at the CTLE common mode, the level the low band also carries.
 Rcmp inp cm {50k*res_scale}
 Rcmn inn cm {50k*res_scale}
-* High band: Rhp 10 kohm and 3.63 fF in all (4.39 GHz at tt). Chp 1.92 fF of it in series sets the
-* pass gain to 0.53 (the weight); Cdh 1.43 fF plus the rectifier's gate and wire (0.28 fF, from
-* the block bench) is the rest. 10 kohm keeps the capacitors well above the parasitics and the branch near 19 kohm at 5 GHz.
-Chpp inp hpp {1.92f*cap_scale}
-Chpn inn hpn {1.92f*cap_scale}
+* High band: Rhp 10 kohm and 3.63 fF in all (4.39 GHz at tt). The series capacitor is the overlap
+* and fringe capacitance of an nmos_rvt with its source and drain tied (95 fins, 22.56 aF a fin:
+* 2.14 fF at tt; 0.936 / 1.064 of that at ss / ff, from the fin geometry of the kit's corner, not
+* cap_scale). Both of its ends sit at the CTLE common mode, so it stays at Vgs = 0 V, far below
+* its threshold: no channel forms and the capacitance moves by under 0.3 % over +-0.1 V (ss) and
+* adds none to vss. Against it, Cdh (scaled) plus the rectifier's gate and wire (0.28 fF) set the
+* pass gain g_hp = 0.59 at tt, 0.55 at ss, 0.64 at ff: the weight falls as cap_scale rises.
+Nhpp hpp inp hpp vss nmos_rvt l=20n nfin=95
+Nhpn hpn inn hpn vss nmos_rvt l=20n nfin=95
 Rhpp hpp cm {10k*res_scale}
 Rhpn hpn cm {10k*res_scale}
-Cdhp hpp vss {1.43f*cap_scale}
-Cdhn hpn vss {1.43f*cap_scale}
-* Low band: 40 kohm and 13 fF (with 0.45 fF of gate and wire, 0.30 GHz): well below the 1.3 GHz
-* zero of the highest boost code, so the low band hardly moves with the code; 40 kohm keeps the
-* branch off the CTLE's output.
+Cdhp hpp vss {1.20f*cap_scale}
+Cdhn hpn vss {1.20f*cap_scale}
+* Low band: 40 kohm and 13.26 fF in all (with 0.28 fF of gate and wire: 300 MHz at tt), well below
+* the 1.3 GHz zero of the highest boost code, so the low band hardly moves with the code; 40 kohm
+* keeps the branch off the CTLE's output. 65 % of the capacitance is the gate of an nmos_slvt in
+* inversion (130 fins at Vgs = the CTLE common mode, 0.49..0.61 V: 65.1 aF a fin at tt, 0.817 /
+* 1.258 of that at ss / ff from the kit's oxide, against cap_scale's 1.15 / 0.85; 3.5 % per
+* 100 mV of Vgs), 35 % a scaled capacitor: the low band's corner then moves by 1.08 / 0.94 at
+* ss / ff against the RC corner's 0.76 / 1.38.
 Rlpp inp lpp {40k*res_scale}
 Rlpn inn lpn {40k*res_scale}
-Clpp lpp vss {13f*cap_scale}
-Clpn lpn vss {13f*cap_scale}
+Nlpp vss lpp vss vss nmos_slvt l=20n nfin=130
+Nlpn vss lpn vss vss nmos_slvt l=20n nfin=130
+Clpp lpp vss {4.53f*cap_scale}
+Clpn lpn vss {4.53f*cap_scale}
 * Wire loads
 Cw_cm cm vss {cwire}
 Cw_hpp hpp vss {cwire}
