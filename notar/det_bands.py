@@ -23,7 +23,10 @@ rectifier output filter, leaky integrator) on the time waveform of the CTLE outp
 bench's symbols, so that a bench's integration window can be checked before it is run.
 
 Run `python3 -m notar.det_bands DIR [DIR ...]` on folders holding boost_ac_<code>.txt (the
-lane bench's and the detector bench's ac files) to print the table again.
+lane bench's and the detector bench's ac files) to print the table again; with
+`--best CODE ...` (one a folder) it also prints, for the bench's cases at best - 2 and best + 2,
+how far the calculated balance keeps each sign (case_margins: the ratio margin, positive when
+right) and the least of them (least_margin_pct).
 """
 import argparse
 import math
@@ -167,6 +170,40 @@ def balance_code(rows, bands):
     return None
 
 
+def case_margins(rows, bands, best):
+    """The bench's cases at one corner (best - 2 expecting "more boost", best + 2 expecting
+    "less", each only within the codes) and how far the calculated balance keeps each sign:
+    a list of (tag, code, margin, balance_v2), where margin is ln(w / R) at best - 2 and
+    ln(R / w) at best + 2 (w = (g_lp / g_hp)^2, the ratio that balances), positive when the
+    sign is right, and balance_v2 the weighted balance g_lp^2 lp - g_hp^2 hp (V^2)."""
+    if not rows or any(r.get("ratio", 0) <= 0 for r in rows):
+        raise ValueError("case_margins needs each code's positive band ratio")
+    if not 0 <= best < len(rows):
+        raise ValueError("best code %r is not one of the %d codes" % (best, len(rows)))
+    w = (bands["bf_lp_gain"] / bands["bf_hp_gain"]) ** 2
+    out = []
+    if best - 2 >= 0:
+        r = rows[best - 2]
+        out.append(("lo", best - 2, math.log(w / r["ratio"]), r["balance_v2"]))
+    if best + 2 < len(rows):
+        r = rows[best + 2]
+        out.append(("hi", best + 2, math.log(r["ratio"] / w), r["balance_v2"]))
+    return out
+
+
+def least_margin(margins):
+    """The smallest margin of the cases of several corners (lists from case_margins) and
+    where it falls: (margin, index of the corner, tag). Raises on no case at all."""
+    worst = None
+    for i, ms in enumerate(margins):
+        for tag, _code, m, _bal in ms:
+            if worst is None or m < worst[0]:
+                worst = (m, i, tag)
+    if worst is None:
+        raise ValueError("least_margin: no case at any corner")
+    return worst
+
+
 # ------------------------------------------------------------------ time-domain model
 
 def ctle_waveform(f, h, syms, dt=1e-12, t_end=None):
@@ -263,7 +300,7 @@ def main(argv=None):
         ap.add_argument("--" + k.replace("_", "-"), type=float, default=v)
     a = ap.parse_args(argv)
     given = {k: getattr(a, k) for k in DEFAULT_BANDS}
-    at_best = []
+    at_best, margins = [], []
     for i, d in enumerate(a.folders):
         bands, src = (given, "the command line") if a.given_bands else folder_bands(d, given)
         print("# bands from %s" % src)
@@ -283,8 +320,16 @@ def main(argv=None):
         print("balance_code = %s" % ("none" if bc is None else "%.2f" % bc))
         if a.best is not None and i < len(a.best):
             at_best.append(rows[a.best[i]]["ratio"])
+            ms = case_margins(rows, bands, a.best[i])
+            margins.append(ms)
+            for tag, code, m, bal in ms:
+                print("case %s (code %d): ratio margin %+.1f %%, weighted balance %+.1f mV^2"
+                      % (tag, code, 100 * (math.exp(m) - 1), 1e6 * bal))
     if at_best:
         print("weight_hp_over_lp = %.4f" % balance_weight(at_best))
+    if any(margins):
+        m, i, tag = least_margin(margins)
+        print("least_margin_pct = %.1f (%s, case %s)" % (100 * (math.exp(m) - 1), a.folders[i], tag))
     return 0
 
 

@@ -244,3 +244,47 @@ def test_bench_hangs_the_detector_as_rx_lane_does():
     assert integ[0] == lp_out and integ[1] == hp_out
     cmp = dict(lane)["det_cmp"]
     assert cmp[:4] == [integ[2], integ[3], "det_ck", "det_q"]
+
+
+def _rows(ratios, lp=1e-4):
+    return [{"code": c, "ratio": r, "lp_ms": lp, "hp_ms": r * lp,
+             "balance_v2": lp - 0.25 * r * lp} for c, r in enumerate(ratios)]
+
+
+def test_case_margins_measure_each_sign_from_the_balancing_ratio():
+    # g_hp = 0.5: the balance is at R = 4; codes 2 and 6 sit at R = 2 and 8
+    bands = {"bf_hp_gain": 0.5, "bf_lp_gain": 1.0}
+    rows = _rows([1, 1.5, 2, 3, 4, 5, 8, 10])
+    m = det_bands.case_margins(rows, bands, 4)
+    assert [(t, c) for t, c, _, _ in m] == [("lo", 2), ("hi", 6)]
+    assert m[0][2] == pytest.approx(math.log(2))     # 4 / 2
+    assert m[1][2] == pytest.approx(math.log(2))     # 8 / 4
+    assert m[0][3] == pytest.approx(0.5e-4)          # lp - hp / 4 at R = 2: right sign, "more"
+    assert m[1][3] == pytest.approx(-1e-4)
+    # a balance below best - 2 makes the low case's margin negative (a wrong sign)
+    m = det_bands.case_margins(_rows([1, 1.5, 5, 6, 7, 8, 9, 10]), bands, 4)
+    assert m[0][2] == pytest.approx(math.log(4 / 5)) and m[0][2] < 0
+
+
+def test_case_margins_keep_only_codes_within_the_range():
+    bands = {"bf_hp_gain": 0.5, "bf_lp_gain": 1.0}
+    rows = _rows([1, 1.5, 2, 3, 4, 5, 8, 10])
+    assert [t for t, *_ in det_bands.case_margins(rows, bands, 7)] == ["lo"]
+    assert [t for t, *_ in det_bands.case_margins(rows, bands, 0)] == ["hi"]
+    with pytest.raises(ValueError):
+        det_bands.case_margins(rows, bands, 8)
+    with pytest.raises(ValueError):
+        det_bands.case_margins([], bands, 0)
+    with pytest.raises(ValueError):
+        det_bands.case_margins(_rows([1, 0, 2]), bands, 0)
+
+
+def test_least_margin_picks_the_smallest_in_either_order():
+    a = [("lo", 2, 0.30, 0.0), ("hi", 6, 0.10, 0.0)]
+    b = [("lo", 3, 0.20, 0.0)]
+    assert det_bands.least_margin([a, b]) == (0.10, 0, "hi")
+    assert det_bands.least_margin([b, a]) == (0.10, 1, "hi")
+    c = [("lo", 1, -0.05, 0.0)]
+    assert det_bands.least_margin([a, b, c]) == (-0.05, 2, "lo")
+    with pytest.raises(ValueError):
+        det_bands.least_margin([[], []])
