@@ -63,12 +63,13 @@ own supply sense source `vs_det`).
   integrator's output difference (level-sensitive); `det_cmp` decides at each rising edge of
   `det_ck` and holds `det_q` until the next. Both come from the logic as CMOS levels.
 - Levels: band outputs at the CTLE output common mode (0.49..0.61 V); rectifier outputs
-  `out0` about 0.35 V at tt with a few mV of signal; integrator outputs vdd - 0.25 V x
+  `out0` about 0.35 V at tt with up to about 0.5 mV of signal; integrator outputs vdd - 0.25 V x
   res_scale (0.45 / 0.38 / 0.52 V tt / ss / ff), comparator input the same.
 - Supply: 30 uA at tt (two rectifiers and the integrator, 10 uA each from `vbn`; the
   comparator is dynamic), 21 uW, about 0.001 pJ/bit at 20 Gb/s.
-- Load on the CTLE outputs: about 11 kohm a side at 5 GHz (0.4 dB of the CTLE's gain there),
-  50 kohm at DC, 2.1 fF of series capacitance.
+- Load on the CTLE outputs: about 10 kohm a side at 5 GHz (0.4 dB of the CTLE's gain there),
+  50 kohm at DC, 2.1 fF of series capacitance (bench `ctle` at ss: peaking 0.719 / 7.455 dB
+  at codes 0 / 7 with this band filter, 0.718 / 7.454 dB with the RC one of main at 2a8c72a).
 
 Model (figures of the block bench `det_blocks`, printed under these names by
 `python3 -m notar.bench --mode detector`, and read by the C++ model):
@@ -82,7 +83,8 @@ Model (figures of the block bench `det_blocks`, printed under these names by
 
 Choice of the bands and the weight (notar/det_bands.py; rerun it with
 `python3 -m notar.det_bands RUNDIR ... --best CODE ...` on the ac files that the lane or the
-detector bench writes, `boost_ac_<code>.txt`, after the CTLE changes):
+detector bench writes, `boost_ac_<code>.txt`, after the CTLE changes; with `--best` it prints
+each case's margin and the least of them):
 1. Each code's transfer H_k(f) from the driver to the CTLE output is the ac of driver,
    channel, pads, termination and CTLE with its whole load (the detector bench's first step).
 2. The CTLE output's spectrum for the bench's pattern is the line spectrum of one PRBS7 PAM4
@@ -90,59 +92,61 @@ detector bench writes, `boost_ac_<code>.txt`, after the CTLE changes):
    the pulse and edge shape) times |H_k|^2; for random PAM4 it is the continuous
    2 var UI sinc^2(f UI) sinc^2(f t_edge) |H_k|^2. Each band's mean square is that spectrum
    through the first-order band.
-3. With unit pass gains the ratio R_k = <hp^2> / <lp^2> rises with the code. Bands at
-   4.39 GHz (high) and 0.30 GHz (low) give, at tt (detector bench, ac with the detector on the
-   CTLE): R = 1.14, 1.43, 1.89, 2.44, 3.02, 3.57, 4.09, 4.54 for codes 0..7 (PRBS7; random
-   PAM4 0.94 .. 3.83), a rise of 11 to 32 % a code (18 to 29 % for codes 2..6); a lower low
-   band or a higher high band changed these by a few points only.
-4. The balance g_lp^2 <lp^2> = g_hp^2 <hp^2> falls at R = (g_lp / g_hp)^2. The first cut set
-   it at the geometric mean of R at each corner's best code by the lane's design calculation
-   (tt code 4, ss code 3: R = 3.10 and 2.84), g_hp / g_lp = 0.58 (g_lp = 1: a plain RC; g_hp:
-   Chp / (Chp + Cdh + the rectifier's gate)).
-5. The model's eyes, wired in afterwards, put the best codes at 5 (tt), 4 (ss) and 7 (ff).
-   With g_hp = 0.58 ss's best - 2 (code 2) read "less boost" (rectifier difference -0.06 mV,
-   integrator -0.81 mV at the decision), tt's best + 2 read right with -0.91 mV at the
-   rectifiers. No weight centres every corner (the bands move with the passive spread, below);
-   the weights that keep both of those signs lie between about 0.49 and 0.57, and g_hp = 0.53
-   is their middle. It also re-centres the balance on tt's best code (1 / sqrt(3.57) = 0.53):
-   the detector bench prints balance_code 4.98 at tt, 1.73 at ss (where the line calculation
-   and the transistors disagree by about a code: the transient reads code 2 right, with little
-   to spare) and none at ff (every code reads "more boost").
+3. With unit pass gains the ratio R_k = <hp^2> / <lp^2> rises with the code, by 10 to 25 % a
+   code (bands at 4.39 GHz and 0.30 GHz, tt, main's CTLE: R = 1.25 .. 3.65 over codes 0..7).
+4. The balance g_lp^2 <lp^2> = g_hp^2 <hp^2> falls at R = (g_lp / g_hp)^2. Its margin at a
+   case is ln(w / R) at best - 2 and ln(R / w) at best + 2 (w = (g_lp / g_hp)^2;
+   det_bands.case_margins), printed as a percentage of the ratio.
+5. The corner spread (docs/failures/detector-bands-move-with-rc-spread.md): bands of R x C
+   move by 0.76 / 1.38 at ss / ff against a spectrum that stays put; RC bands with one weight
+   left 2.3 % of margin at best (attempts 1 and 2, docs/attempts/detector_cases/). Bands
+   fixed in frequency would hold R at each corner's best code within 2.62 .. 3.25 (ss .. ff),
+   and the kit's device capacitances follow its process corner, not cap_scale: an nmos_rvt's
+   overlap capacitance at Vgs = 0 is 0.936 / 1.064 of tt at ss / ff, an nmos_slvt's gate in
+   inversion 0.817 / 1.258. The band filter (attempt 3) takes the high band's series
+   capacitor from the first (so the weight falls as cap_scale rises: g_hp 0.592 / 0.549 /
+   0.636 at tt / ss / ff) and 65 % of the low band's capacitor from the second (its corner
+   moves by 0.93 / 1.06); the share and the weight are the calculation's best for the least
+   margin at the model's best codes 5 / 4 / 7 +- 2 with the balance on each best code.
+   Detector bench: balance_code 4.78 / 3.97 / FF_BC at tt / ss / ff (best 5 / 4 / 7); margins
+   in the ratio 31 % and 28 % (tt), 39 % and 26 % (ss), FF_LO % (ff, best - 2 only).
+   The locked corners pair the slow devices with +15 % passives; a part whose oxide and
+   passive spreads fell the other way round would move the balance the other way, and no
+   row runs such a part.
 
 Offset budget. The weighted balance at the rectifier outputs, k (g_lp^2 <lp^2> - g_hp^2
-<hp^2>), is at tt (best 5, g_hp = 0.53) +0.66 mV at best - 2 (code 3), +0.33 mV at best - 1,
--0.34 mV at best + 1 and -0.65 mV at best + 2 (code 7); the transient's rectifier differences
-were +0.79 and -0.38 mV at best - 2 and + 2 (tt), +0.22 and -1.34 mV at ss, and the
-integrator held +3.27 / -2.11 mV (tt) and +0.20 / -5.45 mV (ss) at the decision. The pattern within one period and the integrator's leak
-move the integrated result by about 0.2 mV of that (notar/det_bands.py predict_decision over
-seven start phases). So the detector's whole offset, referred to the rectifier outputs, must
-stay below about 0.3 mV for the best +-2 cases at tt (0.2 mV for +-1; at ss's best - 2 the
-transistors leave 0.2 mV): the rectifiers' out0
-difference plus the integrator's input offset plus the comparator's offset divided by the
-integrator's gain over the window (int_gain_per_s x int_tau_s x (1 - exp(-12.7 ns /
-int_tau_s)), about 4.7 at tt). The nominal circuit is symmetric: the block bench prints
+<hp^2>), is about 0.1 mV at best +-2 on main's CTLE (tt: +0.10 / -0.13 mV at codes 3 / 7 by
+the calculation); the transient's rectifier differences were +0.077 / -0.146 mV (tt), +0.128 /
+-0.066 mV (ss), FF_RECT mV (ff, best - 2), and the integrator held +0.28 / -0.74 mV (tt), +0.34 /
+-0.35 mV (ss), FF_INT mV (ff) at the decision. The pattern within one period and the
+integrator's leak move the integrated result by about 0.2 mV (notar/det_bands.py
+predict_decision over seven start phases, earlier CTLE). So the detector's whole offset,
+referred to the rectifier outputs, must stay below about 0.07 mV for the best +-2 cases: the
+rectifiers' out0 difference plus the integrator's input offset plus the comparator's offset
+divided by the integrator's gain over the window (int_gain_per_s x int_tau_s x (1 - exp(-12.7
+ns / int_tau_s)), about 4.7 at tt). The nominal circuit is symmetric: the block bench prints
 int_offset_v and cmp_offset_v below 1 nV at tt. Random mismatch at ASAP7's 15 mV / sqrt(nfin)
 threshold sigma would give about 7.5 mV (two rectifiers' followers, 4 fins each), 7.5 mV
-(integrator pair, 8 fins) and 1.3 mV (comparator, 6 mV over 4.7): about 11 mV sigma, twenty
+(integrator pair, 8 fins) and 1.3 mV (comparator, 6 mV over 4.7): about 11 mV sigma, some 150
 times the budget. No row runs the detector under mismatch; to hold its sign under mismatch it
 needs an offset cancel (the logic swapping the bands between the two rectifiers and the
 integrator's inputs on alternate windows, so that the offsets cancel in the pair of
-decisions) or devices some 400 times larger. Neither is built.
+decisions) or far larger devices. Neither is built.
 
-Passive spread (docs/failures/detector-bands-move-with-rc-spread.md): the band corners are
-R x C and move by 0.76 / 1.38 at ss / ff against the channel's spectrum. No pair of first-order
-RC bands with one weight centres the balance at all three corners (notar/det_bands.py over the
-three corners' ac). With g_hp = 0.58 ss's best - 2 read "less boost"; with 0.53 the bench reads
-every case right, but ss's best - 2 holds by 0.2 mV at the integrator. A band corner that does
-not follow R x C (or a trimmed weight) would give margin; it is not built.
+detector_cases at ff: the model's best code at ff is 7 (eyes 36.65 mV at code 6, 37.07 mV at
+code 7), so best + 2 is no code and the bench judges one case there whatever the detector
+does; the row needs ff's best code at 5 or below, two codes lower, which is the CTLE's boost
+range at ff (docs/attempts/detector_cases/3.md).
 
 Bench `detector` (`python3 -m notar.bench --mode detector`): the block figures; the best code
 from the model's eyes (notar/model_params.py extraction at the corner with this run's detector
 figures, then build/model/notar_model eyes; best_code_source = 0; `--best design` puts the
 lane's ac design calculation in its place while designing, best_code_source = 1); the band table; then a transient at best - 2 and best + 2 with
-det_rst high to 3 ns and det_ck rising one PRBS7 period (12.7 ns) later and 0.8 ns after that.
-sign_errors counts the cases where a decision differs from "more boost below the best, less
-above".
+det_rst high to 1.5 ns (T_RST in notar/detector.py) and det_ck rising one PRBS7 period
+(12.7 ns) later and 0.8 ns before that. sign_errors counts the cases where a decision differs
+from "more boost below the best, less above". CPU: about 530 s a corner with two cases (tt,
+ss), FF_CPU s at ff (one case).
+
 ## CTLE gain against the DAC's reach
 The threshold training (as the specification describes it) steps the upper and lower slicers' DAC
 codes to the medians of the outer PAM4 levels as each slicer sees them: the level's median plus the

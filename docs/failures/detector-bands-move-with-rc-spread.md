@@ -20,10 +20,13 @@ g_hp = 0.58 to 0.53, the middle of the weights that keep the sign at tt's best +
 best - 2 (from the rectifier differences of the first runs). The detector bench then reads
 every case right at tt and ss (and ff's one case), but ss's best - 2 holds with 0.2 mV at the
 integrator and 0.22 mV at the rectifiers: the spread still eats most of the margin.
-What would hold with margin: a band whose corner does not follow R x C, i.e. a
-clock-referenced (switched-capacitor) low band whose corner is a capacitor ratio times the
-clock, or a low band on a MOS capacitor (corner moving with res_scale only: the same search then
-leaves 7 to 13 % of margin in the ratio), or a weight that the logic trims at each corner. The
-first needs a clock on the band filter (its ports have none); the second bends the rule that
-every capacitor scales with cap_scale and needs the lead's word; the third needs a weight port
-and a register. None is built.
+On main's CTLE (less gain, 2a8c72a) the same weight left 0.02 mV at the integrator at ss's
+best - 2 and 0.15 mV at tt's best + 2 (2.3 % and 2.8 % in the band ratio).
+Fix (docs/attempts/detector_cases/3.md): bands whose capacitors are partly the kit's device
+capacitances, which follow its process corner and not cap_scale. The high band's series
+capacitor is an nmos_rvt's overlap capacitance at Vgs = 0 (0.936 / 1.064 of tt at ss / ff), so
+the weight falls as cap_scale rises (g_hp 0.592 / 0.549 / 0.636); 65 % of the low band's
+capacitor is an nmos_slvt's gate in inversion (0.817 / 1.258), so its corner moves by 0.93 /
+1.06 instead of 0.76 / 1.38. The detector bench's balance then sits at codes 4.78 / 3.97 /
+FF_BC at tt / ss / ff (best 5 / 4 / 7) and the least margin in the band ratio is 25.5 % (ss,
+best + 2). It rests on the locked corners' pairing of slow devices with +15 % passives.

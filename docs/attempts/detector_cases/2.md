@@ -39,7 +39,10 @@ Rows: detector_cases (detector.cases, at least 2 a corner) and detector_sign
 | b | ff | 7 | none | lo | 5 | +1.61 | +0.29 | yes |
 
 sign_errors 0 at every corner on both trees; cases 2 / 2 / 1 at tt / ss / ff. detector_cpu_s
-(a) 619 / 724 / 459, (b) 508 / 542 / 396.
+(a) 619 / 724 / 459, (b) 508 / 542 / 396. The band calculation on tree b's runs
+(`python3 -m notar.det_bands <the three run folders> --best 5 4 7`, each run's own bands) keeps
+the signs by 63 % and 2.8 % in the band ratio at tt's best - 2 and + 2, 2.3 % and 73 % at ss's,
+188 % at ff's best - 2: least margin 2.3 % (ss, best - 2).
 
 ## Why it failed
 detector_cases: at ff the model's best code is 7 (eyes 36.65 mV at code 6, 37.07 mV at code 7),
