@@ -29,7 +29,8 @@ Figures: sign_errors (cases where a decision disagrees with "more boost below th
 above"), cases, and per case (lo = best - 2, hi = best + 2): case_<lo|hi>_code,
 case_<lo|hi>_int_mv (integrator output difference at the last decision, one PRBS7 period
 after the clear), case_<lo|hi>_int_first_mv (DECISION_GAP before), case_<lo|hi>_decisions and case_<lo|hi>_ones (det_q = 1 count),
-detector_supply_ua; detector_cpu_s (CPU seconds of this bench's simulations).
+detector_supply_ua; case_<lo|hi>_max_step_ps (the transient's largest step: 2 ps, or 1 ps when
+the run at 2 ps aborted); detector_cpu_s (CPU seconds of this bench's simulations).
 """
 import math
 import os
@@ -295,7 +296,10 @@ def judge(cases):
     return errors
 
 
-def run_case(env, tag, code, codes, t_sample):
+MAX_STEPS = (2e-12, 1e-12)   # the transient's largest step; the second only if the first aborts
+
+
+def run_case(env, tag, code, codes, t_sample, max_step=MAX_STEPS[0]):
     t_rst = T_RST
     # the last decision one whole PRBS7 period after the clear, the first DECISION_GAP before
     rises = [t_rst + PRBS_PERIOD_S - k * DECISION_GAP for k in reversed(range(N_DECISIONS))]
@@ -307,7 +311,7 @@ def run_case(env, tag, code, codes, t_sample):
     lines = head(env, "detector bench: transient at boost code %d" % code) + \
         bench_lines(env, syms, code, codes, t_sample, det_rst_fall=t_rst, det_rises=rises) + [
             ".option method=gear maxord=2 klu",
-            ".tran 1p %gp 0 2p" % (t_stop * 1e12),
+            ".tran 1p %gp 0 %gp" % (t_stop * 1e12, max_step * 1e12),
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             "wrdata %s %s" % (fn, " ".join(vecs)), ".endc"]
     run_deck(env, "det_tran_%s" % tag, lines)
@@ -318,6 +322,23 @@ def run_case(env, tag, code, codes, t_sample):
     i_det = float(np.trapezoid(a[sel, 4], t[sel]) / (t[sel][-1] - t[sel][0]))
     rect = float(np.trapezoid(a[sel, 5], t[sel]) / (t[sel][-1] - t[sel][0]))
     return dec, i_det, rect
+
+
+def run_case_retrying(env, tag, code, codes, t_sample, run=None):
+    """run_case with the largest step of MAX_STEPS, and once more with the next if ngspice
+    aborts (ASAP7 transients can stop on "timestep too small" at one step and pass at a finer
+    one; known-here.md). Returns (decisions, supply, rectifier difference, step used); the
+    last failure is raised when every step fails."""
+    run = run or run_case
+    for i, step in enumerate(MAX_STEPS):
+        try:
+            dec, i_det, rect = run(env, tag, code, codes, t_sample, max_step=step)
+            return dec, i_det, rect, step
+        except SpiceError as e:
+            if i + 1 == len(MAX_STEPS):
+                raise
+            env.note("case %s: the transient with a %g ps step failed (%s); again with %g ps"
+                     % (tag, step * 1e12, str(e).splitlines()[0][:200], MAX_STEPS[i + 1] * 1e12))
 
 
 # ------------------------------------------------------------------ main
@@ -367,9 +388,10 @@ def main(env, args):
                  "lo": dac_code(-2 / 3 * outer_mv)}
         cases = []
         for tag, code, expect in cases_for(best):
-            dec, i_det, rect = run_case(env, tag, code, codes, r["t_cursor"])
+            dec, i_det, rect, step = run_case_retrying(env, tag, code, codes, r["t_cursor"])
             cases.append({"tag": tag, "code": code, "expect": expect, "decisions": dec})
             say("case_%s_code" % tag, code, "%d")
+            say("case_%s_max_step_ps" % tag, step * 1e12, "%g")
             if not dec:
                 raise ValueError("case %s: det_cmp made no decision" % tag)
             say("case_%s_int_mv" % tag, dec[-1][1] * 1e3)

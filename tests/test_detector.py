@@ -288,3 +288,44 @@ def test_least_margin_picks_the_smallest_in_either_order():
     assert det_bands.least_margin([a, b, c]) == (-0.05, 2, "lo")
     with pytest.raises(ValueError):
         det_bands.least_margin([[], []])
+
+
+class _Env:
+    def __init__(self):
+        self.notes = []
+
+    def note(self, text):
+        self.notes.append(text)
+
+
+def test_case_retry_takes_the_finer_step_only_after_an_abort():
+    from notar.spice import SpiceError
+    calls = []
+
+    def aborts_once(env, tag, code, codes, t_sample, max_step):
+        calls.append(max_step)
+        if len(calls) == 1:
+            raise SpiceError("ngspice exited 1 on det_tran_hi.sp")
+        return [(1e-9, 1e-3, 0)], 30e-6, -1e-4
+
+    env = _Env()
+    dec, i_det, rect, step = detector.run_case_retrying(env, "hi", 6, {}, 0.0, run=aborts_once)
+    assert calls == [2e-12, 1e-12] and step == 1e-12
+    assert dec == [(1e-9, 1e-3, 0)] and rect == -1e-4
+    assert len(env.notes) == 1 and "again with 1 ps" in env.notes[0]
+    # no abort: one run at the coarser step, no note
+    calls.clear()
+    env = _Env()
+    ok = lambda env, tag, code, codes, t_sample, max_step: (calls.append(max_step) or ([], 0.0, 0.0))
+    assert detector.run_case_retrying(env, "lo", 2, {}, 0.0, run=ok)[3] == 2e-12
+    assert calls == [2e-12] and env.notes == []
+
+
+def test_case_retry_raises_when_every_step_fails():
+    from notar.spice import SpiceError
+
+    def always(env, tag, code, codes, t_sample, max_step):
+        raise SpiceError("ngspice exited 1 at %g" % max_step)
+
+    with pytest.raises(SpiceError, match="1e-12"):
+        detector.run_case_retrying(_Env(), "hi", 6, {}, 0.0, run=always)

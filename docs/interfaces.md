@@ -103,13 +103,16 @@ each case's margin and the least of them):
    fixed in frequency would hold R at each corner's best code within 2.62 .. 3.25 (ss .. ff),
    and the kit's device capacitances follow its process corner, not cap_scale: an nmos_rvt's
    overlap capacitance at Vgs = 0 is 0.936 / 1.064 of tt at ss / ff, an nmos_slvt's gate in
-   inversion 0.817 / 1.258. The band filter (attempt 3) takes the high band's series
-   capacitor from the first (so the weight falls as cap_scale rises: g_hp 0.592 / 0.549 /
-   0.636 at tt / ss / ff) and 65 % of the low band's capacitor from the second (its corner
-   moves by 0.93 / 1.06); the share and the weight are the calculation's best for the least
-   margin at the model's best codes 5 / 4 / 7 +- 2 with the balance on each best code.
-   Detector bench: balance_code 4.78 / 3.97 / FF_BC at tt / ss / ff (best 5 / 4 / 7); margins
-   in the ratio 31 % and 28 % (tt), 39 % and 26 % (ss), FF_LO % (ff, best - 2 only).
+   inversion 0.817 / 1.258. The band filter takes the high band's series capacitor from the
+   first (so the weight falls as cap_scale rises: g_hp 0.548 / 0.504 / 0.594 at tt / ss / ff)
+   and 25 % of the low band's capacitor from the second (its corner moves by 0.82 / 1.23).
+6. The transistors read every corner with an offset toward "less boost" against the
+   detector's time-domain model (predict_decision): -0.21 / -0.02 / -0.46 mV at the
+   integrator at tt / ss / ff (cause not found; docs/attempts/detector_cases/3.md). The line
+   calculation's balance_code (whole-period mean squares) is therefore about half a code to
+   two codes above where the transistors balance at tt and ff. The weight and the share were
+   chosen on predict_decision plus those offsets: the transistors' balance at codes 5.5 / 4.3
+   / above 7 (best 5 / 4 / 7); the bench prints the line calculation's FINAL_BC.
    The locked corners pair the slow devices with +15 % passives; a part whose oxide and
    passive spreads fell the other way round would move the balance the other way, and no
    row runs such a part.

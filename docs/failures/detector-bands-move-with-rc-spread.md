@@ -25,8 +25,10 @@ best - 2 and 0.15 mV at tt's best + 2 (2.3 % and 2.8 % in the band ratio).
 Fix (docs/attempts/detector_cases/3.md): bands whose capacitors are partly the kit's device
 capacitances, which follow its process corner and not cap_scale. The high band's series
 capacitor is an nmos_rvt's overlap capacitance at Vgs = 0 (0.936 / 1.064 of tt at ss / ff), so
-the weight falls as cap_scale rises (g_hp 0.592 / 0.549 / 0.636); 65 % of the low band's
-capacitor is an nmos_slvt's gate in inversion (0.817 / 1.258), so its corner moves by 0.93 /
-1.06 instead of 0.76 / 1.38. The detector bench's balance then sits at codes 4.78 / 3.97 /
-FF_BC at tt / ss / ff (best 5 / 4 / 7) and the least margin in the band ratio is 25.5 % (ss,
-best + 2). It rests on the locked corners' pairing of slow devices with +15 % passives.
+the weight falls as cap_scale rises (g_hp 0.548 / 0.504 / 0.594); 25 % of the low band's
+capacitor is an nmos_slvt's gate in inversion (0.817 / 1.258), so its corner moves by 0.82 /
+1.23 instead of 0.76 / 1.38. A first build centred on the line calculation (65 %, g_hp 0.59)
+read ff's best - 2 wrong: the transistors sit toward "less boost" from the detector's
+time-domain model by 0.21 / 0.02 / 0.46 mV at the integrator (tt / ss / ff), a cause not found;
+the final shares are chosen with those offsets. It rests on the locked corners' pairing of
+slow devices with +15 % passives.

@@ -3,8 +3,8 @@
 Rows: detector_cases (detector.cases, at least 2 a corner) and detector_sign
 (detector.sign_errors, at most 0), bench `detector`. Tree: branch h/detector2 from main at
 2a8c72a (the reworked CTLE with less gain), band filter as in circuits/band_filter.sp there;
-no other block changed. Two builds: 3a (commit 524d5b5) and 3b, the final one (the commit
-after it). Runs of branch h/detector2 (signoff sim, one corner each): 3a build/sim/
+no other block changed. Two builds: 3a (commit 524d5b5) and 3b, the final one (commit
+13fb728). Runs of branch h/detector2 (signoff sim, one corner each): 3a build/sim/
 detector_{tt,ss,ff}_3a; 3b build/sim/detector_{tt,ss,ff}, build/sim/det_blocks_{tt,ss,ff},
 build/sim/ctle_ss.
 
@@ -110,16 +110,17 @@ FINAL_SUMMARY
 
 ## Why detector_cases is still missed at ff
 The row counts the codes best - 2 and best + 2 that lie within 0..7. At ff the model's best
-code is 7 (eyes 33.59 / 36.65 / 37.07 mV at codes 5 / 6 / 7; this run: FF_EYES), so best + 2
-is no code and one case is judged whatever the detector does; the detector's own load on the
-CTLE moves its peaking by 0.002 dB. Its balance now sits at ff's best code (FF_BC), and it
-reads ff's best - 2 right, so a best + 2 at ff would be judged by a balance that follows the
-corner. The row needs the model's best code at ff at 5 or below: two codes lower. The CTLE's
-peaking at 5 GHz over DC (bench ctle's ac in the model extraction, codes 0..7) is 0.79 .. 6.56
-dB at ff against 0.77 .. 7.47 dB at tt, and the best codes sit at 6.18 dB (tt, code 5), 5.59
-dB (ss, code 4) and 6.56 dB (ff, code 7); for ff's best code to be 5 its code 5 needs about
-1 to 1.3 dB more peaking than its 5.23 dB, i.e. the CTLE's boost range re-centred at ff
-(circuits/ctle.sp, another part's file). Best figure: cases 2 / 2 / 1 at tt / ss / ff.
+code is 7 (eyes 33.54 / 36.64 / 37.06 mV at codes 5 / 6 / 7 in build 3b's run; 33.59 / 36.65 /
+37.07 mV on main's band filter), so best + 2 is no code and one case is judged whatever the
+detector does; the detector's own load on the CTLE moves its peaking by 0.002 dB (bench ctle,
+ss). The row needs the model's best code at ff at 5 or below: two codes lower. The CTLE's
+peaking at 5 GHz over DC (the ac of the model's extraction, codes 0..7) is 0.79 .. 6.56 dB at ff
+against 0.77 .. 7.47 dB at tt, and the best codes sit at 6.18 dB (tt, code 5), 5.59 dB (ss,
+code 4) and 6.56 dB (ff, code 7); for ff's best code to be 5 its code 5 needs about 1 to 1.3 dB
+more peaking than its 5.23 dB, i.e. the CTLE's boost range re-centred at ff (circuits/ctle.sp,
+another part's file). The detector measures the CTLE output's spectrum, so its balance would
+move down with such a CTLE; whether it lands on ff's new best code needs the detector bench
+rerun on that CTLE. Best figure: cases 2 / 2 / 1 at tt / ss / ff.
 
 ## Limits of this design
 - It rests on the locked corners, which pair the slow devices (thick oxide) with +15 %
