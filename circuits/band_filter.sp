@@ -43,6 +43,8 @@
 *
 * Block bench (det_blocks: 490 ohm sources, rectifiers as load): high band 4.39 / 3.75 / 5.27 GHz,
 * gain 0.548 / 0.504 / 0.594; low band 300 / 245 / 370 MHz, gain 1.000 at tt / ss / ff.
+* Detector bench (integrator at the decisions, best - 2 / best + 2): +0.53 / -0.31 mV at tt,
+* +0.32 / -0.27 mV at ss, +0.72 mV at ff (best 7: one case); every sign right.
 *
 * Choice of the bands and weights (notar/det_bands.py; docs/interfaces.md, "Boost detector"):
 * the CTLE output of PRBS7 PAM4 through the channel, per boost code, from the ac of driver,

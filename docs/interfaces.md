@@ -112,29 +112,26 @@ each case's margin and the least of them):
    calculation's balance_code (whole-period mean squares) is therefore about half a code to
    two codes above where the transistors balance at tt and ff. The weight and the share were
    chosen on predict_decision plus those offsets: the transistors' balance at codes 5.5 / 4.3
-   / above 7 (best 5 / 4 / 7); the bench prints the line calculation's FINAL_BC.
+   / above 7 (best 5 / 4 / 7); the bench prints the line calculation's 6.05 / 4.06 / none.
    The locked corners pair the slow devices with +15 % passives; a part whose oxide and
    passive spreads fell the other way round would move the balance the other way, and no
    row runs such a part.
 
-Offset budget. The weighted balance at the rectifier outputs, k (g_lp^2 <lp^2> - g_hp^2
-<hp^2>), is about 0.1 mV at best +-2 on main's CTLE (tt: +0.10 / -0.13 mV at codes 3 / 7 by
-the calculation); the transient's rectifier differences were +0.077 / -0.146 mV (tt), +0.128 /
--0.066 mV (ss), FF_RECT mV (ff, best - 2), and the integrator held +0.28 / -0.74 mV (tt), +0.34 /
--0.35 mV (ss), FF_INT mV (ff) at the decision. The pattern within one period and the
-integrator's leak move the integrated result by about 0.2 mV (notar/det_bands.py
-predict_decision over seven start phases, earlier CTLE). So the detector's whole offset,
-referred to the rectifier outputs, must stay below about 0.07 mV for the best +-2 cases: the
-rectifiers' out0 difference plus the integrator's input offset plus the comparator's offset
-divided by the integrator's gain over the window (int_gain_per_s x int_tau_s x (1 - exp(-12.7
-ns / int_tau_s)), about 4.7 at tt). The nominal circuit is symmetric: the block bench prints
-int_offset_v and cmp_offset_v below 1 nV at tt. Random mismatch at ASAP7's 15 mV / sqrt(nfin)
-threshold sigma would give about 7.5 mV (two rectifiers' followers, 4 fins each), 7.5 mV
-(integrator pair, 8 fins) and 1.3 mV (comparator, 6 mV over 4.7): about 11 mV sigma, some 150
-times the budget. No row runs the detector under mismatch; to hold its sign under mismatch it
-needs an offset cancel (the logic swapping the bands between the two rectifiers and the
-integrator's inputs on alternate windows, so that the offsets cancel in the pair of
-decisions) or far larger devices. Neither is built.
+Offset budget. The detector bench's integrator figures at best - 2 / best + 2 (first and
+last decision) are +0.43 / +0.53 and -0.43 / -0.31 mV at tt, +0.31 / +0.32 and -0.29 / -0.27 mV
+at ss, +0.48 / +0.72 mV at ff (best - 2 only), the rectifier differences +0.13 / -0.06 (tt),
++0.12 / -0.04 (ss), +0.12 mV (ff). So the detector's whole offset, referred to the
+integrator's output at the decision, must stay below about 0.27 mV, or about 0.04 mV at the
+rectifier outputs: the rectifiers' out0 difference plus the integrator's input offset plus
+the comparator's offset divided by the integrator's gain over the window (int_gain_per_s x
+int_tau_s x (1 - exp(-12.7 ns / int_tau_s)), about 4.7 at tt). The nominal circuit is
+symmetric: the block bench prints int_offset_v and cmp_offset_v below 1 nV at tt. Random
+mismatch at ASAP7's 15 mV / sqrt(nfin) threshold sigma would give about 7.5 mV (two
+rectifiers' followers, 4 fins each), 7.5 mV (integrator pair, 8 fins) and 1.3 mV (comparator,
+6 mV over 4.7): about 11 mV sigma, some 250 times the budget. No row runs the detector under
+mismatch; to hold its sign under mismatch it needs an offset cancel (the logic swapping the
+bands between the two rectifiers and the integrator's inputs on alternate windows, so that the
+offsets cancel in the pair of decisions) or far larger devices. Neither is built.
 
 detector_cases at ff: the model's best code at ff is 7 (eyes 36.65 mV at code 6, 37.07 mV at
 code 7), so best + 2 is no code and the bench judges one case there whatever the detector
@@ -147,8 +144,9 @@ figures, then build/model/notar_model eyes; best_code_source = 0; `--best design
 lane's ac design calculation in its place while designing, best_code_source = 1); the band table; then a transient at best - 2 and best + 2 with
 det_rst high to 1.5 ns (T_RST in notar/detector.py) and det_ck rising one PRBS7 period
 (12.7 ns) later and 0.8 ns before that. sign_errors counts the cases where a decision differs
-from "more boost below the best, less above". CPU: about 530 s a corner with two cases (tt,
-ss), FF_CPU s at ff (one case).
+from "more boost below the best, less above". A case whose transient aborts at the 2 ps
+largest step runs again at 1 ps (case_<lo|hi>_max_step_ps). CPU: 641 s at tt, about 690 s at
+ss (its hi case at 1 ps), 409 s at ff (one case).
 
 ## CTLE gain against the DAC's reach
 The threshold training (as the specification describes it) steps the upper and lower slicers' DAC

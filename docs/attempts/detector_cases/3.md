@@ -92,8 +92,9 @@ Built (circuits/band_filter.sp): Rhp 10 kohm x res_scale to the common-mode tap,
 nmos_rvt (88 fins, source and drain at hpp, gate at the CTLE output: 1.99 fF at tt), Cdh 1.36 fF
 x cap_scale; Rlp 40 kohm x res_scale, nmos_slvt gate (50 fins, 3.25 fF at tt) and Clp 9.73 fF x
 cap_scale to vss. Ports, supply (none), rectifiers, integrator and comparator unchanged. The
-load on the CTLE hardly moves: bench ctle at ss (build/sim/ctle_ss, build 3a) peaks 0.719 /
-7.455 dB at codes 0 / 7 against 0.718 / 7.454 dB with main's band filter, 8 monotonic codes.
+load on the CTLE hardly moves: bench ctle at ss peaks 0.719 / 7.455 dB at codes 0 / 7 with
+build 3a, 0.725 / 7.461 dB with build 3b, against 0.718 / 7.454 dB with main's band filter
+(build/sim/ctle_ss_main), 8 monotonic codes.
 
 ## Figures of build 3b
 Block bench det_blocks: high band 4.39 / 3.75 / 5.27 GHz, gain 0.548 / 0.504 / 0.594; low band
@@ -104,16 +105,33 @@ rectifier difference over the window):
 
 | corner | best (model) | balance_code (line calc.) | case | code | int mV | rect mV | det_q | right |
 |---|---|---|---|---|---|---|---|---|
-FINAL_ROWS
+| tt | 5 | 6.05 | lo | 3 | +0.43 / +0.53 | +0.129 | 1, 1 | yes |
+| tt |   |      | hi | 7 | -0.43 / -0.31 | -0.056 | 0, 0 | yes |
+| ss | 4 | 4.06 | lo | 2 | +0.31 / +0.32 | +0.122 | 1, 1 | yes |
+| ss |   |      | hi | 6 | -0.29 / -0.27 | -0.044 | 0, 0 | yes (1 ps step, below) |
+| ff | 7 | none (-1) | lo | 5 | +0.48 / +0.72 | +0.120 | 1, 1 | yes |
 
-FINAL_SUMMARY
+sign_errors 0 / 0 / 0 and cases 2 / 2 / 1 at tt / ss / ff (tt and ff as the bench printed
+them; ss with its hi case from the bench's own deck). At ss the bench's transient at code 6
+aborted at 2.15 ns ("timestep too small", node xdac_hi.db6, a static DAC bit) with the 2 ps
+largest step, so the bench exited 1 after its lo case; the same deck
+(build/sim/detector_ss/spec/detector/ss/det_tran_hi.sp) with a 1 ps largest step, run alone
+by ngspice (build/sim/detector_ss_hi_1ps, 270 CPU s), gave the hi row above, read with the
+bench's own decisions(). The bench now reruns a case at 1 ps when the 2 ps run aborts
+(notar/detector.py run_case_retrying, tested); that path has not been run through signoff
+sim. detector_cpu_s 641 (tt), 422 up to the abort plus 270 (ss), 409 (ff). The smallest
+integrator figure of a case is 0.27 mV (ss, best + 2), against 0.02 mV for attempt 2 on the
+same CTLE (ss, best - 2); the line calculation's balance_code is 6.05 / 4.06 / none, the
+transistors' balance (predict_decision plus the offsets) 5.5 / 4.3 / above 7. Bench ctle at
+ss with this band filter: peaking 0.725 / 7.461 dB at codes 0 / 7, 8 monotonic codes (build/
+sim/ctle_ss).
 
 ## Why detector_cases is still missed at ff
 The row counts the codes best - 2 and best + 2 that lie within 0..7. At ff the model's best
 code is 7 (eyes 33.54 / 36.64 / 37.06 mV at codes 5 / 6 / 7 in build 3b's run; 33.59 / 36.65 /
 37.07 mV on main's band filter), so best + 2 is no code and one case is judged whatever the
-detector does; the detector's own load on the CTLE moves its peaking by 0.002 dB (bench ctle,
-ss). The row needs the model's best code at ff at 5 or below: two codes lower. The CTLE's
+detector does; the detector's own load on the CTLE moves its peaking by under 0.01 dB (bench
+ctle, ss). The row needs the model's best code at ff at 5 or below: two codes lower. The CTLE's
 peaking at 5 GHz over DC (the ac of the model's extraction, codes 0..7) is 0.79 .. 6.56 dB at ff
 against 0.77 .. 7.47 dB at tt, and the best codes sit at 6.18 dB (tt, code 5), 5.59 dB (ss,
 code 4) and 6.56 dB (ff, code 7); for ff's best code to be 5 its code 5 needs about 1 to 1.3 dB
