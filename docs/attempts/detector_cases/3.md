@@ -5,8 +5,9 @@ Rows: detector_cases (detector.cases, at least 2 a corner) and detector_sign
 2a8c72a (the reworked CTLE with less gain), band filter as in circuits/band_filter.sp there;
 no other block changed. Two builds: 3a (commit 524d5b5) and 3b, the final one (commit
 13fb728). Runs of branch h/detector2 (signoff sim, one corner each): 3a build/sim/
-detector_{tt,ss,ff}_3a; 3b build/sim/detector_{tt,ss,ff}, build/sim/det_blocks_{tt,ss,ff},
-build/sim/ctle_ss.
+detector_{tt,ss,ff}_3a; 3b build/sim/detector_tt, build/sim/detector_ss_2ps (ss, aborted at
+its hi case), build/sim/detector_ss_hi_1ps (that case's deck at 1 ps), build/sim/detector_ff,
+build/sim/det_blocks_{tt,ss,ff}, build/sim/ctle_ss.
 
 ## The cause that attempts 1 and 2 left
 Band corners of R x C move by 1 / (res_scale x cap_scale) = 0.76 / 1.38 at ss / ff while the
@@ -115,7 +116,8 @@ sign_errors 0 / 0 / 0 and cases 2 / 2 / 1 at tt / ss / ff (tt and ff as the benc
 them; ss with its hi case from the bench's own deck). At ss the bench's transient at code 6
 aborted at 2.15 ns ("timestep too small", node xdac_hi.db6, a static DAC bit) with the 2 ps
 largest step, so the bench exited 1 after its lo case; the same deck
-(build/sim/detector_ss/spec/detector/ss/det_tran_hi.sp) with a 1 ps largest step, run alone
+(build/sim/detector_ss_2ps/spec/detector/ss/det_tran_hi.sp; the copy in detector_ss_hi_1ps
+names the folder's first name, build/sim/detector_ss) with a 1 ps largest step, run alone
 by ngspice (build/sim/detector_ss_hi_1ps, 270 CPU s), gave the hi row above, read with the
 bench's own decisions(). The bench now reruns a case at 1 ps when the 2 ps run aborts
 (notar/detector.py run_case_retrying, tested); that path has not been run through signoff
