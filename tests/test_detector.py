@@ -244,3 +244,88 @@ def test_bench_hangs_the_detector_as_rx_lane_does():
     assert integ[0] == lp_out and integ[1] == hp_out
     cmp = dict(lane)["det_cmp"]
     assert cmp[:4] == [integ[2], integ[3], "det_ck", "det_q"]
+
+
+def _rows(ratios, lp=1e-4):
+    return [{"code": c, "ratio": r, "lp_ms": lp, "hp_ms": r * lp,
+             "balance_v2": lp - 0.25 * r * lp} for c, r in enumerate(ratios)]
+
+
+def test_case_margins_measure_each_sign_from_the_balancing_ratio():
+    # g_hp = 0.5: the balance is at R = 4; codes 2 and 6 sit at R = 2 and 8
+    bands = {"bf_hp_gain": 0.5, "bf_lp_gain": 1.0}
+    rows = _rows([1, 1.5, 2, 3, 4, 5, 8, 10])
+    m = det_bands.case_margins(rows, bands, 4)
+    assert [(t, c) for t, c, _, _ in m] == [("lo", 2), ("hi", 6)]
+    assert m[0][2] == pytest.approx(math.log(2))     # 4 / 2
+    assert m[1][2] == pytest.approx(math.log(2))     # 8 / 4
+    assert m[0][3] == pytest.approx(0.5e-4)          # lp - hp / 4 at R = 2: right sign, "more"
+    assert m[1][3] == pytest.approx(-1e-4)
+    # a balance below best - 2 makes the low case's margin negative (a wrong sign)
+    m = det_bands.case_margins(_rows([1, 1.5, 5, 6, 7, 8, 9, 10]), bands, 4)
+    assert m[0][2] == pytest.approx(math.log(4 / 5)) and m[0][2] < 0
+
+
+def test_case_margins_keep_only_codes_within_the_range():
+    bands = {"bf_hp_gain": 0.5, "bf_lp_gain": 1.0}
+    rows = _rows([1, 1.5, 2, 3, 4, 5, 8, 10])
+    assert [t for t, *_ in det_bands.case_margins(rows, bands, 7)] == ["lo"]
+    assert [t for t, *_ in det_bands.case_margins(rows, bands, 0)] == ["hi"]
+    with pytest.raises(ValueError):
+        det_bands.case_margins(rows, bands, 8)
+    with pytest.raises(ValueError):
+        det_bands.case_margins([], bands, 0)
+    with pytest.raises(ValueError):
+        det_bands.case_margins(_rows([1, 0, 2]), bands, 0)
+
+
+def test_least_margin_picks_the_smallest_in_either_order():
+    a = [("lo", 2, 0.30, 0.0), ("hi", 6, 0.10, 0.0)]
+    b = [("lo", 3, 0.20, 0.0)]
+    assert det_bands.least_margin([a, b]) == (0.10, 0, "hi")
+    assert det_bands.least_margin([b, a]) == (0.10, 1, "hi")
+    c = [("lo", 1, -0.05, 0.0)]
+    assert det_bands.least_margin([a, b, c]) == (-0.05, 2, "lo")
+    with pytest.raises(ValueError):
+        det_bands.least_margin([[], []])
+
+
+class _Env:
+    def __init__(self):
+        self.notes = []
+
+    def note(self, text):
+        self.notes.append(text)
+
+
+def test_case_retry_takes_the_finer_step_only_after_an_abort():
+    from notar.spice import SpiceError
+    calls = []
+
+    def aborts_once(env, tag, code, codes, t_sample, max_step):
+        calls.append(max_step)
+        if len(calls) == 1:
+            raise SpiceError("ngspice exited 1 on det_tran_hi.sp")
+        return [(1e-9, 1e-3, 0)], 30e-6, -1e-4
+
+    env = _Env()
+    dec, i_det, rect, step = detector.run_case_retrying(env, "hi", 6, {}, 0.0, run=aborts_once)
+    assert calls == [2e-12, 1e-12] and step == 1e-12
+    assert dec == [(1e-9, 1e-3, 0)] and rect == -1e-4
+    assert len(env.notes) == 1 and "again with 1 ps" in env.notes[0]
+    # no abort: one run at the coarser step, no note
+    calls.clear()
+    env = _Env()
+    ok = lambda env, tag, code, codes, t_sample, max_step: (calls.append(max_step) or ([], 0.0, 0.0))
+    assert detector.run_case_retrying(env, "lo", 2, {}, 0.0, run=ok)[3] == 2e-12
+    assert calls == [2e-12] and env.notes == []
+
+
+def test_case_retry_raises_when_every_step_fails():
+    from notar.spice import SpiceError
+
+    def always(env, tag, code, codes, t_sample, max_step):
+        raise SpiceError("ngspice exited 1 at %g" % max_step)
+
+    with pytest.raises(SpiceError, match="1e-12"):
+        detector.run_case_retrying(_Env(), "hi", 6, {}, 0.0, run=always)

@@ -20,10 +20,15 @@ g_hp = 0.58 to 0.53, the middle of the weights that keep the sign at tt's best +
 best - 2 (from the rectifier differences of the first runs). The detector bench then reads
 every case right at tt and ss (and ff's one case), but ss's best - 2 holds with 0.2 mV at the
 integrator and 0.22 mV at the rectifiers: the spread still eats most of the margin.
-What would hold with margin: a band whose corner does not follow R x C, i.e. a
-clock-referenced (switched-capacitor) low band whose corner is a capacitor ratio times the
-clock, or a low band on a MOS capacitor (corner moving with res_scale only: the same search then
-leaves 7 to 13 % of margin in the ratio), or a weight that the logic trims at each corner. The
-first needs a clock on the band filter (its ports have none); the second bends the rule that
-every capacitor scales with cap_scale and needs the lead's word; the third needs a weight port
-and a register. None is built.
+On main's CTLE (less gain, 2a8c72a) the same weight left 0.02 mV at the integrator at ss's
+best - 2 and 0.15 mV at tt's best + 2 (2.3 % and 2.8 % in the band ratio).
+Fix (docs/attempts/detector_cases/3.md): bands whose capacitors are partly the kit's device
+capacitances, which follow its process corner and not cap_scale. The high band's series
+capacitor is an nmos_rvt's overlap capacitance at Vgs = 0 (0.936 / 1.064 of tt at ss / ff), so
+the weight falls as cap_scale rises (g_hp 0.548 / 0.504 / 0.594); 25 % of the low band's
+capacitor is an nmos_slvt's gate in inversion (0.817 / 1.258), so its corner moves by 0.82 /
+1.23 instead of 0.76 / 1.38. A first build centred on the line calculation (65 %, g_hp 0.59)
+read ff's best - 2 wrong: the transistors sit toward "less boost" from the detector's
+time-domain model by 0.21 / 0.02 / 0.46 mV at the integrator (tt / ss / ff), a cause not found;
+the final shares are chosen with those offsets. It rests on the locked corners' pairing of
+slow devices with +15 % passives.
