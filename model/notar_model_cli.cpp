@@ -10,6 +10,9 @@
 //       100 C): ramp_errors, ramp_symbols, model_noise_mv, model_jitter_ps.
 //   notar_model detector --params P --channel C [--symbols N]
 //       each code: the integrator output after N symbols from reset, and det_q.
+//   notar_model eyes_at --params P --channel C --boost K --sample-ps T [--length L]
+//       the three eye heights (eye0..2_height_mv: lower, middle, upper) at the instant T ps
+//       after a symbol's launch at the driver (one phase, not each eye's best), PRBS7, no noise.
 //   notar_model centres --params P --channel C --boost K [--length L]
 //       each eye's centre at the sampling instant (mV) and as a DAC code (the code whose
 //       threshold by the DAC law is nearest it, fractional): eye_centre_<hi|mid|lo>_code.
@@ -27,7 +30,7 @@ using namespace notar;
 
 static void usage() {
     std::fprintf(stderr,
-                 "usage: notar_model eyes|ramp|centres --params FILE --channel FILE [options]\n");
+                 "usage: notar_model eyes|eyes_at|ramp|centres --params FILE --channel FILE [options]\n");
     std::exit(1);
 }
 
@@ -51,17 +54,19 @@ static double num(const std::string& s) {
     return x;
 }
 
-// centre of each eye at the lane's sampling instant: midway between the highest value of the
-// lower level and the lowest of the upper level, over the periodic PRBS7 sequence
-static void eye_centres(const Lane& lane, const Params& P, const ChannelFrontEnd& ch, int code,
-                        double out_mv[3]) {
+// lowest (lo) and highest (hi) value of each level at the instant t after launch, over the
+// periodic PRBS7 sequence at boost code `code`
+static void level_extremes(const Lane& lane, const Params& P, const ChannelFrontEnd& ch, int code,
+                           double t, double lo[4], double hi[4]) {
     PulseResponse p = pulse_response(code, ch, P, lane.conditions());
     const double ui = P.get("ui_s");
-    const double t = lane.sample_time_s();
     Prbs7Pam4 src;
     int lv[127];
     for (int& l : lv) l = src.next_level();
-    double lo[4] = {1e9, 1e9, 1e9, 1e9}, hi[4] = {-1e9, -1e9, -1e9, -1e9};
+    for (int j = 0; j < 4; ++j) {
+        lo[j] = 1e9;
+        hi[j] = -1e9;
+    }
     int pre = int(std::floor(t / ui));
     for (int k = 0; k < 127; ++k) {
         double v = 0;
@@ -72,6 +77,14 @@ static void eye_centres(const Lane& lane, const Params& P, const ChannelFrontEnd
         lo[lv[k]] = std::min(lo[lv[k]], v);
         hi[lv[k]] = std::max(hi[lv[k]], v);
     }
+}
+
+// centre of each eye at the lane's sampling instant: midway between the highest value of the
+// lower level and the lowest of the upper level
+static void eye_centres(const Lane& lane, const Params& P, const ChannelFrontEnd& ch, int code,
+                        double out_mv[3]) {
+    double lo[4], hi[4];
+    level_extremes(lane, P, ch, code, lane.sample_time_s(), lo, hi);
     // eye j between level j and j+1: index 2 = upper (hi slicer), 1 = mid, 0 = lower
     for (int j = 0; j < 3; ++j) out_mv[j] = 0.5 * (hi[j] + lo[j + 1]) * 1e3;
 }
@@ -104,6 +117,17 @@ int main(int argc, char** argv) {
             std::printf("best_boost_code = %d\n", lane.best_code());
             std::printf("best_eye_height_mv = %.4f\n", lane.eyes(lane.best_code()).smallest_v * 1e3);
             std::printf("sample_time_ps = %.3f\n", lane.sample_time_s() * 1e12);
+        } else if (cmd == "eyes_at") {
+            // the three eye heights at one instant (the lane bench's clock), one code
+            int code = int(num(a.get("boost")));
+            if (code < 0 || code > 7) throw std::runtime_error("--boost wants a code 0..7");
+            double t = num(a.get("sample-ps")) * 1e-12;
+            if (!(t > 0)) throw std::runtime_error("--sample-ps must be positive");
+            double lo[4], hi[4];
+            level_extremes(lane, P, ch, code, t, lo, hi);
+            for (int j = 0; j < 3; ++j)
+                std::printf("eye%d_height_mv = %.4f\n", j, (lo[j + 1] - hi[j]) * 1e3);
+            std::printf("sample_time_ps = %.3f\n", t * 1e12);
         } else if (cmd == "centres") {
             int code = int(num(a.get("boost")));
             double c[3];

@@ -1,6 +1,6 @@
 """The lane bench (mode lane of notar.bench): PRBS7 PAM4 at 10 GBd through the project's
 channel into the whole transistor lane (rx_lane), at the corner that the sign-off command
-gives.
+gives, with the codes that the logic trains on the C++ model of the same corner.
 
 Run by the sign-off command as a command bench (`python3 -m notar.bench --mode lane`),
 which sets SIGNOFF_HEADER (models, temperature, corner parameters), SIGNOFF_NETLIST (the
@@ -9,47 +9,65 @@ Each step writes its own deck (notar/decks.py) from those files and the levels a
 (circuits/demux8.sp, circuits/rx_lane.sp), the channel (channel/channel.sp, or --channel)
 and the driver (notar/driver.py); notar/lanerun.py runs and measures them:
 
+ 0. training, as the model bench does it (notar/model_bench.py, its functions called):
+    make model; the corner's block benches through the same header and cells give the
+    model's parameter file (params.txt, channel_s21.txt in the run folder; the channel is
+    the one this bench runs); the model's best code (notar_model eyes) for the logic
+    bench's checks; then the logic's Verilator bench (benches/logic/run.py: rtl/ trains
+    boost and the three thresholds on the model through DPI). The codes that its nominal
+    case holds after training (boost, thr hi/mid/lo) are the codes the lane runs with:
+    trained_*_code, training_done, training_fail_phase and training_fail_cause. When
+    training does not end DONE the lane still runs, with the codes the logic holds then,
+    and says so; no code of this script stands in for a trained one.
  1. ac of the channel between matched 50 ohm a side terminations: channel_loss_db at 5 GHz.
  2. transient of the driver into a matched 100 ohm load: driver_swing_mvppd.
- 3. boost code, a design calculation: ac of driver, channel and the whole lane (clocks
-    held low) at each of the 8 codes; the pulse response of each (inverse FFT of the
-    response times the spectrum of one symbol) gives the worst-case PAM4 eye by peak
-    distortion at each sampling phase. Each code's eye centre in time is the middle of
-    the phases at which its calculated eye is open; the code whose eye is highest at its
-    own centre is used, and that centre is the sampling instant.
-    Until the logic trains the boost, this calculation stands in for it.
-    That centre (symbol 0's, the channel's delay included) sets the run plan
+ 3. the clock's placement, a bench calculation (the bench supplies the 10 GHz clock): ac of
+    driver, channel and the whole lane (clocks held low) at each of the 8 codes; the pulse
+    response of each (inverse FFT of the response times the spectrum of one symbol) gives
+    the worst-case PAM4 eye by peak distortion at each sampling phase. At the trained boost
+    code, the middle of the phases at which that eye is open (or, if it is closed, the phase
+    at which it is highest) is the sampling instant: ck10 rises at the slicers there.
+    That instant (symbol 0's, the channel's delay included) sets the run plan
     (lanerun.run_plan): a channel whose delay puts more than 4 symbols in flight adds
     them to the timing run, the whole run, the settling and the alignment's search, and
     the eyes leave out the symbols still in flight at the run's end.
+    The model's three eyes at the trained boost code and at that same instant after a
+    symbol's launch (notar_model eyes_at): model_eye<j>_height_mv.
  4. a short transient of the whole lane (16 symbols after those in flight) from which the
     script measures each clock buffer's delay and the slicers' clock-to-q delay with their
     real loads.
- 5. thresholds, a design calculation: the upper and lower thresholds at two thirds of
-    the calculated outer level at the sampling instant (the rule that the threshold
-    training will apply), the middle one at 0 mV, each rounded to the DAC law of
-    (2k - 127) mV for code k.
- 6. the clocks: ck10 rises at the slicers at the calculated eye centre; ck5 rises at the
+ 5. the thresholds: the trained codes (thr_<s>_code; thr_<s>_mv is the DAC law's nominal
+    (2k - 127) mV of that code).
+ 6. the clocks: ck10 rises at the slicers at the sampling instant; ck5 rises at the
     demux's first flops at the middle of the slicers' output bit; the slower clocks follow
     as circuits/demux8.sp states. All are bench square waves with 15 ps edges behind
     50 ohm, each into its own clk_buf inside rx_lane.
  7. the transient of the whole lane over the symbols asked for, then: the 24 demux outputs
     sampled once a word, thermometer-decoded to symbols and aligned with those sent
     (symbol_errors, symbols_compared after settling); the three eyes at the slicer inputs
-    (eye_height_mv, eye_width_ui: the smallest of the three); energy per bit of the CTLE,
-    slicers, DACs, demux and clock buffers, each group from its own supply sense source;
-    lane_cpu_s, the CPU time of the lane's ngspice runs, and lane_cpu_s_per_bit, that
-    over the bits of the transients' symbols.
+    (eye<j>_height_mv each at its own best phase; eye_height_mv, eye_width_ui: the smallest
+    of the three); model_eye_error_pct: the largest difference of a model eye height (at
+    the trained boost and the sampling instant) from the transistors' eye of the same
+    index, as a share of the transistors'; energy per bit of the CTLE, slicers, DACs,
+    demux, clock buffers and detector, each group from its own supply sense source;
+    lane_cpu_s, the CPU time of the lane's ngspice runs (steps 1 to 7, not the training),
+    and lane_cpu_s_per_bit, that over the bits of the transients' symbols; model_cpu_s,
+    the CPU time of step 0.
 
 --stop-after design ends after step 3 (and the run plan), --stop-after timing after
-step 4: short checks of a channel's timing that cost a few CPU minutes.
-It exits non-zero when a simulation fails or a measurement cannot be made.
+step 4: short checks of a channel's timing.
+It exits non-zero when a simulation, the model's build or extraction or the logic's bench
+fails, or a measurement cannot be made; a model comparison that cannot be made (a closed
+transistor eye) prints why and leaves model_eye_error_pct out, so its row fails.
 """
+import math
 import resource
 import sys
 
-from . import driver, measure
-from .decks import CLOCKS, GROUPS, BIAS_SOURCE, SLICERS, UI, clock_timing, dac_code, provisional_timing
+import numpy as np
+
+from . import driver, measure, model_bench, model_params
+from .decks import CLOCKS, GROUPS, BIAS_SOURCE, SLICERS, UI, clock_timing, provisional_timing
 from .lanerun import (PRE_SYMBOLS, align_demux, boost_design, channel_loss, clock_delays,
                       cpu_per_bit, decode_demux, driver_swing, energy, eye_plot, eyes, run_lane,
                       run_plan, slicer_cq, timing_rises)
@@ -69,7 +87,11 @@ def add_arguments(ap):
                     help="netlist of subcircuit channel to run in place of channel/channel.sp "
                          "(from the project's root)")
     ap.add_argument("--stop-after", choices=STOPS, default=None,
-                    help="end after the boost design and run plan, or after the timing run")
+                    help="end after the clock's placement and run plan, or after the timing run")
+    ap.add_argument("--no-ends", action="store_true",
+                    help="model extraction without the supply and temperature block benches "
+                         "(their sensitivities 0; the training runs at the corner's own)")
+    ap.add_argument("--seed", type=int, default=1, help="the model's seed")
 
 
 def children_cpu():
@@ -77,12 +99,61 @@ def children_cpu():
     return cpu.ru_utime + cpu.ru_stime
 
 
+def model_eye_error(model_mv, lane_mv):
+    """Largest difference of a model eye height from the transistors' eye of the same index,
+    of the three, as a share (%) of the transistors' height. model_mv and lane_mv: the three
+    heights (lower, middle, upper eye) in mV. Returns (percent, index of that eye). A
+    transistor eye that is not open (height <= 0) has no share to take: ValueError, as for
+    missing or non-finite input."""
+    if model_mv is None or lane_mv is None or len(model_mv) != 3 or len(lane_mv) != 3:
+        raise ValueError("model_eye_error needs three model and three transistor eye heights")
+    m = [float(x) for x in model_mv]
+    t = [float(x) for x in lane_mv]
+    if not all(math.isfinite(x) for x in m + t):
+        raise ValueError("model_eye_error: an eye height is not a number (%r, %r)" % (m, t))
+    if min(t) <= 0:
+        raise ValueError("model_eye_error: a transistor eye is closed (%s mV): no share of it "
+                         "to compare" % ", ".join("%.2f" % x for x in t))
+    pct = [abs(m[j] - t[j]) / t[j] * 100.0 for j in range(3)]
+    j = max(range(3), key=lambda i: pct[i])
+    return pct[j], j
+
+
+def train(env, args):
+    """Step 0: the model's parameters at this corner and the logic's training on them, by the
+    model bench's own functions. Returns (codes, params path, channel path, model eyes)."""
+    say, note = env.say, env.note
+    cmd = "python3 -m notar.bench --mode lane" + "".join(" " + a for a in sys.argv[1:]
+                                                         if a not in ("--mode", "lane"))
+    params, channel = model_bench.build_and_extract(
+        env, cmd + " (the lane bench's model, through signoff)", None, not args.no_ends)
+    meyes = model_bench.model_eyes(env, params, channel, args.seed)
+    best = int(meyes["best_boost_code"])
+    say("model_best_boost_code", best, "%d")
+    say("model_sample_time_ps", meyes["sample_time_ps"])
+    codes = model_bench.logic_training(env, params, channel, best, note)
+    say("training_done", codes["done"], "%d")
+    say("training_fail_phase", codes["fail_phase"], "%d")
+    say("training_fail_cause", codes["fail_cause"], "%d")
+    say("logic_bench_failures", codes["logic_failures"], "%d")
+    say("trained_boost_code", codes["boost"], "%d")
+    for s in SLICERS:
+        say("trained_thr_%s_code" % s, codes[s], "%d")
+    if not codes["done"]:
+        msg = ("lane: training did NOT end DONE at corner %s (fail_phase %d, fail_cause %d): "
+               "the lane runs with the codes the logic holds (boost %d, thr hi/mid/lo %d/%d/%d)"
+               % (env.corner, codes["fail_phase"], codes["fail_cause"], codes["boost"],
+                  codes["hi"], codes["mid"], codes["lo"]))
+        print(msg, file=sys.stderr)
+        note(msg)
+    return codes, params, channel, meyes
+
+
 def main(env, args):
     say, note = env.say, env.note
     if args.channel:
         env.channel = args.channel
         env.channel_path()
-    cpu0 = children_cpu()
     if args.stop_after is None:
         try:
             import matplotlib  # noqa: F401  (the eye plot at the end: fail now, not after the run)
@@ -91,10 +162,22 @@ def main(env, args):
                   "first on PATH, as make does)", file=sys.stderr)
             return 1
     try:
+        # 0. the logic trains the codes on the model of this corner
+        m0 = children_cpu()
+        try:
+            tc, params, channel, meyes = train(env, args)
+        except (model_params.ExtractError, RuntimeError, KeyError, OSError) as e:
+            print("lane: training on the model: %s" % e, file=sys.stderr)
+            return 1
+        say("model_cpu_s", children_cpu() - m0, "%.1f")
+        boost = tc["boost"]
+        codes = {s: tc[s] for s in SLICERS}
+
+        cpu0 = children_cpu()
         say("channel_loss_db", channel_loss(env))
         say("driver_swing_mvppd", driver_swing(env, driver.symbols(64)))
 
-        # 3. boost code: the largest peak-distortion eye from the ac of the lane
+        # 3. the clock's placement: the calculated eye's centre at the trained boost code
         res = boost_design(env, driver.symbols(4))
         for c, r in enumerate(res):
             if "t_cursor" in r:
@@ -104,16 +187,18 @@ def main(env, args):
                         r["eye_at_centre"] * 1e3, r["cursor"] * 1e3))
             else:
                 note("boost code %d: peak-distortion eye closed (%.1f mV)" % (c, r["eye"] * 1e3))
-        open_codes = [c for c in range(8) if "t_cursor" in res[c]]
-        if not open_codes:
-            raise ValueError("the calculated eye is closed at every boost code")
-        # the code whose calculated eye is highest at its own centre in time
-        boost = int(max(open_codes, key=lambda c: res[c]["eye_at_centre"]))
         say("boost_code", boost, "%d")
-        say("boost_design_eye_mv", res[boost]["eye_at_centre"] * 1e3)
-        say("boost_design_open_ps", res[boost]["open_ps"])
-        t_c = res[boost]["t_cursor"]         # eye centre of symbol k at t_c + k UI
-        outer_mv = res[boost]["cursor"] * 1e3
+        r = res[boost]
+        if "t_cursor" in r:
+            t_c = r["t_cursor"]         # eye centre of symbol k at t_c + k UI
+            say("boost_design_eye_mv", r["eye_at_centre"] * 1e3)
+            say("boost_design_open_ps", r["open_ps"])
+        else:
+            t_c = r["t_best"]
+            say("boost_design_eye_mv", r["eye"] * 1e3)
+            say("boost_design_open_ps", 0.0)
+            note("the calculated eye at the trained boost code %d is closed: the clock is placed "
+                 "at the phase where it is highest" % boost)
 
         # the run plan from that delay
         plan = run_plan(t_c, args.symbols, args.pre_symbols)
@@ -121,13 +206,18 @@ def main(env, args):
         say("symbols_in_flight", plan["in_flight"], "%d")
         say("symbols_added_for_delay", plan["extra"], "%d")
         syms = driver.symbols(plan["sent"])
+
+        # the model's eyes at the trained boost and the lane's sampling instant
+        try:
+            m_eye = model_bench.model_eyes_at(env, params, channel, boost, t_c * 1e12, args.seed)
+        except RuntimeError as e:
+            print("lane: the model's eyes at the sampling instant: %s" % e, file=sys.stderr)
+            return 1
+        for j in range(3):
+            say("model_eye%d_height_mv" % j, m_eye[j])
+            say("model_eye%d_best_phase_mv" % j, meyes["eye%d_height_code%d_mv" % (j, boost)])
         if args.stop_after == "design":
             return _finish(env, cpu0, 0)
-
-        # 5. thresholds: two thirds of the outer level of the design calculation either
-        # side, the middle one at zero (no systematic offset in the nominal circuit)
-        thr = {"hi": 2 / 3 * outer_mv, "mid": 0.0, "lo": -2 / 3 * outer_mv}
-        codes = {s: dac_code(thr[s]) for s in SLICERS}
 
         # 4. short run at provisional timing: the clock buffers' delays and the slicers'
         # clock-to-q delay with their real loads
@@ -144,12 +234,13 @@ def main(env, args):
             say("symbols_simulated", len(pre), "%d")
             return _finish(env, cpu0, len(pre))
 
+        # 5. the trained thresholds
         for s in SLICERS:
-            say("thr_%s_mv" % s, thr[s])
+            say("thr_%s_mv" % s, 2.0 * codes[s] - 127.0)
             say("thr_%s_code" % s, codes[s], "%d")
         centre = t_c
 
-        # 6 and 7. the whole run at the eye centre
+        # 6 and 7. the whole run at the sampling instant
         timing = clock_timing(centre, buf, t_cq)
         d, _ = run_lane(env, "lane", syms, timing, codes, boost)
         tstop = len(syms) * UI
@@ -169,11 +260,20 @@ def main(env, args):
         say("sampling_offset_ps", (centre - dly - c_mid) * 1e12)
         say("eye_margin_early_ps", (centre - dly - p_first) * 1e12)
         say("eye_margin_late_ps", (dly + p_last - centre) * 1e12)
+        ic = int(np.argmin(np.abs(np.asarray(ph) - (centre - dly))))
         for j, e in enumerate(ey):
             say("eye%d_height_mv" % j, e["height"] * 1e3)
             say("eye%d_width_ui" % j, e["width"])
+            say("eye%d_at_clock_mv" % j, float(h[j][ic]) * 1e3)
         say("eye_height_mv", w["height"] * 1e3)
         say("eye_width_ui", w["width"])
+        try:
+            pct, jw = model_eye_error(m_eye, [e["height"] * 1e3 for e in ey])
+            say("model_eye_error_pct", pct, "%.2f")
+            say("model_eye_error_eye", jw, "%d")
+        except ValueError as e:
+            print("lane: model_eye_error_pct not made: %s" % e, file=sys.stderr)
+            note("model_eye_error_pct not made: %s" % e)
         en = energy(d, env.vdd, t_set, tstop)
         for g in GROUPS:
             say("energy_%s_pj_per_bit" % g, en[g] * 1e12)
@@ -182,8 +282,10 @@ def main(env, args):
         nsim = len(syms) + len(pre)
         say("symbols_simulated", nsim, "%d")
         rc = _finish(env, cpu0, nsim)
-        run = "notar.bench --mode lane, corner %s, cwire %s F, %d symbols simulated, %d compared" % (
-            env.corner, env.cwire or "?", len(syms), n)
+        run = ("notar.bench --mode lane, corner %s, cwire %s F, %d symbols simulated, %d compared, "
+               "trained codes boost %d thr %d/%d/%d" % (
+                   env.corner, env.cwire or "?", len(syms), n, boost, codes["hi"], codes["mid"],
+                   codes["lo"]))
         eye_plot(env.out("slicer_input_eye_vs_time_%s.png" % env.corner),
                  tu, vu, syms, centre, k0, k1, env.corner, run)
         return rc

@@ -210,32 +210,70 @@ def compare_committed(env, params):
     env.say("params_tt_max_rel_diff", worst)
 
 
+# ------------------------------------------------------------------ steps (also the lane's)
+
+def tree_revision(root):
+    try:
+        return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root,
+                              capture_output=True, text=True).stdout.strip() or "?"
+    except OSError:
+        return "?"
+
+
+def build_and_extract(env, cmd, detector_figures=None, ends=True):
+    """Steps 1 and 2: make model, then the corner's block benches through the corner's header
+    and cells; writes params.txt and channel_s21.txt in the run folder ($SIGNOFF_DIR), notes
+    the extraction's remarks and, at tt, compares model/params_tt.txt with it. `cmd` is the
+    bench's command line (and what it is) for the file's header. Returns (params path, channel path)."""
+    run(["make", "-s", "model"], env.root, "make model")
+    penv = model_params.Env(env)
+    P, notes = model_params.extract(penv, detector_figures, ends, log=env.note)
+    params = env.out("params.txt")
+    model_params.write_params(params, P, notes, cmd,
+                              "corner %s, tree %s, %s, run folder %s" % (
+                                  env.corner, tree_revision(env.root),
+                                  time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
+                                  os.path.relpath(env.dir, env.root)))
+    for n in notes:
+        env.note(n)
+    compare_committed(env, params)
+    return params, env.out("channel_s21.txt")
+
+
+def model_exe(env):
+    return os.path.join(env.root, "build/model/notar_model")
+
+
+def model_eyes(env, params, channel, seed=1):
+    """Step 3: notar_model eyes: each code's eyes at their own best phases, best_boost_code and
+    the model's own sampling instant (sample_time_ps)."""
+    base = ["--params", params, "--channel", channel, "--seed", str(seed)]
+    return figures(run([model_exe(env), "eyes"] + base, env.root, "notar_model eyes"))
+
+
+def model_eyes_at(env, params, channel, boost, sample_ps, seed=1):
+    """The model's three eye heights (mV; lower, middle, upper) at boost code `boost`, all at
+    the one instant `sample_ps` after a symbol's launch at the driver (notar_model eyes_at)."""
+    base = ["--params", params, "--channel", channel, "--seed", str(seed)]
+    f = figures(run([model_exe(env), "eyes_at", "--boost", str(int(boost)),
+                     "--sample-ps", "%.3f" % sample_ps] + base, env.root, "notar_model eyes_at"))
+    try:
+        return [f["eye%d_height_mv" % j] for j in range(3)]
+    except KeyError as e:
+        raise RuntimeError("notar_model eyes_at printed no %s" % e.args[0]) from None
+
+
 # ------------------------------------------------------------------ main
 
 def main(env, args):
     t0 = time.time()
     try:
-        run(["make", "-s", "model"], env.root, "make model")
-        penv = model_params.Env(env)
-        P, notes = model_params.extract(penv, args.detector_figures, not args.no_ends, log=env.note)
-        params = env.out("params.txt")
         cmd = "python3 -m notar.bench --mode model" + "".join(" " + a for a in args.argv)
-        try:
-            rev = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=env.root,
-                                 capture_output=True, text=True).stdout.strip() or "?"
-        except OSError:
-            rev = "?"
-        model_params.write_params(params, P, notes, cmd + " (the model bench, through signoff)",
-                                  "corner %s, tree %s, %s, run folder %s" % (
-                                      env.corner, rev, time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
-                                      os.path.relpath(env.dir, env.root)))
-        for n in notes:
-            env.note(n)
-        compare_committed(env, params)
-        channel = env.out("channel_s21.txt")
-        exe = os.path.join(env.root, "build/model/notar_model")
+        params, channel = build_and_extract(env, cmd + " (the model bench, through signoff)",
+                                            args.detector_figures, not args.no_ends)
+        exe = model_exe(env)
         base = ["--params", params, "--channel", channel, "--seed", str(args.seed)]
-        eyes = figures(run([exe, "eyes"] + base, env.root, "notar_model eyes"))
+        eyes = model_eyes(env, params, channel, args.seed)
         for k in range(8):
             env.say("model_eye_height_code%d_mv" % k, eyes["eye_height_code%d_mv" % k])
         best = int(eyes["best_boost_code"])

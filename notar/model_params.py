@@ -209,6 +209,9 @@ def fit_fe(f, h):
 
 # ------------------------------------------------------------------ the benches
 
+CHANNEL = "channel/channel.sp"     # the project's channel (a lane bench may run another)
+
+
 class Env:
     """The corner's files: from the sign-off command's variables, or from a notar.env.Env."""
 
@@ -216,6 +219,7 @@ class Env:
         if bench_env is not None:
             self.header, self.netlist = bench_env.header, bench_env.netlist
             self.dir, self.corner, self.root = bench_env.dir, bench_env.corner, bench_env.root
+            self.channel = getattr(bench_env, "channel", CHANNEL)
         else:
             need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
             missing = [k for k in need if not os.environ.get(k)]
@@ -226,6 +230,7 @@ class Env:
             self.dir = os.environ["SIGNOFF_DIR"]
             self.corner = os.environ.get("SIGNOFF_CORNER", "?")
             self.root = os.getcwd()
+            self.channel = CHANNEL
         for p in (self.header, self.netlist):
             if not os.path.exists(p):
                 raise SystemExit("model_params: %s is missing" % p)
@@ -286,7 +291,7 @@ def channel_s21(env):
     """Bench 1: the channel file of the model (S21 between matched terminations)."""
     out = os.path.join(env.dir, "channel_ac_raw.txt")
     lines = ["* channel S21 between matched 50 ohm terminations, for the model",
-             ".include %s" % env.path("channel/channel.sp"),
+             ".include %s" % env.path(env.channel),
              "Vsp sp 0 dc 0 ac 0.5", "Vsn sn 0 dc 0 ac -0.5",
              "Rsp sp inp 50", "Rsn sn inn 50",
              "Xch inp inn outp outn 0 channel",
@@ -299,8 +304,8 @@ def channel_s21(env):
     _, a = spice.read_wrdata(out, ncols=3)
     path = os.path.join(env.dir, "channel_s21.txt")
     with open(path, "w") as f:
-        f.write("# S21 of channel/channel.sp between matched 50 ohm terminations (ngspice ac,\n"
-                "# written by notar/model_params.py); frequency_hz re im\n")
+        f.write(("# S21 of %s between matched 50 ohm terminations (ngspice ac,\n"
+                 "# written by notar/model_params.py); frequency_hz re im\n") % env.channel)
         for row in a:
             f.write("%.6e %.9e %.9e\n" % (row[0], row[1], row[2]))
     return path, a
@@ -330,7 +335,7 @@ def front_end(env, header, tag):
     out = os.path.join(env.dir, "fe_ac_%s.txt" % tag)
     lines = ["* front end: driver, channel and the real receiver against matched terminations",
              ".include %s" % header, ".include %s" % env.netlist,
-             ".include %s" % env.path("channel/channel.sp"),
+             ".include %s" % env.path(env.channel),
              "* real: the bench driver (50 ohm and 150 fF a side) into the receiver",
              "Vtp tps 0 dc %g ac 0.5" % driver.V_CM, "Vtn tns 0 dc %g ac -0.5" % driver.V_CM,
              "Rtp tps txp %g" % driver.R_SOURCE, "Rtn tns txn %g" % driver.R_SOURCE,
