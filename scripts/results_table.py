@@ -199,8 +199,9 @@ def block_table(path):
 
 
 LANE_FIGURES = [
-    ("boost_code", "boost code (design calculation)", ""),
-    ("boost_design_eye_mv", "calculated worst-case eye at that code", "mV"),
+    ("training_done", "training ended DONE on the corner's model (1 yes, 0 no)", ""),
+    ("boost_code", "boost code (trained by the logic on the model)", ""),
+    ("boost_design_eye_mv", "calculated worst-case eye at that code (places the clock)", "mV"),
     ("thr_hi_code", "upper threshold code", ""),
     ("thr_mid_code", "middle threshold code", ""),
     ("thr_lo_code", "lower threshold code", ""),
@@ -216,11 +217,16 @@ LANE_FIGURES = [
     ("eye1_height_mv", "middle eye height", "mV"),
     ("eye2_height_mv", "upper eye height", "mV"),
     ("eye_width_ui", "smallest eye width", "UI"),
+    ("model_eye0_height_mv", "model's lower eye at the sampling instant", "mV"),
+    ("model_eye1_height_mv", "model's middle eye at the sampling instant", "mV"),
+    ("model_eye2_height_mv", "model's upper eye at the sampling instant", "mV"),
+    ("model_eye_error_pct", "largest model eye difference, share of the transistors'", "%"),
     ("energy_ctle_pj_per_bit", "energy, CTLE", "pJ/bit"),
     ("energy_slc_pj_per_bit", "energy, slicers", "pJ/bit"),
     ("energy_dac_pj_per_bit", "energy, threshold DACs", "pJ/bit"),
     ("energy_dmx_pj_per_bit", "energy, demux", "pJ/bit"),
     ("energy_ck_pj_per_bit", "energy, clock buffers", "pJ/bit"),
+    ("energy_det_pj_per_bit", "energy, detector", "pJ/bit"),
     ("energy_pj_per_bit", "energy, all groups of the row", "pJ/bit"),
     ("energy_bias_pj_per_bit", "energy, bias and termination tap (not in the row)", "pJ/bit"),
     ("lane_cpu_s", "CPU time of the lane's ngspice runs", "s"),

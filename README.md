@@ -8,10 +8,11 @@ with a 3-bit switched degeneration capacitor equalises the project's own 7 dB (a
 RLGC channel; each slicer has a 7-bit threshold DAC (2 mV steps, +-127 mV), and a
 transmission gate across the CTLE outputs serves offset cancel. The boost is meant to adapt
 by band-energy balance (high-pass against low-pass energy of the CTLE output, rectified,
-integrated and compared), and the thresholds by training to the outer levels' medians; the
-detector, the SystemVerilog logic and the C++ model are not built yet (see `signoff/pending`).
-Today the lane carries PRBS7 PAM4 in transistors through driver, channel and pads, with
-boost and threshold codes from a design calculation that the lane bench states and prints.
+integrated and compared), and the thresholds by training to the outer levels' medians.
+The lane bench carries PRBS7 PAM4 in transistors through driver, channel and pads, with the
+boost and threshold codes that the SystemVerilog logic trains (in Verilator, through DPI)
+on the C++ model extracted from the same corner's block benches; the bench places the
+10 GHz clock at the centre of the calculated eye at the trained boost code.
 
 ```
  bench driver        channel           rx_pad x2   rx_term        ctle            3 x (thr_dac + slicer + demux8)
