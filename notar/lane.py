@@ -48,7 +48,9 @@ and the driver (notar/driver.py); notar/lanerun.py runs and measures them:
     (eye<j>_height_mv each at its own best phase; eye_height_mv, eye_width_ui: the smallest
     of the three); model_eye_error_pct: the largest difference of a model eye height (at
     the trained boost and the sampling instant) from the transistors' eye of the same
-    index, as a share of the transistors'; energy per bit of the CTLE, slicers, DACs,
+    index, as a share of the transistors' (beside it, with no row: model_eye_error_at_clock_pct,
+    both sides at the clock's instant, and model_eye_error_best_phase_pct, both at each eye's
+    own best phase); energy per bit of the CTLE, slicers, DACs,
     demux, clock buffers and detector, each group from its own supply sense source;
     lane_cpu_s, the CPU time of the lane's ngspice runs (steps 1 to 7, not the training),
     and lane_cpu_s_per_bit, that over the bits of the transients' symbols; model_cpu_s,
@@ -274,6 +276,15 @@ def main(env, args):
         except ValueError as e:
             print("lane: model_eye_error_pct not made: %s" % e, file=sys.stderr)
             note("model_eye_error_pct not made: %s" % e)
+        # like with like, printed beside it (no row): both sides at the clock's instant, and
+        # both at each eye's own best phase
+        for tag, mm, tt_ in (("at_clock", m_eye, [float(h[j][ic]) * 1e3 for j in range(3)]),
+                             ("best_phase", [meyes["eye%d_height_code%d_mv" % (j, boost)]
+                                             for j in range(3)], [e["height"] * 1e3 for e in ey])):
+            try:
+                say("model_eye_error_%s_pct" % tag, model_eye_error(mm, tt_)[0], "%.2f")
+            except ValueError as e:
+                note("model_eye_error_%s_pct not made: %s" % (tag, e))
         en = energy(d, env.vdd, t_set, tstop)
         for g in GROUPS:
             say("energy_%s_pj_per_bit" % g, en[g] * 1e12)
