@@ -51,3 +51,8 @@ model-params-tt: model ## regenerate model/params_tt.txt and model/channel_s21.t
 	  cp $$r/params.txt model/params_tt.txt && cp $$r/channel_s21.txt model/channel_s21.txt
 
 .PHONY: model-params-tt
+
+model-margin-scan: model ## the model's margin scan at tt (docs/plots/model_margin_vs_sampling_phase_tt.png, an estimate)
+	$(PY) scripts/model_margin_scan.py --params model/params_tt.txt --channel model/channel_s21.txt
+
+.PHONY: model-margin-scan

@@ -2,17 +2,25 @@
 
 NOTAR is a 10 GBd PAM4 receiver slice (20 Gb/s) for accelerator chips linked over short
 board traces or twinax: from a differential pad to the decisions of three full-rate
-StrongARM slicers, demultiplexed to 1.25 GHz words, on ASAP7 predictive FinFET models at
-0.7 V +-5 %, 0 to 100 C and three corners, pre-layout. One source-degenerated CTLE stage
-with a 3-bit switched degeneration capacitor equalises the project's own 7 dB (at 5 GHz)
-RLGC channel; each slicer has a 7-bit threshold DAC (2 mV steps, +-127 mV), and a
-transmission gate across the CTLE outputs serves offset cancel. The boost is meant to adapt
-by band-energy balance (high-pass against low-pass energy of the CTLE output, rectified,
-integrated and compared), and the thresholds by training to the outer levels' medians.
-The lane bench carries PRBS7 PAM4 in transistors through driver, channel and pads, with the
-boost and threshold codes that the SystemVerilog logic trains (in Verilator, through DPI)
-on the C++ model extracted from the same corner's block benches; the bench places the
-10 GHz clock at the centre of the calculated eye at the trained boost code.
+StrongARM slicers, demultiplexed to 1.25 GHz words and decoded by its SystemVerilog logic
+into a 32-bit word at 625 MHz, on ASAP7 predictive FinFET models at 0.7 V +-5 %, 0 to 100 C
+and three corners, pre-layout. One source-degenerated CTLE stage with a 3-bit switched
+degeneration capacitor equalises the project's own 7 dB (at 5 GHz) RLGC channel; each slicer
+has a 7-bit threshold DAC (two R-2R ladders, 2 mV steps x vdd / 0.7 V, +-127 mV at 0.7 V),
+and a transmission gate across the CTLE outputs serves offset cancel.
+
+The lane trains itself. The boost adapts by band-energy balance: a high band and a low band
+tap the CTLE output (`band_filter`), a transistor rectifier squares each, a leaky
+differential integrator compares them and a clocked comparator (`det_cmp`) says "more" or
+"less" boost; the logic's boost loop (an up/down counter with a dead band) follows it. The
+thresholds are trained as the specification says: offset cancel with the inputs shorted,
+then the outer slicers stepped to the medians of the outer levels, each outer threshold at
+two thirds of its level from its offset code, then a link check on the PRBS7 checker. The
+C++ model (`model/`) of the CTLE, detector and slicers takes its parameters from block
+benches run at each corner; the logic's Verilator bench closes its loops around it through
+DPI, and the transistor lane runs with the codes that the logic trained on the model of the
+same corner. What is not met or not built yet stands in `signoff/pending`, among it the
+IBIS-AMI library and the logic's OpenROAD flow.
 
 ```
  bench driver        channel           rx_pad x2   rx_term        ctle            3 x (thr_dac + slicer + demux8)
@@ -119,8 +127,11 @@ once and cost about 28 CPU minutes each; that is just over the aim of 30 minutes
 |---|---|
 | `circuits/` | one leaf block a file (SPICE subcircuits), and the levels above: `demux8.sp`, `rx_lane.sp` |
 | `channel/` | the RLGC channel netlist and its generator `fit_channel.py` |
-| `benches/` | `ctle_ac.sp` (sign-off bench `ctle`), `slicer_dc.sp`, `thr_dac_dc.sp`, `demux8_tran.sp`, `channel_ac.sp`, `channel_pulse.py` |
-| `notar/` | the bench library and its one entry `python3 -m notar.bench --mode detector\|model\|lane` (`bench.py`; `env.py` what signoff gives a bench, `decks.py` decks and bench sources, `lanerun.py` runs and their measurements, `measure.py`, `spice.py`); the lane mode `lane.py` (sign-off bench `lane`), the slicer and DAC mismatch bench (`slicer_mc.py`, sign-off bench `slicer`), the CTLE gain against the DAC's reach (`ctle_budget.py`, bench `ctle_budget`, `make ctle-budget`), the driver and PRBS7 source |
+| `benches/` | `ctle_ac.sp` (sign-off bench `ctle`), `det_blocks.sp` (the detector's blocks), `slicer_dc.sp`, `thr_dac_dc.sp`, `demux8_tran.sp`, `channel_ac.sp`, `channel_pulse.py`; `logic/` (the logic's Verilator bench around the model, bench `logic`) and `reset/` (the Icarus reset test, bench `reset`) |
+| `notar/` | the bench library and its one entry `python3 -m notar.bench --mode detector\|model\|lane` (`bench.py`; `env.py` what signoff gives a bench, `decks.py` decks and bench sources, `lanerun.py` runs and their measurements, `measure.py`, `spice.py`); the lane mode `lane.py` (sign-off bench `lane`), the slicer and DAC mismatch bench (`slicer_mc.py`, sign-off bench `slicer`), the CTLE gain against the DAC's reach (`ctle_budget.py`, bench `ctle_budget`, `make ctle-budget`), the detector mode (`detector.py`, bench `detector`) and its band calculation (`det_bands.py`), the model mode (`model_bench.py`, bench `model`) and the model's parameter extraction (`model_params.py`), the driver and PRBS7 source |
+| `rtl/` | the SystemVerilog logic, one module a file: `notar_core` and `deser2`, `therm2gray`, `prbs7_pam4_chk`, `train_seq`, `thr_train`, `boost_loop`, `regs` (docs/logic.md) |
+| `model/` | the C++ model of the CTLE, detector and slicers, its DPI entry points, command line and tests; `params_tt.txt` and `channel_s21.txt`, generated by its extraction at tt for the logic bench |
+| `mk/` | the make targets of each part (`make help` lists them) |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | pytest tests of every measurement the project writes |
-| `docs/` | datasheet, interfaces between blocks, design-failure notes, plots |
+| `docs/` | datasheet, interfaces between blocks, the logic, design-failure notes, attempts at unmet rows (`docs/attempts/ROW/`), sweeps, plots |
