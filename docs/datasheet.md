@@ -177,6 +177,9 @@ Not run: the detector under mismatch (no row has it). Its offset budget is about
 rectifier outputs, against some 11 mV of sigma that the mismatch law would give its devices:
 holding the sign under mismatch needs an offset cancel that is not built.
 
+<!-- detector:begin -->
+<!-- detector:end -->
+
 ## Slicer and DAC under mismatch
 
 Bench `slicer` (notar/slicer_mc.py; transistors): 30 named fixed seeds, every device of the
@@ -187,6 +190,9 @@ and 8, and ngspice's slicer is noiseless, so a step's decisions repeat), then th
 offset by a slow ramp through the real front end. Figures per corner (offset_trimmed_max_mv,
 raw_offset_sigma_mv, raw_offset_worst_mv, the trim codes' spread) are in the sign-off run's
 folders (`build/signoff/notar/spec/slicer/CORNER/command.log`) and the rows above.
+
+<!-- slicer:begin -->
+<!-- slicer:end -->
 
 ## Logic
 
@@ -209,6 +215,14 @@ from the model are estimates with those. docs/plots/model_margin_vs_sampling_pha
 (`make model-margin-scan`, scripts/model_margin_scan.py on model/params_tt.txt) is the
 model's margin scan at tt: the smallest eye against the sampling instant, and the margin
 left by 14 noise sigmas and the worst eye within 7 jitter sigmas (an estimate).
+
+<!-- model:begin -->
+<!-- model:end -->
+
+Model parameters by corner (a few of them; the whole file is in each run folder):
+
+<!-- params:begin -->
+<!-- params:end -->
 
 ## Plots
 
