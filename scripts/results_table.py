@@ -280,7 +280,6 @@ BENCH_FIGURES = {
         ("offset_trimmed_max_mv", "offset after trim, worst", "mV"),
         ("trim_code_min", "trim codes, lowest", ""),
         ("trim_code_max", "trim codes, highest", ""),
-        ("bench_cpu_s", "CPU time of the bench", "s"),
     ],
     "model": [
         ("best_boost_code", "model's best boost code", ""),
