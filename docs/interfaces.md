@@ -94,3 +94,10 @@ PRBS7 are larger). The CTLE's DC gain holds within 0.16 dB over the corners (-10
 the outer level at the best code moves from 77 mV (ss) to 65 mV (ff). The sampling instant of a
 code is its own calculated eye centre; a clock placed elsewhere in the eye moves the medians by a
 few mV.
+
+The whole transistor lane with this CTLE (notar.lane on the corner's header and netlist from
+signoff sim, run straight after signoff sim's 45-minute wall-clock limit cut it off on a loaded
+machine; 170 symbols, 137 compared): ss boost code 4, thresholds 89 / 64 / 38, 0 symbol errors,
+smallest eye 47.1 mV and 0.745 UI, 0.0614 pJ/bit, 1790 CPU s; ff boost code 6, thresholds 85 / 64 / 42,
+0 symbol errors, smallest eye 38.6 mV and 0.788 UI, 0.0793 pJ/bit, 1847 CPU s. The lane at tt was
+not run with this CTLE.
