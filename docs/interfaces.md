@@ -198,4 +198,6 @@ signoff sim, run straight after signoff sim's 45-minute wall-clock limit cut it 
 machine; 170 symbols, 137 compared): ss boost code 4, thresholds 89 / 64 / 38, 0 symbol errors,
 smallest eye 47.1 mV and 0.745 UI, 0.0614 pJ/bit, 1790 CPU s; ff boost code 6, thresholds 85 / 64 / 42,
 0 symbol errors, smallest eye 38.6 mV and 0.788 UI, 0.0793 pJ/bit, 1847 CPU s. The lane at tt was
-not run with this CTLE.
+not run with this CTLE. Those runs took their codes from the design calculation of the lane
+bench of that time, on the earlier threshold DAC and demux; the lane with the codes that the
+logic trains, on this tree, is in the README's results (the CI run named there).
