@@ -17,10 +17,11 @@ Benches (each writes its own deck in the run folder):
     A (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)): ctle_code<k>_gain, _zero_hz, _pole1_hz, _pole2_hz.
     A .noise run of the same deck at code 7 (the most boost) gives the CTLE's output noise
     integrated from 10 MHz to 20 GHz: ctle_noise_sigma_mv.
- 4. slicer: benches/slicer_dc.sp (the sign-off bench slicer_dc): dac_step_mv (the threshold
+ 4. slicer: the sign-off bench slicer_dc's deck (benches/slicer_dc.tpl): dac_step_mv (the threshold
     line's slope, threshold_step_mv), slicer_offset_mv (offset_mv, the line at mid-scale),
-    slicer_clk_to_q_s (clk_to_q_ps). And thr_dac alone at dc (codes 0, 63, 64, 127):
-    dac_dc_step_mv, dac_dc_mid_mv.
+    slicer_clk_to_q_s (clk_to_q_ps), with each code's ramp centred at the DAC's dc output at
+    that code (+-10 mV, notar/slicer_dc_deck.py). And thr_dac alone at dc (codes 0, 32, 63, 64,
+    96, 127): dac_dc_step_mv, dac_dc_mid_mv, and the ramps' centres.
  5. detector: the detector's block bench benches/det_blocks.sp prints the names the model
     reads: bf_hp_corner_hz, bf_hp_gain, bf_lp_corner_hz,
     bf_lp_gain, rect_k_v_per_v2, rect_out0_v, int_gain_per_s, int_tau_s, int_offset_v,
@@ -47,7 +48,7 @@ import time
 
 import numpy as np
 
-from . import driver, spice
+from . import driver, slicer_dc_deck, spice
 from .spice import SpiceError
 
 DETECTOR_NAMES = ["bf_hp_corner_hz", "bf_hp_gain", "bf_lp_corner_hz", "bf_lp_gain",
@@ -393,10 +394,28 @@ def ctle_ac(env, header, tag, noise=False):
     return f, hs, nz
 
 
-def slicer_dc(env, header, tag):
-    """Bench 4: benches/slicer_dc.sp at a header; its printed figures."""
-    with open(env.path("benches/slicer_dc.sp")) as f:
-        text = f.read()
+# The extraction's slicer deck (notar/slicer_dc_deck.py): each code's ramp centred at the DAC's
+# own dc output at that code (bench 4b at the same header), +-SLICER_WINDOW_MV over
+# SLICER_SEG_NS - 1 ns: the sign-off deck's ramp rate (0.4 mV a 10 GHz cycle) in 6 ns a code in
+# place of its 17. The threshold lies within a few mV of the DAC's output (the slicer's
+# systematic offset and the threshold pair's gain against the input pair's: within 1.2 mV of
+# thp - thn at every code in the sign-off slicer_dc bench at tt, ss and ff, schematic, run of
+# 2026-12-19); a flip outside the window stops the deck with an error.
+SLICER_WINDOW_MV = 10.0
+SLICER_SEG_NS = 6.0
+
+
+def slicer_dc(env, header, tag, dac_levels_mv):
+    """Bench 4: the slicer and DAC deck (benches/slicer_dc.tpl through notar/slicer_dc_deck.py,
+    ramps centred at dac_levels_mv {code: mV}) at a header; its printed figures."""
+    with open(slicer_dc_deck.template_path(env.root)) as f:
+        tpl = f.read()
+    gen = ("* Written by notar/model_params.py through notar/slicer_dc_deck.py from benches/slicer_dc.tpl:\n"
+           "* ramps centred at the DAC's dc output at each code, +-%.1f mV over %.1f ns (the header\n"
+           "* above describes the sign-off deck, +-32 mV over 16 ns at the nominal law)."
+           % (SLICER_WINDOW_MV, SLICER_SEG_NS - 1.0))
+    text = slicer_dc_deck.generate(tpl, centres=dac_levels_mv, window_mv=SLICER_WINDOW_MV,
+                                   seg_ns=SLICER_SEG_NS, generated=gen)
     title, body = text.split("\n", 1)
     path = os.path.join(env.dir, "model_slicer_%s.sp" % tag)
     with open(path, "w") as f:
@@ -405,13 +424,14 @@ def slicer_dc(env, header, tag):
     return parse_figures(log, SLICER_NAMES, "slicer_dc (%s)" % tag)
 
 
-DAC_DC_CODES = (0, 63, 64, 127)
+DAC_DC_CODES = slicer_dc_deck.CODES
 
 
 def dac_dc(env, header, tag):
     """Bench 4b: thr_dac alone at dc (its bias as benches/slicer_dc.sp gives it: 20 uA into a
-    4-fin nmos_lvt diode), codes 0, 63, 64, 127: the DAC's step (mV a code, the line through
-    codes 0 and 127) and its output at mid-scale (mV, the mean of codes 63 and 64)."""
+    4-fin nmos_lvt diode), codes 0, 32, 63, 64, 96, 127: the DAC's step (mV a code, the line
+    through codes 0 and 127), its output at mid-scale (mV, the mean of codes 63 and 64), and its
+    output at each code (levels_mv, the centres of the slicer deck's ramps)."""
     lines = ["* thr_dac dc for the model's supply and temperature ends",
              ".include %s" % header, ".include %s" % env.netlist,
              "Vdd vdd 0 {vdd}",
@@ -430,7 +450,8 @@ def dac_dc(env, header, tag):
     log = run_deck(env, "model_dac_%s" % tag, lines)
     v = parse_figures(log, ["dac%d_mv" % k for k in DAC_DC_CODES], "thr_dac dc (%s)" % tag)
     return {"step_mv": (v["dac127_mv"] - v["dac0_mv"]) / 127.0,
-            "mid_mv": (v["dac63_mv"] + v["dac64_mv"]) / 2.0}
+            "mid_mv": (v["dac63_mv"] + v["dac64_mv"]) / 2.0,
+            "levels_mv": {k: v["dac%d_mv" % k] for k in DAC_DC_CODES}}
 
 
 DETECTOR_DECK = "benches/det_blocks.sp"
@@ -479,7 +500,7 @@ def linear_params(env, header, tag, noise=False, slicer=True):
     out["dac_dc_step_mv"] = d["step_mv"]
     out["dac_dc_mid_mv"] = d["mid_mv"]
     if slicer:
-        s = slicer_dc(env, header, tag)
+        s = slicer_dc(env, header, tag, d["levels_mv"])
         out["dac_step_mv"] = s["threshold_step_mv"]
         out["slicer_offset_mv"] = s["offset_mv"]
         out["slicer_clk_to_q_s"] = s["clk_to_q_ps"] * 1e-12
