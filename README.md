@@ -128,6 +128,12 @@ the model's extraction instead of moving its row); the list was then set to what
 showed, and nothing else changed.
 `make sweep` runs the block benches that no row names at every corner and records them in
 `docs/sweeps/blocks.txt`, failures too.
+The layout step (on ASAP7 nothing analog is drawn): `make test` checks that every local net of
+every block in `circuits/` carries a wire load to `{cwire}` (`tests/test_wire_loads.py`,
+`make wire-loads`), and `make wires-doubled` (`JOBS=N`, `NOMINAL=build/signoff/notar/report.json`)
+runs every transistor row's bench at tt, ss and ff with every wire load doubled to 0.3 fF, plus
+block benches with one block's wire loads doubled at a time, and writes
+`docs/sweeps/wires_doubled.txt` and the datasheet's section on it (`scripts/wires_doubled.py`).
 
 ## Layout of the project
 
