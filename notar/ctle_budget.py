@@ -10,7 +10,7 @@ loop may leave (two either side of the best code).
 
 How it is computed (run through the sign-off command as bench ctle_budget, or as the
 bench library's mode of the same name):
- 1. the lane's boost calculation (notar.lane.boost_design): ac of driver, channel and the
+ 1. the lane's boost calculation (notar.lanerun.boost_design): ac of driver, channel and the
     whole transistor lane (clocks held low) at each of the 8 codes, through
     $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and each code's peak-distortion eye and centre;
  2. from the same ac files, each code's pulse response (notar.measure.pulse_response),
@@ -35,7 +35,8 @@ import sys
 
 import numpy as np
 
-from . import driver, lane, measure, spice
+from . import driver, lanerun, measure, spice
+from .env import Env
 from .prbs import PRBS7_PERIOD, pam4_symbols, level_value
 from .spice import SpiceError
 
@@ -168,13 +169,13 @@ def add_arguments(ap):
 
 
 def main(env, args):
-    """Body of the ctle_budget bench; env is a notar.lane.Env, args from add_arguments."""
+    """Body of the ctle_budget bench; env is a notar.env.Env, args from add_arguments."""
     def say(name, value, fmt="%.6g"):
         print(("%s = " + fmt) % (name, value), flush=True)
 
     syms = pam4_symbols(args.symbols)
     try:
-        results = lane.boost_design(env, syms)
+        results = lanerun.boost_design(env, syms)
         levels = code_levels(env, results, syms)
         best = best_code(results)
         sigma = args.offset_sigma_mv
@@ -210,7 +211,7 @@ def cli(argv=None):
     ap = add_arguments(argparse.ArgumentParser(description="NOTAR CTLE gain against the DAC's "
                                                            "reach (run through signoff)"))
     args = ap.parse_args(argv)
-    return main(lane.Env(), args)
+    return main(Env("ctle_budget"), args)
 
 
 if __name__ == "__main__":

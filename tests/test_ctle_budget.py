@@ -117,3 +117,14 @@ def test_table_lists_the_codes_within_two_of_the_best():
     assert "3 (best)" in txt
     # code 5: 95 mV outer, + 25.5 = 120.5, margin 6.5
     assert "| 5 | 35.0 | 95.0 / -95.0 | 120.5 | 127 | 6.5 |" in txt
+
+
+def test_cli_outside_signoff_stops_with_the_missing_variables(monkeypatch, capsys):
+    # the command line's own wiring (its Env and its run): outside signoff it must stop on the
+    # missing variables, not on a name that the module lacks
+    from notar import ctle_budget, env
+    for k in env.NEEDED:
+        monkeypatch.delenv(k, raising=False)
+    with pytest.raises(env.EnvError) as e:
+        ctle_budget.cli([])
+    assert "SIGNOFF_HEADER" in str(e.value)
