@@ -32,8 +32,10 @@
 //   noise = 1); every 8 decisions make a demux word din[23:0] for notar_core, which gets a half
 //   cycle of its 625 MHz clock for each word (din set, then the clock edge), as the logic bench
 //   does it; on each rise of det_ck the detector's comparator gives det_q. The detector (band
-//   filters, rectifiers, integrator, comparator) runs on every sample of the CTLE output. The
-//   codes that notar_core drives apply from the next word on. notar_core is reset for its first
+//   filters, rectifiers, integrator, comparator) is stepped as the model steps it: the CTLE
+//   output at DET_OVERSAMPLE (8) instants a symbol from t_s on (linear interpolation between
+//   samples), with the model's step ui / 8; det_rst holds the integrator at 0 while the band
+//   filters keep running. The codes that notar_core drives apply from the next word on. notar_core is reset for its first
 //   4 clock cycles and then trains itself (register defaults, auto start).
 //   clock_times gets one entry for each symbol decided in this call, t_k - ui/2 (the IBIS
 //   convention: the clock tick half a symbol before the sampling instant), then -1.
@@ -235,6 +237,8 @@ std::string fmt(double v) {
 
 thread_local std::string init_error;
 
+double det_dt(const notar::Params& P) { return P.get("ui_s") / notar::Lane::DET_OVERSAMPLE; }
+
 // ---------------------------------------------------------------- one receiver
 struct Rx {
     static constexpr unsigned MAGIC = 0x4E414D49u;   // "NAMI"
@@ -262,6 +266,7 @@ struct Rx {
     std::normal_distribution<double> gauss{0.0, 1.0};
     long long nsamp = 0;            // samples processed
     long long nsym = 0;             // symbols decided
+    long long ndet = 0;             // detector steps
     double y_prev = 0;              // slicer input at the last sample
     int word_bits[3] = {0, 0, 0};
     // logic
@@ -276,10 +281,10 @@ struct Rx {
 
     Rx(const notar::Params& p, const InParams& ip, double dt_s, int n)
         : P(p), in(ip), ui(p.get("ui_s")), dt(dt_s), nspui(n),
-          hp(notar::BandFilter::HIGH_PASS, p.get("bf_hp_corner_hz"), p.get("bf_hp_gain"), dt_s),
-          lp(notar::BandFilter::LOW_PASS, p.get("bf_lp_corner_hz"), p.get("bf_lp_gain"), dt_s),
+          hp(notar::BandFilter::HIGH_PASS, p.get("bf_hp_corner_hz"), p.get("bf_hp_gain"), det_dt(p)),
+          lp(notar::BandFilter::LOW_PASS, p.get("bf_lp_corner_hz"), p.get("bf_lp_gain"), det_dt(p)),
           rect{p.get("rect_k_v_per_v2"), p.get("rect_out0_v")},
-          integ(p.get("int_gain_per_s"), p.get("int_tau_s"), p.get("int_offset_v"), dt_s),
+          integ(p.get("int_gain_per_s"), p.get("int_tau_s"), p.get("int_offset_v"), det_dt(p)),
           cmp{p.get("cmp_offset_v")},
           rng(uint64_t(ip.seed) * 0x9E3779B97F4A7C15ull + 1) {
         cond.dvdd_v = 0.0;
@@ -355,11 +360,19 @@ struct Rx {
         for (long i = 0; i < n; ++i) {
             double y = filter(w[i]);
             double ys = os_en ? 0.0 : y;           // os_short ties the slicer inputs together
-            // detector: band filters on the CTLE output, rectifiers, integrator
-            double yh = hp.step(ys), yl = lp.step(ys);
-            integ.step(rect.out(yl), rect.out(yh), det_rst != 0);
             w[i] = ys;
             double t = double(nsamp) * dt;
+            // detector, as the model steps it: the CTLE output at DET_OVERSAMPLE instants a
+            // symbol from the first decision instant on, through the band filters and the
+            // rectifiers into the integrator (held at 0 while det_rst)
+            for (;;) {
+                double td = t_s + double(ndet) * ui / notar::Lane::DET_OVERSAMPLE;
+                if (td > t + 1e-18) break;
+                double x = y_prev + (td - (t - dt)) / dt * (ys - y_prev);
+                double yh = hp.step(x), yl = lp.step(x);
+                integ.step(rect.out(yl), rect.out(yh), det_rst != 0);
+                ++ndet;
+            }
             // decisions whose instant lies in (t - dt, t]
             for (;;) {
                 double tk = double(nsym) * ui + t_s;

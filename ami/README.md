@@ -53,7 +53,8 @@ notar/ami_bench.py (sign-off bench `ami`) does this with the project's channel.
   with the slicer's offset, and the model's noise and jitter unless noise = 0); 8 decisions are
   a demux word for notar_core, which gets half a cycle of its 625 MHz clock for each word, as in
   the logic bench; det_q comes from the detector (band filters, rectifiers, integrator,
-  comparator) on each rise of det_ck. notar_core is reset for its first 4 clock cycles, then
+  comparator; the CTLE output at 8 instants a symbol, as the model steps it) on each rise of
+  det_ck. notar_core is reset for its first 4 clock cycles, then
   trains with its register defaults (about 50,000 to 75,000 symbols). Clock times are one a
   decided symbol, half a symbol before its decision instant (IBIS's convention), then -1.
 - State is carried from one GetWave call to the next (filters, detector, logic, a part-filled
