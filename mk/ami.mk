@@ -35,3 +35,6 @@ $(AMI_DIR)/libnotar_ami.so: ami/notar_ami.cpp ami/notar_ami.map model/notar_mode
 	  -Wl,--version-script=ami/notar_ami.map -Wl,--no-undefined -pthread -latomic
 
 .PHONY: ami
+
+# `make build` (everything generated from source) builds the AMI model too
+build: ami
