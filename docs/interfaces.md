@@ -161,35 +161,35 @@ How the figures are made: bench `ctle_budget` (`notar/ctle_budget.py`, `make ctl
 `signoff sim signoff/notar.toml ctle_budget --corner CORNER`) runs the lane's own boost calculation
 (the ac of driver, channel and whole transistor lane at each code, through the corner's header and
 netlist, as the lane bench does), forms each code's pulse response sampled at that code's eye
-centre, sums it over a PRBS7 PAM4 stream (381 symbols after run-in) and takes the median of the
+centre, sums it over a PRBS7 PAM4 stream (509 symbols) and takes the median of the
 samples of each outer level. The best code is the lane's (the highest calculated eye at its own
-centre). The table is from runs on the CTLE devices of commit e93c3a2 (unchanged since), signoff
-sim, one corner at a time, cwire 0.15 fF; CPU 133 s (tt), 130 s (ss), 383 s (ff: the
-operating point needs gmin stepping at each code).
+centre). The table is from runs of tree e14e146 (the CTLE of commit e93c3a2, its outputs loaded
+by the detector's band filter), signoff sim, one corner at a time, cwire 0.15 fF, 509 symbols,
+2026-12-19; CPU 90 s (tt), 76 s (ss), 88 s (ff).
 
 | corner | code | calculated eye (mV) | outer median hi / lo (mV) | farther median + 3 sigma (mV) | reach (mV) | margin (mV) |
 |---|---|---|---|---|---|---|
-| tt | 3 | 24.6 | 64.4 / -64.5 | 90.0 | 127 | 37.0 |
-| tt | 4 | 36.7 | 69.0 / -69.2 | 94.7 | 127 | 32.3 |
-| tt | 5 (best) | 39.3 | 73.8 / -74.3 | 99.8 | 127 | 27.2 |
-| tt | 6 | 34.5 | 78.4 / -78.5 | 104.0 | 127 | 23.0 |
-| tt | 7 | 29.3 | 82.8 / -82.6 | 108.3 | 127 | 18.7 |
-| ss | 2 | 20.1 | 66.3 / -66.8 | 92.3 | 127 | 34.7 |
-| ss | 3 | 33.7 | 71.6 / -72.0 | 97.5 | 127 | 29.5 |
-| ss | 4 (best) | 45.7 | 77.0 / -77.0 | 102.5 | 127 | 24.5 |
-| ss | 5 | 42.1 | 82.4 / -82.0 | 107.9 | 127 | 19.1 |
-| ss | 6 | 36.3 | 87.6 / -86.7 | 113.1 | 127 | 13.9 |
-| ff | 4 | 20.6 | 57.3 / -57.6 | 83.1 | 127 | 43.9 |
-| ff | 5 | 29.2 | 60.7 / -60.7 | 86.2 | 127 | 40.8 |
-| ff | 6 (best) | 31.7 | 64.2 / -64.2 | 89.7 | 127 | 37.3 |
-| ff | 7 | 30.8 | 67.4 / -68.3 | 93.8 | 127 | 33.2 |
+| tt | 3 | 23.2 | 63.6 / -63.7 | 89.2 | 127 | 37.8 |
+| tt | 4 | 35.3 | 68.2 / -68.5 | 94.0 | 127 | 33.0 |
+| tt | 5 (best) | 38.8 | 72.9 / -73.3 | 98.8 | 127 | 28.2 |
+| tt | 6 | 34.4 | 77.5 / -77.6 | 103.1 | 127 | 23.9 |
+| tt | 7 | 29.4 | 81.8 / -81.7 | 107.3 | 127 | 19.7 |
+| ss | 2 | 18.7 | 65.5 / -66.1 | 91.6 | 127 | 35.4 |
+| ss | 3 | 32.4 | 70.8 / -71.4 | 96.9 | 127 | 30.1 |
+| ss | 4 (best) | 44.5 | 76.2 / -76.2 | 101.7 | 127 | 25.3 |
+| ss | 5 | 41.8 | 81.3 / -81.1 | 106.8 | 127 | 20.2 |
+| ss | 6 | 36.3 | 86.5 / -85.8 | 112.0 | 127 | 15.0 |
+| ff | 4 | 19.5 | 56.6 / -56.9 | 82.4 | 127 | 44.6 |
+| ff | 5 | 28.0 | 60.0 / -60.1 | 85.6 | 127 | 41.4 |
+| ff | 6 (best) | 31.1 | 63.5 / -63.5 | 89.0 | 127 | 38.0 |
+| ff | 7 | 30.8 | 66.6 / -67.4 | 92.9 | 127 | 34.1 |
 
-The smallest margin is 13.9 mV (ss, code 6, two above the best); at ff the best code is 6, so only
-one code above it exists. The calculated eye at the best code is 45.7 mV at ss, 39.3 mV at tt and
-31.7 mV at ff (peak distortion, the worst case of any pattern; the lane's transistor eyes with
+The smallest margin is 15.0 mV (ss, code 6, two above the best); at ff the best code is 6, so only
+one code above it exists. The calculated eye at the best code is 44.5 mV at ss, 38.8 mV at tt and
+31.1 mV at ff (peak distortion, the worst case of any pattern; the lane's transistor eyes with
 PRBS7 are larger). The CTLE's DC gain holds within 0.16 dB over the corners (-10.17, -10.20,
 -10.32 dB, bench `ctle`); its peaking at 5 GHz holds within 1 dB (code 7: 7.56, 7.54, 6.63 dB), so
-the outer level at the best code moves from 77 mV (ss) to 65 mV (ff). The sampling instant of a
+the outer level at the best code moves from 76 mV (ss) to 64 mV (ff). The sampling instant of a
 code is its own calculated eye centre; a clock placed elsewhere in the eye moves the medians by a
 few mV.
 
