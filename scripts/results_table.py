@@ -298,7 +298,22 @@ BENCH_FIGURES = {
         ("model_jitter_ps", "jitter the model states, sigma", "ps"),
         ("bench_cpu_s", "CPU time of the bench", "s"),
     ],
+    "ami": [
+        ("best_boost", "AMI_Init's best boost code (smallest eye)", ""),
+        ("init_eye_mv", "smallest eye at that code, at AMI_Init", "mV"),
+        ("boost", "trained boost code", ""),
+        ("thr_hi", "trained upper threshold code", ""),
+        ("thr_mid", "trained middle threshold code", ""),
+        ("thr_lo", "trained lower threshold code", ""),
+        ("done_ui", "symbol at which training ended DONE", "symbols"),
+        ("symbols_sent", "symbols through GetWave", "symbols"),
+        ("symbols_compared", "symbols compared after training", "symbols"),
+        ("symbol_errors", "symbol errors after training (estimate)", "symbols"),
+        ("ctle_mismatch_db", "library's CTLE against the netlist's ac, largest", "dB"),
+        ("bench_cpu_s", "CPU time of the bench", "s"),
+    ],
 }
+MODEL_ESTIMATES = ("model", "ami")
 MODEL_PARAMS = [
     ("fe_gain", "front end and channel fit: DC gain", ""),
     ("ctle_code0_gain", "CTLE code 0: DC gain", ""),
@@ -381,7 +396,7 @@ def main():
     with open(ds) as f:
         has = f.read()
     for bench, rows in BENCH_FIGURES.items():
-        src = "model estimate" if bench == "model" else "transistors"
+        src = "model estimate" if bench in MODEL_ESTIMATES else "transistors"
         if "<!-- %s:begin -->" % bench in has:
             replace(ds, figures_table(a.run, a.run_name, bench, rows, source=src),
                     "<!-- %s:begin -->" % bench, "<!-- %s:end -->" % bench)
