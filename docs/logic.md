@@ -97,3 +97,63 @@ included; a failed link check ends after its time-out, about 18,600 word clocks 
   error or a missing simulator; the plot script fails on a garbled trace.
 - Fault `logic_dead_band_sign` (tests/faults/): the dead band's sign reversed; the logic bench
   must count failures.
+
+## Logic layout (OpenROAD)
+
+What runs (sign-off bench `flow`, `make flow`; `flow/run.py`): rtl/ through the stock
+OpenROAD flow for ASAP7 (OpenROAD-flow-scripts, `make -f $FLOW_HOME/Makefile` with
+`flow/config.mk`), every output in the bench's work folder (`$SIGNOFF_DIR`, or build/flow by
+hand; the stock flow's WORK_HOME is its orfs/ folder). Synthesis in Yosys (`read_slang`) at the
+slow Liberty (CORNER = WC: SS, 0.63 V, 100 C), ABC aimed at 1,600 ps; a square core at 45 %
+utilisation, placement density 0.60; clock tree; repair at both corners (CORNERS = slow fast:
+SS, and FF at 0.77 V, 25 C) with 20 ps of hold margin and no last-gasp pass; global and
+detailed routing on M2 to M7; OpenRCX extraction; GDS streamed by KLayout. Then `flow/sta.tcl`
+times the routed layout (6_final.odb with the extracted 6_final.spef) with one corner's
+Liberty loaded at a time, the SDC read again and clocks propagated: `report_worst_slack -max`
+and `-min` (recovery and removal included), the clock's period as STA holds it, and the derate
+from STA's own `write_sdc`. `flow/figures.py` reads the figures from the flow's reports: the
+detailed router's last count of violations (5_2_route.log; its DRC report must list as many),
+the slacks, the period and the least derate. A missing report, an unparsed line, or a driver
+with loads that the parasitics leave out fails the bench.
+
+Constraints (`flow/notar_core.sdc`, in ps and fF): `clk` 1,600 ps (625 MHz), 20 ps of setup
+and 10 ps of hold uncertainty; derates early 0.95 and late 1.05 on cells and nets. `din`:
+400 ps after each `clk` edge nominally (the demux words change a clock-to-q after each ck1g25
+rise, and both `clk` edges lie 400 ps after a ck1g25 rise), constrained against both edges with
+a late delay of 500 ps (about 30 ps of the demux latch's clock-to-q at ss, and 70 ps of phase
+error between ck1g25 and `clk`) and an early delay of 300 ps (100 ps of phase error, no
+clock-to-q credit). The delays count from the `clk` port, so the logic's own clock tree
+(about 180 ps to the registers at slow) comes out of the window. APB inputs 640 ps late, 50 ps
+early; `rst_n` and `det_q` at 0 ps with no hold check (each enters a two-flop synchroniser);
+`rx_word` 400 ps (a quarter of the period) for the receiver's wires and setup, and 20 ps of hold; the analog
+controls (boost, thr_hi/mid/lo, os_en, det_ck, det_rst) half a period; APB outputs 640 ps;
+BUFx2 drivers and 5 fF loads at the ports.
+
+Figures of the routed layout (OpenRCX parasitics of the layout, the kit's slow and fast
+Liberty), from `signoff sim signoff/notar.toml flow --corner tt` on this tree,
+2026-12-19, 11:22 to 11:42 UTC:
+
+| figure | value | worst path |
+|---|---|---|
+| route_violations | 0 | detailed routing passes: 1,798, 197, 91, 1, 0 violations |
+| setup_slack_slow_ns | +0.1296 | rx_word to the PRBS7 checker's count of wrong symbols in a word (nerr_q: 16 conditional increments through the kit's half and full adders) |
+| hold_slack_slow_ns | +0.0631 | boost loop's det_ck to the det_ck output flop |
+| setup_slack_fast_ns | +0.3315 | din (launched on the falling edge) to deser2's rising-edge register |
+| hold_slack_fast_ns | +0.0227 | an override register to the thr_hi output flop |
+| derate_pct | 5 | early 0.95, late 1.05, cells and nets |
+| period_ns | 1.6 | |
+
+Size: 8,324 cells besides fill and tap cells (918 flops, 4,635 multi-input gates, 1,166
+inverters, 608 timing-repair buffers of which 297 for hold, 66 clock buffers and 35 clock
+inverters, 896 tie cells), 1,037 um^2 of cells with the tap cells, in a core of 2,070 um^2
+(die 47.7 um square); 28 mm of routed wire. The layout's picture, `docs/plots/logic_layout.png`,
+is drawn by `flow/plot_layout.py` from that run's 6_final.gds (metal layers M1 to M7; `make
+flow-plot` copies the last `make flow`'s picture).
+
+CPU time: 2,139 CPU s for the whole bench (bench_cpu_s; 20 minutes on 2 threads), of which
+detailed routing 1,672 s, global routing with its pin access and repair 205 s, synthesis 34 s,
+placement 88 s, clock tree 31 s, the two timing runs 18 s. The flow writes no stage timing
+summaries and runs no IR-drop analysis (SKIP_REPORT_METRICS, empty PWR_NETS_VOLTAGES and
+GND_NETS_VOLTAGES): a run by hand on the same tree with both took 2,650 CPU s for the same
+layout (the same counts of violations at each routing pass), 2,077 s of it in detailed
+routing; the routing's CPU time moved with the machine's load between the two runs.
