@@ -21,11 +21,12 @@ export CORNERS             = slow fast
 export SLOW_LIB_FILES      = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES)
 
-# Floorplan and placement: a square core at 45 % utilisation, placement density 0.60.
-export CORE_UTILIZATION    = 45
+# Floorplan and placement: a square core at 40 % utilisation; placement density 5 % above its
+# lower bound (PLACE_DENSITY_LB_ADDON), so that the cells spread over the whole core.
+export CORE_UTILIZATION    = 40
 export CORE_ASPECT_RATIO   = 1
 export CORE_MARGIN         = 1
-export PLACE_DENSITY       = 0.60
+export PLACE_DENSITY_LB_ADDON = 0.05
 
 # Timing repair: 20 ps of hold margin beyond the SDC; no last-gasp pass (the logic meets the
 # 1.6 ns clock with room, and each extra pass costs CPU time).

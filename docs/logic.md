@@ -104,8 +104,9 @@ What runs (sign-off bench `flow`, `make flow`; `flow/run.py`): rtl/ through the 
 OpenROAD flow for ASAP7 (OpenROAD-flow-scripts, `make -f $FLOW_HOME/Makefile` with
 `flow/config.mk`), every output in the bench's work folder (`$SIGNOFF_DIR`, or build/flow by
 hand; the stock flow's WORK_HOME is its orfs/ folder). Synthesis in Yosys (`read_slang`) at the
-slow Liberty (CORNER = WC: SS, 0.63 V, 100 C), ABC aimed at 1,600 ps; a square core at 45 %
-utilisation, placement density 0.60; clock tree; repair at both corners (CORNERS = slow fast:
+slow Liberty (CORNER = WC: SS, 0.63 V, 100 C), ABC aimed at 1,600 ps; a square core at 40 %
+utilisation, placement density 5 % above its lower bound (0.497), so that the cells spread over
+the whole core; clock tree; repair at both corners (CORNERS = slow fast:
 SS, and FF at 0.77 V, 25 C) with 20 ps of hold margin and no last-gasp pass; global and
 detailed routing on M2 to M7; OpenRCX extraction; GDS streamed by KLayout. Then `flow/sta.tcl`
 times the routed layout (6_final.odb with the extracted 6_final.spef) with one corner's
@@ -123,7 +124,7 @@ rise, and both `clk` edges lie 400 ps after a ck1g25 rise), constrained against 
 a late delay of 500 ps (about 30 ps of the demux latch's clock-to-q at ss, and 70 ps of phase
 error between ck1g25 and `clk`) and an early delay of 300 ps (100 ps of phase error, no
 clock-to-q credit). The delays count from the `clk` port, so the logic's own clock tree
-(about 180 ps to the registers at slow) comes out of the window. APB inputs 640 ps late, 50 ps
+(about 190 ps to the registers at slow) comes out of the window. APB inputs 640 ps late, 50 ps
 early; `rst_n` and `det_q` at 0 ps with no hold check (each enters a two-flop synchroniser);
 `rx_word` 400 ps (a quarter of the period) for the receiver's wires and setup, and 20 ps of hold; the analog
 controls (boost, thr_hi/mid/lo, os_en, det_ck, det_rst) half a period; APB outputs 640 ps;
@@ -131,29 +132,36 @@ BUFx2 drivers and 5 fF loads at the ports.
 
 Figures of the routed layout (OpenRCX parasitics of the layout, the kit's slow and fast
 Liberty), from `signoff sim signoff/notar.toml flow --corner tt` on this tree,
-2026-12-19, 11:22 to 11:42 UTC:
+2026-12-19, 11:48 to 12:06 UTC:
 
 | figure | value | worst path |
 |---|---|---|
-| route_violations | 0 | detailed routing passes: 1,798, 197, 91, 1, 0 violations |
-| setup_slack_slow_ns | +0.1296 | rx_word to the PRBS7 checker's count of wrong symbols in a word (nerr_q: 16 conditional increments through the kit's half and full adders) |
-| hold_slack_slow_ns | +0.0631 | boost loop's det_ck to the det_ck output flop |
-| setup_slack_fast_ns | +0.3315 | din (launched on the falling edge) to deser2's rising-edge register |
-| hold_slack_fast_ns | +0.0227 | an override register to the thr_hi output flop |
+| route_violations | 0 | detailed routing passes: 1,777, 146, 91, 0 violations |
+| setup_slack_slow_ns | +0.1096 | rx_word to the PRBS7 checker's count of wrong symbols in a word (nerr_q: 16 conditional increments through the kit's half and full adders) |
+| hold_slack_slow_ns | +0.0547 | det_q's synchroniser, first stage to second |
+| setup_slack_fast_ns | +0.3339 | din (launched on the falling edge) to deser2's rising-edge register |
+| hold_slack_fast_ns | +0.0197 | det_q's synchroniser, first stage to second |
 | derate_pct | 5 | early 0.95, late 1.05, cells and nets |
 | period_ns | 1.6 | |
 
-Size: 8,324 cells besides fill and tap cells (918 flops, 4,635 multi-input gates, 1,166
-inverters, 608 timing-repair buffers of which 297 for hold, 66 clock buffers and 35 clock
-inverters, 896 tie cells), 1,037 um^2 of cells with the tap cells, in a core of 2,070 um^2
-(die 47.7 um square); 28 mm of routed wire. The layout's picture, `docs/plots/logic_layout.png`,
-is drawn by `flow/plot_layout.py` from that run's 6_final.gds (metal layers M1 to M7; `make
-flow-plot` copies the last `make flow`'s picture).
+Size: 8,364 cells besides fill and tap cells (918 flops, 4,635 multi-input gates, 1,166
+inverters, 637 timing-repair buffers of which 319 for hold, 71 clock buffers and 41 clock
+inverters, 896 tie cells: the kit's flop with an asynchronous reset, DFFASRHQNx1, has both a
+set and a reset pin, and 894 of them hold the unused one), 1,043 um^2 of cells with the tap cells, in a core of 2,338 um^2 (die 50.5 um
+square); 30 mm of routed wire. The layout's picture, `docs/plots/logic_layout.png`, is drawn by
+`flow/plot_layout.py` from that run's 6_final.gds (metal layers M1 to M7; `make flow-plot`
+copies the last `make flow`'s picture).
 
-CPU time: 2,139 CPU s for the whole bench (bench_cpu_s; 20 minutes on 2 threads), of which
-detailed routing 1,672 s, global routing with its pin access and repair 205 s, synthesis 34 s,
-placement 88 s, clock tree 31 s, the two timing runs 18 s. The flow writes no stage timing
-summaries and runs no IR-drop analysis (SKIP_REPORT_METRICS, empty PWR_NETS_VOLTAGES and
-GND_NETS_VOLTAGES): a run by hand on the same tree with both took 2,650 CPU s for the same
-layout (the same counts of violations at each routing pass), 2,077 s of it in detailed
-routing; the routing's CPU time moved with the machine's load between the two runs.
+CPU time: 1,844 CPU s for the whole bench (bench_cpu_s; 18 minutes on 2 threads), of which
+detailed routing 1,450 s (its first two passes, which reroute every net, 8.5 and 8.2 CPU
+minutes), global routing with its pin access and repair 151 s, placement 77 s, synthesis 27 s,
+clock tree 23 s, the two timing runs 20 s. The flow writes no stage timing summaries and runs no
+IR-drop analysis (SKIP_REPORT_METRICS, empty PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES). Two
+earlier runs on the same tree with the core at 45 % and the placement density at 0.60 (cells on
+about four fifths of the core): `signoff sim` at 11:22 UTC gave 0 violations, setup +0.1296 /
++0.3315 ns and hold +0.0631 / +0.0227 ns at slow / fast, in 2,139 CPU s (1,672 s of detailed
+routing, passes 1,798, 197, 91, 1, 1, 0 violations); by hand, with the stage summaries and the
+IR-drop analysis on, the same layout in 2,650 CPU s. The router's first pass cost the same
+8.5 CPU minutes in both placements; the spread one reached 0 violations in four passes
+instead of six. CPU times move with
+the machine's load by 10 to 20 % (synthesis, the same work each time, took 25 and 19 CPU s).
