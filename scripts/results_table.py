@@ -312,8 +312,19 @@ BENCH_FIGURES = {
         ("ctle_mismatch_db", "library's CTLE against the netlist's ac, largest", "dB"),
         ("bench_cpu_s", "CPU time of the bench", "s"),
     ],
+    "flow": [
+        ("route_violations", "violations after detailed routing", "violations"),
+        ("setup_slack_slow_ns", "worst setup slack, slow corner, 5 % derate", "ns"),
+        ("hold_slack_slow_ns", "worst hold slack, slow corner, 5 % derate", "ns"),
+        ("setup_slack_fast_ns", "worst setup slack, fast corner, 5 % derate", "ns"),
+        ("hold_slack_fast_ns", "worst hold slack, fast corner, 5 % derate", "ns"),
+        ("derate_pct", "derate on cells and nets as timed", "%"),
+        ("period_ns", "word clock period as timed", "ns"),
+        ("bench_cpu_s", "CPU time of the bench", "s"),
+    ],
 }
 MODEL_ESTIMATES = ("model", "ami")
+SOURCES = {"flow": "extracted layout of the logic: OpenROAD, routed, the flow's own parasitics"}
 MODEL_PARAMS = [
     ("fe_gain", "front end and channel fit: DC gain", ""),
     ("ctle_code0_gain", "CTLE code 0: DC gain", ""),
@@ -396,7 +407,7 @@ def main():
     with open(ds) as f:
         has = f.read()
     for bench, rows in BENCH_FIGURES.items():
-        src = "model estimate" if bench in MODEL_ESTIMATES else "transistors"
+        src = SOURCES.get(bench, "model estimate" if bench in MODEL_ESTIMATES else "transistors")
         if "<!-- %s:begin -->" % bench in has:
             replace(ds, figures_table(a.run, a.run_name, bench, rows, source=src),
                     "<!-- %s:begin -->" % bench, "<!-- %s:end -->" % bench)

@@ -236,6 +236,19 @@ among them a channel beyond the CTLE's reach that must end FAILED by the link ch
 detector stuck at each sign; bench `reset` (Icarus): every output bit of notar_core after
 reset. The training trace is docs/plots/training_codes_vs_time.png.
 
+## Logic layout (OpenROAD)
+
+rtl/ through the kit's stock OpenROAD flow for ASAP7 by one script (flow/run.py, bench `flow`,
+`make flow`): synthesis at the slow Liberty, repair at the slow and fast corners, the 625 MHz
+word clock with the demux's stated timing at din (300 to 500 ps after both clk edges) and a 5 %
+derate on cells and nets (flow/notar_core.sdc), routed; then its timing on the routed layout
+with its parasitics, one corner's Liberty at a time (flow/sta.tcl). Cell count, area and the
+worst paths are in docs/logic.md ("Logic layout (OpenROAD)"); the picture is
+docs/plots/logic_layout.png. `make lvs` of the stock flow is not run (it fails as installed).
+
+<!-- flow:begin -->
+<!-- flow:end -->
+
 ## Model
 
 `model/` (its README and the header of each class give the equations). Parameters by corner
@@ -350,10 +363,12 @@ Not run in this sweep: lane_prbs_tt, lane_prbs, lane_symbols, eye_height, eye_wi
   CI run that the tables above name, reduced to a 32-colour palette.
 - `docs/plots/model_margin_vs_sampling_phase_tt.png`: the model's margin scan at tt (an
   estimate, see "Model").
+- `docs/plots/logic_layout.png`: the routed logic, metals M1 to M7, drawn from the flow's
+  layout by flow/plot_layout.py (`make flow-plot`; extracted layout of the logic, OpenROAD).
 - `docs/plots/slicer_q_while_keeper_holds_vs_time_tt.png`: a slicer's q while its keeper holds
   it, old and new demux (transistors, lane at tt; docs/failures/slicer-output-kick-from-demux.md).
 
-## Not built yet
+## Not met
 
-See `signoff/pending`: the IBIS-AMI library, the logic's OpenROAD flow, and the rows not met,
-each with its best figure.
+Every part of the specification is built. `signoff/pending` lists the rows not met, each with
+its best figure and the attempts made at it (docs/attempts/).
