@@ -59,17 +59,19 @@ def run_deck(env, name, lines):
     return spice.run(write_deck(env, name, lines), env.dir)
 
 
-def lane_sources(env, syms, timing, codes, boost, os_en=0, ac=False, det=None):
+def lane_sources(env, syms, timing, codes, boost, os_en=0, ac=False, det=None, tstop=None):
     """Bench sources around rx_lane: driver, channel, clocks, codes, reference current.
-    det: levels of det_ck and det_rst (0 or 1 each), both 0 unless given."""
+    det: levels of det_ck and det_rst (0 or 1 each), both 0 unless given. With tstop (s),
+    for a transient to tstop, the driver and the clocks are B sources of the same
+    piecewise-linear waves, which set no breakpoints (driver.pwl_bsource)."""
     vdd = env.vdd
-    L = [driver.netlist(syms, "txp", "txn", ac=ac),
+    L = [driver.netlist(syms, "txp", "txn", ac=ac, no_breaks=tstop is not None),
          "Xch txp txn padp padn 0 channel",
          "Vdd vdd 0 {vdd}",
          "* reference current: 20 uA pushed into iref, 1 Mohm across the source",
          "Iref 0 iref 20u",
          "Riref iref 0 1meg"]
-    L += clock_sources(timing, vdd)
+    L += clock_sources(timing, vdd, tstop)
     # static inputs at CMOS levels through 1 kohm
     statics = {}
     for j, b in enumerate(code_bits(boost, 3)):
@@ -122,10 +124,12 @@ def grid_ps(n):
     return "%.2fp" % (n / 100.0)
 
 
-def clock_sources(timing, vdd):
+def clock_sources(timing, vdd, tstop=None):
     """0..vdd square waves, 15 ps (20-80 %) edges (25 ps full ramps), behind 50 ohm; each
     clock but ck10 with its complement (suffix b). Every edge lies on the 10 fs grid, and a
-    complement's edges on its clock's own."""
+    complement's edges on its clock's own. PULSE sources, or with tstop (s) B sources of
+    the same waves through tstop and one period beyond (pulse_knots), which set no
+    breakpoints."""
     ramp = on_grid(driver.RAMP)
     L = []
     for name, (period, t_rise) in timing["clocks"].items():
@@ -140,11 +144,33 @@ def clock_sources(timing, vdd):
             if name == "ck10" and suffix:
                 continue
             node = name + suffix
-            L.append("V%s %s_s 0 PULSE(0 %g %s %s %s %s %s)" % (
-                node, node, vdd, grid_ps(d), grid_ps(ramp), grid_ps(ramp), grid_ps(pw),
-                grid_ps(per)))
+            if tstop is None:
+                L.append("V%s %s_s 0 PULSE(0 %g %s %s %s %s %s)" % (
+                    node, node, vdd, grid_ps(d), grid_ps(ramp), grid_ps(ramp), grid_ps(pw),
+                    grid_ps(per)))
+            else:
+                pts = pulse_knots(d, ramp, pw, per, on_grid(tstop))
+                L.append(driver.pwl_bsource(node, node + "_s",
+                                            [(n * GRID_S, vdd * b) for n, b in pts]))
             L.append("R%s %s_s %s 50" % (node, node, node))
     return L
+
+
+def pulse_knots(td, ramp, pw, per, n_stop):
+    """Knots (grid step, level 0 or 1) of PULSE(0 1 td ramp ramp pw per), all in grid steps,
+    from 0 through n_stop and one period beyond: the same wave, as a list of corners."""
+    if not (0 <= td < per and ramp > 0 and pw > 0 and 2 * ramp + pw < per and n_stop > 0):
+        raise ValueError("pulse_knots: td %r, ramp %r, pw %r, per %r, n_stop %r do not make a "
+                         "pulse train" % (td, ramp, pw, per, n_stop))
+    pts = [(0, 0)]
+    start = td
+    while start <= n_stop + per:
+        for n, b in ((start, 0), (start + ramp, 1), (start + ramp + pw, 1),
+                     (start + 2 * ramp + pw, 0)):
+            if n > pts[-1][0]:
+                pts.append((n, b))
+        start += per
+    return pts
 
 
 def lane_probes():

@@ -177,9 +177,22 @@ def pulse_design(f, h):
 
 # ------------------------------------------------------------------ the lane transient
 
-def run_lane(env, name, syms, timing, codes, boost, tstep=1e-12):
+# Largest step of the lane's transients. The bench sources are B sources that set no
+# breakpoints (decks.lane_sources with tstop), so the step is this ceiling nearly
+# everywhere; 2 ps against the earlier 1 ps with a breakpoint at every edge's corners gave
+# the same decisions and eyes within 0.3 mV at tt (docs/sweeps/lane_cpu_settings_tt.txt).
+TRAN_TMAX = 2e-12
+# Transient options: second-order Gear (trapezoidal rings on the stiff 50 ohm clock
+# inputs); rshunt (1 Tohm from every node, under a pA) lets the operating point converge
+# with the demux's dynamic latches; the default sparse solver (KLU stopped the timing run
+# with "timestep too small": docs/failures/lane-klu-timestep.md).
+TRAN_OPTIONS = "method=gear maxord=2 rshunt=1e12"
+
+
+def run_lane(env, name, syms, timing, codes, boost, tstep=1e-12, tmax=TRAN_TMAX):
     """Transient of driver, channel and whole lane over the symbols sent; the probes of
-    decks.lane_probes by name, with "time", and the run's wall time."""
+    decks.lane_probes by name, with "time", and the run's wall time. tstep: the print step;
+    tmax: the largest step."""
     tstop = len(syms) * UI
     vecs, names = lane_probes()
     files = []
@@ -191,14 +204,9 @@ def run_lane(env, name, syms, timing, codes, boost, tstep=1e-12):
         ctrl.append("wrdata %s %s" % (fn, " ".join(vecs[i:i + 8])))
     ctrl.append(".endc")
     lines = deck_head(env, "whole lane: PRBS7 PAM4 through the channel into rx_lane") + \
-        lane_sources(env, syms, timing, codes, boost) + [
-        # second-order Gear (trapezoidal rings on the stiff 50 ohm clock inputs), 1 ps
-        # largest step: the edges are 15 ps or slower; rshunt (1 Tohm from every node, under
-        # a pA) lets the operating point converge with the demux's dynamic latches; the
-        # default sparse solver (KLU stopped the timing run with "timestep too small":
-        # docs/failures/lane-klu-timestep.md)
-        ".option method=gear maxord=2 rshunt=1e12",
-        ".tran %gp %gp 0 %gp" % (tstep * 1e12, tstop * 1e12, tstep * 1e12),
+        lane_sources(env, syms, timing, codes, boost, tstop=tstop) + [
+        ".option " + TRAN_OPTIONS,
+        ".tran %gp %gp 0 %gp" % (tstep * 1e12, tstop * 1e12, tmax * 1e12),
         ] + ctrl
     t0 = time.time()
     run_deck(env, name, lines)

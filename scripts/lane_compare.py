@@ -17,7 +17,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from notar import lane, measure, spice  # noqa: E402
+from notar import decks, lanerun, measure, spice  # noqa: E402
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 SLICERS = ["hi", "mid", "lo"]
@@ -38,8 +38,8 @@ def read_figures(path):
 
 def load_waves(run_dir, name="lane"):
     """The vectors that the lane bench wrote for its run `name`, by the bench's own names
-    (lane.lane_probes: 8 vectors a file, in order); all files on one time scale."""
-    vecs, names = lane.lane_probes()
+    (decks.lane_probes: 8 vectors a file, in order); all files on one time scale."""
+    vecs, names = decks.lane_probes()
     nfiles = (len(vecs) + 7) // 8
     d, t = {}, None
     for i in range(nfiles):
@@ -97,8 +97,8 @@ def hold_disturbance(t, ck, q, vdd, t_from=0.0):
 
 def decisions(d, vdd, nsym):
     """The symbols decoded from the 24 demux outputs, as the lane bench decodes them."""
-    tstop = nsym * lane.UI
-    rx, times, marginal, bubbles = lane.decode_demux(d, vdd, lane.SETTLE_SYMBOLS * lane.UI, tstop)
+    tstop = nsym * decks.UI
+    rx, times, marginal, bubbles = lanerun.decode_demux(d, vdd, lanerun.SETTLE_SYMBOLS * decks.UI, tstop)
     return rx, times, marginal, bubbles
 
 
@@ -149,7 +149,7 @@ def main(argv=None):
         for s in SLICERS:
             hi, thi, lo, tlo = hold_disturbance(r["d"]["time"], r["d"]["ck10_buf"],
                                                 r["d"]["%s_slicer_q" % s], vdd,
-                                                lane.SETTLE_SYMBOLS * lane.UI)
+                                                lanerun.SETTLE_SYMBOLS * decks.UI)
             out.append("slicer_%s_q_while_keeper_holds: lowest high %s V%s, highest low %s V%s" % (
                 s, "%.3f" % hi if hi is not None else "-", " at %.1f ps" % (thi * 1e12) if thi else "",
                 "%.3f" % lo if lo is not None else "-", " at %.1f ps" % (tlo * 1e12) if tlo else ""))
@@ -183,7 +183,7 @@ def plot_hold(path, runs, vdd, slicer="mid", span=600e-12):
     import matplotlib.pyplot as plt
     a = runs["old"]["d"]
     hi, thi, lo, tlo = hold_disturbance(a["time"], a["ck10_buf"], a["%s_slicer_q" % slicer], vdd,
-                                        lane.SETTLE_SYMBOLS * lane.UI)
+                                        lanerun.SETTLE_SYMBOLS * decks.UI)
     tw = thi if hi is not None and (lo is None or vdd - hi > lo) else tlo
     t0 = tw - span / 2
     fig, axs = plt.subplots(2, 1, figsize=(7, 5), dpi=90, sharex=True)

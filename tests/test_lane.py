@@ -307,3 +307,86 @@ def test_driver_knots_are_exact_past_10_ns():
     assert "10012.50p" in net and "16912.50p" in net and "e+04p" not in net
     edges = [b - a for a, b in zip(times[1::2], times[2::2])]
     assert len(edges) == 169 and all(e == pytest.approx(25.0, abs=1e-9) for e in edges)
+
+
+# ------------------------------------------------------------------ breakpoint-free sources
+
+def test_pulse_knots_of_a_small_train():
+    # PULSE(0 1 td=3 ramp 2 ramp 2 pw 4 per 12) through 20 steps and one period beyond
+    assert decks.pulse_knots(3, 2, 4, 12, 20) == [
+        (0, 0), (3, 0), (5, 1), (9, 1), (11, 0), (15, 0), (17, 1), (21, 1), (23, 0),
+        (27, 0), (29, 1), (33, 1), (35, 0)]
+    # a rise that starts at 0 gives no knot twice
+    assert decks.pulse_knots(0, 2, 4, 12, 5)[:3] == [(0, 0), (2, 1), (6, 1)]
+
+
+@pytest.mark.parametrize("args", [(12, 2, 4, 12, 20), (-1, 2, 4, 12, 20), (3, 2, 9, 12, 20),
+                                  (3, 0, 4, 12, 20), (3, 2, 4, 12, 0)])
+def test_pulse_knots_refuses_what_is_not_a_pulse_train(args):
+    with pytest.raises(ValueError):
+        decks.pulse_knots(*args)
+
+
+def _pulse_value(t, td, tr, pw, per):
+    """PULSE(0 1 td tr tr pw per) at times t (same units), as ngspice defines it."""
+    t = np.asarray(t, float)
+    u = np.where(t < td, -1.0, (t - td) % per)
+    return np.select([u < 0, u < tr, u < tr + pw, u < 2 * tr + pw],
+                     [0.0, u / tr, 1.0, 1.0 - (u - tr - pw) / tr], 0.0)
+
+
+def _bsources(text):
+    """B sources of a deck's text: name -> (node, [(t ps, v)], the fields as written)."""
+    import re
+    out = {}
+    for m in re.finditer(r"^B(\S+) (\S+) 0 V = pwl\(TIME,(.*?)\)", text, re.S | re.M):
+        vals = [x.strip() for x in m.group(3).replace("\n+", " ").split(",")]
+        out[m.group(1)] = (m.group(2), [(float(vals[i].rstrip("p")), float(vals[i + 1]))
+                                        for i in range(0, len(vals), 2)], vals)
+    return out
+
+
+def test_breakpoint_free_clocks_are_the_pulse_waves():
+    """With tstop the clocks are B sources; sampled between their knots they are the PULSE
+    waves of the same timing (every clock, complements included), through the run's end."""
+    buf = {c: (20 + 0.123456789 * k) * 1e-12 for k, c in enumerate(decks.CLOCKS)}
+    tm = decks.clock_timing(1466.0234567e-12, buf, 24.0497123e-12)
+    tstop = 3.2e-9
+    pul = _pulses(decks.clock_sources(tm, 0.7))
+    bs = _bsources("\n".join(decks.clock_sources(tm, 0.7, tstop)))
+    assert sorted(bs) == sorted(pul) == sorted(decks.CLOCKS)
+    t = np.linspace(0, tstop * 1e12 + 1.0, 40001)        # ps
+    for name, (node, knots, raw) in bs.items():
+        assert node == name + "_s"
+        assert all(x.endswith("p") and len(x[:-1].split(".")[1]) == 2 for x in raw[0::2])
+        kt = np.array([k[0] for k in knots])
+        assert np.all(np.diff(kt) > 0) and kt[0] == 0 and kt[-1] > tstop * 1e12
+        assert set(k[1] for k in knots) == {0.0, 0.7}
+        td, tr, tf, pw, per = (float(x) for x in pul[name])
+        want = 0.7 * _pulse_value(t, td, tr, pw, per)
+        got = np.interp(t, kt, [k[1] for k in knots])
+        assert np.max(np.abs(got - want)) < 1e-9, name
+    # a complement rises where its clock falls, to the digit
+    for c in ("ck5", "ck2g5", "ck1g25"):
+        falls = {k[0] for i, k in enumerate(bs[c][1][1:], 1) if k[1] == 0.7 and
+                 i + 1 < len(bs[c][1]) and bs[c][1][i + 1][1] == 0.0}
+        rises_b = {k[0] for i, k in enumerate(bs[c + "b"][1][:-1]) if k[1] == 0.0 and
+                   bs[c + "b"][1][i + 1][1] == 0.7}
+        assert falls & rises_b and (falls - {max(falls)}) <= rises_b
+
+
+def test_breakpoint_free_driver_has_the_pwl_knots():
+    import re
+    syms = pam4_symbols(40)
+    pwl = driver.netlist(syms)
+    bs = _bsources(driver.netlist(syms, no_breaks=True))
+    assert sorted(bs) == ["txn", "txp"] and "PWL" not in driver.netlist(syms, no_breaks=True)
+    for side in ("txp", "txn"):
+        body = pwl[pwl.index("V" + side):]
+        body = body[:body.index(")")]
+        pairs = re.findall(r"(\d+\.\d\d)p (\S+)", body)
+        assert [(float(a), float(b)) for a, b in pairs] == bs[side][1]
+        assert bs[side][0] == side + "_s"
+    assert "Rtxp txp_s txp 50" in driver.netlist(syms, no_breaks=True)
+    with pytest.raises(ValueError):
+        driver.netlist(syms, ac=True, no_breaks=True)
