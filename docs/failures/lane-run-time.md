@@ -18,3 +18,18 @@
   aim of 2 CPU s a bit. What is left is the 283 devices outside the demux (slicers 90,
   threshold DACs 117, clock buffers 56), which cost about as much as the new demux, and the
   boost-code ac run (640 points at 8 codes on the sparse solver, about a minute).
+- Later (the step, not the devices): with that demux the whole run at tt (17 ns) took
+  22,895 time points at 3.35 Newton iterations each; the device evaluation was 80 % of
+  its CPU, the LU factor 10 %, the rest solve, truncation and the operating point (about
+  830 iterations of gmin stepping a run; the boost-code ac run is 8 such operating points,
+  79 of its 100 CPU s, and 640 points at each code). The largest step, 1 ps, set the
+  step nearly everywhere: ngspice's truncation test never cut it (nor at 2 ps, nor with
+  trtol 1 in place of 7), as the cells' charges are far below chgtol (1e-14 C); at
+  chgtol 1e-17 it cut the step all the time and rejected a third of the points. The other 6,000 points came from the bench sources'
+  breakpoints: the driver's PWL and the clocks' PULSE put about 8 a unit interval at the
+  corners of their ramps, and after each ngspice lands on it, cuts the step to a tenth
+  and restarts the integration at first order. Fix: in the lane's transients the driver
+  and the clocks are B sources of the same piecewise-linear waves (pwl(TIME, ...), which
+  set no breakpoints) behind the same 50 ohm, and the largest step is 2 ps: 8,509 points,
+  34,702 iterations (0.45 of before), same decisions, eyes within 0.3 mV
+  (docs/sweeps/lane_cpu_settings_tt.txt).
