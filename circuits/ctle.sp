@@ -7,8 +7,9 @@
 * inputs so that the threshold DAC (+-127 mV) reaches it with the slicer's offset on top.
 * Topology: NMOS differential pair N1/N2 (slvt) with split tail sinks Ntp/Ntn (lvt, mirrored from
 * vbn); degeneration resistor Rs between the two sources; on each source a fixed low-frequency
-* shelf branch (Rx in series with Cx to vss) and three binary-weighted capacitors (1, 2, 4 x Cu)
-* to vss through NMOS switches driven by the code bits; resistor loads RL to vdd and a shunt
+* shelf branch (Rx in series with Cx to vss) and three binary-weighted capacitors (1, 2, 4 x Cu,
+* the overlap capacitance of nmos_rvt devices) to vss through NMOS switches driven by the code
+* bits; resistor loads RL to vdd and a shunt
 * resistor Rsh across the outputs. No current flows in Rs, Rx, Rsh or the capacitors at DC.
 * Half circuit: H(s) = gm RL' / (1 + gm Zs), RL' = RL || Rsh/2, Zs = Rs/2 || (Rx + 1/(s Cx))
 * || (Ron + 1/(s Cs)), Cs the switched capacitance and Ron its switches' resistance; DC gain
@@ -37,19 +38,20 @@
 * xlp, xln at the source voltage; switch drains x0p..x2n 0 V (on or off: no DC path but the
 * switches).
 * Figures from the CTLE ac bench (real front end, three slicers and os_short as load), peaking at
-* 5 GHz over 10 MHz, tt / ss / ff: code 0 0.85 / 0.81 / 0.86 dB, code 7 7.56 / 7.54 / 6.63 dB,
-* monotonic at every corner (steps 0.5 to 1.5 dB); DC gain -10.17 / -10.20 / -10.32 dB; the
-* bench prints them with each run.
-* Outer PAM4 level at the slicer inputs (the lane's ac calculation, bench ctle_budget) at the
-* best code: 77 mV ss (code 4), 74 mV tt (code 5), 65 mV ff (code 6); at most 88 mV over the
-* codes within two of the best at any corner, so that level plus 25.5 mV (three sigma of slicer
-* offset) stays 13.9 mV or more inside the DAC's 127 mV (docs/interfaces.md, "CTLE gain against
-* the DAC's reach").
+* 5 GHz over 10 MHz, tt / ss / ff: code 0 0.76 / 0.72 / 0.78 dB, code 7 8.59 / 8.07 / 8.47 dB,
+* monotonic at every corner (steps 0.5 to 1.7 dB); DC gain -10.20 / -10.24 / -10.36 dB; the bench
+* prints them with each run.
+* Outer PAM4 level at the slicer inputs (the lane's ac calculation, bench ctle_budget) at its
+* best code (4 at every corner): 79 mV ss, 75 mV tt, 66 mV ff; at most 90 mV over the codes
+* within two of the best at any corner (ss, code 6), so that level plus 25.5 mV (three sigma of
+* slicer offset) stays 11.4 mV or more inside the DAC's 127 mV (docs/interfaces.md, "CTLE gain
+* against the DAC's reach").
 * Output resistance (RL || Rsh/2 || ro, a side, measured): 229 / 263 / 195 ohm. Output node:
 * 2.2 fF of its own; the bench's load adds about 2.8 fF a side (three slicers about 0.44 fF each
 * with ck low, about 1.0 fF each while clocked at 10 GHz, as the slicer bench reports; os_short
 * off 1.5 fF; wires); the detector's band filters add theirs.
-* Input capacitance a side at 5 GHz (tt, differential drive): 3.3 fF at code 0, 4.3 fF at code 7;
+* Input capacitance a side at 5 GHz (tt, differential drive; measured with the earlier 24 fF
+* scaled boost capacitors, not measured again): 3.3 fF at code 0, 4.3 fF at code 7;
 * the pad's 150 fF dominates the input node.
 * Output common mode: a fixed mirrored current through RL, so it moves with res_scale (+-15 %) as the
 * threshold DAC's outputs do (same law, vbn-mirrored current into resistors from vdd); it leaves the
@@ -89,28 +91,38 @@ Rxp sp xlp {4.3k*res_scale}
 Rxn sn xln {4.3k*res_scale}
 Cxp xlp vss {110f*cap_scale}
 Cxn xln vss {110f*cap_scale}
-* Boost capacitors: Cu = 24 fF a side, binary weighted (24, 48, 96 fF), each to vss through an
-* NMOS switch driven by its code bit. Code 7 adds 168 fF a side (boost zero near 1.7 GHz at tt,
-* switches aside).
-* Switches: 6, 12, 24 slvt fins (the same on-resistance times capacitance for every bit, so the
-* weights stay binary), about 1.1 kohm for the 24 fF bit at ss (6.6 kohm a fin), less at tt
-* and ff: the switch resistance in series with each capacitor caps the boost near 5 GHz, and it
-* is highest at ss where the R C product of the capacitor and Rs is too, so the peaking at 5 GHz
-* holds within about 1 dB over the corners (code 7: 7.5 dB ss, 7.5 tt, 6.6 ff) rather than
-* the 2 dB spread of low-resistance switches, and the codes' steps stay 0.5 to 1.5 dB.
-* Off, a switch's drain junction (about 11 aF a fin) in series leaves under 0.3 fF.
-C0p sp x0p {24f*cap_scale}
-C0n sn x0n {24f*cap_scale}
-C1p sp x1p {48f*cap_scale}
-C1n sn x1n {48f*cap_scale}
-C2p sp x2p {96f*cap_scale}
-C2n sn x2n {96f*cap_scale}
-Ns0p x0p b0 vss vss nmos_slvt l=20n nfin=6
-Ns0n x0n b0 vss vss nmos_slvt l=20n nfin=6
-Ns1p x1p b1 vss vss nmos_slvt l=20n nfin=12
-Ns1n x1n b1 vss vss nmos_slvt l=20n nfin=12
-Ns2p x2p b2 vss vss nmos_slvt l=20n nfin=24
-Ns2n x2n b2 vss vss nmos_slvt l=20n nfin=24
+* Boost capacitors: Cu = 32.4 fF a side at tt, binary weighted (32.4, 64.8, 129.6 fF: 1436, 2872,
+* 5744 fins), each to vss through an NMOS switch driven by its code bit. Code 7 adds 227 fF a side
+* (boost zero near 1.1 GHz at tt, switches aside). Each is the overlap and fringe capacitance of an
+* nmos_rvt (22.56 aF a fin at tt) whose source and drain are tied to the CTLE source node and whose
+* gate is the switch's drain: Vgs = -0.23 V (gate at 0 V, source and drain at 0.23 V), far below
+* threshold, so no channel forms; over Vgs = -0.1 .. -0.35 V the capacitance moves by under 0.1 %
+* and none of it goes to vss (the kit's models at each corner). Why device capacitance: with a
+* scaled capacitor the boost zero 1/(Rs/2 Cs) moved with res_scale x cap_scale (1.32 at ss, 0.72
+* at ff) while the channel stays put, so the model's best code moved from 4 (ss) to 7 (ff, the top
+* code) and the detector's case two codes above the best did not exist at ff. The overlap
+* capacitance follows the kit's oxide and fin, 0.936 / 1.064 of tt at ss / ff, against cap_scale,
+* so Rs x Cs moves by 1.076 / 0.904 and the best codes crowd together. Cu is 1.35 x the earlier
+* 24 fF so that the model's best codes sit in the middle of 2..5 (3 / 3 / 4 at tt / ss / ff, the
+* model bench), leaving the detector's cases at best - 2 and best + 2 inside 0..7 at every corner
+* (the record "detector_cases, attempt 4", docs/attempts/detector_cases/).
+* Switches: 8, 16, 32 slvt fins (scaled with Cu; the same on-resistance times capacitance for every
+* bit, so the weights stay binary), about 0.8 kohm for the 32.4 fF bit at ss (6.6 kohm a fin), less
+* at tt and ff: the switch resistance in series with each capacitor caps the boost near 5 GHz and
+* is highest at ss; the codes' steps stay 0.5 to 1.7 dB.
+* Off, a switch's drain junction (about 11 aF a fin) in series leaves under 0.4 fF.
+NC0p sp x0p sp vss nmos_rvt l=20n nfin=1436
+NC0n sn x0n sn vss nmos_rvt l=20n nfin=1436
+NC1p sp x1p sp vss nmos_rvt l=20n nfin=2872
+NC1n sn x1n sn vss nmos_rvt l=20n nfin=2872
+NC2p sp x2p sp vss nmos_rvt l=20n nfin=5744
+NC2n sn x2n sn vss nmos_rvt l=20n nfin=5744
+Ns0p x0p b0 vss vss nmos_slvt l=20n nfin=8
+Ns0n x0n b0 vss vss nmos_slvt l=20n nfin=8
+Ns1p x1p b1 vss vss nmos_slvt l=20n nfin=16
+Ns1n x1n b1 vss vss nmos_slvt l=20n nfin=16
+Ns2p x2p b2 vss vss nmos_slvt l=20n nfin=32
+Ns2n x2n b2 vss vss nmos_slvt l=20n nfin=32
 * Wire loads
 Cw_outp outp vss {cwire}
 Cw_outn outn vss {cwire}

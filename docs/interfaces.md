@@ -68,8 +68,9 @@ own supply sense source `vs_det`).
 - Supply: 30 uA at tt (two rectifiers and the integrator, 10 uA each from `vbn`; the
   comparator is dynamic), 21 uW, about 0.001 pJ/bit at 20 Gb/s.
 - Load on the CTLE outputs: about 10 kohm a side at 5 GHz (0.4 dB of the CTLE's gain there),
-  50 kohm at DC, 2.1 fF of series capacitance (bench `ctle` at ss: peaking 0.719 / 7.455 dB
-  at codes 0 / 7 with this band filter, 0.718 / 7.454 dB with the RC one of main at 2a8c72a).
+  50 kohm at DC, 2.2 fF of series capacitance (bench `ctle` at ss: peaking 0.721 / 8.077 dB
+  at codes 0 / 7 with this band filter and the CTLE of overlap boost capacitors, 0.728 /
+  8.084 dB with the band filter before it; the record "detector_cases, attempt 4").
 
 Model (figures of the block bench `det_blocks`, printed under these names by
 `python3 -m notar.bench --mode detector`, and read by the C++ model):
@@ -92,36 +93,41 @@ each case's margin and the least of them):
    the pulse and edge shape) times |H_k|^2; for random PAM4 it is the continuous
    2 var UI sinc^2(f UI) sinc^2(f t_edge) |H_k|^2. Each band's mean square is that spectrum
    through the first-order band.
-3. With unit pass gains the ratio R_k = <hp^2> / <lp^2> rises with the code, by 10 to 25 % a
-   code (bands at 4.39 GHz and 0.30 GHz, tt, main's CTLE: R = 1.25 .. 3.65 over codes 0..7).
+3. With unit pass gains the ratio R_k = <hp^2> / <lp^2> rises with the code, by 10 to 30 % a
+   code (bands at 4.39 GHz and 0.30 GHz, tt, the CTLE of overlap boost capacitors: R = 1.25 ..
+   4.36 over codes 0..7).
 4. The balance g_lp^2 <lp^2> = g_hp^2 <hp^2> falls at R = (g_lp / g_hp)^2. Its margin at a
    case is ln(w / R) at best - 2 and ln(R / w) at best + 2 (w = (g_lp / g_hp)^2;
    det_bands.case_margins), printed as a percentage of the ratio.
 5. The corner spread (docs/failures/detector-bands-move-with-rc-spread.md): bands of R x C
    move by 0.76 / 1.38 at ss / ff against a spectrum that stays put; RC bands with one weight
-   left 2.3 % of margin at best (attempts 1 and 2, docs/attempts/detector_cases/). Bands
-   fixed in frequency would hold R at each corner's best code within 2.62 .. 3.25 (ss .. ff),
-   and the kit's device capacitances follow its process corner, not cap_scale: an nmos_rvt's
-   overlap capacitance at Vgs = 0 is 0.936 / 1.064 of tt at ss / ff, an nmos_slvt's gate in
-   inversion 0.817 / 1.258. The band filter takes the high band's series capacitor from the
-   first (so the weight falls as cap_scale rises: g_hp 0.548 / 0.504 / 0.594 at tt / ss / ff)
-   and 25 % of the low band's capacitor from the second (its corner moves by 0.82 / 1.23).
-6. The transistors read every corner with an offset toward "less boost" against the
-   detector's time-domain model (predict_decision): -0.21 / -0.02 / -0.46 mV at the
-   integrator at tt / ss / ff (cause not found; docs/attempts/detector_cases/3.md). The line
-   calculation's balance_code (whole-period mean squares) is therefore about half a code to
-   two codes above where the transistors balance at tt and ff. The weight and the share were
-   chosen on predict_decision plus those offsets: the transistors' balance at codes 5.5 / 4.3
-   / above 7 (best 5 / 4 / 7); the bench prints the line calculation's 6.05 / 4.06 / none.
-   The locked corners pair the slow devices with +15 % passives; a part whose oxide and
-   passive spreads fell the other way round would move the balance the other way, and no
-   row runs such a part.
+   left 2.3 % of margin at best (attempts 1 and 2, docs/attempts/detector_cases/). The kit's
+   device capacitances follow its process corner, not cap_scale: an nmos_rvt's overlap
+   capacitance at Vgs = 0 is 0.936 / 1.064 of tt at ss / ff. The CTLE's boost capacitors are
+   such overlap capacitances (its R C moves by 1.076 / 0.904, not 1.32 / 0.72), so the CTLE
+   output's spectrum at each corner's best code hardly moves: bands fixed in frequency would
+   give R 2.84 / 2.56 / 3.10 at the eyes' optima at tt / ss / ff. The band filter takes the
+   high band's series capacitor (so the weight falls as cap_scale rises: g_hp 0.599 / 0.557 /
+   0.643 at tt / ss / ff, which lifts the balance at ss and lowers it at ff) and the whole low
+   band's capacitor, across lpp / lpn (its corner moves by 0.93 / 1.11), from overlap
+   capacitances with no DC voltage across them.
+6. A MOS capacitor with the common mode across it (to vss) leaks gate current that shifts the
+   band's DC level and reads as an offset toward "less boost" (0.17 to 0.49 mV at the
+   integrator for the capacitors of one trial build; docs/failures/
+   detector-mos-capacitor-gate-current.md). With the present filter the transistors agree
+   with the detector's time-domain model (predict_decision) within -0.11 .. +0.14 mV at the
+   integrator; the earlier filters read -0.2 / 0 / -0.4 mV at tt / ss / ff against it (cause
+   not isolated). The weight 0.600 at tt puts the line calculation's balance_code at
+   3.43 / 3.27 / 4.46 against the model's best codes 3 / 3 / 4, with 21 % or more of ratio
+   margin at every case. The locked corners pair the slow devices with +15 % passives; a part
+   whose oxide and passive spreads fell the other way round would move the balance the other
+   way, and no row runs such a part.
 
 Offset budget. The detector bench's integrator figures at best - 2 / best + 2 (first and
-last decision) are +0.43 / +0.53 and -0.43 / -0.31 mV at tt, +0.31 / +0.32 and -0.29 / -0.27 mV
-at ss, +0.48 / +0.72 mV at ff (best - 2 only), the rectifier differences +0.13 / -0.06 (tt),
-+0.12 / -0.04 (ss), +0.12 mV (ff). So the detector's whole offset, referred to the
-integrator's output at the decision, must stay below about 0.27 mV, or about 0.04 mV at the
+last decision) are +0.74 / +0.87 and -0.62 / -0.49 mV at tt, +0.57 / +0.63 and -0.27 / -0.22 mV
+at ss, +0.59 / +0.80 and -0.68 / -0.44 mV at ff, the rectifier differences +0.20 / -0.09 (tt),
++0.20 / -0.04 (ss), +0.14 / -0.10 mV (ff). So the detector's whole offset, referred to the
+integrator's output at the decision, must stay below about 0.22 mV, or about 0.04 mV at the
 rectifier outputs: the rectifiers' out0 difference plus the integrator's input offset plus
 the comparator's offset divided by the integrator's gain over the window (int_gain_per_s x
 int_tau_s x (1 - exp(-12.7 ns / int_tau_s)), about 4.7 at tt). The nominal circuit is
@@ -133,10 +139,9 @@ mismatch; to hold its sign under mismatch it needs an offset cancel (the logic s
 bands between the two rectifiers and the integrator's inputs on alternate windows, so that the
 offsets cancel in the pair of decisions) or far larger devices. Neither is built.
 
-detector_cases at ff: the model's best code at ff is 7 (eyes 36.65 mV at code 6, 37.07 mV at
-code 7), so best + 2 is no code and the bench judges one case there whatever the detector
-does; the row needs ff's best code at 5 or below, two codes lower, which is the CTLE's boost
-range at ff (docs/attempts/detector_cases/3.md).
+detector_cases: the model's best codes are 3 / 3 / 4 at tt / ss / ff (the CTLE of overlap
+boost capacitors), so both cases lie within 0..7 at every corner (with the scaled boost
+capacitors before it ff's best code was 7 and one case was judged there).
 
 Bench `detector` (`python3 -m notar.bench --mode detector`): the block figures; the best code
 from the model's eyes (notar/model_params.py extraction at the corner with this run's detector
@@ -145,8 +150,8 @@ lane's ac design calculation in its place while designing, best_code_source = 1)
 det_rst high to 1.5 ns (T_RST in notar/detector.py) and det_ck rising one PRBS7 period
 (12.7 ns) later and 0.8 ns before that. sign_errors counts the cases where a decision differs
 from "more boost below the best, less above". A case whose transient aborts at the 2 ps
-largest step runs again at 1 ps (case_<lo|hi>_max_step_ps). CPU: 641 s at tt, about 690 s at
-ss (its hi case at 1 ps), 409 s at ff (one case).
+largest step runs again at 1 ps (case_<lo|hi>_max_step_ps). CPU: 533 s at tt, 538 s at ss,
+534 s at ff (two cases each, 2 ps steps).
 
 ## CTLE gain against the DAC's reach
 The threshold training (as the specification describes it) steps the upper and lower slicers' DAC
@@ -163,41 +168,40 @@ How the figures are made: bench `ctle_budget` (`notar/ctle_budget.py`, `make ctl
 netlist, as the lane bench does), forms each code's pulse response sampled at that code's eye
 centre, sums it over a PRBS7 PAM4 stream (509 symbols) and takes the median of the
 samples of each outer level. The best code is the lane's (the highest calculated eye at its own
-centre). The table is from runs of tree e14e146 (the CTLE of commit e93c3a2, its outputs loaded
-by the detector's band filter), signoff sim, one corner at a time, cwire 0.15 fF, 509 symbols,
-2026-12-19; CPU 90 s (tt), 76 s (ss), 88 s (ff).
+centre). The table is from runs of the tree that brought the CTLE of overlap boost capacitors
+and its band filter (the record "detector_cases, attempt 4", runs ctle_budget_f_<corner>),
+signoff sim, one corner at a time, cwire 0.15 fF, 509 symbols, 2026-12-19; CPU 92 s (tt), 91 s
+(ss), 91 s (ff).
 
 | corner | code | calculated eye (mV) | outer median hi / lo (mV) | farther median + 3 sigma (mV) | reach (mV) | margin (mV) |
 |---|---|---|---|---|---|---|
-| tt | 3 | 23.2 | 63.6 / -63.7 | 89.2 | 127 | 37.8 |
-| tt | 4 | 35.3 | 68.2 / -68.5 | 94.0 | 127 | 33.0 |
-| tt | 5 (best) | 38.8 | 72.9 / -73.3 | 98.8 | 127 | 28.2 |
-| tt | 6 | 34.4 | 77.5 / -77.6 | 103.1 | 127 | 23.9 |
-| tt | 7 | 29.4 | 81.8 / -81.7 | 107.3 | 127 | 19.7 |
-| ss | 2 | 18.7 | 65.5 / -66.1 | 91.6 | 127 | 35.4 |
-| ss | 3 | 32.4 | 70.8 / -71.4 | 96.9 | 127 | 30.1 |
-| ss | 4 (best) | 44.5 | 76.2 / -76.2 | 101.7 | 127 | 25.3 |
-| ss | 5 | 41.8 | 81.3 / -81.1 | 106.8 | 127 | 20.2 |
-| ss | 6 | 36.3 | 86.5 / -85.8 | 112.0 | 127 | 15.0 |
-| ff | 4 | 19.5 | 56.6 / -56.9 | 82.4 | 127 | 44.6 |
-| ff | 5 | 28.0 | 60.0 / -60.1 | 85.6 | 127 | 41.4 |
-| ff | 6 (best) | 31.1 | 63.5 / -63.5 | 89.0 | 127 | 38.0 |
-| ff | 7 | 30.8 | 66.6 / -67.4 | 92.9 | 127 | 34.1 |
+| tt | 2 | 19.8 | 62.3 / -62.5 | 88.0 | 127 | 39.0 |
+| tt | 3 | 35.8 | 68.4 / -68.6 | 94.1 | 127 | 32.9 |
+| tt | 4 (best) | 37.4 | 74.7 / -75.2 | 100.7 | 127 | 26.3 |
+| tt | 5 | 30.7 | 80.8 / -80.5 | 106.3 | 127 | 20.7 |
+| tt | 6 | 24.0 | 86.5 / -85.8 | 112.0 | 127 | 15.0 |
+| ss | 2 | 21.2 | 66.5 / -66.9 | 92.4 | 127 | 34.6 |
+| ss | 3 | 37.2 | 72.7 / -72.8 | 98.3 | 127 | 28.7 |
+| ss | 4 (best) | 43.9 | 78.9 / -78.9 | 104.4 | 127 | 22.6 |
+| ss | 5 | 38.0 | 84.6 / -84.5 | 110.1 | 127 | 16.9 |
+| ss | 6 | 31.6 | 90.1 / -89.8 | 115.6 | 127 | 11.4 |
+| ff | 2 | 15.4 | 55.1 / -55.3 | 80.8 | 127 | 46.2 |
+| ff | 3 | 28.9 | 60.4 / -60.5 | 86.0 | 127 | 41.0 |
+| ff | 4 (best) | 31.8 | 65.8 / -66.2 | 91.7 | 127 | 35.3 |
+| ff | 5 | 25.7 | 71.1 / -71.0 | 96.6 | 127 | 30.4 |
+| ff | 6 | 19.8 | 76.1 / -75.8 | 101.6 | 127 | 25.4 |
 
-The smallest margin is 15.0 mV (ss, code 6, two above the best); at ff the best code is 6, so only
-one code above it exists. The calculated eye at the best code is 44.5 mV at ss, 38.8 mV at tt and
-31.1 mV at ff (peak distortion, the worst case of any pattern; the lane's transistor eyes with
-PRBS7 are larger). The CTLE's DC gain holds within 0.16 dB over the corners (-10.17, -10.20,
--10.32 dB, bench `ctle`); its peaking at 5 GHz holds within 1 dB (code 7: 7.56, 7.54, 6.63 dB), so
-the outer level at the best code moves from 76 mV (ss) to 64 mV (ff). The sampling instant of a
-code is its own calculated eye centre; a clock placed elsewhere in the eye moves the medians by a
-few mV.
+The smallest margin is 11.4 mV (ss, code 6, two above the best). The lane's design calculation
+puts the best code at 4 at every corner (the model's best codes are 3 / 3 / 4). The calculated
+eye at the best code is 43.9 mV at ss, 37.4 mV at tt and 31.8 mV at ff (peak distortion, the
+worst case of any pattern; the lane's transistor eyes with PRBS7 are larger). The CTLE's peaking
+at 5 GHz at code 7 is 8.59 / 8.08 / 8.46 dB at tt / ss / ff (bench `ctle`), so the outer level
+at the best code moves from 79 mV (ss) to 66 mV (ff). The sampling instant of a code is its own
+calculated eye centre; a clock placed elsewhere in the eye moves the medians by a few mV.
 
-The whole transistor lane with this CTLE (notar.lane on the corner's header and netlist from
-signoff sim, run straight after signoff sim's 45-minute wall-clock limit cut it off on a loaded
-machine; 170 symbols, 137 compared): ss boost code 4, thresholds 89 / 64 / 38, 0 symbol errors,
-smallest eye 47.1 mV and 0.745 UI, 0.0614 pJ/bit, 1790 CPU s; ff boost code 6, thresholds 85 / 64 / 42,
-0 symbol errors, smallest eye 38.6 mV and 0.788 UI, 0.0793 pJ/bit, 1847 CPU s. The lane at tt was
-not run with this CTLE. Those runs took their codes from the design calculation of the lane
-bench of that time, on the earlier threshold DAC and demux; the lane with the codes that the
-logic trains, on this tree, is in the README's results (the CI run named there).
+The whole transistor lane with this CTLE (bench lane through signoff sim, one corner a run,
+170 symbols, 137 compared, the codes that the logic trains on the model of the same corner;
+runs lane_f_<corner> of the record "detector_cases, attempt 4"): tt boost code 3, thresholds
+86 / 64 / 41, 0 symbol errors, smallest eye 41.6 mV and 0.754 UI, 0.0602 pJ/bit; ss boost 3,
+thresholds 89 / 64 / 37, 0 errors, 42.6 mV and 0.731 UI, 0.0526 pJ/bit; ff boost 5, thresholds
+86 / 64 / 41, 0 errors, 37.6 mV and 0.759 UI, 0.0715 pJ/bit; lane_cpu_s 1255 / 1252 / 1304.

@@ -15,3 +15,7 @@ coldest (ff, 0 C).
 Fix, in part: the weight and the MOS share of the band filter were chosen on the model plus
 those offsets (build 3b), which gives the cases a few tenths of a mV at every corner; the
 offsets are taken as the transistors gave them, not explained.
+Later: with the band filter of the record "detector_cases, attempt 4" (no MOS capacitor with a
+DC voltage across it, the low band's capacitance across lpp / lpn instead of to vss) the
+transistors agree with the same model within -0.11 .. +0.14 mV at every case; the cause of the
+earlier offset is still not isolated.
