@@ -112,6 +112,9 @@ class RunError(SystemExit):
 
 # ------------------------------------------------------------------ configuration
 
+# --nominal later: the sweep runs no nominal benches; `report --nominal` names the sign-off run.
+LATER = "later"
+
 def read_toml(path):
     try:
         with open(path, "rb") as f:
@@ -284,7 +287,8 @@ def cmd_run(a):
     out = os.path.abspath(a.out)
     benches = [b for b in a.benches.split(",") if b]
     corners = [c for c in a.corners.split(",") if c]
-    nominal = os.path.abspath(a.nominal) if a.nominal else ""
+    later = a.nominal == LATER
+    nominal = os.path.abspath(a.nominal) if a.nominal and not later else ""
     if nominal:
         read_nominal_report(nominal)          # refuse a garbled report before hours of runs
     config = read_toml(os.path.join(ROOT, CONFIG))
@@ -294,12 +298,13 @@ def cmd_run(a):
             else os.remove(os.path.join(out, sub))
     attr_benches = [b for b in a.attribution.split(",") if b and b != "none"]
     attr_corners = [c for c in a.attribution_corners.split(",") if c]
-    jobs, trees = plan_jobs(out, benches, corners, nominal, attr_benches, attr_corners, config)
+    jobs, trees = plan_jobs(out, benches, corners, nominal or later, attr_benches, attr_corners, config)
     order = {"lane": 0, "detector": 1, "slicer": 2, "model": 3}
     jobs.sort(key=lambda j: (order.get(j["bench"], 9), j["id"]))
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "?"
-    plan = {"benches": benches, "corners": corners, "nominal": nominal, "doubled_cwire": DOUBLED,
+    plan = {"benches": benches, "corners": corners, "nominal": nominal, "nominal_later": later,
+            "doubled_cwire": DOUBLED,
             "nominal_cwire": NOMINAL_CWIRE, "attribution": attr_benches,
             "attribution_corners": attr_corners, "jobs": a.jobs,
             "commit": commit, "started": now(), "trees": trees,
@@ -397,8 +402,11 @@ def last_line(path):
     return lines[-1][:160] if lines else ""
 
 
-def load_run(out):
-    """(plan, figures) of a run folder: figures[(variant, bench, corner)] = dict or reason."""
+def load_run(out, nominal=""):
+    """(plan, figures) of a run folder: figures[(variant, bench, corner)] = dict or reason.
+    nominal: the report.json of a whole sign-off run whose figures stand at 0.15 fF, for a run
+    made with --nominal later (its own nominal runs left out); it may not replace the nominal
+    of a run that had one."""
     p = os.path.join(out, "plan.json")
     try:
         with open(p) as f:
@@ -408,6 +416,14 @@ def load_run(out):
     for k in ("benches", "corners", "results", "nominal", "attribution", "attribution_corners"):
         if k not in plan:
             raise RunError("wires_doubled: %s has no %s (a run that did not finish?)" % (p, k))
+    if plan.get("nominal_later"):
+        if not nominal:
+            raise RunError("wires_doubled: %s left its 0.15 fF figures to the report: give it "
+                           "--nominal (a whole sign-off run's report.json)" % p)
+        plan["nominal"] = os.path.abspath(nominal)
+    elif nominal:
+        raise RunError("wires_doubled: %s was not run with --nominal %s; its 0.15 fF figures "
+                       "are its own" % (p, LATER))
     figs = {}
     for r in plan["results"]:
         for k in ("variant", "bench", "corner", "rc", "folder"):
@@ -658,7 +674,7 @@ def replace_section(text, body, path):
 
 def cmd_report(a):
     out = os.path.abspath(a.out)
-    plan, figs = load_run(out)
+    plan, figs = load_run(out, a.nominal)
     rows = limit_rows(read_toml(os.path.join(ROOT, LIMITS)))
     run_name = a.run_name or "make wires-doubled (%s), run folder %s, tree %s, %s to %s" % (
         plan.get("command", "?"), os.path.relpath(out, ROOT), plan.get("commit", "?"),
@@ -684,7 +700,8 @@ def main(argv=None):
     r.add_argument("--benches", default=",".join(BENCHES))
     r.add_argument("--corners", default=",".join(CORNERS))
     r.add_argument("--jobs", type=int, default=1)
-    r.add_argument("--nominal", default="")
+    r.add_argument("--nominal", default="", help="report.json of a whole sign-off run (its figures "
+                   "stand at 0.15 fF), or %s: no nominal runs, the report is given it" % LATER)
     r.add_argument("--attribution", default=",".join(b for b, _ in ATTRIBUTION),
                    help="block benches of the attribution runs, with commas; none: no attribution")
     r.add_argument("--attribution-corners", default="ss")
@@ -693,6 +710,8 @@ def main(argv=None):
     p.add_argument("--table", default=os.path.join(ROOT, "docs", "sweeps", "wires_doubled.txt"))
     p.add_argument("--datasheet", default=os.path.join(ROOT, "docs", "datasheet.md"))
     p.add_argument("--run-name", default="")
+    p.add_argument("--nominal", default="", help="report.json of the whole sign-off run whose "
+                   "figures stand at 0.15 fF, for a run made with --nominal %s" % LATER)
     a = ap.parse_args(argv)
     return cmd_run(a) if a.cmd == "run" else cmd_report(a)
 

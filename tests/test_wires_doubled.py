@@ -153,6 +153,36 @@ def test_nominal_from_a_whole_signoff_run(tmp_path):
     assert "the whole sign-off run of" in text
 
 
+def test_nominal_given_at_report_time(tmp_path):
+    # a run made with --nominal later: its 0.15 fF figures come from the sign-off run that the
+    # report names; without one it fails, and a run with its own nominal refuses another
+    d = signoff_run(tmp_path, json.dumps({"verdict": "OPEN", "checks": {"spec": {"items": []}}, "not_run": []}))
+    write_point(str(d), "ctle", "ss", CTLE_NOM)
+    out = make_run(tmp_path, [("doubled", "ctle", "ss", 0, CTLE_DBL, "run.log")], corners=("ss",))
+    p = os.path.join(out, "plan.json")
+    with open(p) as f:
+        plan = json.load(f)
+    plan["nominal_later"] = True
+    with open(p, "w") as f:
+        json.dump(plan, f)
+    with pytest.raises(wd.RunError):
+        wd.load_run(out)
+    plan, figs = wd.load_run(out, str(d / "report.json"))
+    cells = table_rows(wd.sweep_table(plan, figs, ROWS, "t"))[("ctle_peaking_min_code", "ss")]
+    assert cells[5] == "0.8" and cells[6] == "1.1"
+    own = make_run(tmp_path / "own", [("doubled", "ctle", "ss", 0, CTLE_DBL, "run.log"),
+                                      ("nominal", "ctle", "ss", 0, CTLE_NOM, "run.log")], corners=("ss",)) \
+        if (tmp_path / "own").mkdir() is None else None
+    with pytest.raises(wd.RunError):
+        wd.load_run(own, str(d / "report.json"))
+
+
+def test_nominal_later_plans_no_nominal_runs(tmp_path):
+    config = wd.read_toml(os.path.join(ROOT, "signoff", "notar.toml"))
+    jobs, _ = wd.plan_jobs(str(tmp_path), ["slicer"], ["tt"], True, [], [], config)
+    assert [j["id"] for j in jobs] == ["doubled/slicer_tt"]
+
+
 def test_nominal_corner_missing_from_the_signoff_run(tmp_path):
     d = signoff_run(tmp_path, json.dumps({"verdict": "OPEN", "checks": {"spec": {}}}))
     os.makedirs(d / "spec")
