@@ -29,7 +29,7 @@ import sys
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 MODEL_SRC = ["model/notar_model.cpp", "model/notar_model_dpi.cpp"]
 CXXFLAGS = "-std=c++17 -O2"
-RAIL_LENGTH = 1.6   # case h's channel_length: the model's best boost code there is 7 (tt: eye 33 mV at 7, 28 at 6)
+RAIL_LENGTH = 1.8   # case h's channel_length: the model's best boost code there is 7 (model/params_tt.txt: eye 28.2 mV at 7, 26.1 at 6)
 
 
 def sh(cmd, cwd, log):

@@ -25,7 +25,7 @@
 //      and ends DONE, boost within one code of the best, zero PRBS errors.
 //   g  registers: a restart by CTRL.start ends DONE again; every code and os_en follow OVR_VAL
 //      while OVR_EN is set and return to the trained codes when it is cleared.
-//   h  the best boost at the rail: channel_length +rail_length (1.6), where the model's best code
+//   h  the best boost at the rail: channel_length +rail_length (1.8), where the model's best code
 //      is 7 (+rail_best): DONE with boost 7, the at-limit flag, the 2/3 rule, a clean link check,
 //      zero PRBS errors.
 //   i  detector stuck at 0 (det_stuck = 0): the boost converges at its limit 0; the link does not
@@ -84,7 +84,7 @@ module tb_logic;
     string       params_path, channel_path, trace_path;
     int          best_boost = -1;
     int          rail_best = -1;          // the model's best code on case h's channel
-    real         rail_length = 1.6;       // case h's channel_length
+    real         rail_length = 1.8;       // case h's channel_length
     int          check_symbols = 100000;
     int          max_cycles = 400000;
     int          fd = 0;
@@ -460,7 +460,7 @@ module tb_logic;
         check(last_slverr, "pslverr high on an unmapped address (0x80)");
         close_case();
 
-        // h: the best boost at the rail: a longer channel (channel_length +rail_length, default 1.6)
+        // h: the best boost at the rail: a longer channel (channel_length +rail_length, default 1.8)
         // where the model's best code is 7 and the eye is open there; the detector asks for more
         // boost at every code, so the loop converges at the limit and training ends DONE with boost 7
         open_case("h_boost_at_rail", rail_length, 8);

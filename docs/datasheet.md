@@ -127,14 +127,14 @@ How the codes are found, at each corner (notar/lane.py, notar/model_bench.py):
 | rx_pad | circuits/rx_pad.sp | 150 fF pad capacitance and gate-off NMOS/PMOS clamps to the rails (first cut: no discharge current is claimed) |
 | rx_term | circuits/rx_term.sp | 2 x 50 ohm to the tap vtt, 1 pF on the tap |
 | rx_bias | circuits/rx_bias.sp | 20 uA reference into a 4-fin nmos_lvt diode (vbn); vtt from a 10 k / 18 k divider |
-| ctle | circuits/ctle.sp | source-degenerated slvt pair, split lvt tails, 1.29 kohm degeneration with a fixed low-frequency shelf (4.3 kohm + 110 fF a side), binary switched capacitors (24, 48, 96 fF) behind small switches, 490 ohm loads and 870 ohm across the outputs: DC gain -10.2 dB, code 7 peaking 7.5 dB (ss), outer PAM4 level 65 to 77 mV at the best code, inside the threshold DAC's reach with the slicer's offset (interfaces, "CTLE gain against the DAC's reach") |
+| ctle | circuits/ctle.sp | source-degenerated slvt pair, split lvt tails, 1.29 kohm degeneration with a fixed low-frequency shelf (4.3 kohm + 110 fF a side), binary boost capacitors of nmos_rvt overlap capacitance (32.4, 64.8, 129.6 fF: 1436, 2872, 5744 fins; the device capacitance moves against the passives' spread, so R x C moves by 1.076 / 0.904 at ss / ff and the best codes lie at 3 / 3 / 4) behind slvt switches, 490 ohm loads and 870 ohm across the outputs: DC gain -10.2 dB, code 7 peaking 8.1 to 8.6 dB, outer PAM4 level inside the threshold DAC's reach with the slicer's offset (interfaces, "CTLE gain against the DAC's reach") |
 | os_short | circuits/os_short.sp | transmission gate across the CTLE outputs |
 | thr_dac | circuits/thr_dac.sp | 7-bit threshold DAC: two voltage-mode R-2R ladders (8 kohm) driven by slvt inverters, 1.79 kohm attenuators to a shared node; step 2 mV x vdd / 0.7 V (resistor ratios: the passive spread and the bias do not enter), 29 devices |
 | slicer | circuits/slicer.sp | StrongARM with threshold pair and SR output latch |
 | dlat | circuits/dlat.sp | single-clock (TSPC) latch, six devices, transparent while its clock is low: the demux leaf |
 | demux8 | circuits/demux8.sp | 1:8 tree of 35 dlat (a flop on each clock edge and a retiming latch a stage), 1.25 GHz words |
 | clk_buf | circuits/clk_buf.sp | non-inverting inverter chain, one a bench clock |
-| band_filter | circuits/band_filter.sp | high band (series MOS overlap capacitor into 10 kohm, weight by a capacitive divider) and low band (40 kohm into a capacitor of which a quarter is an slvt gate) on the CTLE outputs; the device capacitances follow the kit's corner against cap_scale so that the balance follows the corners (docs/attempts/detector_cases/3.md) |
+| band_filter | circuits/band_filter.sp | high band (series nmos_rvt overlap capacitor into 10 kohm, weight by a capacitive divider) and low band (40 kohm into a differential capacitor of two nmos_rvt overlap capacitors across its outputs, no DC voltage on any MOS capacitor) on the CTLE outputs; the bands' corners hold against the corner spread so that the balance lands at the model's best code at every corner (docs/attempts/detector_cases/4.md) |
 | rectifier | circuits/rectifier.sp | source-follower squarer of one band, 10 uA from vbn: out rises with the band's mean square |
 | integrator | circuits/integrator.sp | leaky differential gm-C integrator of the two rectified bands, 10 uA, cleared by rst |
 | det_cmp | circuits/det_cmp.sp | StrongARM comparator with a NOR latch, clocked by det_ck: det_q = 1 asks for more boost |
@@ -179,8 +179,8 @@ the slicers, DACs and the demux's first latches as load) at the model's best boo
 and + 2, as the specification's rows say; the figures by corner are in the run folders of the
 sign-off run (`build/signoff/notar/spec/detector/CORNER/command.log`) and in the rows above.
 The bands, the weight and the offset budget are in docs/interfaces.md ("Boost detector"); the
-three attempts at the row that counts the cases are in docs/attempts/detector_cases/. At ff the
-model's best code is the top code, 7, so best + 2 is no case and one case is judged there.
+attempts at the row that counts the cases are in docs/attempts/detector_cases/ (the fourth, with
+the CTLE's boost capacitors on device capacitance, meets it at every corner).
 Not run: the detector under mismatch (no row has it). Its offset budget is about 0.3 mV at the
 rectifier outputs, against some 11 mV of sigma that the mismatch law would give its devices:
 holding the sign under mismatch needs an offset cancel that is not built.

@@ -28,9 +28,9 @@ din[23:0] --deser2--> therm[47:0] --therm2gray--> rx_word[31:0] --prbs7_pam4_chk
 ## The boost at its limit, the link check
 
 The CTLE's boost has 8 codes. On a channel where more boost would still help, the best code is
-the top one, 7, and the detector asks for more boost at every code (the model at ff on the
-project's channel; the model at tt on a channel 1.6 times the project's, channel_length 1.6,
-eyes 28 mV at code 6 and 33 mV at code 7). The detector asking past the rail is no failure in
+the top one, 7, and the detector asks for more boost at every code (the model of
+model/params_tt.txt on a channel 1.8 times the project's, channel_length 1.8: eyes 26.1 mV at
+code 6 and 28.2 mV at code 7). The detector asking past the rail is no failure in
 itself: a link that does not work is. So:
 
 - BOOST: `boost_loop` ends the adaptation either at the detector's balance point (`N_REV`
@@ -85,7 +85,7 @@ included; a failed link check ends after its time-out, about 18,600 word clocks 
   ten cases (a nominal channel, b a channel beyond the CTLE's reach: FAILED by the link check,
   c a slicer offset near the DAC's end, d one beyond it, e the detector stuck at 1: DONE at
   boost 7 at the limit, the link works there, f a reset in mid-training, g restart and
-  overrides, h the best boost at the rail: channel_length 1.6, DONE with boost 7 and the limit
+  overrides, h the best boost at the rail: channel_length 1.8, DONE with boost 7 and the limit
   flag, i the detector stuck at 0: boost 0 at the limit, FAILED by the link check, j EYE_MIN
   raised to 64: FAILED in THRESH, eye closed) print PASS/FAIL a check, then `failures` and
   `cases`; the training trace goes to
