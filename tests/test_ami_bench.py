@@ -156,7 +156,7 @@ def test_library_run_on_the_project_channel(library_run):
     assert fig["symbols_compared"] >= 10000
     assert fig["symbols_compared"] == fig["symbols_decided"] - fig["done_ui"]
     assert 100000 - 3 <= fig["symbols_decided"] <= 100000   # the decision instant is 296.9 ps after launch
-    assert fig["best_boost"] == 5
+    assert fig["best_boost"] == 3   # the model's best code for model/params_tt.txt on this channel (notar_model eyes)
     assert fig["thr_hi"] > fig["thr_mid"] > fig["thr_lo"]
     assert fig["checker_symbols"] > 0.9 * fig["symbols_compared"] and fig["checker_errors"] == 0
 

@@ -39,7 +39,7 @@ def test_init_succeeds_sets_its_message_and_returns_the_filtered_impulse():
     r = call("params:(notar_rx (seed 4) (noise 1))")
     assert r["rc"] == 1
     assert r["msg"] and "ok" in r["msg"] and "seed 4" in r["msg"]
-    assert "(best_boost 5)" in r["out"]
+    assert "(best_boost 3)" in r["out"]   # the model's best code for model/params_tt.txt (notar_model eyes)
     # the impulse is returned through the front end and the CTLE (gain about 0.32): smaller
     assert abs(r["impulse0"]) < 0.5 * abs(call("dt:3e-12")["impulse0"])
 
