@@ -59,18 +59,48 @@ def run_deck(env, name, lines):
     return spice.run(write_deck(env, name, lines), env.dir)
 
 
+def front_sources(env, syms, ac=False, no_breaks=False):
+    """The sources in front of the receiver in every bench deck: the driver (behind its 50 ohm
+    and pads, notar/driver.py) into the channel to padp / padn, the supply, and the 20 uA
+    reference current into iref."""
+    return [driver.netlist(syms, "txp", "txn", ac=ac, no_breaks=no_breaks),
+            "Xch txp txn padp padn 0 channel",
+            "Vdd vdd 0 {vdd}",
+            "* reference current: 20 uA pushed into iref, 1 Mohm across the source",
+            "Iref 0 iref 20u",
+            "Riref iref 0 1meg"]
+
+
+def static_sources(vdd, statics):
+    """Static CMOS inputs {net: 0 or 1}, each at 0 or vdd through 1 kohm."""
+    L = []
+    for n, b in statics.items():
+        L.append("V%s %s_s 0 %g" % (n, n, vdd if b else 0.0))
+        L.append("R%s %s_s %s 1k" % (n, n, n))
+    return L
+
+
+def boost_ac_control(vdd, out_pattern, probe, fstep, fmax):
+    """A .control block that runs the ac at each of the 8 boost codes (the static sources
+    vb0..vb2 altered) and writes the real and imaginary part of `probe` to out_pattern % code."""
+    npts = int(round(fmax / fstep))
+    ctrl = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for code in range(8):
+        for j, b in enumerate(code_bits(code, 3)):
+            ctrl.append("alter vb%d dc = %g" % (j, vdd if b else 0.0))
+        ctrl.append("ac lin %d %g %g" % (npts, fstep, fmax))
+        ctrl.append("wrdata %s real(%s) imag(%s)" % (out_pattern % code, probe, probe))
+    ctrl.append(".endc")
+    return ctrl
+
+
 def lane_sources(env, syms, timing, codes, boost, os_en=0, ac=False, det=None, tstop=None):
     """Bench sources around rx_lane: driver, channel, clocks, codes, reference current.
     det: levels of det_ck and det_rst (0 or 1 each), both 0 unless given. With tstop (s),
     for a transient to tstop, the driver and the clocks are B sources of the same
     piecewise-linear waves, which set no breakpoints (driver.pwl_bsource)."""
     vdd = env.vdd
-    L = [driver.netlist(syms, "txp", "txn", ac=ac, no_breaks=tstop is not None),
-         "Xch txp txn padp padn 0 channel",
-         "Vdd vdd 0 {vdd}",
-         "* reference current: 20 uA pushed into iref, 1 Mohm across the source",
-         "Iref 0 iref 20u",
-         "Riref iref 0 1meg"]
+    L = front_sources(env, syms, ac=ac, no_breaks=tstop is not None)
     L += clock_sources(timing, vdd, tstop)
     # static inputs at CMOS levels through 1 kohm
     statics = {}
@@ -83,9 +113,7 @@ def lane_sources(env, syms, timing, codes, boost, os_en=0, ac=False, det=None, t
     det = det or {}
     statics["det_ck"] = det.get("det_ck", 0)
     statics["det_rst"] = det.get("det_rst", 0)
-    for n, b in statics.items():
-        L.append("V%s %s_s 0 %g" % (n, n, vdd if b else 0.0))
-        L.append("R%s %s_s %s 1k" % (n, n, n))
+    L += static_sources(vdd, statics)
     # the logic's inputs load each demux output (1 fF, a register's D pin and its wire)
     for s in SLICERS:
         for j in range(8):

@@ -39,7 +39,8 @@ import resource
 import numpy as np
 
 from . import det_bands, driver, spice
-from .decks import SLICERS, code_bits, dac_code, deck_head, run_deck
+from .decks import (SLICERS, boost_ac_control, code_bits, dac_code, deck_head, front_sources,
+                    run_deck, static_sources)
 from .lanerun import pulse_design
 from .spice import SpiceError
 
@@ -129,12 +130,7 @@ def bench_lines(env, syms, boost, codes, t_sample, ac=False, det_rst_fall=None, 
     """Driver, channel, front end, CTLE with its whole load, and the detector. With ac, the
     driver carries the ac excitation and every clock sits at 0 (slicers in reset)."""
     vdd = env.vdd
-    L = [driver.netlist(syms, "txp", "txn", ac=ac),
-         "Xch txp txn padp padn 0 channel",
-         "Vdd vdd 0 {vdd}",
-         "* reference current: 20 uA pushed into iref, 1 Mohm across the source",
-         "Iref 0 iref 20u",
-         "Riref iref 0 1meg",
+    L = front_sources(env, syms, ac=ac) + [
          "Xpadp padp vdd 0 rx_pad",
          "Xpadn padn vdd 0 rx_pad",
          "Xterm padp padn vtt vdd 0 rx_term",
@@ -174,10 +170,7 @@ def bench_lines(env, syms, boost, codes, t_sample, ac=False, det_rst_fall=None, 
         for j, b in enumerate(code_bits(codes[s], 7)):
             statics["%s_d%d" % (s, j)] = b
     statics["os_en"] = 0
-    for n, b in statics.items():
-        L.append("V%s %s_s 0 %g" % (n, n, vdd if b else 0.0))
-        L.append("R%s %s_s %s 1k" % (n, n, n))
-    return L
+    return L + static_sources(vdd, statics)
 
 
 def head(env, title):
@@ -189,15 +182,7 @@ def head(env, title):
 def ac_codes(env):
     """ac of the bench deck at each code: boost_ac_<code>.txt (f, re, im of the CTLE output
     difference per volt of open-circuit driver difference). Returns (f, H[code])."""
-    out = env.out("boost_ac_%d.txt")
-    npts = int(round(AC_MAX / AC_STEP))
-    ctrl = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for code in range(8):
-        for j, b in enumerate(code_bits(code, 3)):
-            ctrl.append("alter vb%d dc = %g" % (j, env.vdd if b else 0.0))
-        ctrl.append("ac lin %d %g %g" % (npts, AC_STEP, AC_MAX))
-        ctrl.append("wrdata %s real(v(outp)-v(outn)) imag(v(outp)-v(outn))" % (out % code))
-    ctrl.append(".endc")
+    ctrl = boost_ac_control(env.vdd, env.out("boost_ac_%d.txt"), "v(outp)-v(outn)", AC_STEP, AC_MAX)
     lines = head(env, "detector bench: ac of driver, channel, CTLE and its load at each code") + \
         bench_lines(env, driver.symbols(4), 0, {s: 64 for s in SLICERS}, 0.0, ac=True) + ctrl
     run_deck(env, "det_ac", lines)

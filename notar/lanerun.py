@@ -15,8 +15,8 @@ import time
 import numpy as np
 
 from . import driver, measure, spice
-from .decks import (BIAS_SOURCE, CLOCKS, F_NYQ, GROUPS, SLICERS, UI, code_bits, deck_head,
-                    lane_probes, lane_sources, run_deck, static_timing)
+from .decks import (BIAS_SOURCE, CLOCKS, F_NYQ, GROUPS, SLICERS, UI, boost_ac_control,
+                    deck_head, lane_probes, lane_sources, run_deck, static_timing)
 from .spice import SpiceError
 
 # ------------------------------------------------------------------ run plan
@@ -136,16 +136,7 @@ def boost_design(env, syms):
     and where the eye opens t_cursor (its centre in time: symbol 0's, channel included),
     cursor, eye_at_centre, open_ps."""
     out = env.out("boost_ac_%d.txt")
-    fstep, fmax = 50e6, 32e9
-    npts = int(round(fmax / fstep))
-    ctrl = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for code in range(8):
-        for j, b in enumerate(code_bits(code, 3)):
-            ctrl.append("alter vb%d dc = %g" % (j, env.vdd if b else 0.0))
-        ctrl.append("ac lin %d %g %g" % (npts, fstep, fmax))
-        ctrl.append("wrdata %s real(v(xlane.outp)-v(xlane.outn)) imag(v(xlane.outp)-v(xlane.outn))"
-                    % (out % code))
-    ctrl.append(".endc")
+    ctrl = boost_ac_control(env.vdd, out, "v(xlane.outp)-v(xlane.outn)", 50e6, 32e9)
     statics = lane_sources(env, syms[:4], static_timing(), {s: 64 for s in SLICERS}, 0, ac=True)
     # rshunt 1 Gohm from every node (under 1 nA at vdd): with every clock held low the demux's
     # dynamic latches and the detector's comparator leave nodes that only leakage sets, and at

@@ -390,3 +390,28 @@ def test_breakpoint_free_driver_has_the_pwl_knots():
     assert "Rtxp txp_s txp 50" in driver.netlist(syms, no_breaks=True)
     with pytest.raises(ValueError):
         driver.netlist(syms, ac=True, no_breaks=True)
+
+
+def test_boost_ac_control_sets_each_code_and_writes_its_own_file():
+    # codes 0..7 in order, each bit of the code on vb0..vb2 (b0 the least), one file a code
+    ctrl = decks.boost_ac_control(0.7, "/x/ac_%d.txt", "v(a)-v(b)", 50e6, 32e9)
+    assert ctrl[0] == ".control" and ctrl[-1] == ".endc"
+    alters = [l for l in ctrl if l.startswith("alter")]
+    assert len(alters) == 24
+    for code in range(8):
+        got = [float(alters[3 * code + j].split("=")[1]) for j in range(3)]
+        assert got == [0.7 if (code >> j) & 1 else 0.0 for j in range(3)]
+    writes = [l for l in ctrl if l.startswith("wrdata")]
+    assert writes[6] == "wrdata /x/ac_6.txt real(v(a)-v(b)) imag(v(a)-v(b))"
+    assert all("ac lin 640 5e+07 3.2e+10" == l for l in ctrl if l.startswith("ac "))
+
+
+def test_static_sources_and_front_sources():
+    L = decks.static_sources(0.7, {"b0": 1, "b1": 0})
+    assert L == ["Vb0 b0_s 0 0.7", "Rb0 b0_s b0 1k", "Vb1 b1_s 0 0", "Rb1 b1_s b1 1k"]
+    env = type("E", (), {"vdd": 0.7})()
+    F = decks.front_sources(env, [0, 3, 1, 2])
+    assert F[0] == driver.netlist([0, 3, 1, 2], "txp", "txn")
+    assert F[1] == "Xch txp txn padp padn 0 channel" and "Iref 0 iref 20u" in F
+    # the transient's driver without breakpoints differs from the plain one
+    assert decks.front_sources(env, [0, 3, 1, 2], no_breaks=True)[0] != F[0]
