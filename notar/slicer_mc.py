@@ -68,6 +68,7 @@ import time
 import numpy as np
 
 from . import spice
+from .env import Env
 from .spice import SpiceError
 
 T_CK = 100e-12          # 10 GHz decisions
@@ -290,24 +291,6 @@ def summary(samples):
 
 # ------------------------------------------------------------------ decks
 
-class Env:
-    """What the sign-off command gives a command bench."""
-
-    def __init__(self):
-        need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-        missing = [k for k in need if not os.environ.get(k)]
-        if missing:
-            raise SystemExit("slicer: %s not set (run it through signoff)" % ", ".join(missing))
-        self.header = os.environ["SIGNOFF_HEADER"]
-        self.netlist = os.environ["SIGNOFF_NETLIST"]
-        self.dir = os.environ["SIGNOFF_DIR"]
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.corner = os.environ["SIGNOFF_CORNER"]
-        for f in (self.header, self.netlist):
-            if not os.path.exists(f):
-                raise SystemExit("slicer: %s is missing" % f)
-
-
 def front_end(vdd, names, codes, os_en, pad_pwl):
     """Bench sources, front end and three slicers; names: the samples at the positions."""
     L = ["Vdd vdd 0 {vdd}",
@@ -508,7 +491,7 @@ def run_group(env, netlist_text, samples, tag, log):
 
 
 def main(argv=None):
-    env = Env()
+    env = Env("slicer")
     with open(env.netlist) as f:
         netlist_text = f.read()
     t0 = time.time()
