@@ -5,7 +5,7 @@ board traces or twinax: from a differential pad to the decisions of three full-r
 StrongARM slicers, demultiplexed to 1.25 GHz words and decoded by its SystemVerilog logic
 into a 32-bit word at 625 MHz, on ASAP7 predictive FinFET models at 0.7 V +-5 %, 0 to 100 C
 and three corners, pre-layout. One source-degenerated CTLE stage with a 3-bit switched
-degeneration capacitor equalises the project's own 7 dB (at 5 GHz) RLGC channel; each slicer
+degeneration capacitor (kit device capacitance) equalises the project's own 7 dB (at 5 GHz) RLGC channel; each slicer
 has a 7-bit threshold DAC (two R-2R ladders, 2 mV steps x vdd / 0.7 V, +-127 mV at 0.7 V),
 and a transmission gate across the CTLE outputs serves offset cancel.
 
@@ -36,8 +36,9 @@ stands in `signoff/pending`.
 ## Results
 
 Every row of the specification, as the last whole sign-off run printed it. Figures come from
-ngspice on the pre-layout transistor netlists (schematic) unless the source says otherwise;
-no layout exists. A lane figure is from a short run: it gives the count of symbols simulated
+ngspice on the pre-layout transistor netlists (schematic) unless the source says otherwise
+(the model; the logic's routed layout from the OpenROAD flow): on ASAP7 nothing analog is drawn,
+and its layout step is the wire load of every local net, doubled in a sweep. A lane figure is from a short run: it gives the count of symbols simulated
 and compared, and proves no low error rate (ngspice's devices are noiseless in transient).
 
 <!-- results:begin -->
