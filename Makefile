@@ -64,7 +64,8 @@ sweep: $(VENV_DONE) ## longer than CI: the block benches at every corner (corner
 	$(MAKE) --no-print-directory sweep-report
 
 sweep-report: ## write docs/sweeps/blocks.txt from the last make sweep's run folders
-	{ echo "# make sweep: $$(date -u '+%F %H:%M UTC') on tree $$(git describe --always --dirty); figures from signoff sim"; \
+	rev=$$(git describe --always --dirty); \
+	{ echo "# make sweep: $$(date -u '+%F %H:%M UTC') on tree $$rev; figures from signoff sim"; \
 	  for b in ctle slicer_dc demux8 channel_ac; do for c in tt ss ff; do \
 	    echo "## $$b $$c (signoff sim $(CONFIG) $$b --corner $$c)"; \
 	    [ "$$(cat build/signoff/sweep_$${b}_$$c.rc)" = 0 ] || echo "FAILED: signoff sim exited $$(cat build/signoff/sweep_$${b}_$$c.rc)"; \
