@@ -64,8 +64,11 @@ def bench_symbols(run, bench):
         if os.path.exists(p):
             with open(p) as f:
                 fig = json.load(f)
-            if "symbols_simulated" in fig or "symbols_compared" in fig:
-                out[point] = (int(fig.get("symbols_simulated", 0)), int(fig.get("symbols_compared", 0)))
+            # simulated: the transistor lane's symbols_simulated, the IBIS-AMI run's symbols_sent
+            sim = fig.get("symbols_simulated", fig.get("symbols_sent"))
+            if sim is not None or "symbols_compared" in fig:
+                out[point] = (None if sim is None else int(sim),
+                              None if "symbols_compared" not in fig else int(fig["symbols_compared"]))
     return out
 
 
@@ -136,7 +139,7 @@ def build(run, run_name):
         # or the driver) simulates no symbols; the others carry the bench's counts
         own_run = re.match(r"(ac|transient) of", source_of(about, []))
         if bench and key in syms[bench] and not own_run:
-            sym = "%d / %d" % syms[bench][key]
+            sym = " / ".join("-" if n is None else "%d" % n for n in syms[bench][key])
         status = r.get("Status", "")
         if name in pending:
             status += "; on signoff/pending"

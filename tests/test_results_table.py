@@ -124,3 +124,16 @@ def test_garbled_figures_file_fails(tmp_path):
     (tmp_path / "notar" / "spec" / "lane" / "tt" / "lane_figures.json").write_text("{symbols: 186")
     with pytest.raises(ValueError):
         rt.build(run, "x")
+
+
+def test_symbol_counts_of_the_lane_and_of_the_ami_run(tmp_path):
+    # the lane names symbols_simulated, the IBIS-AMI bench symbols_sent; a count not printed is None
+    for bench, point, fig in (("lane", "tt", {"symbols_simulated": 186, "symbols_compared": 137}),
+                              ("ami", "tt", {"symbols_sent": 120000, "symbols_compared": 54885}),
+                              ("model", "tt", {"symbols_compared": 1000})):
+        d = tmp_path / "spec" / bench / point
+        d.mkdir(parents=True)
+        (d / ("%s_figures.json" % bench)).write_text(json.dumps(fig))
+    assert rt.bench_symbols(str(tmp_path), "lane") == {"tt": (186, 137)}
+    assert rt.bench_symbols(str(tmp_path), "ami") == {"tt": (120000, 54885)}
+    assert rt.bench_symbols(str(tmp_path), "model") == {"tt": (None, 1000)}
