@@ -128,7 +128,11 @@ within its 120 minutes on a 2-core machine), the benches' own printed CPU 2.65 C
 detector runs in the --release run beside it took 451 to 558 CPU s a corner against CI's 854 to
 884, and the lane's transient at tt 2.15 CPU s a bit against 1.21 in a run side by side with the
 old settings on a lighter load (docs/sweeps/lane_cpu_settings_tt.txt). So whether CI keeps its
-budget on an idle 2-core machine is not shown by this run.
+budget on an idle 2-core machine is not shown by this run. A second .ci/run, on a clean clone
+of 6060f66 (the commit with these tables; every figure of the report the same to the last
+digit), printed SIGNOFF PASS in 3088 s beside the --release run at -j 2 only: whole sign-off
+run 3.21 CPU hours (107 % of the budget), the benches' printed CPU 2.32 CPU hours, the lane's
+transient at tt 1.66 CPU s a bit.
 `make sweep` runs the block benches that no row names at every corner and records them in
 `docs/sweeps/blocks.txt`, failures too.
 The layout step (on ASAP7 nothing analog is drawn): `make test` checks that every local net of
