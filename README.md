@@ -132,7 +132,9 @@ budget on an idle 2-core machine is not shown by this run. A second .ci/run, on 
 of 6060f66 (the commit with these tables; every figure of the report the same to the last
 digit), printed SIGNOFF PASS in 3088 s beside the --release run at -j 2 only: whole sign-off
 run 3.21 CPU hours (107 % of the budget), the benches' printed CPU 2.32 CPU hours, the lane's
-transient at tt 1.66 CPU s a bit.
+transient at tt 1.66 CPU s a bit. `signoff run signoff/notar.toml --release` (-j 2, on a clean
+clone of 50ff181, the circuits, logic and bench code of the second CI run) printed SIGNOFF PASS as well (docs/datasheet.md,
+"Release bars").
 `make sweep` runs the block benches that no row names at every corner and records them in
 `docs/sweeps/blocks.txt`, failures too.
 The layout step (on ASAP7 nothing analog is drawn): `make test` checks that every local net of

@@ -435,7 +435,18 @@ every corner, and the attribution runs, in docs/sweeps/wires_doubled.txt.
 - `docs/plots/slicer_q_while_keeper_holds_vs_time_tt.png`: a slicer's q while its keeper holds
   it, old and new demux (transistors, lane at tt; docs/failures/slicer-output-kick-from-demux.md).
 
+## Release bars
+
+`signoff run -j 2 signoff/notar.toml --release` (the release bars; nothing may be open) on a
+clean clone of commit 50ff181 (the circuits, logic and bench code of the second CI run's tree), with
+an empty HOME, 2026-12-19 13:34 to 15:16 UTC, printed as its last line:
+
+    SIGNOFF PASS notar: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+(spec 32 of 32 items, faults 4 of 4; its report says release true.)
+
 ## Not met
 
-Every part of the specification is built. `signoff/pending` lists the rows not met, each with
-its best figure and the attempts made at it (docs/attempts/).
+Every part of the specification is built and every row is met in the runs named above;
+`signoff/pending` holds nothing. The attempts made at rows that were once unmet are in
+docs/attempts/.
