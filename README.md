@@ -132,7 +132,11 @@ budget on an idle 2-core machine is not shown by this run. A second .ci/run, on 
 of 6060f66 (the commit with these tables; every figure of the report the same to the last
 digit), printed SIGNOFF PASS in 3088 s beside the --release run at -j 2 only: whole sign-off
 run 3.21 CPU hours (107 % of the budget), the benches' printed CPU 2.32 CPU hours, the lane's
-transient at tt 1.66 CPU s a bit. `signoff run signoff/notar.toml --release` (-j 2, on a clean
+transient at tt 1.66 CPU s a bit. A third .ci/run, on a clean clone of aa4881d with nothing
+else running on the machine (HOME empty, CI=true), printed SIGNOFF PASS with the same figures in
+2301 s: whole sign-off run 2.81 CPU hours (94 % of the budget), the benches' printed CPU 2.01
+CPU hours (lane 3011 s over four runs, flow 1935 s, detector 1631 s, model 665 s), the lane's
+transient at tt 1.47 CPU s a bit. `signoff run signoff/notar.toml --release` (-j 2, on a clean
 clone of 50ff181, the circuits, logic and bench code of the second CI run) printed SIGNOFF PASS as well (docs/datasheet.md,
 "Release bars").
 `make sweep` runs the block benches that no row names at every corner and records them in
