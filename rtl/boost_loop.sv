@@ -2,9 +2,18 @@
 //
 // One vote: det_rst = 1 for rst_cyc word clocks (clears the integrator), det_rst = 0 for int_cyc
 // word clocks (the detector integrates the two bands' energies), then det_ck rises and stays high
-// for 3 word clocks while det_q crosses a two-flop synchroniser, and det_q is read; det_ck falls and
-// the next vote starts with det_rst = 1. det_q = 1 asks for more boost (the low band's weighted
-// energy exceeds the high band's: under-equalised), det_q = 0 for less.
+// for 3 word clocks; det_ck falls and the next vote starts with det_rst = 1. det_q = 1 asks for
+// more boost (the low band's weighted energy exceeds the high band's: under-equalised), det_q = 0
+// for less.
+// Timing of the read (edges of clk; k = the edge at which this module's det_ck flop rises):
+//   k+1  notar_core's output flop: the det_ck pin rises, det_cmp decides within that clock
+//   k+2  q_m takes det_q: the first sample after the pin's rise
+//   k+3  det_q_s takes q_m; this module's det_ck falls (the pin at k+4)
+//   k+4  the vote is read from det_q_s: this window's decision (the read pending flag rd)
+// So the read lands at the first edge of the next vote's reset, one clock after det_ck's fall;
+// a step of the boost taken there reaches the pin at k+5, before the next window integrates
+// (rst_cyc >= 1 clocks of reset at the pin from k+4). Reading at k+3 (as before this repair)
+// took q_m's sample of edge k+1, before the pin had risen: the previous window's decision.
 // Dead band: a signed vote counter acc moves +1 (det_q = 1) or -1 (det_q = 0); when it reaches
 // +db the boost steps up, at -db down, and acc returns to 0, so |acc| < db moves nothing.
 // A step that would leave 0..7 is not taken and sets pushed (the CTLE's reach is exhausted).
@@ -49,6 +58,7 @@ module boost_loop (
     logic              stepped;      // a step has been taken since en rose
     logic              en_q;         // en, one cycle late (edge detect)
     logic [3:0]        npush;        // steps in a row asked beyond the rail
+    logic              rd;           // a vote's decision is read at this edge (see the header)
 
     logic signed [4:0] acc_n;        // acc after this vote
     logic signed [4:0] db_s;
@@ -88,8 +98,10 @@ module boost_loop (
             stepped   <= 1'b0;
             en_q      <= 1'b0;
             npush     <= 4'd0;
+            rd        <= 1'b0;
         end else begin
             en_q <= en;
+            rd   <= 1'b0;
             if (!en) begin
                 state   <= B_IDLE;
                 det_rst <= 1'b1;
@@ -133,44 +145,52 @@ module boost_loop (
                     end
                     B_CK: begin
                         if (cnt >= 16'd2) begin
-                            // det_q_s now holds the decision of det_ck's rise
+                            // det_ck falls; the next vote's reset starts; the decision is read
+                            // at the next edge (rd), when det_q_s holds det_q sampled after the
+                            // pin's rise
                             cnt     <= 16'd0;
                             det_ck  <= 1'b0;
                             det_rst <= 1'b1;
                             state   <= B_RST;
-                            if (votes != 8'd255) votes <= votes + 8'd1;
-                            if (acc_n >= db_s || acc_n <= -db_s) begin
-                                acc     <= 5'sd0;
-                                last_up <= up_req;
-                                stepped <= 1'b1;
-                                if (rail) begin
-                                    pushed <= 1'b1;
-                                    if (npush != 4'd15) npush <= npush + 4'd1;
-                                    if (npush + 4'd1 >= n_rev) begin
-                                        // held at the rail, the detector still asking past it
-                                        converged <= 1'b1;
-                                        at_limit  <= 1'b1;
-                                        state     <= B_IDLE;
-                                    end
-                                end else begin
-                                    npush <= 4'd0;
-                                    if (up_req) boost <= boost + 3'd1;
-                                    else        boost <= boost - 3'd1;
-                                end
-                                if (stepped && (last_up != up_req)) begin
-                                    if (revs != 4'd15) revs <= revs + 4'd1;
-                                    if (revs + 4'd1 >= n_rev) begin
-                                        converged <= 1'b1;
-                                        state     <= B_IDLE;
-                                    end
-                                end
-                            end else begin
-                                acc <= acc_n;
-                            end
+                            rd      <= 1'b1;
                         end else cnt <= cnt + 16'd1;
                     end
                     default: state <= B_IDLE;
                 endcase
+                if (rd) begin
+                    // the vote: det_q_s is this window's decision (header: timing of the read)
+                    if (votes != 8'd255) votes <= votes + 8'd1;
+                    if (acc_n >= db_s || acc_n <= -db_s) begin
+                        acc     <= 5'sd0;
+                        last_up <= up_req;
+                        stepped <= 1'b1;
+                        if (rail) begin
+                            pushed <= 1'b1;
+                            if (npush != 4'd15) npush <= npush + 4'd1;
+                            if (npush + 4'd1 >= n_rev) begin
+                                // held at the rail, the detector still asking past it
+                                converged <= 1'b1;
+                                at_limit  <= 1'b1;
+                                state     <= B_IDLE;
+                                det_rst   <= 1'b1;
+                            end
+                        end else begin
+                            npush <= 4'd0;
+                            if (up_req) boost <= boost + 3'd1;
+                            else        boost <= boost - 3'd1;
+                        end
+                        if (stepped && (last_up != up_req)) begin
+                            if (revs != 4'd15) revs <= revs + 4'd1;
+                            if (revs + 4'd1 >= n_rev) begin
+                                converged <= 1'b1;
+                                state     <= B_IDLE;
+                                det_rst   <= 1'b1;
+                            end
+                        end
+                    end else begin
+                        acc <= acc_n;
+                    end
+                end
             end
         end
     end

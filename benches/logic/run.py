@@ -105,7 +105,7 @@ def main():
     # 2. verilate and run
     obj = os.path.join(out, "obj")
     cmd = ["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "--top-module", "tb_logic",
-           "-Mdir", obj, "-o", "tb_logic", "-j", "2",
+           "-Mdir", obj, "-o", "tb_logic", "-j", os.environ.get("NOTAR_BUILD_JOBS", "2"),
            "-CFLAGS", CXXFLAGS + " -I" + os.path.join(ROOT, "model"),
            os.path.join(ROOT, "benches", "logic", "tb_logic.sv")] + rtl + src
     p = sh(cmd, out, os.path.join(out, "verilator.log"))

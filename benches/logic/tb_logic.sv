@@ -53,7 +53,7 @@ module tb_logic;
     localparam logic [7:0] A_CTRL = 8'h00, A_OVR_EN = 8'h04, A_OVR_VAL = 8'h08, A_STATUS = 8'h0C,
                            A_CODES = 8'h10, A_OFFSETS = 8'h14, A_MEDIANS = 8'h18,
                            A_PRBS_SYM = 8'h30, A_PRBS_ERR = 8'h34, A_BUBBLES = 8'h38, A_ID = 8'h3C,
-                           A_LINK = 8'h40, A_LINK_SYM = 8'h44;
+                           A_LINK = 8'h40, A_LINK_SYM = 8'h44, A_BOOST = 8'h24;
     localparam int P_OFFSET = 2, P_BOOST = 3, P_THRESH = 4, P_DONE = 5, P_FAILED = 6, P_LINK = 7;
     // fail_cause bits (rtl/train_seq.sv), as {STATUS[29:27], STATUS[9:8]}
     localparam int C_TIMEOUT = 1, C_REACH = 2, C_CLOSED = 4, C_NOLOCK = 8, C_ERRORS = 16;
@@ -120,6 +120,28 @@ module tb_logic;
         end
     end
 
+    // ---- the boost codes at the pins during BOOST, in order (cleared by open_case)
+    int          bseq[$];
+    always @(posedge clk) begin
+        if (running && dut.phase == P_BOOST && (bseq.size() == 0 || bseq[bseq.size() - 1] != int'(boost)))
+            bseq.push_back(int'(boost));
+    end
+
+    // the codes of bseq as text; settled: after the first code within one of best, none outside
+    function automatic string bseq_text();
+        string t = "";
+        foreach (bseq[i]) t = {t, (i == 0) ? "" : " ", $sformatf("%0d", bseq[i])};
+        return t;
+    endfunction
+    function automatic bit bseq_settled(input int best);
+        bit inside_seen = 1'b0;
+        foreach (bseq[i]) begin
+            if (bseq[i] >= best - 1 && bseq[i] <= best + 1) inside_seen = 1'b1;
+            else if (inside_seen) return 1'b0;
+        end
+        return inside_seen;
+    endfunction
+
     // ---- training trace: a line at every change of phase or code
     logic [3:0]  tr_phase = 4'hF;         // none yet
     logic [23:0] tr_codes = 24'hFFFFFF;
@@ -167,6 +189,7 @@ module tb_logic;
     task automatic open_case(input string name, input real len, input int seed);
         case_name = name;
         cases++;
+        bseq.delete();
         $display("---- case %s (channel_length %0.1f, seed %0d)", name, len, seed);
         h = notar_model_open(params_path, channel_path, len, seed);
         if (h == null) begin
@@ -342,6 +365,7 @@ module tb_logic;
         check(ended, "training ended within the guard");
         check(st[3] && !st[4] && st[2:0] == 3'(P_DONE), "training DONE, no failure flag");
         read_codes(ca);
+        $display("info  %s: boost codes during BOOST: %s", case_name, bseq_text());
         check_trained(ca);
         check_link(st, ca);
         check_prbs(check_symbols);
@@ -494,6 +518,25 @@ module tb_logic;
         read_codes(c);
         check(c.med_hi - c.off_hi < 64 || c.off_lo - c.med_lo < 64, "an outer median within 63 codes of its offset");
         check_safe_held();
+        close_case();
+
+        // k: dead band 1 (legal, DB = 1 through BOOST): every vote steps the boost, so a vote read
+        // for the wrong window shows at once; the boost must settle within one code of the model's best
+        open_case("k_dead_band_1", 1.0, 11);
+        reset_core();
+        apb_write(A_CTRL, 32'h0);                                   // auto_start off, no start yet
+        apb_write(A_BOOST, {4'd2, 1'b0, 3'd3, 4'd4, 4'd1, 16'd32}); // RST_CYC 2, BOOST_INIT 3, N_REV 4, DB 1, INT_CYC 32
+        apb_read(A_BOOST, v);
+        check(v == {4'd2, 1'b0, 3'd3, 4'd4, 4'd1, 16'd32}, $sformatf("BOOST reads back 0x%08h (DB 1)", v));
+        apb_write(A_CTRL, 32'h1);                                   // start
+        wait_training(ended, st, cyc);
+        check(ended && st[3] && !st[4], "training DONE with dead band 1");
+        read_codes(c);
+        $display("info  %s: boost codes during BOOST: %s", case_name, bseq_text());
+        check(best_boost >= 0 && c.boost >= best_boost - 1 && c.boost <= best_boost + 1,
+              $sformatf("dead band 1: boost %0d ended within one code of the model's best %0d", c.boost, best_boost));
+        check(bseq_settled(best_boost),
+              $sformatf("dead band 1: once within one code of the best %0d the boost stays there (codes %s)", best_boost, bseq_text()));
         close_case();
 
         if (fd != 0) $fclose(fd);

@@ -62,6 +62,26 @@ asks for more boost at every code, the loop converges at the limit 7, the median
 EYE_MIN's few codes do not call the eye closed), and the link check fails: the PRBS7 checker never locks within its time-out (fail_phase 7, fail_cause 9 = no
 lock + time-out). Training ends FAILED with the safe codes after about 18,600 word clocks.
 
+## The boost vote's read (repair)
+
+The det_ck pin rises one word clock after boost_loop's own det_ck flop (notar_core registers every
+control once more). boost_loop used to read det_q_s two clocks after its own flop rose, which
+was q_m's sample taken at the pin's rise, before det_cmp had decided: every vote acted on the
+previous window's decision (docs/failures/logic-boost-vote-previous-window.md). Now the read
+lands four clocks after boost_loop's flop rises (one clock after its det_ck falls): k+1 the pin
+rises and det_cmp decides within that clock, k+2 q_m samples det_q, k+3 det_q_s, k+4 the read.
+
+Trial (logic bench, `NOTAR_BUILD_JOBS=1 python3 benches/logic/run.py` with the bench's new case
+k: dead band 1 through BOOST = 0x23410020, BOOST_INIT 3, the model's best code 3):
+
+| RTL | boost codes during BOOST | votes | case k |
+|---|---|---|---|
+| before the repair (331e5bd's rtl/ on a copy, /tmp) | 3 4 5 4 3 2 3 4 5 4 3 2, ends at 3 | 12 | FAIL: leaves the band within one code of the best |
+| after the repair | 3 4 3 2 3 4 3, ends at 4 | 7 | PASS |
+
+Case a (default dead band 3) needed 62 votes before and 64 after, ending at 3 both times.
+Every other case passed on both.
+
 ## Failure and reset
 
 On a failure training ends in FAILED and holds the safe codes: boost 0, thr_hi = thr_mid =
