@@ -43,8 +43,8 @@
 // if det_q = 1. det_trim then holds the largest code that decides 0 (the flip lies between it and
 // the next code) and cal_done rises; the boost is held at init. 8 votes.
 // While en = 0 the loop is idle with det_rst = 1, det_ck = 0, det_sw = 0, det_smp = 1; a rise of
-// en, or a change of cal while en = 1, restarts: adaptation loads boost = init, calibration
-// starts its SAR. det_trim keeps its value outside calibration (reset 128, the DAC's middle).
+// en, or a change of cal while en = 1, restarts: both load boost = init, calibration starts its
+// SAR. det_trim keeps its value outside calibration (reset 128, the DAC's middle).
 `default_nettype none
 
 module boost_loop (
@@ -146,7 +146,7 @@ module boost_loop (
                 det_smp <= 1'b1;
             end else if (!en_q || cal != cal_q) begin
                 // en rose or the mode changed: restart
-                if (!cal) boost <= init;
+                boost <= init;
                 if (cal) begin
                     det_trim <= 8'h80;   // from 0, bit 7 set for the first vote
                     sar_bit  <= 8'h80;

@@ -1,4 +1,5 @@
 """notar/model_params.py: reading figures and parameter files, header variants and the fits."""
+import os
 import numpy as np
 import pytest
 
@@ -78,3 +79,14 @@ def test_fit_fe_known_answer():
     assert got["gain"] == pytest.approx(0.95, rel=1e-4)
     assert got["pole1_hz"] == pytest.approx(30e9, rel=1e-2)
     assert got["pole2_hz"] == pytest.approx(80e9, rel=3e-2)
+
+
+def test_cancel_defaults_written_and_in_params_tt():
+    # the detector offset cancel's figures: the note's numbers and nominal mismatch, as the
+    # extraction writes them (no block bench yet); model/params_tt.txt holds the same at 0.7 V
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    P = mp.read_params(os.path.join(root, "model", "params_tt.txt"))
+    for k, v in mp.CANCEL_DEFAULTS.items():
+        assert P[k] == v, k
+    assert abs(P["det_dac_step_v"] - mp.DET_DAC_STEP_V_AT_0V7 * P["corner_vdd_v"] / 0.7) < 1e-12
+    assert mp.CANCEL_DEFAULTS["cds_att"] == 0.9 and mp.DET_DAC_STEP_V_AT_0V7 == 1e-4
