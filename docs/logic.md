@@ -60,7 +60,7 @@ A channel beyond the CTLE's reach (the logic bench's case b, channel_length 3): 
 asks for more boost at every code, the loop converges at the limit 7, the medians lie 14 and
 15 codes from the offsets (medians hi/lo 78/48 at tt: the slicers see the smeared levels, so
 EYE_MIN's few codes do not call the eye closed), and the link check fails: the PRBS7 checker never locks within its time-out (fail_phase 7, fail_cause 9 = no
-lock + time-out). Training ends FAILED with the safe codes after about 18,600 word clocks.
+lock + time-out). Training ends FAILED with the safe codes after about 19,900 word clocks.
 
 ## The detector's offset cancel
 
@@ -142,9 +142,11 @@ thr_lo = 64 (+1 mV), os_en = 0, det_rst = 1, det_ck = 0, det_sw = 0, det_smp = 1
 These are also the reset values.
 Register defaults: N_OS 64, SETTLE 8, LAT 4, N_THR 2048, EYE_MIN 6, N_LINK 16,384, INT_CYC 32,
 DB 3, N_REV 4, BOOST_INIT 3, RST_CYC 2, DET[7:0] 128, time-outs OFFSET 1,024, BOOST 16,384,
-THRESH 16,384, LINK 16,384 word clocks, DCAL 9 votes and 16 word clocks (664 at the defaults). A training at the defaults takes 3,100 to 4,700 word clocks (5 to 7.5 us)
-in the logic bench's cases that succeed, the link check's 1,024 word clocks and settling
-included; a failed link check ends after its time-out, about 18,600 word clocks (30 us).
+THRESH 16,384, LINK 16,384 word clocks, DCAL 9 votes and 16 word clocks (673 at the defaults).
+A training at the defaults takes 3,400 to 5,700 word clocks (5.4 to 9.1 us) in the logic bench's
+cases that succeed (before the offset cancel, with votes of one window: 3,100 to 4,700), DCAL's 8
+votes, the link check's 1,024 word clocks and settling included; a failed link check ends after
+its time-out, about 19,700 word clocks (32 us; 18,600 before).
 
 ## Benches
 
@@ -208,7 +210,8 @@ clock-to-q credit). The delays count from the `clk` port, so the logic's own clo
 (about 190 ps to the registers at slow) comes out of the window. APB inputs 640 ps late, 50 ps
 early; `rst_n` and `det_q` at 0 ps with no hold check (each enters a two-flop synchroniser);
 `rx_word` 400 ps (a quarter of the period) for the receiver's wires and setup, and 20 ps of hold; the analog
-controls (boost, thr_hi/mid/lo, os_en, det_ck, det_rst) half a period; APB outputs 640 ps;
+controls (boost, thr_hi/mid/lo, os_en, det_ck, det_rst, and since the offset cancel det_sw, det_smp,
+det_trim; the flow has not been run again with them) half a period; APB outputs 640 ps;
 BUFx2 drivers and 5 fF loads at the ports.
 
 Figures of the routed layout (OpenRCX parasitics of the layout, the kit's slow and fast
