@@ -67,8 +67,10 @@ ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simul
                         r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
                         r"Message: .*(failed to|cannot open|mismatched)|^Too (few|many) parameters for subcircuit")
 # Lines that say the operating point was hard to find, though ngspice may have found it in the end
-# (gmin or source stepping after a failed direct attempt): counted as notes, not failures.
-HARD_OP_LINE = re.compile(r"gmin stepping failed|source stepping failed|singular matrix|"
+# ("Starting dynamic gmin stepping": the direct Newton attempt failed; "... failed": that rescue
+# failed too, and the next was tried): counted by kind as notes, not failures.
+HARD_OP_LINE = re.compile(r"starting (?:dynamic gmin|true gmin|source) stepping|"
+                          r"gmin stepping failed|source stepping failed|singular matrix|"
                           r"iteration limit reached|no convergence|trouble with|"
                           r"transient op failed|dc solution failed", re.I)
 
@@ -476,8 +478,8 @@ def findings(plan, runs, rows):
                 continue
             for f in r["failures"]:
                 fails.append("%s at %s: %s" % (b, p["name"], f))
-            if r["rc"] is None:
-                continue
+            if r["rc"] is None or not r["figures"]:
+                continue                   # the run's own failure says why nothing was printed
             for row in rows.get(b, []):
                 vals = r["figures"].get(row["figure"])
                 if not vals:
@@ -511,7 +513,7 @@ def bench_table(plan, runs, rows, bench):
         else:
             status.append("rc %d, ok" % r["rc"])
     lines.append("| (run) | " + " | ".join(status) + " |")
-    lines.append("| (hard operating point) | " + " | ".join(
+    lines.append("| (operating point notes) | " + " | ".join(
         notes_cell(runs.get((bench, n))) for n in names) + " |")
     lines.append("| (CPU s) | " + " | ".join(
         ("%.1f" % runs[(bench, n)]["cpu_s"]) if (bench, n) in runs and runs[(bench, n)]["rc"] is not None

@@ -141,6 +141,15 @@ clone of 50ff181, the circuits, logic and bench code of the second CI run) print
 "Release bars").
 `make sweep` runs the block benches that no row names at every corner and records them in
 `docs/sweeps/blocks.txt`, failures too.
+`make pvt` (`JOBS=N`, default 2; `BENCHES=a,b` for a subset) runs every row's bench that a
+transistor corner bears on (lane, detector, detector_mismatch, slicer, ctle, model) at the four
+points of the specification's range that the locked corners leave out: ss at 0 C and ff at
+100 C, each at 0.665 V and 0.735 V, with the process's R and C spread and cwire 0.15 fF
+(`scripts/pvt/pvt.toml`, outside `signoff/` so that CI never runs it; `scripts/pvt.py`). It
+writes every figure per point, the tree, the command, CPU seconds a run and every failure
+(a bench not found, a run that can't start, a garbled or missing figure, a figure beyond a
+locked row's limit, which row and by how much) to `docs/sweeps/pvt.txt`; it gates nothing.
+The cheap block benches at the same points are in `docs/sweeps/pvt_blocks.txt`.
 The layout step (on ASAP7 nothing analog is drawn): `make test` checks that every local net of
 every block in `circuits/` carries a wire load to `{cwire}` (`tests/test_wire_loads.py`,
 `make wire-loads`), and `make wires-doubled` (`JOBS=N`, `NOMINAL=build/signoff/notar/report.json`)
