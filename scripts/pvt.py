@@ -10,7 +10,9 @@ that includes signoff/notar.toml and adds corners only; it lives outside signoff
 `signoff run` of every configuration there never sees it, and no row is judged on it.
 
   run     each bench at each point: `signoff sim -j 1 scripts/pvt/pvt.toml BENCH --corner
-          POINT --out OUT/POINT/BENCH`, --jobs runs at a time (one ngspice thread each,
+          POINT --out OUT/POINT/BENCH` (plus `--at NAME=<the point's value>` for a bench that a
+          row with `at` names, so that the row's other condition, the lane's doubled cwire, is
+          not run as a second whole run), --jobs runs at a time (one ngspice thread each,
           signoff's .spiceinit), CPU seconds of each run from the kernel's account of the
           signoff process and everything it waited for. A bench that the configuration does not
           have (detector_mismatch, until it is built) is not started and is recorded as "bench
@@ -201,17 +203,44 @@ def tree_text(t):
 
 # ------------------------------------------------------------------ the runs
 
-def plan_jobs(out, benches, points, known):
-    """[{id, bench, point, folder, args}] in running order; a bench that is not in `known` gets a
-    job with args None (recorded, not started)."""
+def at_keys(chain):
+    """{bench: sorted names} of the conditions that some row naming the bench sets with `at`.
+    `signoff sim BENCH --corner C` runs every row of the bench at C, a row with at = {cwire =
+    0.3e-15} as a second run at C with that cwire (the lane's eye_height_wires_doubled: a second
+    whole lane); `--at NAME=<the point's value>` folds it into the point's own run."""
+    out = {}
+    for r in chain["spec"]:
+        fig = r.get("figure", "")
+        if "." in fig and r.get("at"):
+            out.setdefault(fig.split(".", 1)[0], set()).update(k.lower() for k in r["at"])
+    return {b: sorted(k) for b, k in out.items()}
+
+
+def run_point(point, keys):
+    """The (--at arguments, run folder name) of a point with these conditions set to its own
+    values, the folder named as signoff names it (spec/BENCH/<corner and conditions>)."""
+    args, words = [], [point["name"]]
+    for k in keys:
+        if k not in point:
+            raise RunError("pvt: a row sets %s with at, which point %s does not define" % (k, point["name"]))
+        v = str(float(point[k]))
+        args += ["--at", "%s=%s" % (k, v)]
+        words.append("%s=%s" % (k, v))
+    return args, re.sub(r"[^\w.+-]", "_", " ".join(words))
+
+
+def plan_jobs(out, benches, points, known, keys=None):
+    """[{id, bench, point, folder, run_point, args}] in running order; a bench that is not in
+    `known` gets a job with args None (recorded, not started). keys: at_keys()."""
     jobs = []
     for b in benches:
         for p in points:
             folder = os.path.join(out, p["name"], b)
+            extra, rp = run_point(p, (keys or {}).get(b, []))
             args = None
             if b in known:
-                args = ["signoff", "sim", "-j", "1", CONFIG, b, "--corner", p["name"], "--out", folder]
-            jobs.append({"id": "%s/%s" % (p["name"], b), "bench": b, "point": p["name"],
+                args = ["signoff", "sim", "-j", "1", CONFIG, b, "--corner", p["name"]] + extra + ["--out", folder]
+            jobs.append({"id": "%s/%s" % (p["name"], b), "bench": b, "point": p["name"], "run_point": rp,
                          "folder": folder, "args": args})
     jobs.sort(key=lambda j: (ORDER.get(j["bench"], 9), benches.index(j["bench"]), j["point"]))
     return jobs
@@ -255,7 +284,7 @@ def cmd_run(a):
     for sub in os.listdir(out):
         q = os.path.join(out, sub)
         shutil.rmtree(q) if os.path.isdir(q) else os.remove(q)
-    jobs = plan_jobs(out, benches, points, known)
+    jobs = plan_jobs(out, benches, points, known, at_keys(chain))
     plan = {"config": CONFIG, "points": points, "benches": benches, "jobs": a.jobs,
             "tree": tree_state(), "started": now(),
             "command": a.command or "python3 scripts/pvt.py " + " ".join(sys.argv[1:] if a.argv is None else a.argv)}
@@ -400,7 +429,7 @@ def load_run(out):
         if r["rc"] is None:
             res["failures"].append(NOT_FOUND + " (no bench %s in %s; not started)" % (r["bench"], plan.get("config", CONFIG)))
         else:
-            pt = read_point(folder, r["bench"], r["point"], mf.get(r["bench"], []))
+            pt = read_point(folder, r["bench"], r.get("run_point", r["point"]), mf.get(r["bench"], []))
             res["figures"], res["variants"], res["notes"] = pt["figures"], pt["variants"], pt["notes"]
             if r["rc"] != 0:
                 said = signoff_said(folder + ".log")
@@ -569,6 +598,8 @@ def report_text(plan, runs, chain):
         "# Each run: signoff sim -j 1 %s BENCH --corner POINT --out <run folder>/POINT/BENCH (%s includes" % (
             plan.get("config", CONFIG), plan.get("config", CONFIG)),
         "# signoff/notar.toml and adds these corners only; signoff writes each header as for a locked corner).",
+        "# A bench that a row with `at` names (the lane: eye_height_wires_doubled, cwire 0.3 fF) also gets",
+        "# --at NAME=<the point's own value>, which folds that row's second run into the point's one run.",
         "# Runs: %d (%d at a time), %s to %s; %d with failures; CPU %s s in all (each run: signoff and" % (
             n_runs, plan.get("jobs", 1), plan.get("started", "?"), plan.get("ended", "?"), n_failed,
             plan.get("cpu_s", "?")),

@@ -294,3 +294,29 @@ def test_operating_point_notes_are_counted_not_failed(tmp_path):
     assert table(text, "ctle")["(operating point notes)"][0] == (
         "singular matrix x2 (first run.log line 1); starting dynamic gmin stepping x1 (first run.log line 2); "
         "gmin stepping failed x1 (first run.log line 3); starting source stepping x1 (first run.log line 4)")
+
+
+def test_a_row_with_at_is_folded_into_the_point_run(tmp_path):
+    chain = pvt.read_chain(pvt.CONFIG)
+    keys = pvt.at_keys(chain)
+    assert keys == {"lane": ["cwire"]}
+    points = pvt.read_points()
+    jobs = pvt.plan_jobs(str(tmp_path), ["lane", "ctle"], points, ["lane", "ctle"], keys)
+    for j in jobs:
+        if j["bench"] == "lane":
+            assert j["args"][8:10] == ["--at", "cwire=1.5e-16"]
+            assert j["run_point"] == j["point"] + "_cwire_1.5e-16"
+        else:
+            assert "--at" not in j["args"] and j["run_point"] == j["point"]
+    # the report reads the run folder under the name signoff gives it
+    out = make_run(tmp_path, [("lane", POINTS[0], 0, None)], ["lane"])
+    plan = json.load(open(os.path.join(out, "plan.json")))
+    plan["results"][0]["run_point"] = POINTS[0] + "_cwire_1.5e-16"
+    json.dump(plan, open(os.path.join(out, "plan.json"), "w"))
+    d = os.path.join(out, POINTS[0], "lane", "spec", "lane", POINTS[0] + "_cwire_1.5e-16")
+    os.makedirs(d)
+    open(os.path.join(d, "command.log"), "w").write("symbol_errors = 0\nbench_cpu_s = 900.5\n")
+    text, runs = report(out)
+    assert runs[("lane", POINTS[0])]["figures"]["symbol_errors"] == [0.0]
+    assert table(text, "lane")["bench_cpu_s"][0] == "900.5"
+    assert not [f for f in failures(text) if f.startswith("lane at %s:" % POINTS[0]) and "symbol_errors" in f]
