@@ -80,12 +80,13 @@ def static_sources(vdd, statics):
     return L
 
 
-def boost_ac_control(vdd, out_pattern, probe, fstep, fmax):
-    """A .control block that runs the ac at each of the 8 boost codes (the static sources
-    vb0..vb2 altered) and writes the real and imaginary part of `probe` to out_pattern % code."""
+def boost_ac_control(vdd, out_pattern, probe, fstep, fmax, codes=range(8)):
+    """A .control block that runs the ac at each of the boost codes `codes` (default all 8,
+    in order; the static sources vb0..vb2 altered) and writes the real and imaginary part of
+    `probe` to out_pattern % code."""
     npts = int(round(fmax / fstep))
     ctrl = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for code in range(8):
+    for code in codes:
         for j, b in enumerate(code_bits(code, 3)):
             ctrl.append("alter vb%d dc = %g" % (j, vdd if b else 0.0))
         ctrl.append("ac lin %d %g %g" % (npts, fstep, fmax))

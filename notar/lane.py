@@ -14,7 +14,13 @@ and the driver (notar/driver.py); notar/lanerun.py runs and measures them:
     model's parameter file (params.txt, channel_s21.txt in the run folder; the channel is
     the one this bench runs); the model's best code (notar_model eyes) for the logic
     bench's checks; then the logic's Verilator bench (benches/logic/run.py: rtl/ trains
-    boost and the three thresholds on the model through DPI). The codes that its nominal
+    boost and the three thresholds on the model through DPI). The extraction leaves out the
+    supply and temperature ends (--ends runs them): the model reads their sensitivities
+    only under a supply or temperature ramp (notar_model ramp, the model bench's step 6),
+    and neither the logic's bench nor notar_model eyes / eyes_at sets one, so the codes and
+    the model's eyes are the same without them (tests/test_lane_extraction.py,
+    docs/sweeps/lane_cpu_training_tt.txt); for the same reason this bench does not
+    compare its file with model/params_tt.txt (the model bench does). The codes that its nominal
     case holds after training (boost, thr hi/mid/lo) are the codes the lane runs with:
     trained_*_code, training_done, training_fail_phase and training_fail_cause. When
     training does not end DONE the lane still runs, with the codes the logic holds then,
@@ -22,11 +28,12 @@ and the driver (notar/driver.py); notar/lanerun.py runs and measures them:
  1. ac of the channel between matched 50 ohm a side terminations: channel_loss_db at 5 GHz.
  2. transient of the driver into a matched 100 ohm load: driver_swing_mvppd.
  3. the clock's placement, a bench calculation (the bench supplies the 10 GHz clock): ac of
-    driver, channel and the whole lane (clocks held low) at each of the 8 codes; the pulse
-    response of each (inverse FFT of the response times the spectrum of one symbol) gives
-    the worst-case PAM4 eye by peak distortion at each sampling phase. At the trained boost
-    code, the middle of the phases at which that eye is open (or, if it is closed, the phase
-    at which it is highest) is the sampling instant: ck10 rises at the slicers there.
+    driver, channel and the whole lane (clocks held low) at the trained boost code (and at
+    the codes of --design-codes, noted only); its pulse response (inverse FFT of the
+    response times the spectrum of one symbol) gives the worst-case PAM4 eye by peak
+    distortion at each sampling phase. At the trained boost code, the middle of the phases
+    at which that eye is open (or, if it is closed, the phase at which it is highest) is
+    the sampling instant: ck10 rises at the slicers there.
     That instant (symbol 0's, the channel's delay included) sets the run plan
     (lanerun.run_plan): a channel whose delay puts more than 4 symbols in flight adds
     them to the timing run, the whole run, the settling and the alignment's search, and
@@ -92,10 +99,16 @@ def add_arguments(ap):
                          "(from the project's root)")
     ap.add_argument("--stop-after", choices=STOPS, default=None,
                     help="end after the clock's placement and run plan, or after the timing run")
+    ap.add_argument("--ends", action="store_true",
+                    help="run the model extraction's supply and temperature block benches too "
+                         "(no step of this bench reads their sensitivities: see step 0)")
     ap.add_argument("--no-ends", action="store_true",
-                    help="model extraction without the supply and temperature block benches "
-                         "(their sensitivities 0; the training runs at the corner's own)")
+                    help="the model extraction without the supply and temperature block benches "
+                         "(the default; kept for the command lines that name it)")
     ap.add_argument("--seed", type=int, default=1, help="the model's seed")
+    ap.add_argument("--design-codes", type=int, nargs="*", default=[], metavar="CODE",
+                    help="boost codes whose calculated eye the run notes beside the trained "
+                         "code's (the clock's placement uses the trained code's alone)")
 
 
 def children_cpu():
@@ -129,8 +142,9 @@ def train(env, args):
     say, note = env.say, env.note
     cmd = "python3 -m notar.bench --mode lane" + "".join(" " + a for a in sys.argv[1:]
                                                          if a not in ("--mode", "lane"))
+    ends = bool(args.ends) and not args.no_ends
     params, channel = model_bench.build_and_extract(
-        env, cmd + " (the lane bench's model, through signoff)", None, not args.no_ends)
+        env, cmd + " (the lane bench's model, through signoff)", None, ends, compare=ends)
     meyes = model_bench.model_eyes(env, params, channel, args.seed)
     best = int(meyes["best_boost_code"])
     say("model_best_boost_code", best, "%d")
@@ -182,8 +196,13 @@ def main(env, args):
         say("driver_swing_mvppd", driver_swing(env, driver.symbols(64)))
 
         # 3. the clock's placement: the calculated eye's centre at the trained boost code
-        res = boost_design(env, driver.symbols(4))
+        # (the trained code's ac alone: no figure reads the other codes', and each code's ac
+        # has its own operating point: docs/sweeps/lane_boost_ac_one_code.txt,
+        # docs/sweeps/lane_cpu_training_tt.txt)
+        res = boost_design(env, driver.symbols(4), codes=[boost] + list(args.design_codes))
         for c, r in enumerate(res):
+            if r is None:
+                continue
             if "t_cursor" in r:
                 note("boost code %d: peak-distortion eye %.1f mV at best, open %.1f ps; at the "
                      "centre %.1f ps: eye %.1f mV, outer level %.1f mV"

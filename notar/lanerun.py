@@ -129,14 +129,21 @@ def driver_swing(env, syms):
 
 # ------------------------------------------------------------------ 3. boost code
 
-def boost_design(env, syms):
-    """Peak-distortion eye at the slicer inputs for each boost code, from an ac run of the
-    driver, channel and whole lane (clocks held low, so the slicers are in reset and load
-    the CTLE as they do between evaluations). One dict a code: eye (best phase), t_best,
-    and where the eye opens t_cursor (its centre in time: symbol 0's, channel included),
-    cursor, eye_at_centre, open_ps."""
+def boost_design(env, syms, codes=None):
+    """Peak-distortion eye at the slicer inputs for each boost code of `codes` (default all
+    8), from an ac run of the driver, channel and whole lane (clocks held low, so the
+    slicers are in reset and load the CTLE as they do between evaluations). A list of 8,
+    one dict a code run (None for a code not run): eye (best phase), t_best, and where the
+    eye opens t_cursor (its centre in time: symbol 0's, channel included), cursor,
+    eye_at_centre, open_ps. Each code's ac has its own operating point, so a code's
+    figures do not depend on which other codes the run holds (each code alone against the
+    8-code run at ss and ff: the same response to the last digit written,
+    docs/sweeps/lane_boost_ac_one_code.txt)."""
+    codes = list(range(8)) if codes is None else sorted(set(int(c) for c in codes))
+    if not codes or not all(0 <= c < 8 for c in codes):
+        raise ValueError("boost codes must be among 0..7, got %r" % (codes,))
     out = env.out("boost_ac_%d.txt")
-    ctrl = boost_ac_control(env.vdd, out, "v(xlane.outp)-v(xlane.outn)", 50e6, 32e9)
+    ctrl = boost_ac_control(env.vdd, out, "v(xlane.outp)-v(xlane.outn)", 50e6, 32e9, codes)
     statics = lane_sources(env, syms[:4], static_timing(), {s: 64 for s in SLICERS}, 0, ac=True)
     # rshunt 1 Gohm from every node (under 1 nA at vdd): with every clock held low the demux's
     # dynamic latches and the detector's comparator leave nodes that only leakage sets, and at
@@ -144,10 +151,10 @@ def boost_design(env, syms):
     lines = deck_head(env, "boost code design: ac of driver, channel and whole lane") + statics + \
         [".option rshunt=1e9"] + ctrl
     run_deck(env, "boost_ac", lines)
-    results = []
-    for code in range(8):
+    results = [None] * 8
+    for code in codes:
         names, a = spice.read_wrdata(out % code, ncols=3)
-        results.append(pulse_design(a[:, 0], a[:, 1] + 1j * a[:, 2]))
+        results[code] = pulse_design(a[:, 0], a[:, 1] + 1j * a[:, 2])
     return results
 
 

@@ -220,10 +220,11 @@ def tree_revision(root):
         return "?"
 
 
-def build_and_extract(env, cmd, detector_figures=None, ends=True):
+def build_and_extract(env, cmd, detector_figures=None, ends=True, compare=True):
     """Steps 1 and 2: make model, then the corner's block benches through the corner's header
     and cells; writes params.txt and channel_s21.txt in the run folder ($SIGNOFF_DIR), notes
-    the extraction's remarks and, at tt, compares model/params_tt.txt with it. `cmd` is the
+    the extraction's remarks and, at tt and with compare, compares model/params_tt.txt with
+    it (an extraction without the ends has no sensitivities to compare). `cmd` is the
     bench's command line (and what it is) for the file's header. Returns (params path, channel path)."""
     run(["make", "-s", "model"], env.root, "make model")
     penv = model_params.Env(env)
@@ -236,7 +237,8 @@ def build_and_extract(env, cmd, detector_figures=None, ends=True):
                                   os.path.relpath(env.dir, env.root)))
     for n in notes:
         env.note(n)
-    compare_committed(env, params)
+    if compare:
+        compare_committed(env, params)
     return params, env.out("channel_s21.txt")
 
 

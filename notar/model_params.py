@@ -30,7 +30,7 @@ Supply and temperature: benches 2, 3 and 4 run again at vdd - 17.5 mV, vdd + 17.
 corner's temperature) and at 0 C and 100 C (at the corner's supply), all at the corner's
 process; each ramped parameter p gets p_per_v = (p(+) - p(-)) / 35 mV and
 p_per_c = (p(100 C) - p(0 C)) / 100 C, which the model interpolates linearly. The slicer's
-transient bench (about 4 CPU minutes) runs at the corner only: at the ends dac_step_mv and
+transient bench (about 1 CPU minute) runs at the corner only: at the ends dac_step_mv and
 slicer_offset_mv move by what the DAC's dc moves (dac_dc_step_mv, dac_dc_mid_mv).
 Noise and jitter: noise_sigma_mv = sqrt(ctle_noise_sigma_mv^2 + slicer_noise_sigma_mv^2),
 where slicer_noise_sigma_mv is an assumed figure (ngspice's .noise does not apply to a clocked
@@ -396,31 +396,43 @@ def ctle_ac(env, header, tag, noise=False):
 
 # The extraction's slicer deck (notar/slicer_dc_deck.py): each code's ramp centred at the DAC's
 # own dc output at that code (bench 4b at the same header), +-SLICER_WINDOW_MV over
-# SLICER_SEG_NS - 1 ns: the sign-off deck's ramp rate (0.4 mV a 10 GHz cycle) in 6 ns a code in
-# place of its 17. The threshold lies within a few mV of the DAC's output (the slicer's
+# SLICER_SEG_NS - 1 ns: the sign-off deck's ramp rate (0.4 mV a 10 GHz cycle) in 3.4 ns a code
+# in place of its 17. The threshold lies within a few mV of the DAC's output (the slicer's
 # systematic offset and the threshold pair's gain against the input pair's: within 1.2 mV of
 # thp - thn at every code in the sign-off slicer_dc bench at tt, ss and ff, schematic, run of
-# 2026-12-19); a flip outside the window stops the deck with an error.
-SLICER_WINDOW_MV = 10.0
-SLICER_SEG_NS = 6.0
+# 2026-12-19; within 1.9 mV of the ramp's centre, the dc level, at every code at tt, ss and ff
+# (code 32 at ff: 1.83 mV), docs/sweeps/model_slicer_window.txt); a flip outside the window
+# stops the deck with an error.
+# The window was +-10 mV over 5 ns; +-4.8 mV keeps the ramp's values at the clock edges on the
+# same 0.4 mV grid (5.2 mV is 13 steps, 2.4 ns is 24 cycles), so each code's threshold and the
+# model's figures stay within 0.01 mV of the old deck's, at about 63 % of its CPU time
+# (docs/sweeps/model_slicer_window.txt).
+SLICER_WINDOW_MV = 4.8
+SLICER_SEG_NS = 3.4
 
 
-def slicer_dc(env, header, tag, dac_levels_mv):
+def slicer_dc(env, header, tag, dac_levels_mv, window_mv=None, seg_ns=None, log_figures=False):
     """Bench 4: the slicer and DAC deck (benches/slicer_dc.tpl through notar/slicer_dc_deck.py,
-    ramps centred at dac_levels_mv {code: mV}) at a header; its printed figures."""
+    ramps centred at dac_levels_mv {code: mV}, +-window_mv over seg_ns - 1 ns; default the
+    extraction's SLICER_WINDOW_MV and SLICER_SEG_NS) at a header; its printed figures (with
+    log_figures, every `name = number` line of its log)."""
+    window_mv = SLICER_WINDOW_MV if window_mv is None else window_mv
+    seg_ns = SLICER_SEG_NS if seg_ns is None else seg_ns
     with open(slicer_dc_deck.template_path(env.root)) as f:
         tpl = f.read()
     gen = ("* Written by notar/model_params.py through notar/slicer_dc_deck.py from benches/slicer_dc.tpl:\n"
            "* ramps centred at the DAC's dc output at each code, +-%.1f mV over %.1f ns (the header\n"
            "* above describes the sign-off deck, +-32 mV over 16 ns at the nominal law)."
-           % (SLICER_WINDOW_MV, SLICER_SEG_NS - 1.0))
-    text = slicer_dc_deck.generate(tpl, centres=dac_levels_mv, window_mv=SLICER_WINDOW_MV,
-                                   seg_ns=SLICER_SEG_NS, generated=gen)
+           % (window_mv, seg_ns - 1.0))
+    text = slicer_dc_deck.generate(tpl, centres=dac_levels_mv, window_mv=window_mv,
+                                   seg_ns=seg_ns, generated=gen)
     title, body = text.split("\n", 1)
     path = os.path.join(env.dir, "model_slicer_%s.sp" % tag)
     with open(path, "w") as f:
         f.write(title + "\n.include %s\n.include %s\n" % (header, env.netlist) + body)
     log = spice.run(path, env.dir)
+    if log_figures:
+        return spice.figures(log)
     return parse_figures(log, SLICER_NAMES, "slicer_dc (%s)" % tag)
 
 

@@ -415,3 +415,31 @@ def test_static_sources_and_front_sources():
     assert F[1] == "Xch txp txn padp padn 0 channel" and "Iref 0 iref 20u" in F
     # the transient's driver without breakpoints differs from the plain one
     assert decks.front_sources(env, [0, 3, 1, 2], no_breaks=True)[0] != F[0]
+
+
+def test_boost_ac_control_runs_only_the_codes_asked_for():
+    # the lane bench runs the trained code's ac alone (docs/sweeps/lane_boost_ac_one_code.txt)
+    ctrl = decks.boost_ac_control(0.7, "/x/ac_%d.txt", "v(a)-v(b)", 50e6, 32e9, codes=[5])
+    alters = [l for l in ctrl if l.startswith("alter")]
+    assert [float(a.split("=")[1]) for a in alters] == [0.7, 0.0, 0.7]
+    assert [l for l in ctrl if l.startswith("wrdata")] == ["wrdata /x/ac_5.txt real(v(a)-v(b)) imag(v(a)-v(b))"]
+    assert len([l for l in ctrl if l.startswith("ac ")]) == 1
+    assert decks.boost_ac_control(0.7, "/x/ac_%d.txt", "v(a)", 50e6, 32e9) == \
+        decks.boost_ac_control(0.7, "/x/ac_%d.txt", "v(a)", 50e6, 32e9, codes=range(8))
+
+
+@pytest.mark.parametrize("codes", [[], [8], [-1], [3, 9]])
+def test_boost_design_refuses_codes_outside_0_to_7(codes):
+    with pytest.raises(ValueError):
+        lanerun.boost_design(None, [0, 1, 2, 3], codes=codes)
+
+
+def test_the_lane_runs_the_trained_codes_ac_alone():
+    import argparse
+    from notar import lane
+    ap = argparse.ArgumentParser()
+    lane.add_arguments(ap)
+    assert ap.parse_args([]).design_codes == []
+    assert ap.parse_args(["--design-codes", "0", "7"]).design_codes == [0, 7]
+    src = open(lane.__file__).read()
+    assert "boost_design(env, driver.symbols(4), codes=[boost] + list(args.design_codes))" in src

@@ -1,8 +1,14 @@
 """notar/model_params.py: reading figures and parameter files, header variants and the fits."""
+import os
+import re
+
 import numpy as np
 import pytest
 
 from notar import model_params as mp
+from notar import slicer_dc_deck as sd
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 DET = "\n".join("%s = %g" % (n, i + 1.5) for i, n in enumerate(mp.DETECTOR_NAMES))
 
@@ -78,3 +84,23 @@ def test_fit_fe_known_answer():
     assert got["gain"] == pytest.approx(0.95, rel=1e-4)
     assert got["pole1_hz"] == pytest.approx(30e9, rel=1e-2)
     assert got["pole2_hz"] == pytest.approx(80e9, rel=3e-2)
+
+
+def test_extraction_slicer_window_keeps_the_ramp_grid_and_a_margin():
+    # docs/sweeps/model_slicer_window.txt: the extraction's slicer deck at +-4.8 mV over 2.4 ns
+    # against the earlier +-10 mV over 5 ns. The ramp rate stays the sign-off deck's 0.4 mV a
+    # 100 ps cycle, the ramp lasts whole cycles, and its start moved by whole 0.4 mV steps, so
+    # the input at each clock edge is one of the old deck's values.
+    w, seg = mp.SLICER_WINDOW_MV, mp.SLICER_SEG_NS
+    step = 2 * w / (seg - 1.0) * 0.1
+    assert step == pytest.approx(0.4, abs=1e-12)
+    cycles = (seg - 1.0) / 0.1
+    assert cycles == pytest.approx(round(cycles), abs=1e-9)
+    shift = (10.0 - w) / 0.4
+    assert shift == pytest.approx(round(shift), abs=1e-9)
+    # thresholds lay within 1.9 mV of their ramp centres at tt, ss and ff (1.83 mV, code 32 at
+    # ff): keep at least 2.5 mV beyond that
+    assert w >= 1.9 + 2.5
+    with open(sd.template_path(ROOT)) as f:
+        text = sd.generate(f.read(), centres={k: 0.0 for k in sd.CODES}, window_mv=w, seg_ns=seg)
+    assert re.search(r"^let rampstep = 0\.4000$", text, re.M)

@@ -6,8 +6,9 @@ Steps, all in the run folder ($SIGNOFF_DIR, default build/logic/run):
  1. build the model's command line (model/notar_model_cli.cpp) and take the model's best boost
     code from `notar_model eyes` (best_boost_code) for the project's channel (case a) and for
     case h's longer channel (channel_length RAIL_LENGTH, where it is 7: the boost at its rail);
- 2. verilate benches/logic/tb_logic.sv with rtl/*.sv and the model's sources (C++17, -O2,
-    no -march=native) into one binary, and run it;
+ 2. verilate benches/logic/tb_logic.sv with rtl/*.sv and the model's sources (C++17; -O0
+    on the generated code, the model's sources at Verilator's -Os; no -march=native) into
+    one binary, and run it;
  3. print the bench's figures `failures = N` (failed checks) and `cases = N`, the CPU seconds,
     and write the training trace (training_trace.csv) and its plot
     (training_codes_vs_time.png, benches/logic/plot_training.py).
@@ -29,6 +30,13 @@ import sys
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 MODEL_SRC = ["model/notar_model.cpp", "model/notar_model_dpi.cpp"]
 CXXFLAGS = "-std=c++17 -O2"
+# The Verilator build's -CFLAGS. Verilator's makefile puts them after its own -Os on the
+# generated code and its runtime (so -O0 there), and puts its -Os after them on the model's
+# sources (so those stay at -Os, as they were under -O2). Against -O2: the build 33 CPU s in
+# place of 67, the run 5.5 in place of 4.4, every case's output and the training trace the
+# same byte for byte (docs/sweeps/logic_build_flags_tt.txt). The logic is integer code, and
+# the model's floating point is compiled as before.
+VL_CFLAGS = "-std=c++17 -O0"
 RAIL_LENGTH = 1.8   # case h's channel_length: the model's best boost code there is 7 (model/params_tt.txt: eye 28.2 mV at 7, 26.1 at 6)
 
 
@@ -106,7 +114,7 @@ def main():
     obj = os.path.join(out, "obj")
     cmd = ["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "--top-module", "tb_logic",
            "-Mdir", obj, "-o", "tb_logic", "-j", "2",
-           "-CFLAGS", CXXFLAGS + " -I" + os.path.join(ROOT, "model"),
+           "-CFLAGS", VL_CFLAGS + " -I" + os.path.join(ROOT, "model"),
            os.path.join(ROOT, "benches", "logic", "tb_logic.sv")] + rtl + src
     p = sh(cmd, out, os.path.join(out, "verilator.log"))
     if p.returncode != 0:
