@@ -85,8 +85,8 @@
 Rcmp inp cm {50k*res_scale}
 Rcmn inn cm {50k*res_scale}
 * High band: Rhp 6.81 kohm and about 5.4 fF in all (4.41 GHz at tt). The series capacitor is the
-* overlap and fringe capacitance of an nmos_rvt with its source and drain tied (144 fins, 22.7 aF
-* a fin: 3.27 fF at tt; 0.936 / 1.064 of that at ss / ff, from the fin geometry of the kit's
+* overlap and fringe capacitance of an nmos_rvt with its source and drain tied (141 fins, 22.7 aF
+* a fin: 3.20 fF at tt; 0.936 / 1.064 of that at ss / ff, from the fin geometry of the kit's
 * corner, not cap_scale). Both of its ends sit at the CTLE common mode, so it stays at Vgs = 0 V,
 * far below its threshold: no channel forms, no gate current flows, and it adds none to vss.
 * Against it, Cdh (scaled, 1.545 fF) plus what hangs on hpp / hpn (det_chop's gate terminals,
@@ -96,14 +96,14 @@ Rcmn inn cm {50k*res_scale}
 * Retuned for det_chop (offset cancel): det_chop's load (about 0.36 fF a side more than the
 * rectifier's gate alone) follows the process corner, not cap_scale, so taking it out of Cdh alone
 * flattened the weight's spread over the corners (Cdh 0.9 fF with the 96-fin Cser: g_hp -0.8 / +0.9
-* / -2.6 % against the old 0.599 / 0.557 / 0.643). A larger Cser (96 -> 144 fins) with Cdh 1.17 ->
+* / -2.6 % against the old 0.599 / 0.557 / 0.643). A larger Cser (96 -> 141 fins) with Cdh 1.17 ->
 * 1.545 fF keeps the scaled share of the total, and Rhp 10 -> 6.81 kohm puts the corner back:
 * block bench det_blocks (with det_chop and both rectifiers as load) g_hp +0.1 / +0.9 / -0.8 % and
 * the corner +0.1 / +0.9 / -0.7 % against 0.599 / 0.557 / 0.643 and 4.41 / 3.80 / 5.22 GHz (the
 * spread saturates near +-0.8 % with Cser: 152 fins gave the same). The larger Cser and smaller
 * Rhp load the CTLE more at 5 GHz: the branch is 12 kohm there (18 kohm before), 0.06 dB of gain.
-Nhpp hpp inp hpp vss nmos_rvt l=20n nfin=144
-Nhpn hpn inn hpn vss nmos_rvt l=20n nfin=144
+Nhpp hpp inp hpp vss nmos_rvt l=20n nfin=141
+Nhpn hpn inn hpn vss nmos_rvt l=20n nfin=141
 Rhpp hpp cm {6.81k*res_scale}
 Rhpn hpn cm {6.81k*res_scale}
 Cdhp hpp vss {1.545f*cap_scale}

@@ -49,9 +49,14 @@
 *
 * Sizes and their reasons:
 * - Cs 24 fF (scaled): det_cmp's 64-fin gate, the switch's terminals and the wire make Cp about
-*   3 fF, att about 0.89 (det_blocks prints cds_att). A larger Cs raises att little and loads the
+*   1.8 fF, att 0.931 at tt (det_blocks prints cds_att). A larger Cs raises att little and loads the
 *   integrator (its capacitance rises by Cs in both windows, 12 %).
-* - Cd 21 fF (scaled), att Cs at tt (det_blocks: the integrator's capacitance in the two states).
+* - Cd 24 fF (scaled): chosen on the integrator's gain in the two states (a driven integrator with
+*   det_cds held at smp = 1 against one at smp = 0, 8 ns into the window): B over A -0.03 / +0.06 /
+*   +0.01 % at tt / ss / ff with 24 fF, +0.80 / +0.98 / +0.70 % with 21 fF (att Cs alone), -0.31 /
+*   -0.23 / -0.21 % with 25 fF: about 0.33 % a fF. att Cs (22.3 fF) is not all of it: the dummy's
+*   own gates and wire load the integrator in window B's state only through Cd. det_blocks prints
+*   the difference as cds_window_gain_diff_pct.
 * - Held gates: pmos_rvt 12 fins (about 0.9 kohm at 0.55 V, tt) with nmos_rvt 4 fins (it conducts
 *   at the low CM of ss and takes part of the PMOS's channel charge). rvt for leakage: cp floats
 *   for about 13 ns with up to 0.1 V across the open gate; rvt leaks about 1 pA a fin there (slvt
@@ -82,8 +87,8 @@ Nhpn cp smp rp vss nmos_rvt l=20n nfin=4
 Nhnp cn smpb rn vdd pmos_rvt l=20n nfin=12
 Nhnn cn smp rn vss nmos_rvt l=20n nfin=4
 * dummy loads: Cd onto the integrator's outputs while smp = 0
-Cdp in dn {21f*cap_scale}
-Cdn ip dp {21f*cap_scale}
+Cdp in dn {24f*cap_scale}
+Cdn ip dp {24f*cap_scale}
 Ndpp dn smpdb rp vdd pmos_rvt l=20n nfin=4
 Ndpn dn smpd rp vss nmos_rvt l=20n nfin=2
 Ndnp dp smpdb rn vdd pmos_rvt l=20n nfin=4
