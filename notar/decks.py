@@ -22,6 +22,7 @@ SLICERS = ["hi", "mid", "lo"]
 CLOCKS = ["ck10", "ck5", "ck5b", "ck2g5", "ck2g5b", "ck1g25", "ck1g25b"]
 DAC_STEP_MV = 2.0
 DAC_CODES = 128
+DET_TRIM_MID = 128   # the detector's trim code (det_dac) where a bench does not set it
 
 
 def dac_code(threshold_mv):
@@ -96,7 +97,8 @@ def boost_ac_control(vdd, out_pattern, probe, fstep, fmax):
 
 def lane_sources(env, syms, timing, codes, boost, os_en=0, ac=False, det=None, tstop=None):
     """Bench sources around rx_lane: driver, channel, clocks, codes, reference current.
-    det: levels of det_ck and det_rst (0 or 1 each), both 0 unless given. With tstop (s),
+    det: levels of the detector's static inputs: det_ck, det_rst, det_sw (0 unless given),
+    det_smp (1 unless given) and det_trim (the trim code, 128 unless given). With tstop (s),
     for a transient to tstop, the driver and the clocks are B sources of the same
     piecewise-linear waves, which set no breakpoints (driver.pwl_bsource)."""
     vdd = env.vdd
@@ -113,6 +115,10 @@ def lane_sources(env, syms, timing, codes, boost, os_en=0, ac=False, det=None, t
     det = det or {}
     statics["det_ck"] = det.get("det_ck", 0)
     statics["det_rst"] = det.get("det_rst", 0)
+    statics["det_sw"] = det.get("det_sw", 0)
+    statics["det_smp"] = det.get("det_smp", 1)
+    for j, b in enumerate(code_bits(det.get("det_trim", DET_TRIM_MID), 8)):
+        statics["det_t%d" % j] = b
     L += static_sources(vdd, statics)
     # the logic's inputs load each demux output (1 fF, a register's D pin and its wire)
     for s in SLICERS:
@@ -129,7 +135,8 @@ def lane_ports():
              "b0", "b1", "b2"]
     for s in SLICERS:
         ports += ["%s_d%d" % (s, j) for j in range(7)]
-    ports += ["os_en", "det_ck", "det_rst", "det_q"]
+    ports += ["os_en", "det_ck", "det_rst", "det_q", "det_sw", "det_smp"]
+    ports += ["det_t%d" % j for j in range(8)]
     for s in SLICERS:
         ports += ["%s_q%d" % (s, j) for j in range(8)]
     ports += ["iref", "vdd", "0"]

@@ -98,14 +98,18 @@ def check_block_figures(fig):
 # ------------------------------------------------------------------ the deck
 
 def det_ports_lines():
-    """The detector on the CTLE outputs, as circuits/rx_lane.sp hangs it."""
+    """The detector on the CTLE outputs, as circuits/rx_lane.sp hangs it (with its offset cancel:
+    det_chop's polarity from the ck1g25 / ck1g25b buffers, det_dac on the detector's rail)."""
     return ["* band-energy detector, on its own supply sense source (as in rx_lane)",
             "Vs_det vdd vdd_det 0",
             "Xbf outp outn hpp hpn lpp lpn 0 band_filter",
-            "Xrh hpp hpn rect_hp vbn vdd_det 0 rectifier",
-            "Xrl lpp lpn rect_lp vbn vdd_det 0 rectifier",
-            "Xint rect_lp rect_hp int_p int_n det_rst vbn vdd_det 0 integrator",
-            "Xcmp int_p int_n det_ck det_q det_qb vdd_det 0 det_cmp",
+            "Xdet_chop hpp hpn lpp lpn rap ran rbp rbn det_sw ck1g25_i ck1g25b_i vdd_det 0 det_chop",
+            "Xrect_a rap ran rect_a vbn vdd_det 0 rectifier",
+            "Xrect_b rbp rbn rect_b vbn vdd_det 0 rectifier",
+            "Xint rect_b rect_a int_p int_n det_rst vbn vdd_det 0 integrator",
+            "Xdet_cds int_p int_n det_cp det_cn det_rp det_rn det_smp vdd_det 0 det_cds",
+            "Xdet_dac %s det_rp det_rn vbn vdd_det 0 det_dac" % " ".join("det_t%d" % j for j in range(8)),
+            "Xcmp det_cp det_cn det_ck det_q det_qb vdd_det 0 det_cmp",
             "* det_q into one register pin of the logic",
             "Cdet_q det_q 0 1f"]
 

@@ -58,10 +58,10 @@ CORNERS = ["tt", "ss", "ff"]
 TREE_PARTS = ["signoff", "circuits", "benches", "channel"]
 # Attribution: block benches, and the block files whose wire loads are doubled one at a time.
 ATTRIBUTION = [
-    ("ctle", ["ctle", "os_short", "band_filter", "rectifier", "rx_bias", "slicer"]),
+    ("ctle", ["ctle", "os_short", "band_filter", "det_chop", "rectifier", "rx_bias", "slicer"]),
     ("slicer_dc", ["slicer", "thr_dac"]),
     ("demux8", ["dlat", "demux8", "clk_buf"]),
-    ("det_blocks", ["rx_bias", "band_filter", "rectifier", "integrator", "det_cmp"]),
+    ("det_blocks", ["rx_bias", "band_filter", "det_chop", "rectifier", "integrator", "det_cds", "det_dac", "det_cmp"]),
 ]
 # Block figures that the attribution reports (bench, figure, what, unit).
 BLOCK_FIGURES = [

@@ -212,12 +212,15 @@ def test_folder_bands_reads_the_runs_own_and_refuses_a_partial_file(tmp_path):
         det_bands.folder_bands(str(tmp_path), fb)
 
 
+DET_CELLS = ("band_filter", "det_chop", "rectifier", "integrator", "det_cds", "det_dac", "det_cmp")
+
+
 def _det_instances(lines, vdd_det):
     """The detector's instances as (cell, ports with the supply named VDD), in file order."""
     out = []
     for ln in lines:
         w = ln.split()
-        if w and w[0][0] in "Xx" and w[-1] in ("band_filter", "rectifier", "integrator", "det_cmp"):
+        if w and w[0][0] in "Xx" and w[-1] in DET_CELLS:
             ports = ["VDD" if p == vdd_det else ("VSS" if p in ("0", "vss") else p) for p in w[1:-1]]
             out.append((w[-1], ports))
     return out
@@ -229,21 +232,32 @@ def test_bench_hangs_the_detector_as_rx_lane_does():
     with open(os.path.join(root, "circuits", "rx_lane.sp")) as f:
         lane = _det_instances(f.read().splitlines(), "vdd_det")
     bench = _det_instances(detector.det_ports_lines(), "vdd_det")
-    assert [c for c, _ in lane] == ["band_filter", "rectifier", "rectifier", "integrator", "det_cmp"]
-    # same connectivity up to the names of the nets inside (rename the bench's to the lane's)
+    assert [c for c, _ in lane] == ["band_filter", "det_chop", "rectifier", "rectifier", "integrator",
+                                    "det_cds", "det_dac", "det_cmp"]
+    assert [c for c, _ in bench] == [c for c, _ in lane]
+    # same connectivity, net for net, in file order (the bench's nets carry the lane's names, so
+    # that the bench's ports det_sw, det_smp, det_t0..7, det_ck, det_rst, ck1g25_i meet the same pins)
     names = {}
-    for (cl, pl), (cb, pb) in zip(sorted(lane), sorted(bench)):
+    for (cl, pl), (cb, pb) in zip(lane, bench):
         assert cl == cb and len(pl) == len(pb)
         for a, b in zip(pl, pb):
             assert names.setdefault(b, a) == a, (cl, a, b)
-    # the integrator's inp is the low band's rectifier, inn the high band's (det_q = 1: more boost)
-    integ = dict(lane)["integrator"]
+    d = {c: p for c, p in lane}
+    bf, chop, integ, cds, dac, cmp = (d[c] for c in ("band_filter", "det_chop", "integrator",
+                                                      "det_cds", "det_dac", "det_cmp"))
+    # det_chop between the band filter and the rectifiers; pol / polb from the 1.25 GHz buffers
+    assert chop[:4] == bf[2:6]
+    assert chop[8:11] == ["det_sw", "ck1g25_i", "ck1g25b_i"]
     rect = [p for c, p in lane if c == "rectifier"]
-    lp_out = [p[2] for p in rect if p[0] == "lpp"][0]
-    hp_out = [p[2] for p in rect if p[0] == "hpp"][0]
-    assert integ[0] == lp_out and integ[1] == hp_out
-    cmp = dict(lane)["det_cmp"]
-    assert cmp[:4] == [integ[2], integ[3], "det_ck", "det_q"]
+    rect_a = [p[2] for p in rect if p[:2] == chop[4:6]][0]
+    rect_b = [p[2] for p in rect if p[:2] == chop[6:8]][0]
+    # rectifier b (the low band in window A) drives the integrator's inp, a its inn
+    assert integ[0] == rect_b and integ[1] == rect_a
+    # det_cds from the integrator's outputs to det_cmp's inputs, held on det_dac's outputs
+    assert cds[:2] == [integ[2], integ[3]] and cds[6] == "det_smp"
+    assert cds[4:6] == dac[8:10]
+    assert dac[:8] == ["det_t%d" % j for j in range(8)]
+    assert cmp[:4] == [cds[2], cds[3], "det_ck", "det_q"]
 
 
 def _rows(ratios, lp=1e-4):
