@@ -364,11 +364,11 @@ VOTE_VECS = ["v(int_p)-v(int_n)", "v(det_ck)", "v(det_q)", "i(vs_det)",
              "v(det_cp)-v(det_cn)-v(det_rp)+v(det_rn)", "v(rect_b)-v(rect_a)"]
 
 
-def vote_figures(env, fn, t_stop):
+def vote_figures(env, fn, t_stop, ncols=None):
     """Read one vote's transient: its decision (time, cp - cn less rp - rn at det_ck's rise, q),
     VA (the integrator's difference at det_smp's fall), VB (at the decision), the detector's mean
     supply current over the vote, and the rectifier difference (b - a) in each window."""
-    names, a = spice.read_wrdata(fn, ncols=1 + len(VOTE_VECS))
+    names, a = spice.read_wrdata(fn, ncols=ncols or 1 + len(VOTE_VECS))
     t = a[:, 0]
     dec = decisions(t, a[:, 2], a[:, 5], a[:, 3], env.vdd)
     if len(dec) != 1:

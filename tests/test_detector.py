@@ -315,24 +315,49 @@ class _Env:
 def test_case_retry_takes_the_finer_step_only_after_an_abort():
     from notar.spice import SpiceError
     calls = []
+    vote = {"decision": (1e-9, 1e-3, 0), "va": 2e-3, "vb": 1e-3}
 
-    def aborts_once(env, tag, code, codes, t_sample, max_step):
-        calls.append(max_step)
+    def aborts_once(env, tag, code, codes, t_sample, max_step, trim=128):
+        calls.append((max_step, trim))
         if len(calls) == 1:
             raise SpiceError("ngspice exited 1 on det_tran_hi.sp")
-        return [(1e-9, 1e-3, 0)], 30e-6, -1e-4
+        return vote
 
     env = _Env()
-    dec, i_det, rect, step = detector.run_case_retrying(env, "hi", 6, {}, 0.0, run=aborts_once)
-    assert calls == [2e-12, 1e-12] and step == 1e-12
-    assert dec == [(1e-9, 1e-3, 0)] and rect == -1e-4
+    got, step = detector.run_case_retrying(env, "hi", 6, {}, 0.0, run=aborts_once, trim=77)
+    assert calls == [(2e-12, 77), (1e-12, 77)] and step == 1e-12
+    assert got is vote
     assert len(env.notes) == 1 and "again with 1 ps" in env.notes[0]
     # no abort: one run at the coarser step, no note
     calls.clear()
     env = _Env()
-    ok = lambda env, tag, code, codes, t_sample, max_step: (calls.append(max_step) or ([], 0.0, 0.0))
-    assert detector.run_case_retrying(env, "lo", 2, {}, 0.0, run=ok)[3] == 2e-12
+    ok = lambda env, tag, code, codes, t_sample, max_step: (calls.append(max_step) or {})
+    assert detector.run_case_retrying(env, "lo", 2, {}, 0.0, run=ok)[1] == 2e-12
     assert calls == [2e-12] and env.notes == []
+
+
+def test_sar_trim_keeps_the_largest_code_that_decides_zero():
+    # det_q = 1 when the code exceeds the flip point (rp - rn rises with the code)
+    for flip in (0, 1, 77, 128, 200, 254, 255):
+        code, trace = detector.sar_trim(lambda c: int(c > flip))
+        assert code == flip and len(trace) == 8
+    code, _ = detector.sar_trim(lambda c: 1)
+    assert code == 0
+    code, _ = detector.sar_trim(lambda c: 0)
+    assert code == 255
+
+
+def test_vote_sequence_follows_the_logic():
+    # rst_cyc = 1, int_cyc = 6 at the 1.6 ns word clock: window B 8 clocks (128 UI) after A
+    assert detector.T_A == pytest.approx(1.6e-9)
+    assert detector.T_SMP - detector.T_A == pytest.approx(6 * 1.6e-9)
+    assert detector.T_B - detector.T_A == pytest.approx(128 * driver_ui())
+    assert detector.T_DEC - detector.T_B == pytest.approx(6 * 1.6e-9)
+
+
+def driver_ui():
+    from notar import driver
+    return driver.UI
 
 
 def test_case_retry_raises_when_every_step_fails():
