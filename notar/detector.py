@@ -18,19 +18,39 @@ $SIGNOFF_NETLIST):
     load, detector included, clocks held low) gives the band calculation (notar.det_bands)
     with the bands measured in step 1: each code's ratio of high-band to low-band mean square
     and the weighted balance.
- 3. a transient at best - 2 and at best + 2 (a code outside 0..7 is not a case): the bench
-    driver's PRBS7 PAM4 through the channel, rx_pad, rx_term, rx_bias, CTLE, os_short (off),
-    the three threshold DACs and slicers clocked at 10 GHz through clk_buf (each slicer's q
-    loaded by the demux's first stage, two dlat clocked by ck5 / ck5b through clk_buf), and
-    the detector: band_filter, two rectifiers, integrator, det_cmp on its own supply sense
-    source. det_rst is high until T_RST and det_ck rises at T_RST + one PRBS7 period and
-    DECISION_GAP before that; both come through 50 ohm with 15 ps edges (20-80 %).
-Figures: sign_errors (cases where a decision disagrees with "more boost below the best, less
-above"), cases, and per case (lo = best - 2, hi = best + 2): case_<lo|hi>_code,
-case_<lo|hi>_int_mv (integrator output difference at the last decision, one PRBS7 period
-after the clear), case_<lo|hi>_int_first_mv (DECISION_GAP before), case_<lo|hi>_decisions and case_<lo|hi>_ones (det_q = 1 count),
-detector_supply_ua; case_<lo|hi>_max_step_ps (the transient's largest step: 2 ps, or 1 ps when
-the run at 2 ps aborted); detector_cpu_s (CPU seconds of this bench's simulations).
+ 3. the trim (det_dac's code) as the logic finds it in phase DCAL: an 8-step successive
+    approximation on det_trim, one vote a step (sar_trim; det_trim from 0, each bit from the top
+    set, then cleared again on det_q = 1). The calibration's votes run on a short deck: the
+    detector alone (as rx_lane hangs it, with rx_bias and the two clk_buf of the polarity clock)
+    on the shorted CTLE's outputs, i.e. both inputs at the CTLE's output common mode
+    (vdd - 0.152 V x res_scale) through 490 ohm a side (cal_lines). Whether the shorted CTLE of
+    the whole bench leaves negligible band energy (os_en = 1 with the driver running) is NOT
+    shown by a run of this bench yet: notar/det_mc_quick.py runs its calibration on the whole
+    front end with os_en = 1 and can be compared with it.
+ 4. one vote at best - 2 and at best + 2 (a code outside 0..7 is not a case), with the trim held:
+    the bench driver's PRBS7 PAM4 through the channel, rx_pad, rx_term, rx_bias, CTLE, os_short
+    (off), the three threshold DACs and slicers clocked at 10 GHz through clk_buf (each slicer's
+    q loaded by the demux's first stage, two dlat clocked by ck5 / ck5b through clk_buf), and
+    the detector with its offset cancel (band_filter, det_chop, two rectifiers, integrator,
+    det_cds, det_dac, det_cmp) on its own supply sense source.
+The vote (vote_sources) is the logic's sequence at the 1.6 ns word clock with the register
+settings rst_cyc = 1, int_cyc = 6: det_rst = 1, det_sw = 0, det_smp = 1 for one clock; window A
+for 6 clocks; det_smp falls (det_cds holds VA) and one clock later det_rst and det_sw rise for
+one clock; window B for 6 clocks (128 UI after A: the PRBS7 pattern 1 UI apart); det_ck rises
+(the decision) and stays high for 3 clocks (the run stops 0.35 ns after its rise). Every
+control comes through 50 ohm with the bench's 25 ps ramps (15 ps 20-80 %); the polarity clock
+is a 1.25 GHz bench source (ck1g25, ck1g25b) through clk_buf into det_chop's pol / polb.
+Figures: sign_errors (cases where the decision disagrees with "more boost below the best, less
+above"), cases, det_trim_code, cal_votes, and per case (lo = best - 2, hi = best + 2):
+case_<lo|hi>_code, case_<lo|hi>_va_mv (the integrator's output difference at det_smp's fall),
+case_<lo|hi>_vb_mv (at the decision), case_<lo|hi>_int_mv (the integrator-referred signal,
+(VA - VB) / 2: the additive offsets cancel in it; before the offset cancel this name was the
+integrator's output at the last decision), case_<lo|hi>_cmp_mv (det_cmp's input difference at
+the decision less the DAC's rp - rn: att (VA - VB) with det_cds's charge), case_<lo|hi>_
+rect_diff_a_mv / _b_mv (the rectifier difference b - a in each window), case_<lo|hi>_decisions
+and _ones (det_q = 1 count), detector_supply_ua_<lo|hi> (the whole detector, det_dac included);
+case_<lo|hi>_max_step_ps (2 ps, or 1 ps when the run at 2 ps aborted); detector_cpu_s (CPU
+seconds of this bench's simulations).
 """
 import math
 import os

@@ -58,6 +58,24 @@ What the band-energy detector reads, and what its figures mean (blocks: `band_fi
 `rectifier` x 2, `integrator`, `det_cmp`, hung on the CTLE outputs inside `rx_lane` on their
 own supply sense source `vs_det`).
 
+- Offset cancel (blocks `det_chop`, `det_cds`, `det_dac`, built on branch h/analog; the nominal
+  detector bench runs it, the mismatch bench detector_mismatch is built elsewhere). Ports:
+  `det_chop hpp hpn lpp lpn rap ran rbp rbn sw pol polb vdd vss` (sw = det_sw; pol / polb =
+  ck1g25_i / ck1g25b_i, the polarity chop at 1.25 GHz; sw = 0: high band -> rectifier a, low band
+  -> rectifier b; rectifier b drives the integrator's inp, a its inn), `det_cds ip in cp cn rp rn
+  smp vdd vss` (Cs 24 fF from in to cp and from ip to cn; cp / cn held on rp / rn while
+  smp = det_smp = 1; a dummy Cd 24 fF on each integrator output while smp = 0 keeps the
+  integrator's capacitance the same in both windows), `det_dac t0 .. t7 rp rn vbn vdd vss`
+  (8-bit R-2R, rp - rn = (2k - 255) x 0.05 mV x vdd / 0.7 V, CM about vdd - 0.155 V, 150 ohm),
+  `det_cmp inp inn ck q qb vdd vss` (ports unchanged; inp = cp, inn = cn; 64-fin input pair).
+  rx_lane's new ports after det_q: `det_sw det_smp det_t0 .. det_t7`. Decision:
+  det_q = 1 <=> (rp - rn) + att (VA - VB) + Ocmp > 0, att = cds_att (0.93 / 0.94 / 0.92 at
+  tt / ss / ff). The logic's vote and calibration: the coordination note's sequence; the
+  detector bench (notar/detector.py) runs it with rst_cyc = 1, int_cyc = 6 at 1.6 ns. Block
+  figures of det_blocks (tt / ss / ff): det_dac_step_mv 0.1000 / 0.0948 / 0.1051, reach 12.75 /
+  12.09 / 13.39 mV, largest step error 0.016 / 0.18 / 0.074 step (smallest step 0.078 mV at ss:
+  monotonic), cds_window_gain_diff_pct -0.04 / +0.10 / +0.01, det_supply_ua 145 / 131 / 173
+  (det_dac's ladders about 115 uA of it at tt).
 - Sign: `det_q` = 1 asks for more boost (the low band's weighted mean square exceeds the high
   band's: the CTLE output is under-equalised), 0 for less. `det_rst` = 1 clears the
   integrator's output difference (level-sensitive); `det_cmp` decides at each rising edge of
