@@ -282,7 +282,10 @@ def ac_codes(env):
     difference per volt of open-circuit driver difference). Returns (f, H[code])."""
     ctrl = boost_ac_control(env.vdd, env.out("boost_ac_%d.txt"), "v(outp)-v(outn)", AC_STEP, AC_MAX)
     lines = head(env, "detector bench: ac of driver, channel, CTLE and its load at each code") + \
-        bench_lines(env, driver.symbols(4), 0, {s: 64 for s in SLICERS}, 0.0, ac=True) + ctrl
+        bench_lines(env, driver.symbols(4), 0, {s: 64 for s in SLICERS}, 0.0, ac=True) + [
+            "* rshunt 1 Gohm from every node, as the lane's ac (notar/lanerun.py): det_cds's dummy",
+            "* plates float on capacitors while det_smp = 1, and the operating point failed without it",
+            ".option rshunt=1e9"] + ctrl
     run_deck(env, "det_ac", lines)
     return det_bands.read_ac(env.dir)
 
