@@ -13,8 +13,9 @@
 * term alone and moves each rectifier's linear term -2 k vos v (its follower pair's offset vos
 * times the band) to 1.25 GHz, where the rectifier's 160 MHz output filter and the integrator
 * take it out.
-* Topology: one level of transmission gates (16: four on each output, one a source), each gate
-* enabled by one of four decoded phases of (sw, pol): e00 = NOR(sw, pol), e01 = NOR(sw, polb),
+* Topology: one level of PMOS pass gates (16: four on each output, one a source), each gate
+* enabled by one of four decoded phases of (sw, pol) on its gate's complement (the PMOS conducts
+* while e..b = 0): e00 = NOR(sw, pol), e01 = NOR(sw, polb),
 * e10 = NOR(swb, pol), e11 = NOR(swb, polb), and their complements from NAND gates (e00b =
 * NAND(swb, polb), ...), swb from an inverter. One level (not a chop level and a swap level in
 * series) puts the fewest switch terminals and wires on the band nodes: each band node carries
@@ -40,18 +41,21 @@
 * with no DC current through any gate (the rectifiers draw none); e.. / e..b at 0 or vdd; swb = !sw.
 *
 * Sizes and their reasons:
-* - Gates: nmos_slvt 1 fin + pmos_slvt 1 fin. At the band CM (0.55 V tt) the PMOS carries the gate:
-*   about 8 kohm a fin (slvt, tt, op), the NMOS adds at the low CM of ss (0.49 V: 38 kohm); the
-*   rectifier input with its wire and the other three gates' terminals is about 0.5 fF, so the
-*   gate's RC is about 4 ps (a pole near 40 GHz: 0.8 % of amplitude at 5 GHz, the same for both
-*   rectifiers and both windows). One fin is the least load on the band nodes: the high band's
+* - Gates: pmos_slvt, 1 fin, no NMOS half. At the band CM (0.49..0.61 V) the PMOS carries the
+*   gate: 8.7 / 7.9 / 7.3 kohm a fin at 0.50 / 0.55 / 0.60 V (slvt, tt, op), while an NMOS slvt fin
+*   gives 38 / 137 / 772 kohm there: a transmission gate's NMOS half would double the load on the
+*   band nodes for a few % of conductance (docs/failures/detector-chop-load-flattens-weight-
+*   spread.md). The rectifier input with its wire and the other three gates' terminals is about
+*   0.4 fF, so the gate's RC is about 3.5 ps (a pole near 45 GHz: 0.6 % of amplitude at 5 GHz,
+*   the same for both rectifiers and both windows). One fin is the least load on the band nodes: the high band's
 *   weight is a capacitive divider (Cser against Cdh and what hangs on hpp / hpn), so every
 *   terminal here is taken out of band_filter's Cdh (band_filter.sp).
-* - Decoders: 2-fin slvt NOR / NAND (each drives 4 gate fins and a wire), edges a few ps, so the
+* - Decoders: 2-fin slvt NOR / NAND (each NAND output drives 4 gate fins and a wire; the NOR outputs
+*   e.. drive only their wire: kept as the phases' other polarity), edges a few ps, so the
 *   chop's phase gap or overlap at each edge is a few ps of 400 ps, the same in both windows.
 *
 * Mismatch arithmetic (15 mV / sqrt(nfin) a device): a gate's threshold offset moves its on
-* resistance (about 10 % for 15 mV at 1 fin) and so its 4 ps RC by 0.4 ps: under 0.1 % of a band's
+* resistance (about 5 % for 15 mV at 1 fin and 0.3 V of overdrive) and so its 3.5 ps RC by 0.2 ps: under 0.1 % of a band's
 * power at 5 GHz, a gain error of one rectifier path, which the swap cancels to first order (both
 * bands pass both paths). Charge injection at the chop edges (1 fin, about 0.02 fC) comes at the
 * same rate in both windows and for both bands: a common term of the pair, cancelled by VA - VB.
@@ -95,7 +99,7 @@ Nd11a e11b sw vdd vdd pmos_slvt l=20n nfin=2
 Nd11b e11b pol vdd vdd pmos_slvt l=20n nfin=2
 Ns11a e11b sw m11 vss nmos_slvt l=20n nfin=2
 Ns11b m11 pol vss vss nmos_slvt l=20n nfin=2
-* transmission gates: four on each output, one for each phase
+* pass gates (PMOS): four on each output, one for each phase
 Ngrap00p rap e00b hpp vdd pmos_slvt l=20n nfin=1
 Ngrap01p rap e01b hpn vdd pmos_slvt l=20n nfin=1
 Ngrap10p rap e10b lpp vdd pmos_slvt l=20n nfin=1
