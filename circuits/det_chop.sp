@@ -50,8 +50,10 @@
 *   the same for both rectifiers and both windows). One fin is the least load on the band nodes: the high band's
 *   weight is a capacitive divider (Cser against Cdh and what hangs on hpp / hpn), so every
 *   terminal here is taken out of band_filter's Cdh (band_filter.sp).
-* - Decoders: 2-fin slvt NOR / NAND (each NAND output drives 4 gate fins and a wire; the NOR outputs
-*   e.. drive only their wire: kept as the phases' other polarity), edges a few ps, so the
+* - Decoders: 2-fin slvt NOR / NAND (each NAND output drives 4 gate fins and a wire). The NOR
+*   outputs e.. drive only their wires since the gates lost their NMOS halves: 16 devices with no
+*   function, left in because every bench figure of this revision was run with them (to be removed
+*   with the next run; they load pol / sw by about 1 fF and draw a few uA at 1.25 GHz)., edges a few ps, so the
 *   chop's phase gap or overlap at each edge is a few ps of 400 ps, the same in both windows.
 *
 * Mismatch arithmetic (15 mV / sqrt(nfin) a device): a gate's threshold offset moves its on
