@@ -88,7 +88,7 @@ def vote_deck(env, cells_text, names, code, trim, os_en, tag):
     st["os_en"] = os_en
     L += static_sources(env.vdd, st)
     fn = env.out("mc_%s.txt" % tag)
-    L += [".option method=gear maxord=2 rshunt=1e12",
+    L += [".option method=gear maxord=2 rshunt=%g" % detector.VOTE_RSHUNT,
           ".tran 1p %gp 0 2p" % (t_stop * 1e12),
           ".control", "set wr_singlescale", "set wr_vecnames", "run",
           "wrdata %s %s v(det_rp)-v(det_rn)" % (fn, " ".join(detector.VOTE_VECS)), ".endc"]

@@ -383,6 +383,12 @@ def judge(cases):
 
 
 MAX_STEPS = (2e-12, 1e-12)   # the transient's largest step; the second only if the first aborts
+# rshunt of the vote's transients: det_cds's held gates and dummy plates float on capacitors, and
+# at 1e12 ohm the operating point failed (the calibration's vote at trim 127, tt: gmin and source
+# stepping and the transient op failed). 1e10 ohm converges (det_blocks too); its cost: 55 pA from
+# each node at 0.55 V, a common-mode droop of about 27 mV on det_cds's held gates over the 13 ns
+# hold (the same in the calibration and the cases; the difference sees (cp - cn) / 1e10, 0.1 pA).
+VOTE_RSHUNT = 1e10
 VOTE_VECS = ["v(int_p)-v(int_n)", "v(det_ck)", "v(det_q)", "i(vs_det)",
              "v(det_cp)-v(det_cn)-v(det_rp)+v(det_rn)", "v(rect_b)-v(rect_a)"]
 
@@ -415,7 +421,7 @@ def run_case(env, tag, code, codes, t_sample, max_step=MAX_STEPS[0], trim=128):
     fn = env.out("det_tran_%s.txt" % tag)
     lines = head(env, "detector bench: one vote at boost code %d, trim %d" % (code, trim)) + \
         bench_lines(env, syms, code, codes, t_sample, trim=trim) + [
-            ".option method=gear maxord=2 rshunt=1e12",
+            ".option method=gear maxord=2 rshunt=%g" % VOTE_RSHUNT,
             ".tran 1p %gp 0 %gp" % (t_stop * 1e12, max_step * 1e12),
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             "wrdata %s %s" % (fn, " ".join(VOTE_VECS)), ".endc"]
@@ -430,7 +436,7 @@ def run_cal_vote(env, trim, step, max_step=MAX_STEPS[0]):
     lines = deck_head(env, "detector bench: calibration vote %d, trim %d" % (step, trim),
                       lane=False, channel=False) + [".include %s" % env.netlist] + \
         cal_lines(env, trim) + [
-            ".option method=gear maxord=2 rshunt=1e12",
+            ".option method=gear maxord=2 rshunt=%g" % VOTE_RSHUNT,
             ".tran 1p %gp 0 %gp" % (t_stop * 1e12, max_step * 1e12),
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             "wrdata %s %s" % (fn, " ".join(VOTE_VECS)), ".endc"]
