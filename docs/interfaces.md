@@ -75,7 +75,13 @@ own supply sense source `vs_det`).
   figures of det_blocks (tt / ss / ff): det_dac_step_mv 0.1000 / 0.0948 / 0.1051, reach 12.75 /
   12.09 / 13.39 mV, largest step error 0.016 / 0.18 / 0.074 step (smallest step 0.078 mV at ss:
   monotonic), cds_window_gain_diff_pct -0.04 / +0.10 / +0.01, det_supply_ua 145 / 131 / 173
-  (det_dac's ladders about 115 uA of it at tt).
+  (det_dac's ladders about 115 uA of it at tt; the "Supply: 30 uA" line below is from before the
+  cancel). Detector bench on the new vote (branch h/analog, commit f00c548; docs/sweeps/
+  detector_cancel.txt): sign_errors 0 and cases 2 at tt / ss / ff; trim codes 121 / 124 / 121;
+  case_lo_int_mv ((VA - VB) / 2) +0.59 / +0.33 / +0.54, case_hi_int_mv -0.43 / -0.33 / -0.58;
+  case_lo_cmp_mv +1.10 / +0.62 / +0.98, case_hi_cmp_mv -0.80 / -0.63 / -1.07 (against a
+  zero-energy level of +0.55 / +0.25 / +0.63 mV that the trim takes out); supply during a vote
+  197 / 161 / 237 uA at tt / ss / ff; detector_cpu_s 1215 / 1132 / 1232.
 - Sign: `det_q` = 1 asks for more boost (the low band's weighted mean square exceeds the high
   band's: the CTLE output is under-equalised), 0 for less. `det_rst` = 1 clears the
   integrator's output difference (level-sensitive); `det_cmp` decides at each rising edge of
