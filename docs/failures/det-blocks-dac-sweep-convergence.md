@@ -11,4 +11,10 @@ Fix: rshunt = 1e10 in det_blocks (1e11 still failed; 55 pA at 0.55 V, a 2 mV/ns 
 on det_cds's 27 fF, which cds_att, read on a difference 3 ns after a step, does not see), and the
 DAC's law from 30 codes in 0.7 ns slots of the transient (every carry 2^b - 1 -> 2^b and its
 mirror, both ends, a few between), read 0.6 ns into each slot, in place of the dc sweep.
-The detector's transients keep rshunt = 1e12 (the vote's held gates need it: 0.5 pA).
+The same in the detector bench (notar/detector.py): its ac of the eight codes failed its operating
+points ("AC operating point failed", det_ac.log) until it got rshunt = 1e9 as the lane's ac has;
+a calibration vote at trim 127 (tt) failed its operating point at rshunt = 1e12 (gmin, source
+stepping and the transient op), so every vote now runs at rshunt = 1e10 (VOTE_RSHUNT). That shunt
+is not in the product: it adds about 0.45 mV at tt to the zero-energy A/B residual at det_cmp
+(0.09 mV at 1e12, 0.55 mV at 1e10), the same in the calibration and the cases, so the trim takes
+it out; a 1e12 run that converges would be the cleaner figure.
