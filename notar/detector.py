@@ -23,10 +23,11 @@ $SIGNOFF_NETLIST):
     set, then cleared again on det_q = 1). The calibration's votes run on a short deck: the
     detector alone (as rx_lane hangs it, with rx_bias and the two clk_buf of the polarity clock)
     on the shorted CTLE's outputs, i.e. both inputs at the CTLE's output common mode
-    (vdd - 0.152 V x res_scale) through 490 ohm a side (cal_lines). Whether the shorted CTLE of
-    the whole bench leaves negligible band energy (os_en = 1 with the driver running) is NOT
-    shown by a run of this bench yet: notar/det_mc_quick.py runs its calibration on the whole
-    front end with os_en = 1 and can be compared with it.
+    (vdd - 0.152 V x res_scale) through 490 ohm a side (cal_lines). That the shorted CTLE of
+    the whole bench leaves no band energy of note (os_en = 1 with the driver running) was shown
+    at tt only, by one design run (docs/sweeps/detector_cancel.txt, "Quick mismatch check"):
+    the nominal cal vote at trim 128 on the whole front end (notar/det_mc_quick.py) read
+    0.098 mV at the comparator against 0.090 mV on this short deck. Not run at ss or ff.
  4. one vote at best - 2 and at best + 2 (a code outside 0..7 is not a case), with the trim held:
     the bench driver's PRBS7 PAM4 through the channel, rx_pad, rx_term, rx_bias, CTLE, os_short
     (off), the three threshold DACs and slicers clocked at 10 GHz through clk_buf (each slicer's
