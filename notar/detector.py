@@ -27,7 +27,8 @@ $SIGNOFF_NETLIST):
     the whole bench leaves no band energy of note (os_en = 1 with the driver running) was shown
     at tt only, by one design run (docs/sweeps/detector_cancel.txt, "Quick mismatch check"):
     the nominal cal vote at trim 128 on the whole front end (notar/det_mc_quick.py) read
-    0.098 mV at the comparator against 0.090 mV on this short deck. Not run at ss or ff.
+    0.098 mV at the comparator against 0.090 mV on this short deck, both with rshunt 1e12
+    (before the votes took VOTE_RSHUNT = 1e10). Not run at ss or ff, nor with 1e10.
  4. one vote at best - 2 and at best + 2 (a code outside 0..7 is not a case), with the trim held:
     the bench driver's PRBS7 PAM4 through the channel, rx_pad, rx_term, rx_bias, CTLE, os_short
     (off), the three threshold DACs and slicers clocked at 10 GHz through clk_buf (each slicer's
