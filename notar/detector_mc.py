@@ -680,7 +680,7 @@ def sample_deck(env, name, cells_path, det_names, cancel, sched, rl, rsh, zero_d
     if cancel:
         C += ["foreach bit %s" % " ".join(str(b) for b in range(TRIM_BITS - 1, -1, -1)),
               "  alter vdet_t$bit dc = %g" % vdd] + tran_lines(sched["t_stop"], TMAX_ZERO, "  ") + [
-              "  wrdata %s v(det_q) %s" % (env.out("%s_cal$bit" % name), vecs),
+              "  wrdata %s %s" % (env.out("%s_cal$bit" % name), vecs),
               "  let qv = v(det_q)[length(time) - 1]",
               "  if qv > %g" % (vdd / 2),
               "    alter vdet_t$bit dc = 0",
