@@ -155,7 +155,7 @@ block benches with one block's wire loads doubled at a time, and writes
 | `circuits/` | one leaf block a file (SPICE subcircuits), and the levels above: `demux8.sp`, `rx_lane.sp` |
 | `channel/` | the RLGC channel netlist and its generator `fit_channel.py` |
 | `benches/` | `ctle_ac.sp` (sign-off bench `ctle`), `det_blocks.sp` (the detector's blocks), `slicer_dc.sp`, `thr_dac_dc.sp`, `demux8_tran.sp`, `channel_ac.sp`, `channel_pulse.py`; `logic/` (the logic's Verilator bench around the model, bench `logic`) and `reset/` (the Icarus reset test, bench `reset`) |
-| `notar/` | the bench library and its one entry `python3 -m notar.bench --mode detector\|model\|lane\|ami` (`bench.py`; `env.py` what signoff gives a bench, `decks.py` decks and bench sources, `lanerun.py` runs and their measurements, `measure.py`, `spice.py`); the lane mode `lane.py` (sign-off bench `lane`), the slicer and DAC mismatch bench (`slicer_mc.py`, sign-off bench `slicer`), the CTLE gain against the DAC's reach (`ctle_budget.py`, bench `ctle_budget`, `make ctle-budget`), the detector mode (`detector.py`, bench `detector`) and its band calculation (`det_bands.py`), the model mode (`model_bench.py`, bench `model`) and the model's parameter extraction (`model_params.py`), the IBIS-AMI mode (`ami_bench.py`, bench `ami`), the driver and PRBS7 source |
+| `notar/` | the bench library and its one entry `python3 -m notar.bench --mode detector\|detector_mismatch\|model\|lane\|ami` (`bench.py`; `env.py` what signoff gives a bench, `decks.py` decks and bench sources, `lanerun.py` runs and their measurements, `measure.py`, `spice.py`); the lane mode `lane.py` (sign-off bench `lane`), the slicer and DAC mismatch bench (`slicer_mc.py`, sign-off bench `slicer`), the CTLE gain against the DAC's reach (`ctle_budget.py`, bench `ctle_budget`, `make ctle-budget`), the detector mode (`detector.py`, bench `detector`) and its band calculation (`det_bands.py`), the detector under fixed-seed mismatch after its offset cancel (`detector_mc.py`, mode `detector_mismatch`, bench `detector_mismatch`, `make detector-mismatch`), the model mode (`model_bench.py`, bench `model`) and the model's parameter extraction (`model_params.py`), the IBIS-AMI mode (`ami_bench.py`, bench `ami`), the driver and PRBS7 source |
 | `rtl/` | the SystemVerilog logic, one module a file: `notar_core` and `deser2`, `therm2gray`, `prbs7_pam4_chk`, `train_seq`, `thr_train`, `boost_loop`, `regs` (docs/logic.md) |
 | `ami/` | the IBIS-AMI model (sign-off bench `ami`, `python3 -m notar.bench --mode ami`, notar/ami_bench.py): `make ami` builds `build/ami/libnotar_ami.so` (the model at tt and the Verilated logic; exports AMI_Init, AMI_GetWave, AMI_Close) beside `notar_rx.ibs` and `notar_rx.ami`; the bench loads it in pyibis-ami on the project's channel, lets the logic train in GetWave and compares the symbols after training with those sent (ami/README.md) |
 | `flow/` | the logic's layout: `run.py` (sign-off bench `flow`, `make flow`) takes rtl/ through the stock OpenROAD flow for ASAP7 (`config.mk`, `notar_core.sdc`), times the routed layout at the slow and fast corners (`sta.tcl`) and reads the figures from the flow's reports (`figures.py`); `plot_layout.py` draws docs/plots/logic_layout.png (docs/logic.md, "Logic layout (OpenROAD)") |
