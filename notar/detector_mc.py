@@ -103,6 +103,8 @@ TMAX_RETRY = 1e-12         # a vote whose run stops early runs again at this lar
 TRIM_BITS = 8
 TRIM_MID = 1 << (TRIM_BITS - 1)
 N_BISECT = 12
+TMAX_BISECT = 2e-12        # largest step of a bisection step (5 ps stopped on "timestep too small"
+TMAX_RETRY_BISECT = 0.5e-12  # at random inputs, not only near the threshold), and of its retry
 BISECT_SPAN = 0.064        # det_cmp threshold search +-64 mV (present detector)
 CPU_BUDGET_S = 600.0
 JOBS = int(os.environ.get("DETECTOR_MC_JOBS", "1"))
@@ -236,15 +238,62 @@ def level_source(name, node, vdd, levels, ramp=driver.RAMP):
     return ["V%s %s_s 0 PWL(%s)" % (name, node, body), "R%s %s_s %s 50" % (name, node, node)]
 
 
+# rshunt: 1e10 as the analog helper's det_blocks (det_cds's dummy nodes float at the operating
+# point; 1e11 and 1e12 did not converge there): 55 pA at 0.55 V on every node
+RSHUNT = 1e10
+TICK = 2e-12              # breakpoints this far apart around each edge of the sample decks
+TICK_EDGE = (-10e-12, 60e-12)     # around each chop and control edge (the clk_buf's delay inside)
+TICK_DECIDE = (-10e-12, 300e-12)  # around det_ck's rise: det_cmp regenerating
+
+
+def tick_times(sched, cancel, t_stop=None):
+    """Times of the sample decks' breakpoint ticks: every TICK around each edge of the vote's
+    controls and of the chop clock, and after det_ck's rise (det_cmp's regeneration stopped
+    ngspice at 5 ps steps: docs/failures/detector-mismatch-vote-timestep.md)."""
+    t_stop = sched["t_stop"] if t_stop is None else t_stop
+    edges = []
+    for sig, lv in sched["levels"].items():
+        if sig == "det_ck":
+            continue
+        edges += [t for (t, b), (_, p) in zip(lv[1:], lv[:-1]) if b != p]
+    if cancel:
+        t0 = sched["levels"]["det_sw"][1][0]
+        e = (t0 + POL_OFFSET) % (4 * UI)
+        while e < t_stop:
+            edges.append(e)
+            e += 4 * UI
+    wins = [(e + TICK_EDGE[0], e + TICK_EDGE[1]) for e in edges if e + TICK_EDGE[1] > 0]
+    wins.append((sched["t_ck"] + TICK_DECIDE[0], sched["t_ck"] + TICK_DECIDE[1]))
+    ts = set()
+    for a, b in wins:
+        n0, n1 = int(math.ceil(max(a, TICK) / TICK)), int(math.floor(min(b, t_stop) / TICK))
+        ts.update(range(n0, n1 + 1))
+    return [n * TICK for n in sorted(ts)]
+
+
+def tick_source(times):
+    """A PWL source whose knots are breakpoints at `times` (alternating 0 / 1 mV into 1 kohm;
+    no other node sees it)."""
+    pts = ["0 0"] + ["%.3fp %g" % (t * 1e12, 1e-3 * (i % 2)) for i, t in enumerate(times)]
+    rows = [" ".join(pts[i:i + 10]) for i in range(0, len(pts), 10)]
+    return ["* breakpoint ticks: ngspice steps at most TICK around each edge and the decision",
+            "Vtick tick 0 PWL(\n+ %s )" % "\n+ ".join(rows), "Rtick tick 0 1k"]
+
+
 def pol_sources(vdd, t0, ramp=driver.RAMP):
     """ck1g25 / ck1g25b: 1.25 GHz, 15 ps edges, behind 50 ohm, into one clk_buf each (as in
     rx_lane); ck1g25 rises POL_OFFSET after t0."""
     per = 8 * UI
     td = (t0 + POL_OFFSET - ramp / 2) % per
     L = []
-    for name, d in (("ck1g25", td), ("ck1g25b", (td + per / 2) % per)):
-        L.append("V%s %s_s 0 PULSE(0 %g %gp %gp %gp %gp %gp)" % (
-            name, name, vdd, d * 1e12, ramp * 1e12, ramp * 1e12, (per / 2 - ramp) * 1e12, per * 1e12))
+    # the complement is the same pulse from vdd to 0: complementary from t = 0 (a PULSE from 0
+    # with its first rise half a period later sat at 0 beside pol until then, and with pol =
+    # polb = 0 det_chop's every gate was off at the operating point:
+    # docs/failures/detector-mismatch-chop-clock-start.md)
+    for name, lv in (("ck1g25", (0.0, vdd)), ("ck1g25b", (vdd, 0.0))):
+        L.append("V%s %s_s 0 PULSE(%g %g %gp %gp %gp %gp %gp)" % (
+            name, name, lv[0], lv[1], td * 1e12, ramp * 1e12, ramp * 1e12, (per / 2 - ramp) * 1e12,
+            per * 1e12))
         L.append("R%s %s_s %s 50" % (name, name, name))
         L.append("X%s %s %s_i vdd 0 clk_buf" % (name, name, name))
     return L
@@ -585,7 +634,7 @@ def run_front_end(env, tag, code, codes, t_sample, cancel, sched, os_en=0, drive
     lines += front_lines(env, driver.symbols(nsym), code, codes, t_sample, cancel,
                          names or nominal_names(cancel), os_en=os_en, driver_dc=driver_dc,
                          sched=sched, trim=trim)
-    lines += [".option method=gear maxord=2 rshunt=1e12",
+    lines += [".option method=gear maxord=2 rshunt=%g" % RSHUNT,
               ".tran 1p %gp 0 %gp" % (t_stop * 1e12, TMAX_CASE * 1e12),
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata %s %s" % (fn, " ".join(vecs)), ".endc"]
@@ -604,7 +653,7 @@ def tran_lines(t_stop, tmax, indent=""):
             indent + "end"]
 
 
-RETRY_MARKS = ("vote_retry", "bisect_meta")
+RETRY_MARKS = ("vote_retry", "bisect_retry", "bisect_meta")
 
 
 _STOP = re.compile(r"timestep too small|tran simulation\(s\) aborted", re.IGNORECASE)
@@ -674,8 +723,9 @@ def sample_deck(env, name, cells_path, det_names, cancel, sched, rl, rsh, zero_d
           "Xos outp outn os_en vdd 0 os_short"]
     L += detector_lines(det_names, cancel)
     L += control_lines(vdd, cancel, sched, trim=0 if cancel else None)
+    L += tick_source(tick_times(sched, cancel))
     vecs = " ".join(v for _, v in vote_vecs(cancel))
-    C = [".option method=gear maxord=2 rshunt=1e12", ".control", "set wr_singlescale",
+    C = [".option method=gear maxord=2 rshunt=%g" % RSHUNT, ".control", "set wr_singlescale",
          "set wr_vecnames"]
     if cancel:
         C += ["foreach bit %s" % " ".join(str(b) for b in range(TRIM_BITS - 1, -1, -1)),
@@ -705,9 +755,14 @@ def sample_deck(env, name, cells_path, det_names, cancel, sched, rl, rsh, zero_d
               "  alter vbdp dc = $&half",
               "  let nhalf = -half",
               "  alter vbdn dc = $&nhalf",
-              "  tran 1p 1n 0 5p",
-              "  let qv = v(bq)[length(time) - 1]",
+              "  tran 1p 1n 0 %gp" % (TMAX_BISECT * 1e12),
               "  let tl = time[length(time) - 1]",
+              "  if tl < 0.999n",
+              "    echo bisect_retry $&k $&mid",
+              "    tran 1p 1n 0 %gp" % (TMAX_RETRY_BISECT * 1e12),
+              "    let tl = time[length(time) - 1]",
+              "  end",
+              "  let qv = v(bq)[length(time) - 1]",
               "  if tl < 0.999n",
               "    echo bisect_meta $&k $&mid",
               "    let lo = mid",
