@@ -458,3 +458,29 @@ def test_cancel_detector_lines_hang_as_the_note_says():
     assert "Xcds int_p int_n cp cn rp rn det_smp vdd_det 0 det_cds" in text
     assert "Xcmp cp cn det_ck det_q det_qb vdd_det 0 det_cmp" in text
     assert "det_sw ck1g25_i ck1g25b_i" in text
+
+
+def test_chop_clocks_are_complementary_from_t0():
+    L = dm.pol_sources(VDD, 1.6e-9)
+    a = [ln for ln in L if ln.startswith("Vck1g25 ")][0]
+    b = [ln for ln in L if ln.startswith("Vck1g25b ")][0]
+    assert "PULSE(0 0.7 " in a and "PULSE(0.7 0 " in b
+    assert a.split("PULSE(")[1].split()[2:] == b.split("PULSE(")[1].split()[2:]
+    # the rise of pol 0.2 ns after the logic's edge at 1.6 ns: 1.8 ns mod 0.8 ns = 0.2 ns
+    assert a.split()[5] == "187.5p"
+
+
+def test_tick_times_cover_each_edge_and_the_decision():
+    s = dm.vote_schedule(True, t0=1.6e-9)
+    t = np.array(dm.tick_times(s, True))
+    assert np.all(np.diff(t) > 0)
+    # det_ck's rise at 25.6 ns: ticks every 2 ps from 10 ps before to 300 ps after (to t_stop)
+    sel = (t >= 25.59e-9 - 1e-15) & (t <= 25.9e-9 + 1e-15)
+    assert sel.sum() >= 151      # 151 from the decision, more where chop edges fall in it
+    # a chop edge (0.2 ns) and det_smp's fall (12.8 ns) are covered, mid-window is not
+    for e in (0.2e-9, 12.8e-9):
+        assert np.min(np.abs(t - e)) < 1.5e-12
+    assert np.min(np.abs(t - 8.0e-9)) > 100e-12
+    # the present detector: no chop edges
+    p = np.array(dm.tick_times(dm.vote_schedule(False), False))
+    assert np.min(np.abs(p - 0.2e-9)) > 1e-9
