@@ -42,6 +42,12 @@ on), then the 8-step successive approximation on det_trim, one vote a step: set 
 clear it again if det_q = 1 -- an ngspice .control loop in one ngspice process per sample that
 runs one transient a step and sets the next code from the decision. Then one vote at each case
 with the trim held (os_short off, the case's replay) in the same process.
+Numerics of the sample decks: rshunt 1e10 (as det_blocks has it: det_cds's dummy nodes float at
+the operating point), 5 ps largest step at zero band energy and 2 ps with signal, breakpoint ticks
+every 2 ps around each control and chop edge and for 300 ps after det_ck's rise, and a vote that
+ngspice stops anyway run again at 1 ps (echo vote_retry; the log check counts stops against
+retries): docs/failures/detector-mismatch-vote-timestep.md. The chop clocks are complementary
+from t = 0 (docs/failures/detector-mismatch-chop-clock-start.md).
 Without the cancel's blocks (the present detector) the bench runs the same machinery without a
 trim: one vote as the detector bench times it (det_rst falls at 1.5 ns, det_ck rises one PRBS7
 period later), at zero band energy and at each case; det_cmp's own threshold is measured on a
