@@ -694,6 +694,27 @@ def run_tolerant(path, workdir):
         return text
 
 
+def cal_trials(log, name="sample"):
+    """The cal's votes from the .control loop's echoes ("calvote BIT Q", bit 7 first): [(code
+    tried, q)], each code the bit set on the code kept so far. BenchError when the echoes are
+    not eight votes of bits 7 .. 0 with q 0 or 1."""
+    lv = [ln.split() for ln in log.splitlines() if ln.startswith("calvote ")]
+    if len(lv) != TRIM_BITS or any(len(f) != 3 for f in lv):
+        raise BenchError("%s: %d cal votes in the log, %d expected" % (name, len(lv), TRIM_BITS))
+    code, trials = 0, []
+    for (_, bit_s, q_s), want in zip(lv, range(TRIM_BITS - 1, -1, -1)):
+        try:
+            b, q = int(bit_s), int(q_s)
+        except ValueError:
+            raise BenchError("%s: cal vote %r garbled" % (name, " ".join([bit_s, q_s])))
+        if b != want or q not in (0, 1):
+            raise BenchError("%s: cal vote on bit %d (q %d), bit %d expected" % (name, b, q, want))
+        trials.append((code | (1 << b), q))
+        if q == 0:
+            code |= 1 << b
+    return trials
+
+
 def sample_deck(env, name, cells_path, det_names, cancel, sched, rl, rsh, zero_dc, waves,
                 cmp_name=None):
     """One sample's deck: the replay network with DC (zero band energy) and the cases'
@@ -822,16 +843,7 @@ def run_sample(env, name, seed, netlist_text, cancel, sched, rl, rsh, zero_dc, w
     log = run_tolerant(path, env.dir)
     s = {"name": name, "seed": seed, "wall": time.time() - c0, "cases": {}}
     if cancel:
-        lv = [ln.split() for ln in log.splitlines() if ln.startswith("calvote ")]
-        if len(lv) != TRIM_BITS:
-            raise BenchError("sample %s: %d cal votes in the log" % (name, len(lv)))
-        code, trials = 0, []
-        for bit_s, q_s in lv:
-            b, q = int(bit_s), int(q_s)
-            trials.append((code | (1 << b), q))
-            if q == 0:
-                code |= 1 << b
-        s["trials"] = trials
+        s["trials"] = cal_trials(log, name)
         s["zero"] = [read_vote_file(env.out("%s_cal%d" % (name, b)), env.vdd, True)
                      for b in range(TRIM_BITS - 1, -1, -1)]
     else:

@@ -484,3 +484,17 @@ def test_tick_times_cover_each_edge_and_the_decision():
     # the present detector: no chop edges
     p = np.array(dm.tick_times(dm.vote_schedule(False), False))
     assert np.min(np.abs(p - 0.2e-9)) > 1e-9
+
+
+def test_cal_trials_from_the_loops_echoes():
+    log = "\n".join(["calvote 7 1", "noise", "calvote 6 0", "calvote 5 1", "calvote 4 0",
+                     "calvote 3 0", "calvote 2 1", "calvote 1 1", "calvote 0 0"])
+    tr = dm.cal_trials(log)
+    assert tr[:3] == [(128, 1), (64, 0), (96, 1)]
+    assert dm.sar_check(tr) == 64 + 16 + 8 + 1
+    with pytest.raises(dm.BenchError):
+        dm.cal_trials("\n".join(log.splitlines()[:-1]))          # a vote missing
+    with pytest.raises(dm.BenchError):
+        dm.cal_trials(log.replace("calvote 6 0", "calvote 6 x"))  # garbled
+    with pytest.raises(dm.BenchError):
+        dm.cal_trials(log.replace("calvote 6 0", "calvote 5 0"))  # out of order
