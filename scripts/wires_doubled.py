@@ -52,7 +52,7 @@ LIMITS = "signoff/notar.limits.toml"
 NOMINAL_CWIRE = 0.15e-15
 DOUBLED = "0.3e-15"
 BEGIN, END = "<!-- wires-doubled:begin -->", "<!-- wires-doubled:end -->"
-BENCHES = ["lane", "detector", "slicer", "ctle"]
+BENCHES = ["lane", "detector", "detector_mismatch", "slicer", "ctle"]
 CORNERS = ["tt", "ss", "ff"]
 # Files copied into each tree copy: what signoff sim reads for a deck bench.
 TREE_PARTS = ["signoff", "circuits", "benches", "channel"]
