@@ -162,8 +162,10 @@ def grid_ps(n):
 
 def clock_sources(timing, vdd, tstop=None):
     """0..vdd square waves, 15 ps (20-80 %) edges (25 ps full ramps), behind 50 ohm; each
-    clock but ck10 with its complement (suffix b). Every edge lies on the 10 fs grid, and a
-    complement's edges on its clock's own. PULSE sources, or with tstop (s) B sources of
+    clock but ck10 with its complement (suffix b): vdd less the clock at every instant from
+    t = 0 (a differential clock; det_chop, on ck1g25 / ck1g25b, has every switch off if both
+    sit low, and the operating point then fails), so a complement rises where its clock
+    falls. Every edge lies on the 10 fs grid. PULSE sources, or with tstop (s) B sources of
     the same waves through tstop and one period beyond (pulse_knots), which set no
     breakpoints."""
     ramp = on_grid(driver.RAMP)
@@ -176,18 +178,18 @@ def clock_sources(timing, vdd, tstop=None):
         # PULSE(v1 v2 td tr tf pw per): rise centred on t_rise
         td = (on_grid(t_rise) - ramp // 2) % per
         pw = per // 2 - ramp
-        for suffix, d in (("", td), ("b", (td + per // 2) % per)):
+        for suffix, (v1, v2) in (("", (0, vdd)), ("b", (vdd, 0))):
             if name == "ck10" and suffix:
                 continue
             node = name + suffix
             if tstop is None:
-                L.append("V%s %s_s 0 PULSE(0 %g %s %s %s %s %s)" % (
-                    node, node, vdd, grid_ps(d), grid_ps(ramp), grid_ps(ramp), grid_ps(pw),
+                L.append("V%s %s_s 0 PULSE(%g %g %s %s %s %s %s)" % (
+                    node, node, v1, v2, grid_ps(td), grid_ps(ramp), grid_ps(ramp), grid_ps(pw),
                     grid_ps(per)))
             else:
-                pts = pulse_knots(d, ramp, pw, per, on_grid(tstop))
+                pts = pulse_knots(td, ramp, pw, per, on_grid(tstop))
                 L.append(driver.pwl_bsource(node, node + "_s",
-                                            [(n * GRID_S, vdd * b) for n, b in pts]))
+                                            [(n * GRID_S, v1 + (v2 - v1) * b) for n, b in pts]))
             L.append("R%s %s_s %s 50" % (node, node, node))
     return L
 

@@ -86,8 +86,9 @@ AC_STEP, AC_MAX = 50e6, 32e9
 BEST_MODEL, BEST_STAND_IN = 0, 1   # best_code_source: the model's eyes, or the design stand-in
 DET_BLOCK_NAMES = ["bf_hp_corner_hz", "bf_hp_gain", "bf_lp_corner_hz", "bf_lp_gain",
                    "rect_k_v_per_v2", "rect_out0_v", "int_gain_per_s", "int_tau_s",
-                   "int_offset_v", "cmp_offset_v"]
-# det_blocks' figures of the offset cancel, printed when present (the model does not read them)
+                   "int_offset_v", "cmp_offset_v", "det_dac_step_mv", "cds_att"]
+# det_blocks' figures of the offset cancel, printed when present (the model reads the two that
+# DET_BLOCK_NAMES lists, det_dac_step_mv and cds_att)
 DET_CANCEL_NAMES = ["det_dac_step_mv", "det_dac_reach_mv", "det_dac_step_err_max", "det_dac_cm_v",
                     "cds_att", "cds_window_gain_diff_pct", "det_supply_ua"]
 
@@ -506,7 +507,7 @@ def main(env, args):
         for n in DET_BLOCK_NAMES:
             say(n, fig[n])
         for n in DET_CANCEL_NAMES:
-            if n in fig:
+            if n in fig and n not in DET_BLOCK_NAMES:
                 say(n, fig[n])
         if args.blocks_only:
             say("detector_cpu_s", children_cpu() - cpu0, "%.1f")

@@ -26,13 +26,13 @@ Benches (each writes its own deck in the run folder):
     reads: bf_hp_corner_hz, bf_hp_gain, bf_lp_corner_hz,
     bf_lp_gain, rect_k_v_per_v2, rect_out0_v, int_gain_per_s, int_tau_s, int_offset_v,
     cmp_offset_v. A missing one is an error.
- 6. the detector's offset cancel (model/notar_model.h, Detector): no block bench gives these yet,
-    so the script writes defaults (DETECTOR_CANCEL_DEFAULTS, stated in the file's header):
-    det_dac_step_v = 0.1 mV x vdd / 0.7 V and cds_att = 0.9 are the numbers of the coordination
-    note on the detector offset cancel (the trim DAC's step, the CDS capacitors' attenuation),
-    to be replaced by the det_dac / det_cds block bench's figures; the mismatch figures
+ 6. the detector's offset cancel (model/notar_model.h, Detector): the same block bench prints
+    det_dac_step_mv (the trim DAC's step, least squares over its codes; written as
+    det_dac_step_v) and cds_att (det_cds's attenuation); the mismatch figures
     det_rect_out0_diff_v, det_int_offset_v, det_cmp_offset_v, det_residual_offset_v (0) and
-    det_rect_gain_ratio (1) are nominal: a mismatch sample's values are set by a case.
+    det_rect_gain_ratio (1) are nominal (CANCEL_DEFAULTS, stated in the file's header): a
+    mismatch sample's values are set by a case; the mismatch bench's figures do not reach the
+    extraction yet.
 Supply and temperature: benches 2, 3 and 4 run again at vdd - 17.5 mV, vdd + 17.5 mV (at the
 corner's temperature) and at 0 C and 100 C (at the corner's supply), all at the corner's
 process; each ramped parameter p gets p_per_v = (p(+) - p(-)) / 35 mV and
@@ -60,12 +60,10 @@ from .spice import SpiceError
 
 DETECTOR_NAMES = ["bf_hp_corner_hz", "bf_hp_gain", "bf_lp_corner_hz", "bf_lp_gain",
                   "rect_k_v_per_v2", "rect_out0_v", "int_gain_per_s", "int_tau_s",
-                  "int_offset_v", "cmp_offset_v"]
+                  "int_offset_v", "cmp_offset_v", "det_dac_step_mv", "cds_att"]
 SLICER_NAMES = ["threshold_step_mv", "offset_mv", "clk_to_q_ps"]
-# the detector's offset cancel: assumed until their block benches exist (module docstring, 6.);
-# det_dac_step_v is scaled by the corner's vdd / 0.7 V in extract()
-DET_DAC_STEP_V_AT_0V7 = 1e-4
-CANCEL_DEFAULTS = {"cds_att": 0.9, "det_rect_out0_diff_v": 0.0, "det_rect_gain_ratio": 1.0,
+# the detector's offset cancel: its mismatch figures, nominal (module docstring, 6.)
+CANCEL_DEFAULTS = {"det_rect_out0_diff_v": 0.0, "det_rect_gain_ratio": 1.0,
                    "det_int_offset_v": 0.0, "det_cmp_offset_v": 0.0, "det_residual_offset_v": 0.0}
 # assumed figures (not measured): see the module's docstring
 SLICER_NOISE_SIGMA_MV = 1.0
@@ -568,11 +566,10 @@ def extract(env, detector_file=None, ends=True, log=print):
             P[k + "_per_c"] = 0.0
     det, src = detector_figures(env, detector_file)
     P.update(det)
-    notes.append("detector figures from %s" % src)
-    P["det_dac_step_v"] = DET_DAC_STEP_V_AT_0V7 * env.vdd / 0.7
+    P["det_dac_step_v"] = P.pop("det_dac_step_mv") * 1e-3
+    notes.append("detector figures from %s (det_dac_step_v from its det_dac_step_mv)" % src)
     P.update(CANCEL_DEFAULTS)
-    notes.append("detector offset cancel: det_dac_step_v, cds_att from the coordination note, "
-                 "mismatch figures nominal (no block bench yet)")
+    notes.append("detector offset cancel: mismatch figures nominal (CANCEL_DEFAULTS)")
     P["slicer_noise_sigma_mv"] = SLICER_NOISE_SIGMA_MV
     P["noise_sigma_mv"] = float(np.hypot(P["ctle_noise_sigma_mv"], SLICER_NOISE_SIGMA_MV))
     P["jitter_sigma_ps"] = JITTER_SIGMA_PS
@@ -591,9 +588,8 @@ def write_params(path, P, notes, command, run):
         f.write("# Names and equations: model/notar_model.h. Assumed, not measured:\n"
                 "#   slicer_noise_sigma_mv (ngspice .noise does not apply to a clocked latch),\n"
                 "#   jitter_sigma_ps (the bench clock's random jitter; no clock source is in the IP),\n"
-                "#   det_dac_step_v (0.1 mV x vdd / 0.7 V) and cds_att (0.9): the detector offset cancel\n"
-                "#   note's numbers until the det_dac / det_cds block bench; det_rect_out0_diff_v,\n"
-                "#   det_rect_gain_ratio, det_int_offset_v, det_cmp_offset_v, det_residual_offset_v nominal.\n")
+                "#   det_rect_out0_diff_v, det_rect_gain_ratio, det_int_offset_v, det_cmp_offset_v and\n"
+                "#   det_residual_offset_v: the detector's mismatch figures, nominal (no mismatch).\n")
         for n in notes:
             f.write("# %s\n" % n)
         for k in sorted(P):

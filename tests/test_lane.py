@@ -267,9 +267,10 @@ def _pulses(lines):
     import re
     out = {}
     for ln in lines:
-        m = re.match(r"V(\S+) \S+ 0 PULSE\(0 \S+ (\S+)p (\S+)p (\S+)p (\S+)p (\S+)p\)", ln)
+        m = re.match(r"V(\S+) \S+ 0 PULSE\((\S+) (\S+) (\S+)p (\S+)p (\S+)p (\S+)p (\S+)p\)", ln)
         if m:
-            out[m.group(1)] = [m.group(k) for k in range(2, 7)]
+            out[m.group(1)] = [m.group(k) for k in range(4, 9)]
+            out[m.group(1) + ":levels"] = (float(m.group(2)), float(m.group(3)))
     return out
 
 
@@ -280,17 +281,19 @@ def test_clock_edges_lie_on_the_grid_and_complements_meet_exactly():
     buf = {c: (20 + 0.123456789 * k) * 1e-12 for k, c in enumerate(decks.CLOCKS)}
     tm = decks.clock_timing(1466.0234567e-12, buf, 24.0497123e-12)
     p = _pulses(decks.clock_sources(tm, 0.7))
+    lv = {k.split(":")[0]: p.pop(k) for k in list(p) if k.endswith(":levels")}
     assert sorted(p) == sorted(decks.CLOCKS)
+    for name in p:
+        # a clock rises from 0 to vdd; its complement is the same wave inverted, from t = 0
+        assert lv[name] == ((0.7, 0.0) if name.endswith("b") else (0.0, 0.7)), name
     for name, (td, tr, tf, pw, per) in p.items():
         for x in (td, tr, tf, pw, per):
             assert len(x.split(".")[1]) == 2
         assert (tr, tf) == ("25.00", "25.00")
         assert float(pw) == pytest.approx(float(per) / 2 - 25.0, abs=1e-9)
     for c in ("ck5", "ck2g5", "ck1g25"):
-        td, per = float(p[c][0]), float(p[c][4])
-        tdb = float(p[c + "b"][0])
-        assert ("%.2f" % ((td + per / 2) % per)) == p[c + "b"][0]
-        assert abs(tdb - td) == pytest.approx(per / 2, abs=1e-9)
+        # the complement's edges are its clock's, to the digit (inverted levels)
+        assert p[c + "b"] == p[c]
     # the rise is still centred on the wanted instant, to the grid
     t10 = tm["clocks"]["ck10"][1]
     assert (float(p["ck10"][0]) + 12.5) * 1e-12 == pytest.approx(t10 % UI, abs=0.006e-12)
@@ -353,6 +356,7 @@ def test_breakpoint_free_clocks_are_the_pulse_waves():
     tm = decks.clock_timing(1466.0234567e-12, buf, 24.0497123e-12)
     tstop = 3.2e-9
     pul = _pulses(decks.clock_sources(tm, 0.7))
+    lv = {k.split(":")[0]: pul.pop(k) for k in list(pul) if k.endswith(":levels")}
     bs = _bsources("\n".join(decks.clock_sources(tm, 0.7, tstop)))
     assert sorted(bs) == sorted(pul) == sorted(decks.CLOCKS)
     t = np.linspace(0, tstop * 1e12 + 1.0, 40001)        # ps
@@ -363,9 +367,15 @@ def test_breakpoint_free_clocks_are_the_pulse_waves():
         assert np.all(np.diff(kt) > 0) and kt[0] == 0 and kt[-1] > tstop * 1e12
         assert set(k[1] for k in knots) == {0.0, 0.7}
         td, tr, tf, pw, per = (float(x) for x in pul[name])
-        want = 0.7 * _pulse_value(t, td, tr, pw, per)
+        v1, v2 = lv[name]
+        want = v1 + (v2 - v1) * _pulse_value(t, td, tr, pw, per)
         got = np.interp(t, kt, [k[1] for k in knots])
         assert np.max(np.abs(got - want)) < 1e-9, name
+    # a complement is vdd less its clock at every instant from t = 0 (both never low together)
+    for c in ("ck5", "ck2g5", "ck1g25"):
+        a = np.interp(t, [k[0] for k in bs[c][1]], [k[1] for k in bs[c][1]])
+        b = np.interp(t, [k[0] for k in bs[c + "b"][1]], [k[1] for k in bs[c + "b"][1]])
+        assert np.max(np.abs(a + b - 0.7)) < 1e-9, c
     # a complement rises where its clock falls, to the digit
     for c in ("ck5", "ck2g5", "ck1g25"):
         falls = {k[0] for i, k in enumerate(bs[c][1][1:], 1) if k[1] == 0.7 and
