@@ -181,10 +181,13 @@ def pulse_design(f, h):
 # the same decisions and eyes within 0.3 mV at tt (docs/sweeps/lane_cpu_settings_tt.txt).
 TRAN_TMAX = 2e-12
 # Transient options: second-order Gear (trapezoidal rings on the stiff 50 ohm clock
-# inputs); rshunt (1 Tohm from every node, under a pA) lets the operating point converge
-# with the demux's dynamic latches; the default sparse solver (KLU stopped the timing run
-# with "timestep too small": docs/failures/lane-klu-timestep.md).
-TRAN_OPTIONS = "method=gear maxord=2 rshunt=1e12"
+# inputs); rshunt (1 Gohm from every node, under 1 nA at vdd, about 1 uA over the lane's
+# nodes against its 1.7 mA) lets the operating point converge with the demux's dynamic
+# latches and the detector's offset cancel (det_cds's plates on capacitors; at 1 Tohm, and at
+# 10 Gohm, the lane's operating point failed: docs/failures/lane-operating-point-cancel.md);
+# the default sparse solver (KLU stopped the timing run with "timestep too small":
+# docs/failures/lane-klu-timestep.md).
+TRAN_OPTIONS = "method=gear maxord=2 rshunt=1e9"
 
 
 def run_lane(env, name, syms, timing, codes, boost, tstep=1e-12, tmax=TRAN_TMAX):

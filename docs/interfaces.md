@@ -147,21 +147,43 @@ each case's margin and the least of them):
    whose oxide and passive spreads fell the other way round would move the balance the other
    way, and no row runs such a part.
 
-Offset budget. The detector bench's integrator figures at best - 2 / best + 2 (first and
-last decision) are +0.74 / +0.87 and -0.62 / -0.49 mV at tt, +0.57 / +0.63 and -0.27 / -0.22 mV
-at ss, +0.59 / +0.80 and -0.68 / -0.44 mV at ff, the rectifier differences +0.20 / -0.09 (tt),
-+0.20 / -0.04 (ss), +0.14 / -0.10 mV (ff). So the detector's whole offset, referred to the
-integrator's output at the decision, must stay below about 0.22 mV, or about 0.04 mV at the
-rectifier outputs: the rectifiers' out0 difference plus the integrator's input offset plus
-the comparator's offset divided by the integrator's gain over the window (int_gain_per_s x
-int_tau_s x (1 - exp(-12.7 ns / int_tau_s)), about 4.7 at tt). The nominal circuit is
-symmetric: the block bench prints int_offset_v and cmp_offset_v below 1 nV at tt. Random
-mismatch at ASAP7's 15 mV / sqrt(nfin) threshold sigma would give about 7.5 mV (two
-rectifiers' followers, 4 fins each), 7.5 mV (integrator pair, 8 fins) and 1.3 mV (comparator,
-6 mV over 4.7): about 11 mV sigma, some 250 times the budget. No row runs the detector under
-mismatch; to hold its sign under mismatch it needs an offset cancel (the logic swapping the
-bands between the two rectifiers and the integrator's inputs on alternate windows, so that the
-offsets cancel in the pair of decisions) or far larger devices. Neither is built.
+Offset budget (measured, not estimated). What the sign must survive, referred to the
+integrator's output at the decision:
+- Signal. The nominal detector bench on the cancel (rst_cyc = 1, int_cyc = 6 at 1.6 ns, one
+  vote a case; docs/sweeps/detector_cancel.txt) reads (VA - VB) / 2 = +0.59 / +0.33 / +0.54 mV
+  at best - 2 and -0.43 / -0.33 / -0.58 mV at best + 2 at tt / ss / ff; det_cmp sees
+  att (VA - VB) + (rp - rn) = +1.10 / +0.62 / +0.98 and -0.80 / -0.63 / -1.07 mV with the trim
+  found at zero band energy (codes 121 / 124 / 121).
+- Raw offset, the detector without the cancel (bench detector_mismatch on the detector as it
+  stood before the cancel, tt, 30 fixed seeds, every device at 15 mV / sqrt(nfin);
+  docs/sweeps/detector_mismatch_present_tt.txt): mean -2.9 mV, sigma 75.1 mV, worst
+  +141.0 mV, with det_cmp's threshold bisection in that run known to be wrong for most samples
+  (about 6 mV of the sigma; fixed, not run again). 29 of 30 samples gave a wrong sign at one
+  case or the other. Shares (the review of that detector, tt, 30 seeds): rectifier out0
+  difference 12.4 mV sigma (followers and tails alike), integrator input offset 8.8 mV,
+  det_cmp 6.1 mV, the integrator's gain over its window about 4.4; besides these, each
+  rectifier's follower offset times the low band's weighted mean moved the signal itself by
+  about +-0.6 mV sigma.
+- What the cancel leaves (design runs of bench detector_mismatch on the cancel's circuits:
+  two seeds at tt, one at ss, one at ff; docs/sweeps/detector_mismatch_cancel_tt_design.txt,
+  _ss_quick.txt, _ff_quick.txt): the cancelled offset -0.055 / -0.051 / -0.059 mV, known to
+  +-0.055 mV (half the calibration's last step), against raw offsets of +49.6 and -29.4 mV (tt),
+  -19.8 mV (ss), -36.4 mV (ff); every decision right. The smallest decision value was at
+  best - 2: +0.22 mV (tt), +0.136 mV (ss), against the nominal detector bench's +1.10 /
+  +0.62 mV. Those design runs were made on the circuits of an earlier revision (band_filter's
+  Cser 144 fins, det_cds's dummy Cd 21 fF, which leaves about 0.8 % of the integrator's gain
+  between the windows against 0.04 % now) with the bench as it stood then, so how much of that
+  difference is mismatch and how much the revision is not known. One mechanism is seen:
+  the residue that the trim takes in at zero band energy is not all the same with the band
+  energy present (one seed at tt lost half its margin this way, docs/sweeps/detector_cancel.txt,
+  "Quick mismatch check"; cause not isolated: det_chop's gate current through the low band's
+  40 kohm is a suspect). So the margin at best - 2 is thin, and no run of 30 seeds shows the
+  row met at any corner.
+- The trim's reach: det_dac +-12.75 / 12.09 / 13.39 mV at det_cmp; det_cmp's offset (64-fin
+  pair, 12-fin latch) about 3.1 mV sigma by the law, the calibration's codes 63 .. 88 in the
+  design runs (the DAC's middle 127.5). The integrator's one-clock clear leaves 3 to 4 % of
+  window A's output in window B (docs/failures/detector-mismatch-integrator-clear.md): with
+  the raw offset at 3 sigma that uses several mV of the trim's reach.
 
 detector_cases: the model's best codes are 3 / 3 / 4 at tt / ss / ff (the CTLE of overlap
 boost capacitors), so both cases lie within 0..7 at every corner (with the scaled boost

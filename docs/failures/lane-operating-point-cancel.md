@@ -1,0 +1,16 @@
+# Lane: no operating point with the detector's offset cancel in rx_lane
+
+- Symptom: the lane bench at tt (signoff sim signoff/notar.toml lane --corner tt, 2026-12-19,
+  after the merge of the offset cancel) stopped in its first transient (lane_pre.sp):
+  "Transient op failed, timestep too small", gmin and source stepping failed. The lane's ac
+  (rshunt 1e9) had passed.
+- Cause: two, found by trials on a copy of lane_pre.sp with a 30 ps stop time. (1) Every bench
+  clock's complement was a PULSE of the same polarity half a period later, so at t = 0 both
+  ck1g25 and ck1g25b sat low, and det_chop (PMOS gates decoded from pol and polb) had every
+  switch off: the rectifiers' gates floated. (2) With the clocks complementary, the operating
+  point still failed at rshunt 1e12 and at 1e10 (also with 10 Gohm from det_cds's dummy
+  plates to the DAC's outputs) and converged at 1e9; the node that needs it was not isolated.
+- Fix: notar/decks.py clock_sources writes each complement as vdd less its clock from t = 0
+  (the same edges; tests/test_lane.py checks that a clock and its complement sum to vdd at
+  every instant), and the lane's transients take rshunt 1e9 (notar/lanerun.py TRAN_OPTIONS),
+  as the lane's ac already did: under 1 nA a node at vdd, about 1 uA over the lane.
