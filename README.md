@@ -12,7 +12,12 @@ and a transmission gate across the CTLE outputs serves offset cancel.
 The lane trains itself. The boost adapts by band-energy balance: a high band and a low band
 tap the CTLE output (`band_filter`), a transistor rectifier squares each, a leaky
 differential integrator compares them and a clocked comparator (`det_cmp`) says "more" or
-"less" boost; the logic's boost loop (an up/down counter with a dead band) follows it. The
+"less" boost; the logic's boost loop (an up/down counter with a dead band) follows it. Each
+vote is two windows with the bands swapped between the rectifiers (`det_chop`, which also
+crosses the rectifiers' inputs at 1.25 GHz), and the comparator decides on the difference of
+the two through series capacitors (`det_cds`) held on an 8-bit trim DAC (`det_dac`) whose code
+the logic finds with the CTLE's outputs shorted: the detector's offset cancel. Under mismatch
+its rows are not met yet (`signoff/pending`). The
 thresholds are trained as the specification says: offset cancel with the inputs shorted,
 then the outer slicers stepped to the medians of the outer levels, each outer threshold at
 two thirds of its level from its offset code, then a link check on the PRBS7 checker. The
@@ -29,7 +34,8 @@ stands in `signoff/pending`.
  500 mVppd   15 ps   7 dB @5 GHz  |                          |  os_short across out  +--[slicer mid]--demux8--> mid_q[7:0]
                                   +-- 150 fF pad each side   |                       +--[slicer lo ]--demux8--> lo_q[7:0]
                                                              |                       |         ^ thp/thn from thr_dac (7 b)
-                                                  rx_bias <- iref                    +--band_filter--2 rectifiers--integrator--det_cmp--> det_q
+                                                  rx_bias <- iref                    +--band_filter--det_chop--2 rectifiers--integrator--det_cds--det_cmp--> det_q
+                                                                                                                               ^ det_dac (trim, 8 b)
  bench clocks: ck10 (eye centre), ck5/ck2g5/ck1g25 (+ complements) -> clk_buf (one each) -> slicers, demux
 ```
 
