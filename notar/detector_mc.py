@@ -3,9 +3,11 @@ detector under fixed-seed mismatch, after its offset cancel as the logic runs it
 best boost code - 2 and + 2.
 
 FRONT-END REPLAY. The front end (bench driver, channel, rx_pad x 2, rx_term, rx_bias, the CTLE
-with its whole load as the detector bench builds it: os_short off, three thr_dac + slicer clocked
-at 10 GHz with the demux's first latches, clk_buf, and the detector itself, nominal) is simulated
-ONCE per case and corner; the CTLE outputs outp / outn and the current that the detector and
+with its whole load as the detector bench builds it, notar.detector.bench_lines: os_short off,
+three thr_dac + slicer clocked at 10 GHz with the demux's first latches, clk_buf, and the
+detector itself, nominal; the detector bench's detector lines and its vote's sources,
+vote_sources, are taken out and this bench's nominal detector and vote controls put in) is
+simulated ONCE per case and corner; the CTLE outputs outp / outn and the current that the detector and
 os_short draw from them (two 0 V sense sources) are recorded. Each sample's detector is then
 driven by a replay of that recording THROUGH THE CTLE'S OUTPUT RESISTANCE: RL = 490 ohm x
 res_scale from a source to each output (the CTLE's load resistor, the common mode's output
@@ -28,12 +30,14 @@ the front end, os_short and the chop's clock buffers. SEEDS holds the 30 named s
 every corner.
 
 THE CANCEL AS THE LOGIC RUNS IT (the cancel's blocks det_chop, det_cds, det_dac in the netlist):
-one vote is the logic's sequence with rst_cyc = 1, int_cyc = 6 (word clock 1.6 ns): det_rst = 1,
+one vote is the logic's sequence with rst_cyc = 1, int_cyc = 6 (word clock 1.6 ns; the detector
+bench's settings, read from notar.detector: RST_CYC, INT_CYC, WORD): det_rst = 1,
 det_sw = 0, det_smp = 1 for one clock; window A for six; det_smp = 0 for one; det_rst = 1,
 det_sw = 1 for one; window B for six; det_ck rises and det_q is read 0.3 ns later. One word
 clock before the vote stands for the end of the vote before it (det_sw = 1, det_rst = 1,
 det_smp = 1, det_ck = 0), so that the rectifiers meet the vote's first swap settled, as in a
-train of votes. The chop's pol / polb are ck1g25 / ck1g25b through clk_buf, their edges 0.2 ns
+train of votes; so each edge comes one word clock (1.6 ns) later than in the detector bench's
+vote, whose det_sw is 0 from t = 0. The chop's pol / polb are ck1g25 / ck1g25b through clk_buf, their edges 0.2 ns
 from the logic's. Every control comes through 50 ohm with 15 ps edges; det_trim's bits through
 1 kohm. Calibration: zero band energy as os_en = 1 gives it (a stated equivalent: the CTLE
 outputs at the front end's operating point with os_en = 1 and the driver at zero difference,
@@ -49,8 +53,8 @@ ngspice stops anyway run again at 1 ps (echo vote_retry; the log check counts st
 retries): docs/failures/detector-mismatch-vote-timestep.md. The chop clocks are complementary
 from t = 0 (docs/failures/detector-mismatch-chop-clock-start.md).
 Without the cancel's blocks (the present detector) the bench runs the same machinery without a
-trim: one vote as the detector bench times it (det_rst falls at 1.5 ns, det_ck rises one PRBS7
-period later), at zero band energy and at each case; det_cmp's own threshold is measured on a
+trim: one vote as the detector bench timed it before the cancel (4cd3f10: det_rst falls at 1.5 ns,
+det_ck rises one PRBS7 period later; PRESENT_T_RST), at zero band energy and at each case; det_cmp's own threshold is measured on a
 copy of the sample's det_cmp (the same draws) fed through 50 kohm and 200 fF a side (the
 integrator's output) at the integrator's output common mode, by 12 bisection steps of one
 decision each (a .control loop).
@@ -94,13 +98,17 @@ from .slicer_mc import SIGMA_1FIN_V, BenchError, seeded_subckt, subckt_lines
 from .spice import SpiceError
 
 UI = driver.UI
-T_WORD = 1.6e-9            # the logic's word clock
-RST_CYC, INT_CYC = 1, 6    # the logic's register settings in the transistor benches
+T_WORD = detector.WORD     # the logic's word clock (1.6 ns), as the detector bench's vote has it
+RST_CYC, INT_CYC = detector.RST_CYC, detector.INT_CYC   # the register settings of the transistor
+                           # benches (1, 6), the detector bench's
 CK_CYC = 3                 # det_ck high for 3 clocks (the vote ends at the read)
 SETTLE = 0.3e-9            # det_q read this long after det_ck's rise
 STOP_AFTER = 0.35e-9       # a vote's run ends this long after det_ck's rise
 POL_OFFSET = 0.2e-9        # the chop clock's edges this far from the logic's edges
-PRESENT_T_RST = detector.T_RST
+# The present detector (no cancel) is timed as the detector bench timed it before the cancel
+# (4cd3f10): det_rst falls at 1.5 ns, det_ck rises one PRBS7 period later. detector.T_RST, the
+# name this was once read from, is now the cancel's window-A start (1.6 ns).
+PRESENT_T_RST = 1.5e-9
 GRID = 2e-12               # replay knots
 TMAX_CASE = 2e-12          # largest step with signal (the detector bench's)
 TMAX_ZERO = 5e-12          # largest step at zero band energy (DC inputs; 20 ps stopped on "timestep
@@ -351,20 +359,24 @@ _PRESENT_DET = None
 
 def front_lines(env, syms, boost, codes, t_sample, cancel, det_names, os_en=0, driver_dc=False,
                 sched=None, trim=None):
-    """The detector bench's deck (detector.bench_lines) with its detector and det_rst / det_ck
-    taken out, os_short moved behind the load's sense sources Vsnp / Vsnn (outp -> outp_l),
-    and the detector `det_names` hung on outp_l / outn_l with the vote's controls. os_en as
-    given; driver_dc: the driver at its common mode on both sides (zero difference)."""
-    base = detector.bench_lines(env, syms, boost, codes, t_sample,
-                                det_rst_fall=PRESENT_T_RST, det_rises=[2 * PRESENT_T_RST])
-    drop = set(detector.det_ports_lines())
-    out, seen_det, seen_os = [], 0, 0
-    skip_src = re.compile(r"^[VR]det_(rst|ck)\s")
+    """The detector bench's deck (detector.bench_lines) with its detector (det_ports_lines) and
+    its vote's sources (vote_sources: det_rst, det_sw, det_smp, det_ck, the chop clock's
+    sources and clk_buf, det_t0..7) taken out, os_short moved behind the load's sense sources
+    Vsnp / Vsnn (outp -> outp_l), and the detector `det_names` hung on outp_l / outn_l with
+    this bench's vote controls (control_lines of `sched`, `trim`). os_en as given; driver_dc:
+    the driver at its common mode on both sides (zero difference)."""
+    bench_trim = TRIM_MID if trim is None else trim
+    base = detector.bench_lines(env, syms, boost, codes, t_sample, trim=bench_trim, os_en=os_en)
+    det = detector.det_ports_lines()
+    vote = detector.vote_sources(env, bench_trim)
+    drop = {}
+    for ln in det + vote:
+        drop[ln] = drop.get(ln, 0) + 1
+    want = dict(drop)
+    out, seen_os = [], 0
     for ln in base:
-        if ln in drop:
-            seen_det += 1
-            continue
-        if skip_src.match(ln):
+        if drop.get(ln, 0) > 0:
+            drop[ln] -= 1
             continue
         if ln.startswith("* bench driver") and driver_dc:
             ln = "\n".join(["* bench driver held at its common mode (zero difference), 50 ohm and 150 fF a side",
@@ -379,9 +391,17 @@ def front_lines(env, syms, boost, codes, t_sample, cancel, det_names, os_en=0, d
         if ln.startswith("Vos_en "):
             ln = "Vos_en os_en_s 0 %g" % (env.vdd if os_en else 0.0)
         out.append(ln)
-    if seen_det != len(drop) or seen_os != 1:
+    left = sum(drop.values())
+    if left or seen_os != 1:
         raise BenchError("the detector bench's deck is not as this bench knows it "
-                         "(detector lines %d of %d, os_short %d)" % (seen_det, len(drop), seen_os))
+                         "(detector and vote lines %d of %d, os_short %d)"
+                         % (sum(want.values()) - left, sum(want.values()), seen_os))
+    # what this bench adds must not meet a source or instance left in the deck
+    names = {ln.split()[0].lower() for ln in out if ln[:1] in "VRXBCIvrxbci" and ln.split()}
+    for ln in detector_lines(det_names, cancel, "outp_l", "outn_l") + \
+            control_lines(env.vdd, cancel, sched, trim):
+        if ln[:1] != "*" and ln.split()[0].lower() in names:
+            raise BenchError("the detector bench's deck already has %s" % ln.split()[0])
     out += detector_lines(det_names, cancel, "outp_l", "outn_l")
     out += control_lines(env.vdd, cancel, sched, trim)
     return out

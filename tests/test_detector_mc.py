@@ -99,9 +99,13 @@ def test_cancel_vote_schedule_is_the_logics_sequence():
 
 
 def test_present_vote_schedule_is_the_detector_benchs():
+    # the detector bench's timing before the cancel (4cd3f10: det_rst fell at T_RST = 1.5 ns;
+    # detector.T_RST now names the cancel's window-A start, 1.6 ns)
     s = dm.vote_schedule(False)
-    assert s["t_ck"] == pytest.approx(detector.T_RST + 127 * 100e-12)
-    assert s["levels"]["det_rst"] == [(0.0, 1), (detector.T_RST, 0)]
+    assert dm.PRESENT_T_RST == 1.5e-9
+    assert s["t_ck"] == pytest.approx(1.5e-9 + 127 * 100e-12)
+    assert s["t_ck"] == pytest.approx(1.5e-9 + detector.PRBS_PERIOD_S)
+    assert s["levels"]["det_rst"] == [(0.0, 1), (1.5e-9, 0)]
 
 
 def test_level_source_edges_and_refusal():
@@ -434,13 +438,14 @@ def test_front_lines_are_the_detector_benchs_deck_but_the_detector():
     env = _Env()
     syms = [0, 3, 1, 2] * 10
     codes = {"hi": 90, "mid": 64, "lo": 38}
-    base = detector.bench_lines(env, syms, 3, codes, 1e-9, det_rst_fall=1.5e-9, det_rises=[3e-9])
+    base = detector.bench_lines(env, syms, 3, codes, 1e-9)
     sched = dm.vote_schedule(False)
     front = dm.front_lines(env, syms, 3, codes, 1e-9, False, dm.nominal_names(False), sched=sched)
     text = "\n".join(front)
-    det = set(detector.det_ports_lines())
+    # the detector bench's detector and its vote's own sources are this bench's to replace
+    det = set(detector.det_ports_lines()) | set(detector.vote_sources(env, 128))
     for ln in base:
-        if ln in det or ln.startswith(("Vdet_rst", "Rdet_rst", "Vdet_ck", "Rdet_ck", "Xos ")):
+        if ln in det or ln.startswith("Xos "):
             continue
         assert ln in front, ln
     assert "Xos outp_l outn_l os_en vdd 0 os_short" in text
@@ -449,6 +454,47 @@ def test_front_lines_are_the_detector_benchs_deck_but_the_detector():
     on = dm.front_lines(env, syms, 3, codes, 1e-9, False, dm.nominal_names(False), sched=sched,
                         os_en=1, driver_dc=True)
     assert "Vos_en os_en_s 0 0.7" in on and "Vtxp txp_s 0 0.45" in "\n".join(on)
+
+
+def test_cancel_front_lines_hold_one_source_a_control_on_this_benchs_vote():
+    env = _Env()
+    syms = [0, 3, 1, 2] * 10
+    codes = {"hi": 90, "mid": 64, "lo": 38}
+    base = detector.bench_lines(env, syms, 3, codes, 1e-9, trim=77)
+    sched = dm.vote_schedule(True)
+    front = dm.front_lines(env, syms, 3, codes, 1e-9, True, dm.nominal_names(True), sched=sched,
+                           trim=77)
+    det = set(detector.det_ports_lines()) | set(detector.vote_sources(env, 77))
+    for ln in base:
+        if ln in det or ln.startswith("Xos "):
+            continue
+        assert ln in front, ln
+    first = [ln.split()[0] for ln in "\n".join(front).splitlines() if ln[:1] in "VRX"]
+    for name in ["Vdet_rst", "Vdet_sw", "Vdet_smp", "Vdet_ck", "Vck1g25", "Vck1g25b", "Xck1g25",
+                 "Xck1g25b", "Vdet_t0", "Vdet_t7", "Xbf", "Xcmp", "Xint", "Vs_det"]:
+        assert first.count(name) == 1, name
+    assert len(first) == len(set(first))
+    # the vote's sources are this bench's schedule and the trim's bits are the code given
+    for sig in sched["levels"]:
+        for ln in dm.level_source(sig, sig, env.vdd, sched["levels"][sig]):
+            assert ln in front, ln
+    bits = dm.code_bits(77, 8)
+    for j in range(8):
+        assert "Vdet_t%d det_t%d_s 0 %g" % (j, j, 0.7 if bits[j] else 0.0) in front
+
+
+def test_cancel_vote_is_the_detector_benchs_sequence_one_word_later():
+    # the same register settings and word clock as notar/detector.py's vote; this bench's vote
+    # starts one word clock later (the word before stands for the end of the vote before)
+    s = dm.vote_schedule(True)
+    t0 = s["levels"]["det_sw"][1][0]
+    assert t0 == pytest.approx(detector.WORD)
+    assert (dm.T_WORD, dm.RST_CYC, dm.INT_CYC) == (detector.WORD, detector.RST_CYC, detector.INT_CYC)
+    rst = [t for t, _ in s["levels"]["det_rst"][1:]]
+    assert [t - t0 for t in rst] == pytest.approx([detector.T_A, detector.T_B_RST, detector.T_B])
+    assert s["t_smp"] - t0 == pytest.approx(detector.T_SMP)
+    assert s["t_ck"] - t0 == pytest.approx(detector.T_DEC)
+    assert s["levels"]["det_sw"][2][0] - t0 == pytest.approx(detector.T_B_RST)
 
 
 def test_cancel_detector_lines_hang_as_the_note_says():
