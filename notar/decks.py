@@ -104,7 +104,16 @@ def lane_sources(env, syms, timing, codes, boost, os_en=0, ac=False, det=None, t
     piecewise-linear waves, which set no breakpoints (driver.pwl_bsource)."""
     vdd = env.vdd
     L = front_sources(env, syms, ac=ac, no_breaks=tstop is not None)
-    L += clock_sources(timing, vdd, tstop)
+    if ac:
+        # every clock and complement held low behind 50 ohm, as the ac's operating point has
+        # always been taken (a PULSE source sits at its first level there; with the complements
+        # now starting high, the lane's ac operating point failed at ss and at ff 100 C:
+        # docs/failures/lane-operating-point-cancel.md)
+        for name in timing["clocks"]:
+            for node in ([name] if name == "ck10" else [name, name + "b"]):
+                L += ["V%s %s_s 0 0" % (node, node), "R%s %s_s %s 50" % (node, node, node)]
+    else:
+        L += clock_sources(timing, vdd, tstop)
     # static inputs at CMOS levels through 1 kohm
     statics = {}
     for j, b in enumerate(code_bits(boost, 3)):

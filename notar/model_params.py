@@ -406,19 +406,19 @@ def ctle_ac(env, header, tag, noise=False):
 
 # The extraction's slicer deck (notar/slicer_dc_deck.py): each code's ramp centred at the DAC's
 # own dc output at that code (bench 4b at the same header), +-SLICER_WINDOW_MV over
-# SLICER_SEG_NS - 1 ns: the sign-off deck's ramp rate (0.4 mV a 10 GHz cycle) in 3.4 ns a code
+# SLICER_SEG_NS - 1 ns: the sign-off deck's ramp rate (0.4 mV a 10 GHz cycle) in 6 ns a code
 # in place of its 17. The threshold lies within a few mV of the DAC's output (the slicer's
 # systematic offset and the threshold pair's gain against the input pair's: within 1.2 mV of
 # thp - thn at every code in the sign-off slicer_dc bench at tt, ss and ff, schematic, run of
 # 2026-12-19; within 1.9 mV of the ramp's centre, the dc level, at every code at tt, ss and ff
 # (code 32 at ff: 1.83 mV), docs/sweeps/model_slicer_window.txt); a flip outside the window
 # stops the deck with an error.
-# The window was +-10 mV over 5 ns; +-4.8 mV keeps the ramp's values at the clock edges on the
-# same 0.4 mV grid (5.2 mV is 13 steps, 2.4 ns is 24 cycles), so each code's threshold and the
-# model's figures stay within 0.01 mV of the old deck's, at about 63 % of its CPU time
-# (docs/sweeps/model_slicer_window.txt).
-SLICER_WINDOW_MV = 4.8
-SLICER_SEG_NS = 3.4
+# +-4.8 mV over 2.4 ns (the same 0.4 mV grid, about 63 % of the CPU time,
+# docs/sweeps/model_slicer_window.txt) was tried and taken back: at the PVT point ss, 0 C,
+# 0.735 V (make pvt) code 0's flip lay outside it and the extraction stopped
+# (docs/failures/model-slicer-window-pvt.md). The window is +-10 mV over 5 ns again.
+SLICER_WINDOW_MV = 10.0
+SLICER_SEG_NS = 6.0
 
 
 def slicer_dc(env, header, tag, dac_levels_mv, window_mv=None, seg_ns=None, log_figures=False):

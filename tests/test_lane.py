@@ -453,3 +453,23 @@ def test_the_lane_runs_the_trained_codes_ac_alone():
     assert ap.parse_args(["--design-codes", "0", "7"]).design_codes == [0, 7]
     src = open(lane.__file__).read()
     assert "boost_design(env, driver.symbols(4), codes=[boost] + list(args.design_codes))" in src
+
+
+def test_ac_clocks_are_all_held_low_and_transient_complements_start_high():
+    """The lane's ac takes its operating point with every clock and complement at 0 V behind
+    50 ohm (docs/failures/lane-operating-point-cancel.md); a transient's complements start at
+    vdd (B sources), so det_chop never sees ck1g25 and ck1g25b low together."""
+    class E:
+        vdd = 0.7
+    buf = {c: 20e-12 for c in decks.CLOCKS}
+    tm = decks.clock_timing(1466.0234567e-12, buf, 24.0497123e-12)
+    codes = {"hi": 90, "mid": 64, "lo": 38}
+    ac = decks.lane_sources(E(), pam4_symbols(8), tm, codes, 3, ac=True)
+    for c in decks.CLOCKS:
+        assert "V%s %s_s 0 0" % (c, c) in ac, c
+        assert "R%s %s_s %s 50" % (c, c, c) in ac, c
+    assert not any("PULSE" in ln or "pwl(TIME" in ln for ln in ac if ln.startswith(("Vck", "Bck")))
+    tr = "\n".join(decks.lane_sources(E(), pam4_symbols(8), tm, codes, 3, tstop=2e-9))
+    bs = _bsources(tr)
+    for c in ("ck5", "ck2g5", "ck1g25"):
+        assert bs[c][1][0][1] == 0.0 and bs[c + "b"][1][0][1] == 0.7, c

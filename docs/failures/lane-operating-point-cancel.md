@@ -14,3 +14,9 @@
   (the same edges; tests/test_lane.py checks that a clock and its complement sum to vdd at
   every instant), and the lane's transients take rshunt 1e9 (notar/lanerun.py TRAN_OPTIONS),
   as the lane's ac already did: under 1 nA a node at vdd, about 1 uA over the lane.
+- Then: the lane's ac (boost_ac.sp) at ss, and at ff 100 C in make pvt, lost its operating
+  point ("singular matrix" at the CTLE, gmin and source stepping failed, rshunt 1e9): its
+  clocks are PULSE sources, which sit at their first level at the operating point, and the
+  complements now started high, where before every clock sat low. Fix: the ac's clocks and
+  complements are 0 V sources behind 50 ohm (notar/decks.py lane_sources), every clock low as
+  before.
