@@ -188,6 +188,24 @@ TRAN_TMAX = 2e-12
 # the default sparse solver (KLU stopped the timing run with "timestep too small":
 # docs/failures/lane-klu-timestep.md).
 TRAN_OPTIONS = "method=gear maxord=2 rshunt=1e9"
+# Once more with rshunt 100 Mohm (under 10 nA a node at vdd, about 7 uA over the lane) when the
+# first run's operating point fails: at ff, 100 C (make pvt) it failed at 1 Gohm with the
+# detector taken out too, so it is not the offset cancel's (docs/failures/lane-operating-point-cancel.md).
+# The locked corners converge at 1 Gohm; a retry is said in the bench's notes and by
+# lane_op_retries.
+TRAN_OPTIONS_RETRY = "method=gear maxord=2 rshunt=1e8"
+OP_FAILED = ("Transient op failed", "operating point could not be simulated")
+OP_RETRIES = []
+
+
+def op_failed(log_path):
+    """True when the ngspice log at log_path says that the transient's operating point failed."""
+    try:
+        with open(log_path, errors="replace") as f:
+            text = f.read()
+    except OSError:
+        return False
+    return any(m in text for m in OP_FAILED)
 
 
 def run_lane(env, name, syms, timing, codes, boost, tstep=1e-12, tmax=TRAN_TMAX):
@@ -204,13 +222,22 @@ def run_lane(env, name, syms, timing, codes, boost, tstep=1e-12, tmax=TRAN_TMAX)
         files.append((fn, names[i:i + 8]))
         ctrl.append("wrdata %s %s" % (fn, " ".join(vecs[i:i + 8])))
     ctrl.append(".endc")
-    lines = deck_head(env, "whole lane: PRBS7 PAM4 through the channel into rx_lane") + \
-        lane_sources(env, syms, timing, codes, boost, tstop=tstop) + [
-        ".option " + TRAN_OPTIONS,
-        ".tran %gp %gp 0 %gp" % (tstep * 1e12, tstop * 1e12, tmax * 1e12),
-        ] + ctrl
+    def deck(options):
+        return deck_head(env, "whole lane: PRBS7 PAM4 through the channel into rx_lane") + \
+            lane_sources(env, syms, timing, codes, boost, tstop=tstop) + [
+            ".option " + options,
+            ".tran %gp %gp 0 %gp" % (tstep * 1e12, tstop * 1e12, tmax * 1e12),
+            ] + ctrl
     t0 = time.time()
-    run_deck(env, name, lines)
+    try:
+        run_deck(env, name, deck(TRAN_OPTIONS))
+    except SpiceError:
+        if not op_failed(env.out(name + ".log")):
+            raise
+        env.note("%s: the operating point failed at %s; again with %s" %
+                 (name, TRAN_OPTIONS, TRAN_OPTIONS_RETRY))
+        OP_RETRIES.append(name)
+        run_deck(env, name, deck(TRAN_OPTIONS_RETRY))
     wall = time.time() - t0
     return read_groups(files), wall
 

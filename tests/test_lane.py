@@ -473,3 +473,15 @@ def test_ac_clocks_are_all_held_low_and_transient_complements_start_high():
     bs = _bsources(tr)
     for c in ("ck5", "ck2g5", "ck1g25"):
         assert bs[c][1][0][1] == 0.0 and bs[c + "b"][1][0][1] == 0.7, c
+
+
+def test_op_failed_reads_the_log(tmp_path):
+    from notar import lanerun
+    bad = tmp_path / "a.log"
+    bad.write_text("Warning: source stepping failed\nError: Transient op failed, timestep too small\n")
+    ok = tmp_path / "b.log"
+    ok.write_text("Warning: Dynamic gmin stepping failed\nNo. of Data Rows : 100\n")
+    assert lanerun.op_failed(str(bad)) is True
+    assert lanerun.op_failed(str(ok)) is False
+    assert lanerun.op_failed(str(tmp_path / "missing.log")) is False
+    assert "rshunt=1e9" in lanerun.TRAN_OPTIONS and "rshunt=1e8" in lanerun.TRAN_OPTIONS_RETRY

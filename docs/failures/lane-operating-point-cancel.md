@@ -20,3 +20,10 @@
   complements now started high, where before every clock sat low. Fix: the ac's clocks and
   complements are 0 V sources behind 50 ohm (notar/decks.py lane_sources), every clock low as
   before.
+- Then, make pvt at ff, 100 C (0.665 and 0.735 V): the lane's first transient lost its
+  operating point at rshunt 1e9; a copy of that deck with the whole detector taken out of
+  rx_lane failed the same way ("trouble with node hi_q0"), and at rshunt 1e8 it converged.
+  So this one is not the offset cancel's; it was not met before only because no bench ran the
+  lane at ff, 100 C. Fix: notar/lanerun.py runs a transient whose operating point fails once more
+  at rshunt 1e8 (under 10 nA a node at vdd), says so in the bench's notes and prints
+  lane_op_retries; the locked corners converge at 1e9.
