@@ -330,7 +330,8 @@ def _finish(env, cpu0, nsym):
     """CPU figures of the lane's ngspice runs (all of them: ac, driver, timing, whole)."""
     cpu = children_cpu() - cpu0
     env.say("lane_cpu_s", cpu, "%.1f")
-    # transients run again at rshunt 100 Mohm after a failed operating point (lanerun.run_lane)
+    # ac or transient runs made again at rshunt 100 Mohm after a failed operating point
+    # (lanerun.boost_design, lanerun.run_lane)
     env.say("lane_op_retries", len(lanerun.OP_RETRIES), "%d")
     if nsym:
         env.say("lane_cpu_s_per_bit", cpu_per_bit(cpu, nsym), "%.4g")

@@ -148,9 +148,19 @@ def boost_design(env, syms, codes=None):
     # rshunt 1 Gohm from every node (under 1 nA at vdd): with every clock held low the demux's
     # dynamic latches and the detector's comparator leave nodes that only leakage sets, and at
     # 1 Tohm the operating point failed at some codes (docs/failures/lane-ac-operating-point.md)
-    lines = deck_head(env, "boost code design: ac of driver, channel and whole lane") + statics + \
-        [".option rshunt=1e9"] + ctrl
-    run_deck(env, "boost_ac", lines)
+    # Once more at 100 Mohm when that operating point fails: at ss with the detector's offset
+    # cancel in rx_lane it did (docs/failures/lane-operating-point-cancel.md)
+    def deck(rshunt):
+        return deck_head(env, "boost code design: ac of driver, channel and whole lane") + \
+            statics + [".option rshunt=%g" % rshunt] + ctrl
+    try:
+        run_deck(env, "boost_ac", deck(1e9))
+    except SpiceError:
+        if not op_failed(env.out("boost_ac.log")):
+            raise
+        env.note("boost_ac: the operating point failed at rshunt 1e9; again with 1e8")
+        OP_RETRIES.append("boost_ac")
+        run_deck(env, "boost_ac", deck(1e8))
     results = [None] * 8
     for code in codes:
         names, a = spice.read_wrdata(out % code, ncols=3)
@@ -194,7 +204,8 @@ TRAN_OPTIONS = "method=gear maxord=2 rshunt=1e9"
 # The locked corners converge at 1 Gohm; a retry is said in the bench's notes and by
 # lane_op_retries.
 TRAN_OPTIONS_RETRY = "method=gear maxord=2 rshunt=1e8"
-OP_FAILED = ("Transient op failed", "operating point could not be simulated")
+OP_FAILED = ("Transient op failed", "operating point could not be simulated",
+             "AC operating point failed")
 OP_RETRIES = []
 
 

@@ -27,3 +27,7 @@
   lane at ff, 100 C. Fix: notar/lanerun.py runs a transient whose operating point fails once more
   at rshunt 1e8 (under 10 nA a node at vdd), says so in the bench's notes and prints
   lane_op_retries; the locked corners converge at 1e9.
+- And at ss (the locked corner) the lane's ac at the trained code lost its operating point with
+  every clock low ("singular matrix" at band_filter's capacitor devices) at rshunt 1e9; a copy
+  at 1e8 converged. Fix: lanerun.boost_design runs it once more at 1e8 when the operating point
+  fails, said in the notes and counted in lane_op_retries.
