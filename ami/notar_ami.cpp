@@ -31,12 +31,11 @@
 //   slicers at the logic's threshold codes (the model's DAC law, with noise and jitter when
 //   noise = 1); every 8 decisions make a demux word din[23:0] for notar_core, which gets a half
 //   cycle of its 625 MHz clock for each word (din set, then the clock edge), as the logic bench
-//   does it; on each rise of det_ck the detector's comparator gives det_q. The detector is the
-//   model's notar::Detector with its offset cancel (band swap by det_sw, CDS hold of VA at
-//   det_smp's fall, trim DAC by det_trim, all three from notar_core's pins each word), stepped
-//   as the model steps it: the CTLE output at DET_OVERSAMPLE (8) instants a symbol from t_s on
-//   (linear interpolation between samples), with the model's step ui / 8; det_rst holds the
-//   integrator at 0 while the band filters keep running. The codes that notar_core drives apply from the next word on. notar_core is reset for its first
+//   does it; on each rise of det_ck the detector's comparator gives det_q. The detector (band
+//   filters, rectifiers, integrator, comparator) is stepped as the model steps it: the CTLE
+//   output at DET_OVERSAMPLE (8) instants a symbol from t_s on (linear interpolation between
+//   samples), with the model's step ui / 8; det_rst holds the integrator at 0 while the band
+//   filters keep running. The codes that notar_core drives apply from the next word on. notar_core is reset for its first
 //   4 clock cycles and then trains itself (register defaults, auto start).
 //   clock_times gets one entry for each symbol decided in this call, t_k - ui/2 (the IBIS
 //   convention: the clock tick half a symbol before the sampling instant), then -1.
@@ -259,7 +258,10 @@ struct Rx {
     double noise_v = 0, jitter_s = 0;
     // states
     Lp1State s_fe1, s_fe2, s_p1, s_p2;
-    notar::Detector det;
+    notar::BandFilter hp, lp;
+    notar::Rectifier rect;
+    notar::Integrator integ;
+    notar::Comparator cmp;
     std::mt19937_64 rng;
     std::normal_distribution<double> gauss{0.0, 1.0};
     long long nsamp = 0;            // samples processed
@@ -271,7 +273,7 @@ struct Rx {
     std::unique_ptr<VerilatedContext> ctx;
     std::unique_ptr<Vnotar_core> core;
     long long words = 0;
-    int boost = 0, thr[3] = {64, 64, 64}, os_en = 0, det_rst = 1, det_sw = 0, det_smp = 1, det_trim = 128;
+    int boost = 0, thr[3] = {64, 64, 64}, os_en = 0, det_rst = 1;
     int det_ck_prev = 0;
     long long done_ui = -1;
     unsigned sym_at_done = 0, err_at_done = 0;   // the PRBS7 checker's counts at done_ui
@@ -279,7 +281,11 @@ struct Rx {
 
     Rx(const notar::Params& p, const InParams& ip, double dt_s, int n)
         : P(p), in(ip), ui(p.get("ui_s")), dt(dt_s), nspui(n),
-          det(p, det_dt(p)),
+          hp(notar::BandFilter::HIGH_PASS, p.get("bf_hp_corner_hz"), p.get("bf_hp_gain"), det_dt(p)),
+          lp(notar::BandFilter::LOW_PASS, p.get("bf_lp_corner_hz"), p.get("bf_lp_gain"), det_dt(p)),
+          rect{p.get("rect_k_v_per_v2"), p.get("rect_out0_v")},
+          integ(p.get("int_gain_per_s"), p.get("int_tau_s"), p.get("int_offset_v"), det_dt(p)),
+          cmp{p.get("cmp_offset_v")},
           rng(uint64_t(ip.seed) * 0x9E3779B97F4A7C15ull + 1) {
         cond.dvdd_v = 0.0;
         cond.temp_c = P.get("corner_temp_c");
@@ -324,10 +330,6 @@ struct Rx {
         thr[2] = core->thr_lo & 127;
         os_en = core->os_en & 1;
         det_rst = core->det_rst & 1;
-        det_sw = core->det_sw & 1;
-        det_smp = core->det_smp & 1;
-        det_trim = core->det_trim & 255;
-        det.smp(det_smp != 0);
     }
     int phase() const { return core->rootp->notar_core__DOT__phase; }
 
@@ -339,7 +341,7 @@ struct Rx {
         core->eval();
         ctx->timeInc(800);
         ++words;
-        if (core->det_ck && !det_ck_prev) core->det_q = det.decide(core->det_trim & 255, os_en == 0);
+        if (core->det_ck && !det_ck_prev) core->det_q = cmp.decide(integ.out_v());
         det_ck_prev = core->det_ck;
         read_codes();
     }
@@ -367,7 +369,8 @@ struct Rx {
                 double td = t_s + double(ndet) * ui / notar::Lane::DET_OVERSAMPLE;
                 if (td > t + 1e-18) break;
                 double x = y_prev + (td - (t - dt)) / dt * (ys - y_prev);
-                det.step(x, det_sw != 0, det_rst != 0);
+                double yh = hp.step(x), yl = lp.step(x);
+                integ.step(rect.out(yl), rect.out(yh), det_rst != 0);
                 ++ndet;
             }
             // decisions whose instant lies in (t - dt, t]
@@ -402,13 +405,12 @@ struct Rx {
     }
 
     std::string out_params() const {
-        static const char* names[16] = {"IDLE", "RESET", "OFFSET", "BOOST", "THRESH", "DONE", "FAILED", "LINK",
-                                        "DCAL", "?", "?", "?", "?", "?", "?", "?"};
+        static const char* names[8] = {"IDLE", "RESET", "OFFSET", "BOOST", "THRESH", "DONE", "FAILED", "LINK"};
         int ph = phase();
         std::ostringstream o;
         o << "(" << kRoot << " (boost " << boost << ") (thr_hi " << thr[0] << ") (thr_mid " << thr[1]
           << ") (thr_lo " << thr[2] << ") (os_en " << os_en << ") (phase " << ph << ") (training \""
-          << names[ph & 15] << "\") (done_ui " << done_ui << ") (vth_hi_mv " << fmt(vth_mv(thr[0]))
+          << names[ph & 7] << "\") (done_ui " << done_ui << ") (vth_hi_mv " << fmt(vth_mv(thr[0]))
           << ") (vth_mid_mv " << fmt(vth_mv(thr[1])) << ") (vth_lo_mv " << fmt(vth_mv(thr[2]))
           << ") (prbs_symbols " << core->rootp->notar_core__DOT__prbs_sym << ") (prbs_errors "
           << core->rootp->notar_core__DOT__prbs_err << ") (prbs_symbols_done "

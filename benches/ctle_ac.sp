@@ -3,11 +3,11 @@ NOTAR ctle ac bench: CTLE peaking at 5 GHz over 10 MHz for the 8 boost codes, re
 *   8 boost codes, driven through the real front end (50 ohm a side from the bench source, rx_pad on
 *   each pad, rx_term, rx_bias from a 20 uA reference) and loaded by its real next stage (three slicer
 *   cells with ck held low through 50 ohm, their threshold pair held at the output common mode through
-*   100 kohm, os_short with en = 0, and the band-energy detector's input: band_filter, det_chop
-*   (window A, pol = 0: static levels through 1 kohm) and its two rectifiers, as in rx_lane).
+*   100 kohm, os_short with en = 0, and the band-energy detector's input: band_filter and its two
+*   rectifiers).
 * How it is run: through the sign-off command (bench ctle), which writes the corner header (models,
 *   .temp, vdd, res_scale, cap_scale, cwire) and includes the cells rx_pad, rx_term, rx_bias, ctle,
-*   os_short, slicer, band_filter, det_chop and rectifier ahead of this body: signoff sim signoff/notar.toml ctle --corner ss.
+*   os_short, slicer, band_filter and rectifier ahead of this body: signoff sim signoff/notar.toml ctle --corner ss.
 *   One operating point and one ac analysis (10 MHz to 20 GHz, 50 points a decade) over 8 copies of
 *   the circuit, one copy per code, each with its own code sources and its own CTLE supply source.
 * What passes (the specification's CTLE rows, slow corner): peaking_code0_db <= 1,
@@ -49,14 +49,10 @@ Rthn cmx thn 1k
 Xshi outp outn thp thn ck qhi qbhi vdd vss slicer
 Xsmid outp outn thp thn ck qmid qbmid vdd vss slicer
 Xslo outp outn thp thn ck qlo qblo vdd vss slicer
-* the band-energy detector's input: band_filter, det_chop (sw = 0, pol = 0) and its two rectifiers
+* the band-energy detector's input: band_filter with its two rectifiers
 Xbf outp outn hpp hpn lpp lpn vss band_filter
-Xch hpp hpn lpp lpn rap ran rbp rbn chsw chpol chpolb vdd vss det_chop
-Rchsw chsw vss 1k
-Rchpol chpol vss 1k
-Rchpolb chpolb vdd 1k
-Xrh rap ran rh vbn vdd vss rectifier
-Xrl rbp rbn rl vbn vdd vss rectifier
+Xrh hpp hpn rh vbn vdd vss rectifier
+Xrl lpp lpn rl vbn vdd vss rectifier
 .ends ctle_ac_fe
 
 Vdd vdd 0 {vdd}

@@ -38,11 +38,6 @@ NOTAR detector blocks: band_filter ac, rectifier, integrator and det_cmp transie
 * What passes: no row names this bench; it fails (exit 1) if any figure cannot be taken.
 
 Vdd vdd 0 {vdd}
-* det_cds holds its gates (and its dummies' plates) on capacitors alone: a 1e10 ohm shunt at every
-* node gives the operating point and the det_dac sweep a DC path (1e11 and 1e12 did not converge
-* without the transient op, and the sweep failed). Its cost here: 55 pA at 0.55 V, a common-mode
-* droop of 2 mV a ns on det_cds's 27 fF (cds_att is read 3 ns after the step, on a difference)
-.option rshunt=1e10
 Vdet vdd vddd 0
 Iref vdd iref dc 20u
 Riref vdd iref 1meg
@@ -55,28 +50,11 @@ Vbfn sbfn 0 dc {vcm} ac 0.5 180
 Rbfp sbfp bfip 490
 Rbfn sbfn bfin 490
 Xbf bfip bfin hpp hpn lpp lpn 0 band_filter
-* det_chop in window A (sw = 0) with pol = 0 (polb = vdd), as rx_lane hangs it: rectifier a on
-* the high band (the integrator's inn), b on the low band (inp)
-Xbfch hpp hpn lpp lpn bfrap bfran bfrbp bfrbn bfsw bfpol bfpolb vddd 0 det_chop
-Rbfsw bfsw 0 1k
-Rbfpol bfpol 0 50
-Rbfpolb bfpolb_s bfpolb 50
-Vbfpolb bfpolb_s 0 {vdd}
-Xbfrh bfrap bfran bfrh vbn vddd 0 rectifier
-Xbfrl bfrbp bfrbn bfrl vbn vddd 0 rectifier
+Xbfrh hpp hpn bfrh vbn vddd 0 rectifier
+Xbfrl lpp lpn bfrl vbn vddd 0 rectifier
 Xbfint bfrl bfrh bfop bfon bfrst vbn vddd 0 integrator
 Rbfrst bfrst_s bfrst 1k
 Vbfrst bfrst_s 0 {vdd}
-* the rest of the detector as in rx_lane (det_cds tracking, det_dac at code 128, det_cmp with
-* ck low), so that det_supply_ua is the whole detector's static current
-Xbfcds bfop bfon bfcp bfcn bfrp bfrn bfsmp vddd 0 det_cds
-Rbfsmp bfsmp_s bfsmp 1k
-Vbfsmp bfsmp_s 0 {vdd}
-Xbfdac 0 0 0 0 0 0 0 bft7 bfrp bfrn vbn vddd 0 det_dac
-Rbft7 bft7_s bft7 1k
-Vbft7 bft7_s 0 {vdd}
-Xbfcmp bfcp bfcn bfck bfq bfqb vddd 0 det_cmp
-Rbfck bfck 0 50
 
 * ---- rectifier: 1 GHz and 5 GHz tones, 50 mV amplitude differential, and none; 10 kohm a side
 Vr1p sr1p 0 dc {vcm} sin({vcm} 0.025 1e9)
@@ -120,70 +98,15 @@ Xint0 iol ioh i0p i0n irst vbn vdd 0 integrator
 * rst: high to 1 ns, then low (CMOS through 1 kohm, 15 ps edges)
 Virst irst_s 0 PWL(0 {vdd} 0.9875n {vdd} 1.0125n 0)
 Rirst irst_s irst 1k
-* loads: det_cds (tracking, smp = 1: window A's state) into det_cmp with ck low through 50 ohm,
-* the trim DAC at code 128
+* loads: det_cmp with ck low through 50 ohm
 Rick ick 0 50
-Vismp1 ismp1_s 0 {vdd}
-Rismp1 ismp1_s ismp1 1k
-Vit7 it7_s 0 {vdd}
-Rit7 it7_s it7 1k
-Xidac 0 0 0 0 0 0 0 it7 irp irn vbn vdd 0 det_dac
-Xicds iop ion icp icn irp irn ismp1 vdd 0 det_cds
-Xic icp icn ick icq icqb vdd 0 det_cmp
-Xicds0 i0p i0n ic0p ic0n irp irn ismp1 vdd 0 det_cds
-Xic0 ic0p ic0n ick ic0q ic0qb vdd 0 det_cmp
-* the same driven integrator in window B's state (smp = 0: Cs in series with det_cmp's gate and
-* the dummy Cd on): its output against the copy above gives the gain difference of the windows
-Xidl2 id1p id1n idl2 vbn vdd 0 rectifier
-Xidh2 id2p id2n idh2 vbn vdd 0 rectifier
-Xintb idl2 idh2 iobp iobn irst vbn vdd 0 integrator
-Vismp0 ismp0_s 0 PWL(0 {vdd} 0.8875n {vdd} 0.9125n 0)
-Rismp0 ismp0_s ismp0 1k
-Xicdsb iobp iobn icbp icbn irp irn ismp0 vdd 0 det_cds
-Xicb icbp icbn ick icbq icbqb vdd 0 det_cmp
+Xic iop ion ick icq icqb vdd 0 det_cmp
+Xic0 i0p i0n ick ic0q ic0qb vdd 0 det_cmp
 
-* ---- det_cds attenuation: 50 kohm / 200 fF sources (the integrator's outputs) at its CM, smp
-* falls at 2 ns (CMOS through 1 kohm, 25 ps ramp), then the sources step by +-4 mV at 3 ns
-* (in up, ip down); cds_att = change of cp - cn over change of in - ip at the pins
-.param icm = {vdd - 0.25*res_scale}
-Vap sap 0 PWL(0 {icm} 3n {icm} 3.1n {icm - 0.004})
-Van san 0 PWL(0 {icm} 3n {icm} 3.1n {icm + 0.004})
-Rap sap aip 50k
-Ran san ain 50k
-Cap aip 0 {200f*cap_scale}
-Can ain 0 {200f*cap_scale}
-Vasmp asmp_s 0 PWL(0 {vdd} 1.9875n {vdd} 2.0125n 0)
-Rasmp asmp_s asmp 1k
-Xacds aip ain acp acn irp irn asmp vdd 0 det_cds
-Xacmp acp acn ick acq acqb vdd 0 det_cmp
-
-* ---- det_dac law: the codes below, one each 0.7 ns slot of the transient (bits CMOS levels through
-* 1 kohm, 25 ps ramps), read 0.6 ns into each slot: every carry into a bit (2^b - 1 -> 2^b, where an
-* R-2R's step errors are largest) and its mirror at the top, both ends, and a few between
-* codes: 0 1 2 3 4 7 8 15 16 31 32 63 64 85 127 128 170 191 192 223 224 239 240 247 248 251 252 253 254 255
-Vdt0 dt0_s 0 PWL(0 {0} 687.5p {0} 712.5p {vdd} 1387.5p {vdd} 1412.5p {0} 2087.5p {0} 2112.5p {vdd} 2787.5p {vdd} 2812.5p {0} 3487.5p {0} 3512.5p {vdd} 4187.5p {vdd} 4212.5p {0} 4887.5p {0} 4912.5p {vdd} 5587.5p {vdd} 5612.5p {0} 6287.5p {0} 6312.5p {vdd} 6987.5p {vdd} 7012.5p {0} 7687.5p {0} 7712.5p {vdd} 8387.5p {vdd} 8412.5p {0} 9087.5p {0} 9112.5p {vdd} 10487.5p {vdd} 10512.5p {0} 11887.5p {0} 11912.5p {vdd} 12587.5p {vdd} 12612.5p {0} 13287.5p {0} 13312.5p {vdd} 13987.5p {vdd} 14012.5p {0} 14687.5p {0} 14712.5p {vdd} 15387.5p {vdd} 15412.5p {0} 16087.5p {0} 16112.5p {vdd} 16787.5p {vdd} 16812.5p {0} 17487.5p {0} 17512.5p {vdd} 18187.5p {vdd} 18212.5p {0} 18887.5p {0} 18912.5p {vdd} 19587.5p {vdd} 19612.5p {0} 20287.5p {0} 20312.5p {vdd})
-Rdt0 dt0_s dt0 1k
-Vdt1 dt1_s 0 PWL(0 {0} 1387.5p {0} 1412.5p {vdd} 2787.5p {vdd} 2812.5p {0} 3487.5p {0} 3512.5p {vdd} 4187.5p {vdd} 4212.5p {0} 4887.5p {0} 4912.5p {vdd} 5587.5p {vdd} 5612.5p {0} 6287.5p {0} 6312.5p {vdd} 6987.5p {vdd} 7012.5p {0} 7687.5p {0} 7712.5p {vdd} 8387.5p {vdd} 8412.5p {0} 9787.5p {0} 9812.5p {vdd} 10487.5p {vdd} 10512.5p {0} 11187.5p {0} 11212.5p {vdd} 12587.5p {vdd} 12612.5p {0} 13287.5p {0} 13312.5p {vdd} 13987.5p {vdd} 14012.5p {0} 14687.5p {0} 14712.5p {vdd} 15387.5p {vdd} 15412.5p {0} 16087.5p {0} 16112.5p {vdd} 16787.5p {vdd} 16812.5p {0} 17487.5p {0} 17512.5p {vdd} 18187.5p {vdd} 18212.5p {0} 19587.5p {0} 19612.5p {vdd})
-Rdt1 dt1_s dt1 1k
-Vdt2 dt2_s 0 PWL(0 {0} 2787.5p {0} 2812.5p {vdd} 4187.5p {vdd} 4212.5p {0} 4887.5p {0} 4912.5p {vdd} 5587.5p {vdd} 5612.5p {0} 6287.5p {0} 6312.5p {vdd} 6987.5p {vdd} 7012.5p {0} 7687.5p {0} 7712.5p {vdd} 8387.5p {vdd} 8412.5p {0} 9087.5p {0} 9112.5p {vdd} 10487.5p {vdd} 10512.5p {0} 11887.5p {0} 11912.5p {vdd} 12587.5p {vdd} 12612.5p {0} 13287.5p {0} 13312.5p {vdd} 13987.5p {vdd} 14012.5p {0} 14687.5p {0} 14712.5p {vdd} 15387.5p {vdd} 15412.5p {0} 16087.5p {0} 16112.5p {vdd} 16787.5p {vdd} 16812.5p {0} 18187.5p {0} 18212.5p {vdd})
-Rdt2 dt2_s dt2 1k
-Vdt3 dt3_s 0 PWL(0 {0} 4187.5p {0} 4212.5p {vdd} 5587.5p {vdd} 5612.5p {0} 6287.5p {0} 6312.5p {vdd} 6987.5p {vdd} 7012.5p {0} 7687.5p {0} 7712.5p {vdd} 8387.5p {vdd} 8412.5p {0} 9787.5p {0} 9812.5p {vdd} 10487.5p {vdd} 10512.5p {0} 11187.5p {0} 11212.5p {vdd} 12587.5p {vdd} 12612.5p {0} 13287.5p {0} 13312.5p {vdd} 13987.5p {vdd} 14012.5p {0} 14687.5p {0} 14712.5p {vdd} 15387.5p {vdd} 15412.5p {0} 16787.5p {0} 16812.5p {vdd})
-Rdt3 dt3_s dt3 1k
-Vdt4 dt4_s 0 PWL(0 {0} 5587.5p {0} 5612.5p {vdd} 6987.5p {vdd} 7012.5p {0} 7687.5p {0} 7712.5p {vdd} 8387.5p {vdd} 8412.5p {0} 9087.5p {0} 9112.5p {vdd} 10487.5p {vdd} 10512.5p {0} 11887.5p {0} 11912.5p {vdd} 12587.5p {vdd} 12612.5p {0} 13287.5p {0} 13312.5p {vdd} 13987.5p {vdd} 14012.5p {0} 15387.5p {0} 15412.5p {vdd})
-Rdt4 dt4_s dt4 1k
-Vdt5 dt5_s 0 PWL(0 {0} 6987.5p {0} 7012.5p {vdd} 8387.5p {vdd} 8412.5p {0} 9787.5p {0} 9812.5p {vdd} 10487.5p {vdd} 10512.5p {0} 11187.5p {0} 11212.5p {vdd} 12587.5p {vdd} 12612.5p {0} 13987.5p {0} 14012.5p {vdd})
-Rdt5 dt5_s dt5 1k
-Vdt6 dt6_s 0 PWL(0 {0} 8387.5p {0} 8412.5p {vdd} 10487.5p {vdd} 10512.5p {0} 12587.5p {0} 12612.5p {vdd})
-Rdt6 dt6_s dt6 1k
-Vdt7 dt7_s 0 PWL(0 {0} 10487.5p {0} 10512.5p {vdd})
-Rdt7 dt7_s dt7 1k
-Xddac dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 drp drn vbn vdd 0 det_dac
-
-* ---- det_cmp: ramps of -2 mV to +6 mV (up) and +2 to -6 mV (down) over 16 ns, CM det_dac's,
+* ---- det_cmp: ramps of -2 mV to +6 mV (up) and +2 to -6 mV (down) over 16 ns, CM vdd - 0.25 V,
 * through 50 kohm with 200 fF a side (the pins lag the sources by about 10 ns, so the sources
 * cross zero early); ck 2 GHz, 0..vdd, 25 ps ramps (15 ps 20-80 %), behind 50 ohm
-* CM: det_dac's common mode (its t node, vdd - 0.15 V at tt, in proportion to vdd)
-.param ccm = {vdd*0.7857}
+.param ccm = {vdd - 0.25*res_scale}
 Vcup_p scup_p 0 PWL(0 {ccm - 0.001} 16n {ccm + 0.003})
 Vcup_n scup_n 0 PWL(0 {ccm + 0.001} 16n {ccm - 0.003})
 Rcup_p scup_p cup_p 50k
@@ -209,8 +132,6 @@ let vbn_v = v(vbn)
 let det_supply_ua = i(vdet)*1e6
 set s_vbn = "$&vbn_v"
 set s_idd = "$&det_supply_ua"
-let dac_cm_v = (v(bfrp) + v(bfrn))/2
-set s_daccm = "$&dac_cm_v"
 ac dec 40 1e7 4e10
 let hh = mag((v(hpp) - v(hpn))/(v(bfip) - v(bfin)))
 let hl = mag((v(lpp) - v(lpn))/(v(bfip) - v(bfin)))
@@ -273,29 +194,6 @@ if (ms1 > 1e98) | (ms5 > 1e98) | (o1 > 1e98) | (o5 > 1e98) | (o0 > 1e98)
   echo "det_blocks: a rectifier measure found nothing"
   quit 1
 end
-* the driven integrator in window B's state (det_cds smp = 0)
-let diob = v(iobp) - v(iobn)
-let b2 = 1e99
-meas tran b2 find diob at=9n
-* det_cds attenuation
-let dcc = v(acp) - v(acn)
-let dai = v(ain) - v(aip)
-let cc1 = 1e99
-let cc2 = 1e99
-let ai1 = 1e99
-let ai2 = 1e99
-meas tran cc1 find dcc at=2.9n
-meas tran cc2 find dcc at=6n
-meas tran ai1 find dai at=2.9n
-meas tran ai2 find dai at=6n
-if (b2 > 1e98) | (cc1 > 1e98) | (cc2 > 1e98) | (ai1 > 1e98) | (ai2 > 1e98)
-  echo "det_blocks: a det_cds measure found nothing"
-  quit 1
-end
-let cds_att = (cc2 - cc1)/(ai2 - ai1)
-let cds_window_gain_diff_pct = 100*((b2 - z2)/(a2 - z2) - 1)
-set s_att = "$&cds_att"
-set s_wgd = "$&cds_window_gain_diff_pct"
 if (a1 > 1e98) | (a2 > 1e98) | (z1 > 1e98) | (z2 > 1e98) | (vin > 1e98)
   echo "det_blocks: an integrator measure found nothing"
   quit 1
@@ -330,101 +228,7 @@ let cd = v(cdn_p) - v(cdn_n)
 let qu = v(cupq)
 let qd = v(cdnq)
 let vddv = v(vdd)
-let dacd = v(drp) - v(drn)
-linearize cu cd qu qd vddv dacd
-* det_dac: the difference 0.6 ns into each slot (1 ps grid)
-let ncode = 30
-let kk = vector(ncode)
-let dd = vector(ncode)
-let kk[0] = 0
-let dd[0] = dacd[600]
-let kk[1] = 1
-let dd[1] = dacd[1300]
-let kk[2] = 2
-let dd[2] = dacd[2000]
-let kk[3] = 3
-let dd[3] = dacd[2700]
-let kk[4] = 4
-let dd[4] = dacd[3400]
-let kk[5] = 7
-let dd[5] = dacd[4100]
-let kk[6] = 8
-let dd[6] = dacd[4800]
-let kk[7] = 15
-let dd[7] = dacd[5500]
-let kk[8] = 16
-let dd[8] = dacd[6200]
-let kk[9] = 31
-let dd[9] = dacd[6900]
-let kk[10] = 32
-let dd[10] = dacd[7600]
-let kk[11] = 63
-let dd[11] = dacd[8300]
-let kk[12] = 64
-let dd[12] = dacd[9000]
-let kk[13] = 85
-let dd[13] = dacd[9700]
-let kk[14] = 127
-let dd[14] = dacd[10400]
-let kk[15] = 128
-let dd[15] = dacd[11100]
-let kk[16] = 170
-let dd[16] = dacd[11800]
-let kk[17] = 191
-let dd[17] = dacd[12500]
-let kk[18] = 192
-let dd[18] = dacd[13200]
-let kk[19] = 223
-let dd[19] = dacd[13900]
-let kk[20] = 224
-let dd[20] = dacd[14600]
-let kk[21] = 239
-let dd[21] = dacd[15300]
-let kk[22] = 240
-let dd[22] = dacd[16000]
-let kk[23] = 247
-let dd[23] = dacd[16700]
-let kk[24] = 248
-let dd[24] = dacd[17400]
-let kk[25] = 251
-let dd[25] = dacd[18100]
-let kk[26] = 252
-let dd[26] = dacd[18800]
-let kk[27] = 253
-let dd[27] = dacd[19500]
-let kk[28] = 254
-let dd[28] = dacd[20200]
-let kk[29] = 255
-let dd[29] = dacd[20900]
-let kb = mean(kk)
-let db = mean(dd)
-let det_dac_step_v = mean((kk - kb)*(dd - db))/mean((kk - kb)*(kk - kb))
-let det_dac_step_mv = det_dac_step_v*1e3
-let det_dac_reach_mv = vecmax(abs(dd))*1e3
-let det_dac_inl_max = vecmax(abs((dd - db - det_dac_step_v*(kk - kb))/det_dac_step_v))
-* step errors at the carries: slots whose codes differ by one
-let det_dac_step_err_max = 0
-let det_dac_step_min_mv = 1e99
-let j = 1
-while j < ncode
-  if kk[j] - kk[j-1] = 1
-    let stp = dd[j] - dd[j-1]
-    let er = abs(stp/det_dac_step_v - 1)
-    if er > det_dac_step_err_max
-      let det_dac_step_err_max = er
-    end
-    if stp*1e3 < det_dac_step_min_mv
-      let det_dac_step_min_mv = stp*1e3
-    end
-  end
-  let j = j + 1
-end
-set s_dstep = "$&det_dac_step_mv"
-set s_dreach = "$&det_dac_reach_mv"
-set s_derr = "$&det_dac_step_err_max"
-set s_dmin = "$&det_dac_step_min_mv"
-set s_dinl = "$&det_dac_inl_max"
-
+linearize cu cd qu qd vddv
 let vhalf = mean(vddv)/2
 let up_sw = 1e99
 let dn_sw = 1e99
@@ -480,14 +284,6 @@ echo "int_offset_v = $s_int_offset_v"
 echo "int_input_mv = $s_int_input_mv"
 echo "cmp_offset_v = $&cmp_offset_v"
 echo "cmp_hysteresis_v = $&cmp_hysteresis_v"
-echo "det_dac_step_mv = $s_dstep"
-echo "det_dac_reach_mv = $s_dreach"
-echo "det_dac_step_err_max = $s_derr"
-echo "det_dac_step_min_mv = $s_dmin"
-echo "det_dac_inl_max = $s_dinl"
-echo "det_dac_cm_v = $s_daccm"
-echo "cds_att = $s_att"
-echo "cds_window_gain_diff_pct = $s_wgd"
 echo "det_supply_ua = $s_idd"
 echo "vbn_v = $s_vbn"
 quit 0

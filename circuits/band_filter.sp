@@ -7,14 +7,12 @@
 * Topology: a common-mode tap cm (Rcm from each input; the differential signal cancels there);
 * high band: a series capacitor Cser from each input to hpp / hpn (the overlap capacitance of an
 * nmos_rvt, source and drain tied, at Vgs = 0), Rhp from each to cm, and Cdh from each to vss
-* (with det_chop's gates, the rectifier's gate and the wires it sets the pass gain as a capacitive
-* divider);
+* (with the rectifier's gate and the wire it sets the pass gain as a capacitive divider);
 * low band: series Rlp from each input to lpp / lpn, and across lpp / lpn a differential
 * capacitor Cld (the overlap capacitance of two nmos_rvt, one each way round, at Vgs = 0).
 *   high band: H = g_hp s tau_h / (1 + s tau_h), tau_h = Rhp (Cser + Cdh + Cpar), g_hp = Cser / (Cser + Cdh + Cpar)
 *   low band:  H = g_lp / (1 + s tau_l),         tau_l = Rlp (2 Cld + Cpar),       g_lp = 1
-*   (Cpar: det_chop's gates, through them a rectifier's input, and the wires: about 0.64 fF a side
-*   on hpp / hpn; the low band's 2 Cld 12.7 fF with about 0.6 fF.)
+*   (Cpar: the rectifier's input and the wire, about 0.28 fF a side.)
 * Why device capacitances: a band of R x C alone moves with res_scale x cap_scale (0.76 / 1.38 at
 * ss / ff), while the channel and the symbol spectrum stay put (docs/failures/
 * detector-bands-move-with-rc-spread.md, docs/attempts/detector_cases/1.md, 2.md). The kit's
@@ -51,10 +49,8 @@
 * 0.548 / 0.492 / 0.605 V (the rectifiers draw no gate current); Vgs and Vds of every MOS
 * capacitor 0 V.
 *
-* Block bench (det_blocks: 490 ohm sources, det_chop and the rectifiers as load, as in rx_lane):
-* high band 4.408 / 3.836 / 5.182 GHz, gain 0.600 / 0.562 / 0.638; low band 300 / 278 / 331 MHz,
-* gain 1.000 at tt / ss / ff (before det_chop: 4.41 / 3.80 / 5.22 GHz, 0.599 / 0.557 / 0.643).
-* The detector bench's figures below are from before det_chop (the old sequence).
+* Block bench (det_blocks: 490 ohm sources, rectifiers as load): high band 4.41 / 3.80 / 5.22 GHz,
+* gain 0.599 / 0.557 / 0.643; low band 300 / 278 / 332 MHz, gain 1.000 at tt / ss / ff.
 * Detector bench (integrator at the first / last decision; best codes 3 / 3 / 4 by the model):
 * best - 2 +0.74 / +0.87 mV (tt), +0.57 / +0.63 mV (ss), +0.59 / +0.80 mV (ff); best + 2
 * -0.62 / -0.49 mV (tt), -0.27 / -0.22 mV (ss), -0.68 / -0.44 mV (ff); every sign right.
@@ -76,51 +72,41 @@
 * docs/interfaces.md states.
 *
 * Load on the CTLE outputs (a side): DC 50 kohm to cm; at 5 GHz the high band (Rhp + 1/(s Cser),
-* about 12 kohm), the low band (Rlp, 40 kohm) and Rcm (50 kohm) in parallel, about 8 kohm, i.e.
-* 6 % of the CTLE's 480 ohm output (0.5 dB less gain at 5 GHz; 0.4 dB before det_chop); 3.3 fF of
-* Cser at low frequency, 0.15 fF of wire.
+* about 18 kohm), the low band (Rlp, 40 kohm) and Rcm (50 kohm) in parallel, about 10 kohm, i.e.
+* 5 % of the CTLE's 480 ohm output (0.4 dB less gain at 5 GHz); 2.2 fF of Cser at low frequency,
+* 0.15 fF of wire.
 .subckt band_filter inp inn hpp hpn lpp lpn vss
 * Common-mode tap: 50 kohm a side (100 kohm across the CTLE outputs, 0.1 dB of DC gain) gives the
 * high band its DC level at the CTLE common mode, the level the low band also carries.
 Rcmp inp cm {50k*res_scale}
 Rcmn inn cm {50k*res_scale}
-* High band: Rhp 6.81 kohm and about 5.4 fF in all (4.41 GHz at tt). The series capacitor is the
-* overlap and fringe capacitance of an nmos_rvt with its source and drain tied (141 fins, 22.7 aF
-* a fin: 3.20 fF at tt; 0.936 / 1.064 of that at ss / ff, from the fin geometry of the kit's
-* corner, not cap_scale). Both of its ends sit at the CTLE common mode, so it stays at Vgs = 0 V,
-* far below its threshold: no channel forms, no gate current flows, and it adds none to vss.
-* Against it, Cdh (scaled, 1.545 fF) plus what hangs on hpp / hpn (det_chop's gate terminals,
-* through its closed gate a rectifier's input, and the wires: about 0.64 fF, device and wire
-* capacitance that does not follow cap_scale) set the pass gain g_hp = 0.600 / 0.562 / 0.638 at
-* tt / ss / ff: the weight falls as cap_scale rises.
-* Retuned for det_chop (offset cancel): det_chop's load (about 0.36 fF a side more than the
-* rectifier's gate alone) follows the process corner, not cap_scale, so taking it out of Cdh alone
-* flattened the weight's spread over the corners (Cdh 0.9 fF with the 96-fin Cser: g_hp -0.8 / +0.9
-* / -2.6 % against the old 0.599 / 0.557 / 0.643). A larger Cser (96 -> 141 fins) with Cdh 1.17 ->
-* 1.545 fF keeps the scaled share of the total, and Rhp 10 -> 6.81 kohm puts the corner back:
-* block bench det_blocks (with det_chop and both rectifiers as load) g_hp +0.1 / +0.9 / -0.8 % and
-* the corner +0.1 / +0.9 / -0.7 % against 0.599 / 0.557 / 0.643 and 4.41 / 3.80 / 5.22 GHz (the
-* spread saturates near +-0.8 % with Cser: 152 fins gave the same). The larger Cser and smaller
-* Rhp load the CTLE more at 5 GHz: the branch is 12 kohm there (18 kohm before), 0.06 dB of gain.
-Nhpp hpp inp hpp vss nmos_rvt l=20n nfin=141
-Nhpn hpn inn hpn vss nmos_rvt l=20n nfin=141
-Rhpp hpp cm {6.81k*res_scale}
-Rhpn hpn cm {6.81k*res_scale}
-Cdhp hpp vss {1.545f*cap_scale}
-Cdhn hpn vss {1.545f*cap_scale}
+* High band: Rhp 10 kohm and 3.63 fF in all (4.41 GHz at tt). The series capacitor is the overlap
+* and fringe capacitance of an nmos_rvt with its source and drain tied (96 fins, 22.56 aF a fin:
+* 2.17 fF at tt; 0.936 / 1.064 of that at ss / ff, from the fin geometry of the kit's corner, not
+* cap_scale). Both of its ends sit at the CTLE common mode, so it stays at Vgs = 0 V, far below
+* its threshold: no channel forms, no gate current flows, the capacitance moves by under 0.3 %
+* over +-0.1 V (ss) and adds none to vss. Against it, Cdh (scaled, 1.17 fF) plus the rectifier's
+* gate and wire (0.28 fF) set the pass gain g_hp = 0.599 at tt, 0.557 at ss, 0.643 at ff: the
+* weight falls as cap_scale rises. The weight 0.60 puts the band calculation's balance at codes
+* 3.4 / 3.3 / 4.4 against the model's best codes 3 / 3 / 4 at tt / ss / ff.
+Nhpp hpp inp hpp vss nmos_rvt l=20n nfin=96
+Nhpn hpn inn hpn vss nmos_rvt l=20n nfin=96
+Rhpp hpp cm {10k*res_scale}
+Rhpn hpn cm {10k*res_scale}
+Cdhp hpp vss {1.17f*cap_scale}
+Cdhn hpn vss {1.17f*cap_scale}
 * Low band: 40 kohm and 13.3 fF a side in all (twice the differential 6.50 fF, with 0.28 fF of
 * gate and wire: 300 MHz at tt), well below the 1.1 GHz zero of the highest boost code, so the low
 * band hardly moves with the code; 40 kohm keeps the branch off the CTLE's output. The capacitor
-* lies across lpp / lpn: two nmos_rvt of 141 fins (144 before det_chop; its
-* load on lpp / lpn, about 0.14 fF a side, is taken out so that the corner stays at 300 MHz), one with its gate on lpn and its source and
+* lies across lpp / lpn: two nmos_rvt of 144 fins, one with its gate on lpn and its source and
 * drain on lpp, the other the mirror image (the same capacitance seen from either side), each at
 * Vgs = Vds = 0 V: the overlap capacitance, 0.936 / 1.064 of tt at ss / ff, with no DC voltage
 * across it and so no gate current (a capacitor to vss would have the common mode across it).
 * The common mode of lpp / lpn is left unfiltered: the rectifier squares the difference.
 Rlpp inp lpp {40k*res_scale}
 Rlpn inn lpn {40k*res_scale}
-Nlop lpp lpn lpp vss nmos_rvt l=20n nfin=141
-Nlon lpn lpp lpn vss nmos_rvt l=20n nfin=141
+Nlop lpp lpn lpp vss nmos_rvt l=20n nfin=144
+Nlon lpn lpp lpn vss nmos_rvt l=20n nfin=144
 * Wire loads
 Cw_cm cm vss {cwire}
 Cw_hpp hpp vss {cwire}

@@ -1,10 +1,7 @@
 * det_cmp -- clocked comparator of NOTAR's band-energy detector
 *
-* What it is: decides the sign of its input difference at each rising edge of det_ck and holds it
-* on q / qb until the next: q = 1 ("more boost") when inp - inn > 0 at the edge. With the offset
-* cancel its inputs are det_cds's held gates cp / cn (inp = cp, inn = cn), at the trim DAC's
-* common mode, and it decides on (rp - rn) + att (VA - VB) + its own offset; the trim DAC takes
-* that offset out (det_dac, det_cds).
+* What it is: decides the sign of the integrator's output at each rising edge of det_ck and holds
+* it on q / qb until the next: q = 1 ("more boost") when inp - inn > 0 at the edge.
 * Topology: StrongARM latch (one NMOS input pair on the integration nodes p / m, clocked tail,
 * cross-coupled NMOS + PMOS regeneration, four precharge PMOS), one skewed inverter on each latch
 * output, and a NOR set-reset latch that holds the decision while the latch precharges (ck low).
@@ -12,47 +9,40 @@
 * Pins
 * | pin | dir | domain | level / swing                                                        |
 * |-----|-----|--------|----------------------------------------------------------------------|
-* | inp | in  | analog | det_cds cp: CM at det_dac's, 0.55 / 0.52 / 0.58 V (tt / ss / ff), a few  |
-* |     |     |        | mV diff at the decision (+-0.1 V while the integrator is cleared)      |
-* | inn | in  | analog | det_cds cn                                                           |
+* | inp | in  | analog | integrator outp: CM 0.38..0.52 V (ss..ff), +-50 mV diff at most        |
+* | inn | in  | analog | integrator outn                                                      |
 * | ck  | in  | clock  | det_ck, 0..vdd from the logic (625 MHz or slower); evaluates while high |
 * | q   | out | CMOS   | 1 when inp - inn > 0 at the last ck rise; held until the next rise     |
 * | qb  | out | CMOS   | complement of q                                                      |
 * | vdd | sup |        | 0.700 V (0.665..0.735 V)                                             |
 * | vss | sup |        | 0 V                                                                  |
 *
-* Bias: none (dynamic). Charge per decision about 10 fF x vdd: under 1 uA at 100 MHz of det_ck.
-* Expected node voltages: ck low: p, m, xp, xm at vdd, s near vss + leakage, q / qb held; ck high:
-* s falls to vss, one of xp / xm goes to vss (xp when inp wins), the other back to vdd.
-* Block bench (det_blocks): ramps through 50 kohm and 200 fF at the DAC's CM; cmp_offset_v is the
-* mean of the up and down switching points (nominal circuit symmetric: under a few uV).
-*
-* Sizes and their reasons (offset from mismatch, 15 mV / sqrt(nfin) a device; the budget: sigma
-* under about 3.5 mV so that 3 sigma lies inside the trim DAC's +-12.75 mV):
-* - input pair 64 slvt fins each: 15 x sqrt(2 / 64) = 2.65 mV; 2.6 fF of gate on det_cds's
-*   24 fF (att about 0.89).
-* - regeneration NMOS and PMOS 12 fins each: 15 x sqrt(2 / 12) = 6.1 mV each pair, referred to the
-*   input by the pair's gain during integration (about 5 with the 4-fin tail): about 1.2 mV each.
-* - in all about sqrt(2.65^2 + 1.2^2 + 1.2^2) = 3.1 mV sigma, 9.3 mV at 3 sigma.
-* What is left after the trim: the DAC's step (0.1 mV at most at the gate) and the offset's drift
-* between calibration and votes (temperature, supply).
+* Bias: none (dynamic). Charge per decision about 5 fF x vdd: under 0.5 uA at 100 MHz of det_ck.
+* Expected node voltages: ck low: p, m, xp, xm at vdd, sp = sm = 0, q / qb held; ck high: s falls
+* to vss, one of xp / xm goes to vss (xp when inp wins), the other back to vdd.
+* Block bench (ramps through 50 kohm and 200 fF, the integrator's output): offset under 1 nV at
+* every corner, switching points of the up and down ramps within one 0.25 mV step.
+* Offset: nominal circuit symmetric (no systematic offset); from mismatch (15 mV / sqrt(nfin) a
+* device) about 15 * sqrt(2/16) = 5.3 mV from the pair and 15 * sqrt(2/8) = 7.5 mV from the
+* latch NMOS, attenuated by the pair's gain during integration: about 6 mV sigma in all
+* (docs/interfaces.md, "Boost detector", offset budget).
 .subckt det_cmp inp inn ck q qb vdd vss
 * Tail: 4 slvt fins; det_ck is slow, so a small tail for a long integration (more gain ahead of
 * the latch) and little kickback onto the integrator's 200 fF outputs.
 Ntail s ck vss vss nmos_slvt l=20n nfin=4
-* Input pair: 64 slvt fins each (offset sigma 2.65 mV), 2.6 fF of gate on det_cds's 24 fF.
-N1 p inp s vss nmos_slvt l=20n nfin=64
-N2 m inn s vss nmos_slvt l=20n nfin=64
-* Regeneration: 12 NMOS and 12 PMOS slvt fins (offset 6.1 mV a pair, over the pair's gain).
-N3 xp xm p vss nmos_slvt l=20n nfin=12
-N4 xm xp m vss nmos_slvt l=20n nfin=12
-N5 xp xm vdd vdd pmos_slvt l=20n nfin=12
-N6 xm xp vdd vdd pmos_slvt l=20n nfin=12
-* Precharge: 4 fins on the outputs and on the integration nodes (the pair's 64-fin drains).
+* Input pair: 16 slvt fins each (offset sigma 5.3 mV), 0.7 fF of gate on 200 fF.
+N1 p inp s vss nmos_slvt l=20n nfin=16
+N2 m inn s vss nmos_slvt l=20n nfin=16
+* Regeneration: 8 NMOS and 8 PMOS slvt fins; speed does not matter at det_ck's rate.
+N3 xp xm p vss nmos_slvt l=20n nfin=8
+N4 xm xp m vss nmos_slvt l=20n nfin=8
+N5 xp xm vdd vdd pmos_slvt l=20n nfin=8
+N6 xm xp vdd vdd pmos_slvt l=20n nfin=8
+* Precharge: 4 fins on the outputs, 2 on the integration nodes.
 N7  xp ck vdd vdd pmos_slvt l=20n nfin=4
 N8  xm ck vdd vdd pmos_slvt l=20n nfin=4
-N9  p  ck vdd vdd pmos_slvt l=20n nfin=4
-N10 m  ck vdd vdd pmos_slvt l=20n nfin=4
+N9  p  ck vdd vdd pmos_slvt l=20n nfin=2
+N10 m  ck vdd vdd pmos_slvt l=20n nfin=2
 * Inverters, skewed low (1-fin PMOS, 3-fin NMOS): the common-mode dip of xp / xm early in
 * evaluation does not set both; each latch output drives one inverter only (no state-dependent load).
 N11 sp xp vdd vdd pmos_slvt l=20n nfin=1

@@ -10,12 +10,10 @@
 *   slicer q -> demux8 (1:8, 1.25 GHz words) -> hi_q0..7, mid_q0..7, lo_q0..7
 *   ck10, ck5/ck5b, ck2g5/ck2g5b, ck1g25/ck1g25b -> one clk_buf each -> slicers and demuxes
 *   iref -> rx_bias -> vbn (CTLE tails, DAC units, detector), vtt (termination tap)
-*   ctle outp/outn -> band_filter -> high band, low band -> det_chop (band swap by det_sw,
-*      polarity chop by ck1g25_i / ck1g25b_i) -> rectifier a (hp in window A), rectifier b (lp in
-*      window A) -> integrator (inp: rectifier b, inn: rectifier a; cleared by det_rst)
-*      -> det_cds (series capacitors; gates held on det_dac's outputs while det_smp = 1)
-*      -> det_cmp (at det_ck) -> det_q;  det_dac (det_t7..0) sets the held level (trim)
-*   det_ck, det_rst, det_sw, det_smp and det_t0..7 come from the logic (CMOS levels).
+*   ctle outp/outn -> band_filter -> high band -> rectifier -+
+*                                 -> low band  -> rectifier -+-> integrator (inp: low band,
+*      inn: high band; cleared by det_rst) -> det_cmp (at det_ck) -> det_q
+*   det_ck and det_rst come from the logic straight to the integrator and det_cmp.
 *
 * Pins
 * | name                 | dir | domain            | level |
@@ -30,9 +28,6 @@
 * | os_en                | in  | static CMOS       | 1 shorts the CTLE outputs (offset cancel) |
 * | det_ck, det_rst      | in  | CMOS              | detector clock (decides at each rise) and clear (1 clears) |
 * | det_q                | out | CMOS              | detector sign: 1 = more boost, 0 = less, held between det_ck rises |
-* | det_sw               | in  | CMOS              | band swap: 0 window A (high band -> rectifier a), 1 window B |
-* | det_smp              | in  | CMOS              | 1: det_cds tracks (gates on det_dac); falls at the end of window A |
-* | det_t0..det_t7       | in  | static CMOS       | detector trim code det_trim[7:0], t0 least significant |
 * | hi_q0..7 etc.        | out | 1.25 Gb/s CMOS    | slicer decisions, q0 earliest of each word |
 * | iref                 | in  | bias              | 20 uA pushed in by the bench |
 * | vdd, vss             | supply |                | 0.665 .. 0.735 V, 0 V |
@@ -40,8 +35,7 @@
 * Supplies: each group that the energy row counts has its own rail, fed from vdd through a
 * zero-volt sense source, so that the bench reads each group's current:
 *   vs_ctle (CTLE), vs_slc (slicers), vs_dac (threshold DACs), vs_dmx (demux),
-*   vs_ck (clock buffers), vs_det (band-energy detector: det_chop, rectifiers, integrator,
-*   det_cds, det_dac, det_cmp),
+*   vs_ck (clock buffers), vs_det (band-energy detector: rectifiers, integrator, det_cmp),
 *   vs_bias (rx_bias, os_short: not in the energy row).
 * The sense sources are in series with the supply only, never in a signal path.
 * Nets of this level are the outputs of the blocks, which carry their own wire loads.
@@ -50,8 +44,7 @@
 + hi_d0 hi_d1 hi_d2 hi_d3 hi_d4 hi_d5 hi_d6
 + mid_d0 mid_d1 mid_d2 mid_d3 mid_d4 mid_d5 mid_d6
 + lo_d0 lo_d1 lo_d2 lo_d3 lo_d4 lo_d5 lo_d6
-+ os_en det_ck det_rst det_q det_sw det_smp
-+ det_t0 det_t1 det_t2 det_t3 det_t4 det_t5 det_t6 det_t7
++ os_en det_ck det_rst det_q
 + hi_q0 hi_q1 hi_q2 hi_q3 hi_q4 hi_q5 hi_q6 hi_q7
 + mid_q0 mid_q1 mid_q2 mid_q3 mid_q4 mid_q5 mid_q6 mid_q7
 + lo_q0 lo_q1 lo_q2 lo_q3 lo_q4 lo_q5 lo_q6 lo_q7
@@ -97,13 +90,10 @@ Xdmx_mid mid_q ck5_i ck5b_i ck2g5_i ck2g5b_i ck1g25_i ck1g25b_i
 Xdmx_lo lo_q ck5_i ck5b_i ck2g5_i ck2g5b_i ck1g25_i ck1g25b_i
 + lo_q0 lo_q1 lo_q2 lo_q3 lo_q4 lo_q5 lo_q6 lo_q7 vdd_dmx vss demux8
 
-* band-energy detector on the CTLE outputs (the band filter has no supply), with its offset cancel
+* band-energy detector on the CTLE outputs (the band filter has no supply)
 Xbf outp outn hpp hpn lpp lpn vss band_filter
-Xdet_chop hpp hpn lpp lpn rap ran rbp rbn det_sw ck1g25_i ck1g25b_i vdd_det vss det_chop
-Xrect_a rap ran rect_a vbn vdd_det vss rectifier
-Xrect_b rbp rbn rect_b vbn vdd_det vss rectifier
-Xint rect_b rect_a int_p int_n det_rst vbn vdd_det vss integrator
-Xdet_cds int_p int_n det_cp det_cn det_rp det_rn det_smp vdd_det vss det_cds
-Xdet_dac det_t0 det_t1 det_t2 det_t3 det_t4 det_t5 det_t6 det_t7 det_rp det_rn vbn vdd_det vss det_dac
-Xdet_cmp det_cp det_cn det_ck det_q det_qb vdd_det vss det_cmp
+Xrect_hp hpp hpn rect_hp vbn vdd_det vss rectifier
+Xrect_lp lpp lpn rect_lp vbn vdd_det vss rectifier
+Xint rect_lp rect_hp int_p int_n det_rst vbn vdd_det vss integrator
+Xdet_cmp int_p int_n det_ck det_q det_qb vdd_det vss det_cmp
 .ends rx_lane

@@ -19,7 +19,7 @@ set data_in [get_ports {din[*]}]
 set apb_in  [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set async_in [get_ports {rst_n det_q}]
 set word_out [get_ports {rx_word[*]}]
-set ctrl_out [get_ports {boost[*] thr_hi[*] thr_mid[*] thr_lo[*] os_en det_ck det_rst det_sw det_smp det_trim[*]}]
+set ctrl_out [get_ports {boost[*] thr_hi[*] thr_mid[*] thr_lo[*] os_en det_ck det_rst}]
 set apb_out [get_ports {prdata[*] pready pslverr}]
 
 # Drivers and loads outside the block.

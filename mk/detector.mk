@@ -10,8 +10,3 @@ det-bands: ## band ratios of each code again from the last make detector runs (a
 	$(PY) -m notar.det_bands $(foreach c,tt ss ff,$(wildcard build/sim/detector_$(c)/spec/detector/$(c)))
 
 .PHONY: det-blocks detector det-bands
-
-detector-mismatch: ## the detector under fixed-seed mismatch after its cancel (30 seeds), one corner: make detector-mismatch CORNER=ss (DETECTOR_MC_JOBS=2: two samples at once)
-	signoff sim $(CONFIG) detector_mismatch_full --corner $(CORNER) --out build/sim/detector_mismatch_$(CORNER)
-
-.PHONY: detector-mismatch

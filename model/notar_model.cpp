@@ -347,59 +347,6 @@ void Integrator::step(double inp, double inn, bool rst) {
     out_ = out_ * decay_ + drive_ * (inp - inn + offset_);
 }
 
-// ================================================================ detector with its offset cancel
-
-Detector::Detector(const Params& P, double dt)
-    : hp_(BandFilter::HIGH_PASS, P.get("bf_hp_corner_hz"), P.get("bf_hp_gain"), dt),
-      lp_(BandFilter::LOW_PASS, P.get("bf_lp_corner_hz"), P.get("bf_lp_gain"), dt),
-      ra_{P.get("rect_k_v_per_v2"), P.get("rect_out0_v")},
-      rb_{P.get("rect_k_v_per_v2") * P.get("det_rect_gain_ratio"),
-          P.get("rect_out0_v") + P.get("det_rect_out0_diff_v")},
-      int_off_(P.get("int_offset_v")), det_int_off_(P.get("det_int_offset_v")),
-      integ_(P.get("int_gain_per_s"), P.get("int_tau_s"), int_off_ + det_int_off_, dt),
-      cmp_offset_v_(P.get("cmp_offset_v")), det_cmp_off_(P.get("det_cmp_offset_v")),
-      resid_v_(P.get("det_residual_offset_v")), att_(P.get("cds_att")),
-      dac_step_v_(P.get("det_dac_step_v")) {
-    if (!(att_ > 0 && att_ <= 1)) throw ParamError("cds_att must lie in (0, 1]");
-    if (!(dac_step_v_ > 0)) throw ParamError("det_dac_step_v must be positive");
-    if (!(P.get("det_rect_gain_ratio") > 0)) throw ParamError("det_rect_gain_ratio must be positive");
-}
-
-void Detector::step(double x, bool sw, bool rst) {
-    double yh = hp_.step(x), yl = lp_.step(x);
-    // rectifier b drives inp, a drives inn; sw = 0: high band to a, low band to b
-    double a = sw ? ra_.out(yl) : ra_.out(yh);
-    double b = sw ? rb_.out(yh) : rb_.out(yl);
-    integ_.step(b, a, rst);
-}
-
-int Detector::decide(int trim, bool energy) const {
-    if (trim < 0 || trim > 255) throw std::out_of_range("det_trim must be 0..255");
-    double ocmp = det_cmp_off_ - cmp_offset_v_ + (energy ? resid_v_ : 0.0);
-    double v = smp_ ? trim_v(trim) + ocmp : trim_v(trim) + att_ * (va_ - integ_.out_v()) + ocmp;
-    return v > 0 ? 1 : 0;
-}
-
-int Detector::decide_single() const {
-    return integ_.out_v() + det_cmp_off_ - cmp_offset_v_ > 0 ? 1 : 0;
-}
-
-bool Detector::set(const std::string& name, double v) {
-    if (!std::isfinite(v)) return false;
-    if (name == "det_int_offset_mv") {
-        det_int_off_ = v * 1e-3;
-        integ_.set_offset(int_off_ + det_int_off_);
-    } else if (name == "det_cmp_offset_mv") det_cmp_off_ = v * 1e-3;
-    else if (name == "det_residual_offset_mv") resid_v_ = v * 1e-3;
-    else if (name == "det_rect_out0_diff_mv") rb_.out0_v = ra_.out0_v + v * 1e-3;
-    else if (name == "det_rect_gain_ratio") {
-        if (!(v > 0)) return false;
-        rb_.k_v_per_v2 = ra_.k_v_per_v2 * v;
-    } else
-        return false;
-    return true;
-}
-
 // ================================================================ slicer
 
 double Slicer::threshold_mv(int code, const Params& P, const Conditions& c, double extra_mv) {
@@ -415,7 +362,11 @@ Lane::Lane(const Params& P, const ChannelFrontEnd& ch, int seed)
     : P_(P), ch_(ch), ui_(P.get("ui_s")), src_(0x7F), hist_(1024, 0),
       rng_(uint64_t(seed) * 0x9E3779B97F4A7C15ull + 1),
       noise_mv_(P.get("noise_sigma_mv")), jitter_ps_(P.get("jitter_sigma_ps")),
-      det_(P, det_dt(P)) {
+      hp_(BandFilter::HIGH_PASS, P.get("bf_hp_corner_hz"), P.get("bf_hp_gain"), det_dt(P)),
+      lp_(BandFilter::LOW_PASS, P.get("bf_lp_corner_hz"), P.get("bf_lp_gain"), det_dt(P)),
+      rect_{P.get("rect_k_v_per_v2"), P.get("rect_out0_v")},
+      integ_(P.get("int_gain_per_s"), P.get("int_tau_s"), P.get("int_offset_v"), det_dt(P)),
+      cmp_{P.get("cmp_offset_v")} {
     cond_.dvdd_v = 0.0;
     cond_.temp_c = P.get("corner_temp_c");
     // every ramped name must be present (read once here so that a missing one fails at open)
@@ -439,9 +390,6 @@ bool Lane::set(const std::string& name, double v) {
     else if (name == "det_stuck") {
         if (v != -1 && v != 0 && v != 1) return false;
         det_stuck_ = int(v);
-    } else if (name == "det_stuck_mode") {
-        if (v != 0 && v != 1) return false;
-        det_stuck_bands_ = v == 1;
     } else if (name == "noise_mv") noise_mv_ = v;
     else if (name == "jitter_ps") jitter_ps_ = v;
     else if (name == "vdd_ramp_mv" || name == "temp_ramp_c" || name == "ramp_symbols") {
@@ -456,8 +404,6 @@ bool Lane::set(const std::string& name, double v) {
     } else if (name == "sample_time_ps") {
         t_sample_ = v * 1e-12;
         tap_code_ = -1;
-    } else if (name.rfind("det_", 0) == 0) {
-        return det_.set(name, v);
     } else
         return false;
     return true;
@@ -507,16 +453,8 @@ int Lane::level_at(long long n) {
     return hist_[n & (hist_.size() - 1)];
 }
 
-int Lane::word(int boost, int thr_hi, int thr_mid, int thr_lo, int os_en, int det_rst,
-               int det_sw, int det_smp, int det_trim) {
+int Lane::word(int boost, int thr_hi, int thr_mid, int thr_lo, int os_en, int det_rst) {
     if (boost < 0 || boost > 7) throw std::out_of_range("boost code must be 0..7");
-    if (det_trim < 0 || det_trim > 255) throw std::out_of_range("det_trim must be 0..255");
-    if (det_smp > 1 || det_sw < 0 || det_sw > 1) throw std::out_of_range("det_sw and det_smp must be 0 or 1");
-    // det_smp's level for this word (its fall holds VA: the integrator's output so far)
-    det_.smp(det_smp != 0);
-    det_smp_ = det_smp;
-    det_trim_ = det_trim;
-    os_en_ = os_en;
     const bool ramp = vdd_ramp_v_ != 0.0 || temp_ramp_c_ != 0.0;
     if (cond_at_ < 0 || (ramp && nsym_ - cond_at_ >= RAMP_UPDATE)) {
         update_conditions();
@@ -533,11 +471,11 @@ int Lane::word(int boost, int thr_hi, int thr_mid, int thr_lo, int os_en, int de
     double a[640];
     if (!det_rst && det_stale_) {
         // release of det_rst: the band filters carry the last DET_PRIME symbols' waveform
-        // (none while os_en shorts the CTLE outputs)
-        det_.clear_filters();
+        hp_.clear();
+        lp_.clear();
         for (long long k = std::max(0LL, nsym_ - DET_PRIME); k < nsym_; ++k) {
             levels(k, a);
-            detector_symbol(a, os_en != 0, true, det_sw != 0);
+            detector_symbol(a, false, true);
         }
         det_stale_ = false;
     }
@@ -552,10 +490,10 @@ int Lane::word(int boost, int thr_hi, int thr_mid, int thr_lo, int os_en, int de
             v += dv * jitter_ps_ * 1e-12 * gauss_(rng_);
         }
         if (det_rst) {
-            det_.clear_integrator();
+            integ_.step(0.0, 0.0, true);
             det_stale_ = true;
         } else {
-            detector_symbol(a, os_en != 0, false, det_sw != 0);
+            detector_symbol(a, os_en != 0, false);
         }
         double vin = os_en ? 0.0 : v;    // os_short: the slicers' inputs tied together
         for (int i = 0; i < 3; ++i) {
@@ -578,20 +516,20 @@ void Lane::levels(long long k, double* a) {
 
 // the CTLE output at DET_OVERSAMPLE instants of one symbol interval, through the band
 // filters and rectifiers into the integrator (held at 0 while rst)
-void Lane::detector_symbol(const double* a, bool os_en, bool rst, bool sw) {
+void Lane::detector_symbol(const double* a, bool os_en, bool rst) {
     const int nt = int(h_.size());
     for (int m = 0; m < DET_OVERSAMPLE; ++m) {
         double x = 0.0;
         if (!os_en)
             for (int q = 0; q < nt; ++q) x += a[q] * hd_[q][m];
-        det_.step(x, sw, rst);
+        double yh = hp_.step(x), yl = lp_.step(x);
+        integ_.step(rect_.out(yl), rect_.out(yh), rst);
     }
 }
 
 int Lane::det_ck() {
-    if (det_stuck_ >= 0 && !(det_stuck_bands_ && os_en_)) return det_stuck_;
-    if (det_smp_ < 0) return det_.decide_single();
-    return det_.decide(det_trim_, os_en_ == 0);
+    if (det_stuck_ >= 0) return det_stuck_;
+    return cmp_.decide(integ_.out_v());
 }
 
 int Lane::symbol(int i) const {

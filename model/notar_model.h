@@ -192,7 +192,6 @@ public:
     Integrator(double gain_per_s, double tau_s, double offset_v, double dt_s);
     void step(double inp, double inn, bool rst);
     double out_v() const { return out_; }
-    void set_offset(double v) { offset_ = v; }
 private:
     double gain_, tau_, offset_, decay_, drive_;
     double out_ = 0.0;
@@ -205,72 +204,6 @@ private:
 struct Comparator {
     double offset_v;
     int decide(double out_v) const { return out_v > offset_v ? 1 : 0; }
-};
-
-// ---------------------------------------------------------------- detector with its offset cancel
-// The detector as the logic drives it (docs/logic.md, "The detector's offset cancel"; the
-// architecture of the coordination note on the detector offset cancel):
-//   band swap by det_sw after the band filters: sw = 0 (window A): high band -> rectifier a, low
-//     band -> rectifier b; sw = 1 (window B): high band -> b, low band -> a. Rectifier b drives the
-//     integrator's inp, a its inn, in both windows.
-//   rectifier a: out0 = rect_out0_v, k = rect_k_v_per_v2;
-//   rectifier b: out0 = rect_out0_v + det_rect_out0_diff_v, k = rect_k_v_per_v2 * det_rect_gain_ratio.
-//   integrator (as Integrator) with the input offset int_offset_v + det_int_offset_v.
-//   polarity chop (pol = ck1g25): it moves each rectifier's follower linear term -2 k vos v to
-//     1.25 GHz, where the rectifier's output filter and the integrator take it out: modelled as
-//     absent (the rectifiers are pure square laws), and no chop is stepped.
-//   CDS: while det_smp = 1 det_cmp's gates follow the trim DAC's outputs; at det_smp's fall they
-//     hold VA = the integrator's output then (end of window A); the integrator is cleared and
-//     integrates window B; at det_ck's rise, with VB = the integrator's output then,
-//       det_q = 1  <=>  (rp - rn) + cds_att (VA - VB) + Ocmp + Ores > 0
-//     rp - rn = det_dac_step_v (det_trim - 128)  (8-bit trim DAC, det_trim 0..255),
-//     Ocmp = det_cmp_offset_v - cmp_offset_v     (det_cmp_offset_v: the comparator's and the
-//       switches' offset at its input, added as the note writes Ocmp; cmp_offset_v: the block
-//       bench's switching point, which enters with a minus as in Comparator),
-//     Ores = det_residual_offset_v while the bands carry energy (os_en = 0 at the decision), else
-//       0: what the cancel leaves that the trim found with os_en = 1 cannot hold (the chop's
-//       residue, the swap's settling); 0 until a block bench gives it.
-//     With det_smp = 1 at the decision (no VA held) the gates sit at the DAC: det_q = 1 <=>
-//     (rp - rn) + Ocmp > 0.
-//   VA - VB = G ((F_a + F_b)(lp) - (F_a + F_b)(hp)) for the same band signals in both windows:
-//   every additive offset before the integrator's output (out0 difference, integrator offset)
-//   and the rectifiers' gain ratio cancel; the trim cancels Ocmp.
-//   Single-window use (det_smp < 0 in Lane::word, the model's API before the cancel): det_q = 1
-//   <=> out + Ocmp > 0 with det_sw = 0, i.e. out > cmp_offset_v with the nominal figures, as
-//   Comparator.
-// Figures: det_dac_step_v (0.1 mV x vdd / 0.7 V) and cds_att (0.9) are the note's numbers
-// until the block bench of det_dac / det_cds gives them; the mismatch figures default to the
-// nominal 0 (ratio 1) and a case sets a sample's values through Lane::set.
-class Detector {
-public:
-    Detector(const Params& P, double dt_s);
-    void clear_filters() { hp_.clear(); lp_.clear(); }
-    // one sample x of the CTLE output (V) through the band filters, the swap, the rectifiers
-    // and the integrator (held at 0 while rst)
-    void step(double x, bool sw, bool rst);
-    void clear_integrator() { integ_.step(0.0, 0.0, true); }   // det_rst, the band filters not stepped
-    // det_smp's level for what follows; its fall holds VA
-    void smp(bool s) {
-        if (smp_ && !s) va_ = integ_.out_v();
-        smp_ = s;
-    }
-    // det_cmp at det_ck's rise with the trim code; energy: the bands carry signal (os_en = 0)
-    int decide(int trim, bool energy) const;
-    int decide_single() const;                   // single-window use (see above)
-    double trim_v(int trim) const { return dac_step_v_ * (trim - 128); }
-    double out_v() const { return integ_.out_v(); }
-    double va_v() const { return va_; }
-    bool smp_level() const { return smp_; }
-    // case knobs (a mismatch sample), V or ratio; false for an unknown name or a bad value
-    bool set(const std::string& name, double value);
-private:
-    BandFilter hp_, lp_;
-    Rectifier ra_, rb_;
-    double int_off_, det_int_off_;
-    Integrator integ_;
-    double cmp_offset_v_, det_cmp_off_, resid_v_, att_, dac_step_v_;
-    bool smp_ = true;
-    double va_ = 0.0;
 };
 
 // ---------------------------------------------------------------- slicer with its DAC
@@ -293,11 +226,8 @@ public:
 
     // case knobs: see notar_model_dpi.h; returns false for an unknown name
     bool set(const std::string& name, double value);
-    // 8 symbols; returns din[23:0] = {hi[7:0], mid[7:0], lo[7:0]}, bit j = symbol j.
-    // det_sw, det_smp, det_trim: the logic's detector controls for this word (Detector);
-    // det_smp < 0: single-window use, no CDS (the API before the offset cancel)
-    int word(int boost, int thr_hi, int thr_mid, int thr_lo, int os_en, int det_rst,
-             int det_sw = 0, int det_smp = -1, int det_trim = 128);
+    // 8 symbols; returns din[23:0] = {hi[7:0], mid[7:0], lo[7:0]}, bit j = symbol j
+    int word(int boost, int thr_hi, int thr_mid, int thr_lo, int os_en, int det_rst);
     int det_ck();
     int symbol(int i) const;                     // level of symbol i of the last word
 
@@ -308,8 +238,7 @@ public:
     double noise_sigma_mv() const { return noise_mv_; }
     double jitter_sigma_ps() const { return jitter_ps_; }
     long long symbols_sent() const { return nsym_; }
-    double integrator_out_v() const { return det_.out_v(); }
-    const Detector& detector() const { return det_; }
+    double integrator_out_v() const { return integ_.out_v(); }
     Conditions conditions() const { return cond_; }
 
 private:
@@ -317,7 +246,7 @@ private:
     void update_conditions();
     int level_at(long long n);                   // the source's symbol n (generated on demand)
     void levels(long long k, double* a);         // a[q] = level value of symbol k - (q + jmin)
-    void detector_symbol(const double* a, bool os_en, bool rst, bool sw);
+    void detector_symbol(const double* a, bool os_en, bool rst);
     // The detector is not stepped while det_rst holds the integrator at 0 (its output is 0
     // whatever the bands carry); at release its band filters are first run over the
     // DET_PRIME symbols before (the waveform they carried), then the integrator starts.
@@ -340,7 +269,6 @@ private:
     double noise_mv_, jitter_ps_;
     std::array<double, 3> extra_off_mv_{};       // hi, mid, lo
     int det_stuck_ = -1;
-    bool det_stuck_bands_ = false;               // det_stuck only while os_en = 0 (knob det_stuck_mode 1)
     // ramp
     double vdd_ramp_v_ = 0.0, temp_ramp_c_ = 0.0;
     long long ramp_start_ = 0, ramp_symbols_ = 1000000;
@@ -352,8 +280,10 @@ private:
     int jmin_ = 0;
     std::vector<double> h_, dh_;                 // V and V/s
     std::vector<std::array<double, DET_OVERSAMPLE>> hd_;   // detector phases
-    Detector det_;
-    int det_smp_ = -1, det_trim_ = 128, os_en_ = 0;   // the last word's controls
+    BandFilter hp_, lp_;
+    Rectifier rect_;
+    Integrator integ_;
+    Comparator cmp_;
 };
 
 }  // namespace notar

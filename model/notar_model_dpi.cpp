@@ -75,31 +75,10 @@ int notar_model_word(void* h, int boost, int thr_hi, int thr_mid, int thr_lo, in
     }
 }
 
-int notar_model_word_det(void* h, int boost, int thr_hi, int thr_mid, int thr_lo, int os_en,
-                         int det_rst, int det_sw, int det_smp, int det_trim) {
-    Handle* x = cast(h);
-    if (!x) return -1;
-    if (det_smp < 0) {
-        last_error = "det_smp must be 0 or 1";
-        return -1;
-    }
-    try {
-        return x->lane.word(boost, thr_hi, thr_mid, thr_lo, os_en, det_rst, det_sw, det_smp, det_trim);
-    } catch (const std::exception& e) {
-        last_error = e.what();
-        return -1;
-    }
-}
-
 int notar_model_det_ck(void* h) {
     Handle* x = cast(h);
     if (!x) return -1;
-    try {
-        return x->lane.det_ck();
-    } catch (const std::exception& e) {
-        last_error = e.what();
-        return -1;
-    }
+    return x->lane.det_ck();
 }
 
 int notar_model_symbol(void* h, int i) {

@@ -27,27 +27,15 @@ void notar_model_close(void* h);
 /* case knobs, 0 ok, -1 unknown name or bad value:
  *   slicer_offset_mv_hi, slicer_offset_mv_mid, slicer_offset_mv_lo  (mV, added to the extracted offset)
  *   det_stuck     (-1 off, 0 or 1: det_q stuck)
- *   det_stuck_mode (0: det_stuck at every decision; 1: only while os_en = 0, the bands carrying
- *                 energy: the comparator answers the calibration, the band path is what is stuck)
  *   noise_mv      (input-referred noise sigma, mV, overrides the file's noise_sigma_mv)
  *   vdd_ramp_mv   (supply ramp span over ramp_symbols from now: vdd -span/2 .. +span/2)
  *   temp_ramp_c   (temperature ramp span from now: 50 C -span/2 .. +span/2)
  * and, beyond PLAN's list: jitter_ps (sigma, ps), ramp_symbols (default 1e6),
  *   sample_time_ps (the decision instant after a symbol's launch; default: the centre of the
- *   best boost code's eye at the corner),
- *   the detector's mismatch (notar::Detector; each replaces the file's figure):
- *   det_int_offset_mv (integrator input offset, added to int_offset_v), det_cmp_offset_mv
- *   (det_cmp's offset at its input, Ocmp), det_rect_out0_diff_mv (rectifier b's out0 less a's),
- *   det_rect_gain_ratio (rectifier b's k over a's, > 0), det_residual_offset_mv (at det_cmp's
- *   input, with band energy only) */
+ *   best boost code's eye at the corner) */
 int notar_model_set(void* h, const char* name, double value);
 int notar_model_word(void* h, int boost, int thr_hi, int thr_mid, int thr_lo, int os_en,
                      int det_rst);
-/* the same with the detector's controls of the offset cancel for this word: det_sw (0/1),
- * det_smp (0/1; its fall holds VA), det_trim (0..255); notar_model_word is this call with
- * det_smp = -1: a single window decided on the integrator's output, no CDS */
-int notar_model_word_det(void* h, int boost, int thr_hi, int thr_mid, int thr_lo, int os_en,
-                         int det_rst, int det_sw, int det_smp, int det_trim);
 int notar_model_det_ck(void* h);
 int notar_model_symbol(void* h, int i);
 

@@ -9,10 +9,6 @@
 //   integrator:  a step u gives gain tau u (1 - e^(-t/tau)); det_rst clears it
 //   slicer:      DAC law (2 k - 127) mV with step 2, offset 0; decisions around it
 //   detector:    det_q = 1 with only low-band energy, 0 with only high-band energy
-//   cancel:      the detector with its offset cancel (Detector): the decision's known answer
-//                (rp - rn) + att (VA - VB) + Ocmp with offsets; VA - VB free of an additive
-//                offset (out0 difference, integrator offset) and scaled by (1 + r) / 2 by a
-//                gain ratio r; the SAR's flip; garbled cancel figures refused
 //   params:      a missing name and a garbled line are errors
 //   prbs:        the first 16 levels (compared with notar/prbs.py by the pytest)
 #include <cmath>
@@ -52,9 +48,7 @@ static std::string base_params(double fp_hz = 0.0, double ramp_s = 25e-12, doubl
       << "noise_sigma_mv = 0\njitter_sigma_ps = 0\n"
       << "bf_hp_corner_hz = 3e9\nbf_hp_gain = 1\nbf_lp_corner_hz = 5e8\nbf_lp_gain = 1\n"
       << "rect_k_v_per_v2 = 2\nrect_out0_v = 0.3\n"
-      << "int_gain_per_s = 1e9\nint_tau_s = 5e-8\nint_offset_v = 0\ncmp_offset_v = 0\n"
-      << "det_dac_step_v = 0.0001\ncds_att = 0.9\ndet_rect_out0_diff_v = 0\ndet_rect_gain_ratio = 1\n"
-      << "det_int_offset_v = 0\ndet_cmp_offset_v = 0\ndet_residual_offset_v = 0\n";
+      << "int_gain_per_s = 1e9\nint_tau_s = 5e-8\nint_offset_v = 0\ncmp_offset_v = 0\n";
     // sensitivities (zero)
     std::string t = s.str(), extra;
     std::istringstream in(t);
@@ -214,140 +208,6 @@ int main(int argc, char** argv) {
         Comparator c1{0.001};
         check(c1.decide(0.0005) == 0 && c1.decide(0.0015) == 1 && Comparator{-0.001}.decide(-0.0005) == 1,
               "comparator_offset_is_switching_point");
-    }
-    // ---- detector with its offset cancel
-    {
-        const double dt = 12.5e-12, G = 1e9, tau = 5e-8;
-        auto with = [](std::string t, const std::string& name, const std::string& val) {
-            size_t i = t.find("\n" + name + " = ");
-            if (i == std::string::npos) throw std::logic_error("no " + name);
-            size_t e = t.find('\n', i + 1);
-            t.replace(i + 1, e - i - 1, name + " = " + val);
-            return t;
-        };
-        // (1) known answer with no band signal: window A for na steps (sw 0), hold, reset, window
-        // B for nb steps (sw 1); every additive offset O ahead of the integrator gives
-        // VA = G tau O (1 - e^(-na dt/tau)), VB the same with nb; the decision flips where
-        // step (trim - 128) + att (VA - VB) + Ocmp crosses 0
-        std::string t = base_params();
-        t = with(t, "det_int_offset_v", "0.038");          // the worst sample's 38 mV
-        t = with(t, "det_rect_out0_diff_v", "0.0124");
-        t = with(t, "det_cmp_offset_v", "0.00063");
-        t = with(t, "cmp_offset_v", "0.0001");
-        Params P = Params::parse(t, "cancel");
-        auto run = [&](Detector& d, int na, int nb, auto x_of) {
-            for (int i = 0; i < 200; ++i) d.step(x_of(i), false, true);   // cleared
-            d.smp(true);
-            for (int i = 0; i < na; ++i) d.step(x_of(200 + i), false, false);
-            d.smp(false);                                                  // VA held
-            for (int i = 0; i < 80; ++i) d.step(x_of(200 + na + i), true, true);
-            for (int i = 0; i < nb; ++i) d.step(x_of(280 + na + i), true, false);
-        };
-        auto zero = [](int) { return 0.0; };
-        const double O = 0.038 + 0.0124, att = 0.9, ocmp = 0.00063 - 0.0001, step = 1e-4;
-        {
-            Detector d(P, dt);
-            const int na = 800, nb = 799;
-            run(d, na, nb, zero);
-            double va = G * tau * O * (1 - std::exp(-na * dt / tau));
-            double vb = G * tau * O * (1 - std::exp(-nb * dt / tau));
-            bool ok = std::fabs(d.va_v() - va) < 1e-6 * va && std::fabs(d.out_v() - vb) < 1e-6 * vb;
-            // flip: the largest trim deciding 0
-            double tflip = 128 - (att * (va - vb) + ocmp) / step;
-            int want = int(std::ceil(tflip)) - 1;   // decides 0 at want, 1 at want + 1
-            ok = ok && d.decide(want, true) == 0 && d.decide(want + 1, true) == 1;
-            check(ok, "cancel_decision_known_answer",
-                  "VA " + std::to_string(d.va_v()) + " want " + std::to_string(va) + ", VB " +
-                      std::to_string(d.out_v()) + " want " + std::to_string(vb) + ", flip at " +
-                      std::to_string(tflip));
-            // the single-window decision sees the raw offset (hundreds of mV): det_q = 1
-            check(d.decide_single() == 1 && d.out_v() > 0.2, "cancel_single_window_sees_raw_offset",
-                  std::to_string(d.out_v()));
-        }
-        {
-            // equal windows: VA - VB = 0 exactly, the trim alone meets Ocmp (the SAR's case):
-            // the flip lies between 122 and 123 for Ocmp = 0.53 mV and a 0.1 mV step
-            Detector d(P, dt);
-            run(d, 800, 800, zero);
-            check(std::fabs(d.va_v() - d.out_v()) < 1e-12 && d.decide(122, false) == 0 &&
-                      d.decide(123, false) == 1 && d.decide(0, false) == 0 && d.decide(255, false) == 1,
-                  "cancel_equal_windows_trim_meets_ocmp",
-                  std::to_string(d.va_v() - d.out_v()));
-            // SAR as rtl/boost_loop.sv runs it: from 0, bit 7 to 0, cleared on det_q = 1
-            int trim = 0;
-            for (int b = 7; b >= 0; --b) {
-                trim |= 1 << b;
-                if (d.decide(trim, false)) trim &= ~(1 << b);
-            }
-            check(trim == 122, "cancel_sar_largest_code_deciding_0", std::to_string(trim));
-            // det_smp still 1 at the decision: the gates sit at the DAC
-            Detector e(P, dt);
-            for (int i = 0; i < 500; ++i) e.step(0.0, false, false);
-            check(e.smp_level() && e.decide(122, false) == 0 && e.decide(123, false) == 1,
-                  "cancel_no_hold_gates_at_dac");
-            // the residual offset counts with band energy only
-            Params Q = Params::parse(with(t, "det_residual_offset_v", "0.0003"), "resid");
-            Detector r(Q, dt);
-            run(r, 800, 800, zero);
-            check(r.decide(119, true) == 0 && r.decide(120, true) == 1 && r.decide(122, false) == 0 &&
-                      r.decide(123, false) == 1,
-                  "cancel_residual_with_energy_only");
-        }
-        {
-            // (2) band signal in both windows (periodic in 800 steps: 100 MHz and 5 GHz lines;
-            // window B starts 3 periods after A): VA - VB is the same with and without additive
-            // offsets, and a gain ratio r scales it by (1 + r) / 2
-            auto sig = [&](int i) {
-                return 0.02 * std::sin(2 * PI * 1e8 * i * dt) + 0.0075 * std::sin(2 * PI * 5e9 * i * dt);
-            };
-            std::string nom = base_params();
-            std::string off = with(with(nom, "det_int_offset_v", "0.038"), "det_rect_out0_diff_v", "-0.02");
-            std::string gr = with(off, "det_rect_gain_ratio", "1.3");
-            auto diff = [&](const std::string& text, double* single) {
-                Detector d(Params::parse(text, "sig"), dt);
-                for (int i = 0; i < 8000; ++i) d.step(sig(i), false, true);   // filters settled
-                d.smp(true);
-                for (int i = 0; i < 1600; ++i) d.step(sig(8000 + i), false, false);
-                if (single) *single = d.out_v();
-                d.smp(false);
-                for (int i = 0; i < 800; ++i) d.step(sig(9600 + i), true, true);
-                for (int i = 0; i < 1600; ++i) d.step(sig(10400 + i), true, false);
-                return d.va_v() - d.out_v();
-            };
-            double s_nom = 0, s_off = 0;
-            double dn = diff(nom, &s_nom), doff = diff(off, &s_off), dg = diff(gr, nullptr);
-            check(dn > 0 && std::fabs(doff - dn) < 1e-9 + 1e-6 * std::fabs(dn), "cancel_additive_offset",
-                  "VA - VB " + std::to_string(doff) + " against " + std::to_string(dn));
-            check(std::fabs(dg - 1.15 * dn) < 1e-9 + 1e-6 * std::fabs(dn), "cancel_gain_ratio",
-                  std::to_string(dg) + " against 1.15 x " + std::to_string(dn));
-            check(std::fabs(s_off - s_nom) > 10 * std::fabs(dn), "cancel_offset_dominates_single_window",
-                  std::to_string(s_off - s_nom) + " against " + std::to_string(dn));
-        }
-        {
-            // (3) garbled or impossible cancel figures are refused
-            auto refused = [&](const std::string& text) {
-                try {
-                    Lane l(Params::parse(text, "bad"), flat_channel(), 1);
-                } catch (const ParamError&) { return true; }
-                return false;
-            };
-            std::string b = base_params();
-            std::string miss = b;
-            miss.erase(miss.find("det_dac_step_v"), std::string("det_dac_step_v = 0.0001\n").size());
-            bool garbled = false;
-            try { Params::parse(with(b, "cds_att", "0.9.1"), "bad"); } catch (const ParamError&) { garbled = true; }
-            check(garbled && refused(with(b, "cds_att", "1.5")) && refused(with(b, "cds_att", "0")) &&
-                      refused(with(b, "det_dac_step_v", "-1e-4")) &&
-                      refused(with(b, "det_rect_gain_ratio", "0")) && refused(miss),
-                  "cancel_garbled_figures_refused");
-            Lane l(Params::parse(b, "ok"), flat_channel(), 1);
-            check(!l.set("det_rect_gain_ratio", -1) && !l.set("det_bogus_mv", 1) &&
-                      l.set("det_cmp_offset_mv", 10) && l.set("det_int_offset_mv", 38),
-                  "cancel_knobs");
-            bool range = false;
-            try { l.word(0, 64, 64, 64, 0, 1, 0, 1, 256); } catch (const std::out_of_range&) { range = true; }
-            check(range, "cancel_trim_range");
-        }
     }
     // ---- supply and temperature ramp: linear between the ends, over ramp_symbols
     {

@@ -7,8 +7,6 @@ options, add_arguments(parser)); env is notar.env.Env, what signoff gives a comm
     model     notar.model_bench   the C++ model's extraction and runs against the transistors
     lane      notar.lane          the whole transistor lane, PRBS7 PAM4 through the channel
     ami       notar.ami_bench     the IBIS-AMI library loaded in pyibis-ami (model, at tt)
-    detector_mismatch  notar.detector_mc  the detector under fixed-seed mismatch, after its
-              offset cancel as the logic runs it (transistors)
 
 After the mode's main returns, the bench prints bench_cpu_s (CPU seconds of this process and
 every child it waited for: the mode's ngspice runs) and, when the mode succeeded, writes the
@@ -27,8 +25,6 @@ MODES = {
     "model": ("notar.model_bench", "the C++ model's extraction and runs"),
     "lane": ("notar.lane", "the whole transistor lane through the channel"),
     "ami": ("notar.ami_bench", "the IBIS-AMI library in pyibis-ami, adapting by the linked logic"),
-    "detector_mismatch": ("notar.detector_mc", "the detector under fixed-seed mismatch after its "
-                          "offset cancel, at the best code - 2 and + 2"),
 }
 
 

@@ -22,7 +22,6 @@ SLICERS = ["hi", "mid", "lo"]
 CLOCKS = ["ck10", "ck5", "ck5b", "ck2g5", "ck2g5b", "ck1g25", "ck1g25b"]
 DAC_STEP_MV = 2.0
 DAC_CODES = 128
-DET_TRIM_MID = 128   # the detector's trim code (det_dac) where a bench does not set it
 
 
 def dac_code(threshold_mv):
@@ -98,22 +97,12 @@ def boost_ac_control(vdd, out_pattern, probe, fstep, fmax, codes=range(8)):
 
 def lane_sources(env, syms, timing, codes, boost, os_en=0, ac=False, det=None, tstop=None):
     """Bench sources around rx_lane: driver, channel, clocks, codes, reference current.
-    det: levels of the detector's static inputs: det_ck, det_rst, det_sw (0 unless given),
-    det_smp (1 unless given) and det_trim (the trim code, 128 unless given). With tstop (s),
+    det: levels of det_ck and det_rst (0 or 1 each), both 0 unless given. With tstop (s),
     for a transient to tstop, the driver and the clocks are B sources of the same
     piecewise-linear waves, which set no breakpoints (driver.pwl_bsource)."""
     vdd = env.vdd
     L = front_sources(env, syms, ac=ac, no_breaks=tstop is not None)
-    if ac:
-        # every clock and complement held low behind 50 ohm, as the ac's operating point has
-        # always been taken (a PULSE source sits at its first level there; with the complements
-        # now starting high, the lane's ac operating point failed at ss and at ff 100 C:
-        # docs/failures/lane-operating-point-cancel.md)
-        for name in timing["clocks"]:
-            for node in ([name] if name == "ck10" else [name, name + "b"]):
-                L += ["V%s %s_s 0 0" % (node, node), "R%s %s_s %s 50" % (node, node, node)]
-    else:
-        L += clock_sources(timing, vdd, tstop)
+    L += clock_sources(timing, vdd, tstop)
     # static inputs at CMOS levels through 1 kohm
     statics = {}
     for j, b in enumerate(code_bits(boost, 3)):
@@ -125,10 +114,6 @@ def lane_sources(env, syms, timing, codes, boost, os_en=0, ac=False, det=None, t
     det = det or {}
     statics["det_ck"] = det.get("det_ck", 0)
     statics["det_rst"] = det.get("det_rst", 0)
-    statics["det_sw"] = det.get("det_sw", 0)
-    statics["det_smp"] = det.get("det_smp", 1)
-    for j, b in enumerate(code_bits(det.get("det_trim", DET_TRIM_MID), 8)):
-        statics["det_t%d" % j] = b
     L += static_sources(vdd, statics)
     # the logic's inputs load each demux output (1 fF, a register's D pin and its wire)
     for s in SLICERS:
@@ -145,8 +130,7 @@ def lane_ports():
              "b0", "b1", "b2"]
     for s in SLICERS:
         ports += ["%s_d%d" % (s, j) for j in range(7)]
-    ports += ["os_en", "det_ck", "det_rst", "det_q", "det_sw", "det_smp"]
-    ports += ["det_t%d" % j for j in range(8)]
+    ports += ["os_en", "det_ck", "det_rst", "det_q"]
     for s in SLICERS:
         ports += ["%s_q%d" % (s, j) for j in range(8)]
     ports += ["iref", "vdd", "0"]
@@ -171,10 +155,8 @@ def grid_ps(n):
 
 def clock_sources(timing, vdd, tstop=None):
     """0..vdd square waves, 15 ps (20-80 %) edges (25 ps full ramps), behind 50 ohm; each
-    clock but ck10 with its complement (suffix b): vdd less the clock at every instant from
-    t = 0 (a differential clock; det_chop, on ck1g25 / ck1g25b, has every switch off if both
-    sit low, and the operating point then fails), so a complement rises where its clock
-    falls. Every edge lies on the 10 fs grid. PULSE sources, or with tstop (s) B sources of
+    clock but ck10 with its complement (suffix b). Every edge lies on the 10 fs grid, and a
+    complement's edges on its clock's own. PULSE sources, or with tstop (s) B sources of
     the same waves through tstop and one period beyond (pulse_knots), which set no
     breakpoints."""
     ramp = on_grid(driver.RAMP)
@@ -187,18 +169,18 @@ def clock_sources(timing, vdd, tstop=None):
         # PULSE(v1 v2 td tr tf pw per): rise centred on t_rise
         td = (on_grid(t_rise) - ramp // 2) % per
         pw = per // 2 - ramp
-        for suffix, (v1, v2) in (("", (0, vdd)), ("b", (vdd, 0))):
+        for suffix, d in (("", td), ("b", (td + per // 2) % per)):
             if name == "ck10" and suffix:
                 continue
             node = name + suffix
             if tstop is None:
-                L.append("V%s %s_s 0 PULSE(%g %g %s %s %s %s %s)" % (
-                    node, node, v1, v2, grid_ps(td), grid_ps(ramp), grid_ps(ramp), grid_ps(pw),
+                L.append("V%s %s_s 0 PULSE(0 %g %s %s %s %s %s)" % (
+                    node, node, vdd, grid_ps(d), grid_ps(ramp), grid_ps(ramp), grid_ps(pw),
                     grid_ps(per)))
             else:
-                pts = pulse_knots(td, ramp, pw, per, on_grid(tstop))
+                pts = pulse_knots(d, ramp, pw, per, on_grid(tstop))
                 L.append(driver.pwl_bsource(node, node + "_s",
-                                            [(n * GRID_S, v1 + (v2 - v1) * b) for n, b in pts]))
+                                            [(n * GRID_S, vdd * b) for n, b in pts]))
             L.append("R%s %s_s %s 50" % (node, node, node))
     return L
 

@@ -18,41 +18,19 @@ $SIGNOFF_NETLIST):
     load, detector included, clocks held low) gives the band calculation (notar.det_bands)
     with the bands measured in step 1: each code's ratio of high-band to low-band mean square
     and the weighted balance.
- 3. the trim (det_dac's code) as the logic finds it in phase DCAL: an 8-step successive
-    approximation on det_trim, one vote a step (sar_trim; det_trim from 0, each bit from the top
-    set, then cleared again on det_q = 1). The calibration's votes run on a short deck: the
-    detector alone (as rx_lane hangs it, with rx_bias and the two clk_buf of the polarity clock)
-    on the shorted CTLE's outputs, i.e. both inputs at the CTLE's output common mode
-    (vdd - 0.152 V x res_scale) through 490 ohm a side (cal_lines). That the shorted CTLE of
-    the whole bench leaves no band energy of note (os_en = 1 with the driver running) was shown
-    at tt only, by one design run (docs/sweeps/detector_cancel.txt, "Quick mismatch check"):
-    the nominal cal vote at trim 128 on the whole front end (notar/det_mc_quick.py) read
-    0.098 mV at the comparator against 0.090 mV on this short deck, both with rshunt 1e12
-    (before the votes took VOTE_RSHUNT = 1e10). Not run at ss or ff, nor with 1e10.
- 4. one vote at best - 2 and at best + 2 (a code outside 0..7 is not a case), with the trim held:
-    the bench driver's PRBS7 PAM4 through the channel, rx_pad, rx_term, rx_bias, CTLE, os_short
-    (off), the three threshold DACs and slicers clocked at 10 GHz through clk_buf (each slicer's
-    q loaded by the demux's first stage, two dlat clocked by ck5 / ck5b through clk_buf), and
-    the detector with its offset cancel (band_filter, det_chop, two rectifiers, integrator,
-    det_cds, det_dac, det_cmp) on its own supply sense source.
-The vote (vote_sources) is the logic's sequence at the 1.6 ns word clock with the register
-settings rst_cyc = 1, int_cyc = 6: det_rst = 1, det_sw = 0, det_smp = 1 for one clock; window A
-for 6 clocks; det_smp falls (det_cds holds VA) and one clock later det_rst and det_sw rise for
-one clock; window B for 6 clocks (128 UI after A: the PRBS7 pattern 1 UI apart); det_ck rises
-(the decision) and stays high for 3 clocks (the run stops 0.35 ns after its rise). Every
-control comes through 50 ohm with the bench's 25 ps ramps (15 ps 20-80 %); the polarity clock
-is a 1.25 GHz bench source (ck1g25, ck1g25b) through clk_buf into det_chop's pol / polb.
-Figures: sign_errors (cases where the decision disagrees with "more boost below the best, less
-above"), cases, det_trim_code, cal_votes, and per case (lo = best - 2, hi = best + 2):
-case_<lo|hi>_code, case_<lo|hi>_va_mv (the integrator's output difference at det_smp's fall),
-case_<lo|hi>_vb_mv (at the decision), case_<lo|hi>_int_mv (the integrator-referred signal,
-(VA - VB) / 2: the additive offsets cancel in it; before the offset cancel this name was the
-integrator's output at the last decision), case_<lo|hi>_cmp_mv (det_cmp's input difference at
-the decision less the DAC's rp - rn: att (VA - VB) with det_cds's charge), case_<lo|hi>_
-rect_diff_a_mv / _b_mv (the rectifier difference b - a in each window), case_<lo|hi>_decisions
-and _ones (det_q = 1 count), detector_supply_ua_<lo|hi> (the whole detector, det_dac included);
-case_<lo|hi>_max_step_ps (2 ps, or 1 ps when the run at 2 ps aborted); detector_cpu_s (CPU
-seconds of this bench's simulations).
+ 3. a transient at best - 2 and at best + 2 (a code outside 0..7 is not a case): the bench
+    driver's PRBS7 PAM4 through the channel, rx_pad, rx_term, rx_bias, CTLE, os_short (off),
+    the three threshold DACs and slicers clocked at 10 GHz through clk_buf (each slicer's q
+    loaded by the demux's first stage, two dlat clocked by ck5 / ck5b through clk_buf), and
+    the detector: band_filter, two rectifiers, integrator, det_cmp on its own supply sense
+    source. det_rst is high until T_RST and det_ck rises at T_RST + one PRBS7 period and
+    DECISION_GAP before that; both come through 50 ohm with 15 ps edges (20-80 %).
+Figures: sign_errors (cases where a decision disagrees with "more boost below the best, less
+above"), cases, and per case (lo = best - 2, hi = best + 2): case_<lo|hi>_code,
+case_<lo|hi>_int_mv (integrator output difference at the last decision, one PRBS7 period
+after the clear), case_<lo|hi>_int_first_mv (DECISION_GAP before), case_<lo|hi>_decisions and case_<lo|hi>_ones (det_q = 1 count),
+detector_supply_ua; case_<lo|hi>_max_step_ps (the transient's largest step: 2 ps, or 1 ps when
+the run at 2 ps aborted); detector_cpu_s (CPU seconds of this bench's simulations).
 """
 import math
 import os
@@ -68,29 +46,15 @@ from .spice import SpiceError
 
 UI = driver.UI
 PRBS_PERIOD_S = 127 * UI
-# The logic's vote (docs/interfaces.md, "Boost detector"; the coordination note's sequence) at the
-# 1.6 ns word clock, with the register settings the transistor benches use: rst_cyc = 1, int_cyc = 6.
-WORD = 1.6e-9
-RST_CYC, INT_CYC = 1, 6
-T_A = RST_CYC * WORD                       # window A starts (det_rst falls)
-T_SMP = T_A + INT_CYC * WORD               # det_smp falls: det_cds holds VA
-T_B_RST = T_SMP + WORD                     # det_rst rises, det_sw rises (the bands swap)
-T_B = T_B_RST + RST_CYC * WORD             # window B starts (128 UI after A)
-T_DEC = T_B + INT_CYC * WORD               # det_ck rises: the decision
-T_RST = T_A                                # (the old name: det_rst's first fall)
-CK_HIGH = 3 * WORD                         # det_ck high for 3 clocks
-CK1G25_RISE = 0.4e-9                       # the 1.25 GHz polarity clock's first rise at the bench source
-CAL_CM_R = 490.0                           # the cal deck: the shorted CTLE's output resistance a side
-N_TRIM_BITS = 8
+T_RST = 1.5e-9             # det_rst falls: after the channel's 0.3 ns and 2.5 low-band time constants
+DECISION_GAP = 0.8e-9      # det_ck's two rises are this far apart (1.25 GHz, from the logic)
+N_DECISIONS = 2
+CK_HIGH = 0.4e-9           # det_ck high time
 AC_STEP, AC_MAX = 50e6, 32e9
 BEST_MODEL, BEST_STAND_IN = 0, 1   # best_code_source: the model's eyes, or the design stand-in
 DET_BLOCK_NAMES = ["bf_hp_corner_hz", "bf_hp_gain", "bf_lp_corner_hz", "bf_lp_gain",
                    "rect_k_v_per_v2", "rect_out0_v", "int_gain_per_s", "int_tau_s",
-                   "int_offset_v", "cmp_offset_v", "det_dac_step_mv", "cds_att"]
-# det_blocks' figures of the offset cancel, printed when present (the model reads the two that
-# DET_BLOCK_NAMES lists, det_dac_step_mv and cds_att)
-DET_CANCEL_NAMES = ["det_dac_step_mv", "det_dac_reach_mv", "det_dac_step_err_max", "det_dac_cm_v",
-                    "cds_att", "cds_window_gain_diff_pct", "det_supply_ua"]
+                   "int_offset_v", "cmp_offset_v"]
 
 
 def add_arguments(ap):
@@ -134,18 +98,14 @@ def check_block_figures(fig):
 # ------------------------------------------------------------------ the deck
 
 def det_ports_lines():
-    """The detector on the CTLE outputs, as circuits/rx_lane.sp hangs it (with its offset cancel:
-    det_chop's polarity from the ck1g25 / ck1g25b buffers, det_dac on the detector's rail)."""
+    """The detector on the CTLE outputs, as circuits/rx_lane.sp hangs it."""
     return ["* band-energy detector, on its own supply sense source (as in rx_lane)",
             "Vs_det vdd vdd_det 0",
             "Xbf outp outn hpp hpn lpp lpn 0 band_filter",
-            "Xdet_chop hpp hpn lpp lpn rap ran rbp rbn det_sw ck1g25_i ck1g25b_i vdd_det 0 det_chop",
-            "Xrect_a rap ran rect_a vbn vdd_det 0 rectifier",
-            "Xrect_b rbp rbn rect_b vbn vdd_det 0 rectifier",
-            "Xint rect_b rect_a int_p int_n det_rst vbn vdd_det 0 integrator",
-            "Xdet_cds int_p int_n det_cp det_cn det_rp det_rn det_smp vdd_det 0 det_cds",
-            "Xdet_dac %s det_rp det_rn vbn vdd_det 0 det_dac" % " ".join("det_t%d" % j for j in range(8)),
-            "Xcmp det_cp det_cn det_ck det_q det_qb vdd_det 0 det_cmp",
+            "Xrh hpp hpn rect_hp vbn vdd_det 0 rectifier",
+            "Xrl lpp lpn rect_lp vbn vdd_det 0 rectifier",
+            "Xint rect_lp rect_hp int_p int_n det_rst vbn vdd_det 0 integrator",
+            "Xcmp int_p int_n det_ck det_q det_qb vdd_det 0 det_cmp",
             "* det_q into one register pin of the logic",
             "Cdet_q det_q 0 1f"]
 
@@ -166,53 +126,9 @@ def pwl_pulses(name, node, vdd, rises, high, ramp, start_high=False, t_end=None)
     return ["V%s %s_s 0 PWL(%s)" % (name, node, body), "R%s %s_s %s 50" % (name, node, node)]
 
 
-def vote_sources(env, trim, ac=False):
-    """The detector's control inputs for one vote as the logic runs it (module constants), each
-    0..vdd through 50 ohm with the bench's edges: det_rst, det_sw, det_smp, det_ck; the
-    polarity clock ck1g25 / ck1g25b (1.25 GHz bench sources through clk_buf, as in rx_lane); the
-    trim code det_t0..7 as static levels. With ac every control sits at its window-A level."""
-    vdd = env.vdd
-    ramp = driver.RAMP
-    L = []
-    if ac:
-        for c in ("ck1g25", "ck1g25b", "det_ck", "det_sw"):
-            L += ["V%s %s_s 0 0" % (c, c), "R%s %s_s %s 50" % (c, c, c)]
-        for c in ("det_rst", "det_smp"):
-            L += ["V%s %s_s 0 %g" % (c, c, vdd), "R%s %s_s %s 50" % (c, c, c)]
-    else:
-        # det_rst: high to T_A, low in window A and the hold clock, high T_B_RST..T_B, then low
-        L += pwl_levels("det_rst", vdd, 1, [(T_A, 0), (T_B_RST, 1), (T_B, 0)], ramp)
-        L += pwl_levels("det_sw", vdd, 0, [(T_B_RST, 1)], ramp)
-        L += pwl_levels("det_smp", vdd, 1, [(T_SMP, 0)], ramp)
-        L += pwl_pulses("det_ck", "det_ck", vdd, [T_DEC], CK_HIGH, ramp)
-        per = WORD / 2       # 1.25 GHz: 0.8 ns
-        for c, t0 in (("ck1g25", CK1G25_RISE), ("ck1g25b", CK1G25_RISE + per / 2)):
-            td = (t0 - ramp / 2) % per
-            L.append("V%s %s_s 0 PULSE(0 %g %gp %gp %gp %gp %gp)" % (
-                c, c, vdd, td * 1e12, ramp * 1e12, ramp * 1e12, (per / 2 - ramp) * 1e12, per * 1e12))
-            L.append("R%s %s_s %s 50" % (c, c, c))
-    for c in ("ck1g25", "ck1g25b"):
-        L.append("X%s %s %s_i vdd 0 clk_buf" % (c, c, c))
-    L += static_sources(vdd, {"det_t%d" % j: b for j, b in enumerate(code_bits(trim, N_TRIM_BITS))})
-    return L
-
-
-def pwl_levels(name, vdd, start, steps, ramp):
-    """A 0..vdd PWL source starting at level `start` (0 or 1) and moving to each (time, level) of
-    `steps` with a linear edge of `ramp` centred there, behind 50 ohm."""
-    pts = [(0.0, start)]
-    lvl = start
-    for t, v in steps:
-        pts += [(t - ramp / 2, lvl), (t + ramp / 2, v)]
-        lvl = v
-    body = " ".join("%.6gp %.6g" % (t * 1e12, vdd * v) for t, v in pts)
-    return ["V%s %s_s 0 PWL(%s)" % (name, name, body), "R%s %s_s %s 50" % (name, name, name)]
-
-
-def bench_lines(env, syms, boost, codes, t_sample, ac=False, trim=128, os_en=0):
-    """Driver, channel, front end, CTLE with its whole load, and the detector with its vote's
-    sources. With ac, the driver carries the ac excitation and every clock sits at 0 (slicers in
-    reset)."""
+def bench_lines(env, syms, boost, codes, t_sample, ac=False, det_rst_fall=None, det_rises=()):
+    """Driver, channel, front end, CTLE with its whole load, and the detector. With ac, the
+    driver carries the ac excitation and every clock sits at 0 (slicers in reset)."""
     vdd = env.vdd
     L = front_sources(env, syms, ac=ac) + [
          "Xpadp padp vdd 0 rx_pad",
@@ -235,8 +151,9 @@ def bench_lines(env, syms, boost, codes, t_sample, ac=False, trim=128, os_en=0):
     # middle of the slicer's output bit (35 ps clock-to-q), ck5b half a period later
     ramp = driver.RAMP
     if ac:
-        for c in ("ck10", "ck5", "ck5b"):
+        for c in ("ck10", "ck5", "ck5b", "det_ck"):
             L += ["V%s %s_s 0 0" % (c, c), "R%s %s_s %s 50" % (c, c, c)]
+        L += ["Vdet_rst det_rst_s 0 %g" % vdd, "Rdet_rst det_rst_s det_rst 50"]
     else:
         for c, period, t0 in (("ck10", UI, t_sample - 20e-12),
                               ("ck5", 2 * UI, t_sample + 35e-12 + UI / 2 - 20e-12),
@@ -246,32 +163,14 @@ def bench_lines(env, syms, boost, codes, t_sample, ac=False, trim=128, os_en=0):
                 c, c, vdd, td * 1e12, ramp * 1e12, ramp * 1e12, (period / 2 - ramp) * 1e12,
                 period * 1e12))
             L.append("R%s %s_s %s 50" % (c, c, c))
-    L += vote_sources(env, trim, ac=ac)
+        L += pwl_pulses("det_rst", "det_rst", vdd, [det_rst_fall], 0, ramp, start_high=True)
+        L += pwl_pulses("det_ck", "det_ck", vdd, list(det_rises), CK_HIGH, ramp)
     statics = {"b%d" % j: b for j, b in enumerate(code_bits(boost, 3))}
     for s in SLICERS:
         for j, b in enumerate(code_bits(codes[s], 7)):
             statics["%s_d%d" % (s, j)] = b
-    statics["os_en"] = os_en
+    statics["os_en"] = 0
     return L + static_sources(vdd, statics)
-
-
-def cal_lines(env, trim):
-    """The calibration's short deck: the detector alone (as rx_lane hangs it) on the shorted
-    CTLE's output, i.e. both inputs at the CTLE's output common mode through its 490 ohm output
-    resistance a side, rx_bias for vbn, and the vote's sources with the trim code `trim`."""
-    vdd = env.vdd
-    L = ["Vdd vdd 0 {vdd}",
-         "* reference current: 20 uA pushed into iref, 1 Mohm across the source",
-         "Iref 0 iref 20u",
-         "Riref iref 0 1meg",
-         "Xbias iref vbn vtt vdd 0 rx_bias",
-         "* the shorted CTLE's outputs: its output common mode behind 490 ohm a side",
-         "Vocm ocm 0 {vdd - 0.152*res_scale}",
-         "Rocp ocm outp %g" % CAL_CM_R,
-         "Rocn ocm outn %g" % CAL_CM_R]
-    L += det_ports_lines()
-    L += vote_sources(env, trim)
-    return L
 
 
 def head(env, title):
@@ -285,10 +184,7 @@ def ac_codes(env):
     difference per volt of open-circuit driver difference). Returns (f, H[code])."""
     ctrl = boost_ac_control(env.vdd, env.out("boost_ac_%d.txt"), "v(outp)-v(outn)", AC_STEP, AC_MAX)
     lines = head(env, "detector bench: ac of driver, channel, CTLE and its load at each code") + \
-        bench_lines(env, driver.symbols(4), 0, {s: 64 for s in SLICERS}, 0.0, ac=True) + [
-            "* rshunt 1 Gohm from every node, as the lane's ac (notar/lanerun.py): det_cds's dummy",
-            "* plates float on capacitors while det_smp = 1, and the operating point failed without it",
-            ".option rshunt=1e9"] + ctrl
+        bench_lines(env, driver.symbols(4), 0, {s: 64 for s in SLICERS}, 0.0, ac=True) + ctrl
     run_deck(env, "det_ac", lines)
     return det_bands.read_ac(env.dir)
 
@@ -386,115 +282,48 @@ def judge(cases):
 
 
 MAX_STEPS = (2e-12, 1e-12)   # the transient's largest step; the second only if the first aborts
-# rshunt of the vote's transients: det_cds's held gates and dummy plates float on capacitors, and
-# at 1e12 ohm the operating point failed (the calibration's vote at trim 127, tt: gmin and source
-# stepping and the transient op failed). 1e10 ohm converges (det_blocks too); its cost: 55 pA from
-# each node at 0.55 V, a common-mode droop of about 27 mV on det_cds's held gates over the 13 ns
-# hold (the same in the calibration and the cases; the difference sees (cp - cn) / 1e10, 0.1 pA).
-VOTE_RSHUNT = 1e10
-VOTE_VECS = ["v(int_p)-v(int_n)", "v(det_ck)", "v(det_q)", "i(vs_det)",
-             "v(det_cp)-v(det_cn)-v(det_rp)+v(det_rn)", "v(rect_b)-v(rect_a)"]
 
 
-def vote_figures(env, fn, t_stop, ncols=None):
-    """Read one vote's transient: its decision (time, cp - cn less rp - rn at det_ck's rise, q),
-    VA (the integrator's difference at det_smp's fall), VB (at the decision), the detector's mean
-    supply current over the vote, and the rectifier difference (b - a) in each window."""
-    names, a = spice.read_wrdata(fn, ncols=ncols or 1 + len(VOTE_VECS))
-    t = a[:, 0]
-    dec = decisions(t, a[:, 2], a[:, 5], a[:, 3], env.vdd)
-    if len(dec) != 1:
-        raise ValueError("the vote made %d decisions, not one" % len(dec))
-    va = float(np.interp(T_SMP, t, a[:, 1]))
-    vb = float(np.interp(dec[0][0], t, a[:, 1]))
-    sel = t <= T_DEC
-    i_det = float(np.trapezoid(a[sel, 4], t[sel]) / (t[sel][-1] - t[sel][0]))
-    rect = []
-    for t0, t1 in ((T_A, T_SMP), (T_B, T_DEC)):
-        w = (t >= t0) & (t <= t1)
-        rect.append(float(np.trapezoid(a[w, 6], t[w]) / (t[w][-1] - t[w][0])))
-    return {"decision": dec[0], "va": va, "vb": vb, "i_det": i_det, "rect_a_win": rect[0],
-            "rect_b_win": rect[1]}
-
-
-def run_case(env, tag, code, codes, t_sample, max_step=MAX_STEPS[0], trim=128):
-    t_stop = T_DEC + 0.35e-9
+def run_case(env, tag, code, codes, t_sample, max_step=MAX_STEPS[0]):
+    t_rst = T_RST
+    # the last decision one whole PRBS7 period after the clear, the first DECISION_GAP before
+    rises = [t_rst + PRBS_PERIOD_S - k * DECISION_GAP for k in reversed(range(N_DECISIONS))]
+    t_stop = rises[-1] + 0.35e-9
     nsym = int(math.ceil(t_stop / UI)) + 2
     syms = driver.symbols(nsym)
     fn = env.out("det_tran_%s.txt" % tag)
-    lines = head(env, "detector bench: one vote at boost code %d, trim %d" % (code, trim)) + \
-        bench_lines(env, syms, code, codes, t_sample, trim=trim) + [
-            ".option method=gear maxord=2 rshunt=%g" % VOTE_RSHUNT,
+    vecs = ["v(int_p)-v(int_n)", "v(det_ck)", "v(det_q)", "i(vs_det)", "v(rect_lp)-v(rect_hp)"]
+    lines = head(env, "detector bench: transient at boost code %d" % code) + \
+        bench_lines(env, syms, code, codes, t_sample, det_rst_fall=t_rst, det_rises=rises) + [
+            ".option method=gear maxord=2 rshunt=1e12",
             ".tran 1p %gp 0 %gp" % (t_stop * 1e12, max_step * 1e12),
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
-            "wrdata %s %s" % (fn, " ".join(VOTE_VECS)), ".endc"]
+            "wrdata %s %s" % (fn, " ".join(vecs)), ".endc"]
     run_deck(env, "det_tran_%s" % tag, lines)
-    return vote_figures(env, fn, t_stop)
+    names, a = spice.read_wrdata(fn, ncols=1 + len(vecs))
+    t = a[:, 0]
+    dec = decisions(t, a[:, 2], a[:, 1], a[:, 3], env.vdd)
+    sel = (t >= t_rst) & (t <= rises[0])
+    i_det = float(np.trapezoid(a[sel, 4], t[sel]) / (t[sel][-1] - t[sel][0]))
+    rect = float(np.trapezoid(a[sel, 5], t[sel]) / (t[sel][-1] - t[sel][0]))
+    return dec, i_det, rect
 
 
-def run_cal_vote(env, trim, step, max_step=MAX_STEPS[0]):
-    """One vote of the calibration on the short deck (cal_lines) with code `trim`."""
-    t_stop = T_DEC + 0.35e-9
-    fn = env.out("det_cal_%d.txt" % step)
-    lines = deck_head(env, "detector bench: calibration vote %d, trim %d" % (step, trim),
-                      lane=False, channel=False) + [".include %s" % env.netlist] + \
-        cal_lines(env, trim) + [
-            ".option method=gear maxord=2 rshunt=%g" % VOTE_RSHUNT,
-            ".tran 1p %gp 0 %gp" % (t_stop * 1e12, max_step * 1e12),
-            ".control", "set wr_singlescale", "set wr_vecnames", "run",
-            "wrdata %s %s" % (fn, " ".join(VOTE_VECS)), ".endc"]
-    run_deck(env, "det_cal_%d" % step, lines)
-    return vote_figures(env, fn, t_stop)
-
-
-def sar_trim(vote, bits=N_TRIM_BITS):
-    """The logic's calibration: det_trim from 0; for each bit from the top, set it, run one vote
-    (vote(code) -> det_q), clear it again on det_q = 1. Returns (code, [(code tried, q)])."""
-    code, trace = 0, []
-    for b in reversed(range(bits)):
-        trial = code | (1 << b)
-        q = vote(trial)
-        trace.append((trial, q))
-        if not q:
-            code = trial
-    return code, trace
-
-
-def run_case_retrying(env, tag, code, codes, t_sample, run=None, **kw):
+def run_case_retrying(env, tag, code, codes, t_sample, run=None):
     """run_case with the largest step of MAX_STEPS, and once more with the next if ngspice
     aborts (ASAP7 transients can stop on "timestep too small" at one step and pass at a finer
-    one; known-here.md). Returns (the vote's figures, step used); the last failure is raised
-    when every step fails."""
+    one; known-here.md). Returns (decisions, supply, rectifier difference, step used); the
+    last failure is raised when every step fails."""
     run = run or run_case
     for i, step in enumerate(MAX_STEPS):
         try:
-            return run(env, tag, code, codes, t_sample, max_step=step, **kw), step
+            dec, i_det, rect = run(env, tag, code, codes, t_sample, max_step=step)
+            return dec, i_det, rect, step
         except SpiceError as e:
             if i + 1 == len(MAX_STEPS):
                 raise
             env.note("case %s: the transient with a %g ps step failed (%s); again with %g ps"
                      % (tag, step * 1e12, str(e).splitlines()[0][:200], MAX_STEPS[i + 1] * 1e12))
-
-
-def calibrate(env):
-    """The trim code by the logic's 8-step SAR, one vote a step on the short deck."""
-    def vote(trial):
-        for i, step in enumerate(MAX_STEPS):
-            try:
-                r = run_cal_vote(env, trial, len(trace_all), max_step=step)
-                break
-            except SpiceError as e:
-                if i + 1 == len(MAX_STEPS):
-                    raise
-                env.note("cal vote at %d: %g ps step failed; again at %g ps"
-                         % (trial, step * 1e12, MAX_STEPS[i + 1] * 1e12))
-        trace_all.append((trial, r))
-        env.note("cal vote %d: trim %d, cp - cn less rp - rn %.4f mV, det_q %d"
-                 % (len(trace_all), trial, r["decision"][1] * 1e3, r["decision"][2]))
-        return r["decision"][2]
-    trace_all = []
-    code, trace = sar_trim(vote)
-    return code, trace_all
 
 
 # ------------------------------------------------------------------ main
@@ -506,9 +335,6 @@ def main(env, args):
         fig = block_figures(env)
         for n in DET_BLOCK_NAMES:
             say(n, fig[n])
-        for n in DET_CANCEL_NAMES:
-            if n in fig and n not in DET_BLOCK_NAMES:
-                say(n, fig[n])
         if args.blocks_only:
             say("detector_cpu_s", children_cpu() - cpu0, "%.1f")
             return 0
@@ -545,27 +371,21 @@ def main(env, args):
         outer_mv = r["cursor"] * 1e3
         codes = {"hi": dac_code(2 / 3 * outer_mv), "mid": dac_code(0.0),
                  "lo": dac_code(-2 / 3 * outer_mv)}
-        trim, cal = calibrate(env)
-        say("det_trim_code", trim, "%d")
-        say("cal_votes", len(cal), "%d")
         cases = []
         for tag, code, expect in cases_for(best):
-            v, step = run_case_retrying(env, tag, code, codes, r["t_cursor"], trim=trim)
-            dec = [v["decision"]]
+            dec, i_det, rect, step = run_case_retrying(env, tag, code, codes, r["t_cursor"])
             cases.append({"tag": tag, "code": code, "expect": expect, "decisions": dec})
             say("case_%s_code" % tag, code, "%d")
             say("case_%s_max_step_ps" % tag, step * 1e12, "%g")
-            say("case_%s_va_mv" % tag, v["va"] * 1e3)
-            say("case_%s_vb_mv" % tag, v["vb"] * 1e3)
-            # the integrator's signal: half the A/B difference (the offsets cancel in it)
-            say("case_%s_int_mv" % tag, 0.5 * (v["va"] - v["vb"]) * 1e3)
-            say("case_%s_cmp_mv" % tag, dec[0][1] * 1e3)
-            say("case_%s_rect_diff_a_mv" % tag, v["rect_a_win"] * 1e3)
-            say("case_%s_rect_diff_b_mv" % tag, v["rect_b_win"] * 1e3)
+            if not dec:
+                raise ValueError("case %s: det_cmp made no decision" % tag)
+            say("case_%s_int_mv" % tag, dec[-1][1] * 1e3)
+            say("case_%s_int_first_mv" % tag, dec[0][1] * 1e3)
+            say("case_%s_rect_diff_mv" % tag, rect * 1e3)
             say("case_%s_decisions" % tag, len(dec), "%d")
             say("case_%s_ones" % tag, sum(q for _, _, q in dec), "%d")
             say("case_%s_expected_q" % tag, expect, "%d")
-            say("detector_supply_ua_%s" % tag, v["i_det"] * 1e6)
+            say("detector_supply_ua_%s" % tag, i_det * 1e6)
         say("cases", len(cases), "%d")
         say("sign_errors", judge(cases), "%d")
         say("detector_cpu_s", children_cpu() - cpu0, "%.1f")

@@ -77,7 +77,7 @@ import sys
 
 import numpy as np
 
-from . import driver, lanerun, measure, model_bench, model_params
+from . import driver, measure, model_bench, model_params
 from .decks import CLOCKS, GROUPS, BIAS_SOURCE, SLICERS, UI, clock_timing, provisional_timing
 from .lanerun import (PRE_SYMBOLS, align_demux, boost_design, channel_loss, clock_delays,
                       cpu_per_bit, decode_demux, driver_swing, energy, eye_plot, eyes, run_lane,
@@ -330,9 +330,6 @@ def _finish(env, cpu0, nsym):
     """CPU figures of the lane's ngspice runs (all of them: ac, driver, timing, whole)."""
     cpu = children_cpu() - cpu0
     env.say("lane_cpu_s", cpu, "%.1f")
-    # ac or transient runs made again at rshunt 100 Mohm after a failed operating point
-    # (lanerun.boost_design, lanerun.run_lane)
-    env.say("lane_op_retries", len(lanerun.OP_RETRIES), "%d")
     if nsym:
         env.say("lane_cpu_s_per_bit", cpu_per_bit(cpu, nsym), "%.4g")
     return 0

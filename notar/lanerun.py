@@ -148,19 +148,9 @@ def boost_design(env, syms, codes=None):
     # rshunt 1 Gohm from every node (under 1 nA at vdd): with every clock held low the demux's
     # dynamic latches and the detector's comparator leave nodes that only leakage sets, and at
     # 1 Tohm the operating point failed at some codes (docs/failures/lane-ac-operating-point.md)
-    # Once more at 100 Mohm when that operating point fails: at ss with the detector's offset
-    # cancel in rx_lane it did (docs/failures/lane-operating-point-cancel.md)
-    def deck(rshunt):
-        return deck_head(env, "boost code design: ac of driver, channel and whole lane") + \
-            statics + [".option rshunt=%g" % rshunt] + ctrl
-    try:
-        run_deck(env, "boost_ac", deck(1e9))
-    except SpiceError:
-        if not op_failed(env.out("boost_ac.log")):
-            raise
-        env.note("boost_ac: the operating point failed at rshunt 1e9; again with 1e8")
-        OP_RETRIES.append("boost_ac")
-        run_deck(env, "boost_ac", deck(1e8))
+    lines = deck_head(env, "boost code design: ac of driver, channel and whole lane") + statics + \
+        [".option rshunt=1e9"] + ctrl
+    run_deck(env, "boost_ac", lines)
     results = [None] * 8
     for code in codes:
         names, a = spice.read_wrdata(out % code, ncols=3)
@@ -191,32 +181,10 @@ def pulse_design(f, h):
 # the same decisions and eyes within 0.3 mV at tt (docs/sweeps/lane_cpu_settings_tt.txt).
 TRAN_TMAX = 2e-12
 # Transient options: second-order Gear (trapezoidal rings on the stiff 50 ohm clock
-# inputs); rshunt (1 Gohm from every node, under 1 nA at vdd, about 1 uA over the lane's
-# nodes against its 1.7 mA) lets the operating point converge with the demux's dynamic
-# latches and the detector's offset cancel (det_cds's plates on capacitors; at 1 Tohm, and at
-# 10 Gohm, the lane's operating point failed: docs/failures/lane-operating-point-cancel.md);
-# the default sparse solver (KLU stopped the timing run with "timestep too small":
-# docs/failures/lane-klu-timestep.md).
-TRAN_OPTIONS = "method=gear maxord=2 rshunt=1e9"
-# Once more with rshunt 100 Mohm (under 10 nA a node at vdd, about 7 uA over the lane) when the
-# first run's operating point fails: at ff, 100 C (make pvt) it failed at 1 Gohm with the
-# detector taken out too, so it is not the offset cancel's (docs/failures/lane-operating-point-cancel.md).
-# The locked corners converge at 1 Gohm; a retry is said in the bench's notes and by
-# lane_op_retries.
-TRAN_OPTIONS_RETRY = "method=gear maxord=2 rshunt=1e8"
-OP_FAILED = ("Transient op failed", "operating point could not be simulated",
-             "AC operating point failed")
-OP_RETRIES = []
-
-
-def op_failed(log_path):
-    """True when the ngspice log at log_path says that the transient's operating point failed."""
-    try:
-        with open(log_path, errors="replace") as f:
-            text = f.read()
-    except OSError:
-        return False
-    return any(m in text for m in OP_FAILED)
+# inputs); rshunt (1 Tohm from every node, under a pA) lets the operating point converge
+# with the demux's dynamic latches; the default sparse solver (KLU stopped the timing run
+# with "timestep too small": docs/failures/lane-klu-timestep.md).
+TRAN_OPTIONS = "method=gear maxord=2 rshunt=1e12"
 
 
 def run_lane(env, name, syms, timing, codes, boost, tstep=1e-12, tmax=TRAN_TMAX):
@@ -233,22 +201,13 @@ def run_lane(env, name, syms, timing, codes, boost, tstep=1e-12, tmax=TRAN_TMAX)
         files.append((fn, names[i:i + 8]))
         ctrl.append("wrdata %s %s" % (fn, " ".join(vecs[i:i + 8])))
     ctrl.append(".endc")
-    def deck(options):
-        return deck_head(env, "whole lane: PRBS7 PAM4 through the channel into rx_lane") + \
-            lane_sources(env, syms, timing, codes, boost, tstop=tstop) + [
-            ".option " + options,
-            ".tran %gp %gp 0 %gp" % (tstep * 1e12, tstop * 1e12, tmax * 1e12),
-            ] + ctrl
+    lines = deck_head(env, "whole lane: PRBS7 PAM4 through the channel into rx_lane") + \
+        lane_sources(env, syms, timing, codes, boost, tstop=tstop) + [
+        ".option " + TRAN_OPTIONS,
+        ".tran %gp %gp 0 %gp" % (tstep * 1e12, tstop * 1e12, tmax * 1e12),
+        ] + ctrl
     t0 = time.time()
-    try:
-        run_deck(env, name, deck(TRAN_OPTIONS))
-    except SpiceError:
-        if not op_failed(env.out(name + ".log")):
-            raise
-        env.note("%s: the operating point failed at %s; again with %s" %
-                 (name, TRAN_OPTIONS, TRAN_OPTIONS_RETRY))
-        OP_RETRIES.append(name)
-        run_deck(env, name, deck(TRAN_OPTIONS_RETRY))
+    run_deck(env, name, lines)
     wall = time.time() - t0
     return read_groups(files), wall
 

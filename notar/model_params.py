@@ -26,13 +26,6 @@ Benches (each writes its own deck in the run folder):
     reads: bf_hp_corner_hz, bf_hp_gain, bf_lp_corner_hz,
     bf_lp_gain, rect_k_v_per_v2, rect_out0_v, int_gain_per_s, int_tau_s, int_offset_v,
     cmp_offset_v. A missing one is an error.
- 6. the detector's offset cancel (model/notar_model.h, Detector): the same block bench prints
-    det_dac_step_mv (the trim DAC's step, least squares over its codes; written as
-    det_dac_step_v) and cds_att (det_cds's attenuation); the mismatch figures
-    det_rect_out0_diff_v, det_int_offset_v, det_cmp_offset_v, det_residual_offset_v (0) and
-    det_rect_gain_ratio (1) are nominal (CANCEL_DEFAULTS, stated in the file's header): a
-    mismatch sample's values are set by a case; the mismatch bench's figures do not reach the
-    extraction yet.
 Supply and temperature: benches 2, 3 and 4 run again at vdd - 17.5 mV, vdd + 17.5 mV (at the
 corner's temperature) and at 0 C and 100 C (at the corner's supply), all at the corner's
 process; each ramped parameter p gets p_per_v = (p(+) - p(-)) / 35 mV and
@@ -60,11 +53,8 @@ from .spice import SpiceError
 
 DETECTOR_NAMES = ["bf_hp_corner_hz", "bf_hp_gain", "bf_lp_corner_hz", "bf_lp_gain",
                   "rect_k_v_per_v2", "rect_out0_v", "int_gain_per_s", "int_tau_s",
-                  "int_offset_v", "cmp_offset_v", "det_dac_step_mv", "cds_att"]
+                  "int_offset_v", "cmp_offset_v"]
 SLICER_NAMES = ["threshold_step_mv", "offset_mv", "clk_to_q_ps"]
-# the detector's offset cancel: its mismatch figures, nominal (module docstring, 6.)
-CANCEL_DEFAULTS = {"det_rect_out0_diff_v": 0.0, "det_rect_gain_ratio": 1.0,
-                   "det_int_offset_v": 0.0, "det_cmp_offset_v": 0.0, "det_residual_offset_v": 0.0}
 # assumed figures (not measured): see the module's docstring
 SLICER_NOISE_SIGMA_MV = 1.0
 JITTER_SIGMA_PS = 1.0
@@ -566,10 +556,7 @@ def extract(env, detector_file=None, ends=True, log=print):
             P[k + "_per_c"] = 0.0
     det, src = detector_figures(env, detector_file)
     P.update(det)
-    P["det_dac_step_v"] = P.pop("det_dac_step_mv") * 1e-3
-    notes.append("detector figures from %s (det_dac_step_v from its det_dac_step_mv)" % src)
-    P.update(CANCEL_DEFAULTS)
-    notes.append("detector offset cancel: mismatch figures nominal (CANCEL_DEFAULTS)")
+    notes.append("detector figures from %s" % src)
     P["slicer_noise_sigma_mv"] = SLICER_NOISE_SIGMA_MV
     P["noise_sigma_mv"] = float(np.hypot(P["ctle_noise_sigma_mv"], SLICER_NOISE_SIGMA_MV))
     P["jitter_sigma_ps"] = JITTER_SIGMA_PS
@@ -587,9 +574,7 @@ def write_params(path, P, notes, command, run):
         f.write("# command: %s\n# run: %s\n" % (command, run))
         f.write("# Names and equations: model/notar_model.h. Assumed, not measured:\n"
                 "#   slicer_noise_sigma_mv (ngspice .noise does not apply to a clocked latch),\n"
-                "#   jitter_sigma_ps (the bench clock's random jitter; no clock source is in the IP),\n"
-                "#   det_rect_out0_diff_v, det_rect_gain_ratio, det_int_offset_v, det_cmp_offset_v and\n"
-                "#   det_residual_offset_v: the detector's mismatch figures, nominal (no mismatch).\n")
+                "#   jitter_sigma_ps (the bench clock's random jitter; no clock source is in the IP).\n")
         for n in notes:
             f.write("# %s\n" % n)
         for k in sorted(P):

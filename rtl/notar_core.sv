@@ -2,14 +2,11 @@
 //
 // din -> deser2 (48 thermometer bits) -> therm2gray -> rx_word (16 Gray symbols) -> prbs7_pam4_chk.
 // The thermometer bits also feed thr_train (slicer decisions); train_seq runs reset, offset
-// cancel, the detector's calibration (boost_loop's SAR on det_trim with the CTLE outputs shorted),
-// boost adaptation (boost_loop's votes with det_rst, det_sw, det_smp, det_ck, det_q, det_trim
-// held), threshold training and a link check (the PRBS7 checker locked and clean over N_LINK symbols with the trained codes), and
+// cancel, boost adaptation (boost_loop with det_rst, det_ck, det_q), threshold training and a link
+// check (the PRBS7 checker locked and clean over N_LINK symbols with the trained codes), and
 // drives the codes, each of which the registers can override. rst_n is asserted asynchronously
 // and released through a two-flop synchroniser on clk. Every output is a flop or a constant
-// (pready), so all are defined from reset. Latencies: din word to rx_word 2 clk cycles; each
-// detector control one clk cycle from boost_loop's flop to its pin (boost_loop's header: the
-// timing of the vote's read counts this flop).
+// (pready), so all are defined from reset. Latencies: din word to rx_word 2 clk cycles.
 `default_nettype none
 
 module notar_core (
@@ -27,9 +24,6 @@ module notar_core (
     output logic        det_ck,   // detector comparator clock, decides on its rise; reset 0
     output logic        det_rst,  // detector integrator reset, 1 = clear; reset 1
     input  wire         det_q,    // detector sign, 1 = more boost (asynchronous; synchronised inside)
-    output logic        det_sw,   // detector band swap, 0 = window A, 1 = window B (swapped); reset 0
-    output logic        det_smp,  // detector CDS sample, 1 = track the trim DAC, its fall holds VA; reset 1
-    output logic [7:0]  det_trim, // detector trim DAC code t7:t0, (rp - rn) = step (code - 128); reset 128
     // APB register port
     input  wire         psel,     // select
     input  wire         penable,  // access phase
@@ -58,8 +52,7 @@ module notar_core (
 
     // ---- registers
     logic        start, auto_start, clear, ovr_os_en;
-    logic [5:0]  ovr_en;
-    logic [7:0]  ovr_trim;
+    logic [4:0]  ovr_en;
     logic [2:0]  ovr_boost, boost_init;
     logic [6:0]  ovr_hi, ovr_mid, ovr_lo;
     logic [11:0] n_os, n_thr;
@@ -68,7 +61,7 @@ module notar_core (
     logic [15:0] int_cyc, to_os, to_boost, to_thr, to_link;
     logic [19:0] n_link;
     logic [6:0]  eye_min;
-    logic [30:0] status;
+    logic [29:0] status;
     logic [31:0] codes, prbs_sym, prbs_err;
     logic [31:0] bub_cnt;
 
@@ -98,34 +91,27 @@ module notar_core (
         .thr_hi(tt_thr_hi), .thr_mid(tt_thr_mid), .thr_lo(tt_thr_lo),
         .busy(tt_busy), .done(tt_done), .bad(tt_bad));
 
-    logic       bl_en, bl_cal, bl_converged, bl_pushed, bl_at_limit, bl_cal_done, det_q_s;
-    logic       bl_det_rst, bl_det_ck, bl_det_sw, bl_det_smp;
+    logic       bl_en, bl_converged, bl_pushed, bl_at_limit, det_q_s, bl_det_rst, bl_det_ck;
     logic [2:0] bl_boost;
-    logic [7:0] bl_votes, bl_trim;
+    logic [7:0] bl_votes;
     boost_loop u_boost (
-        .clk, .rst_n(rst_n_s), .en(bl_en), .cal(bl_cal), .init(boost_init), .int_cyc, .rst_cyc, .db, .n_rev,
-        .det_q, .boost(bl_boost), .det_rst(bl_det_rst), .det_ck(bl_det_ck), .det_sw(bl_det_sw),
-        .det_smp(bl_det_smp), .det_trim(bl_trim), .det_q_s,
-        .converged(bl_converged), .pushed(bl_pushed), .at_limit(bl_at_limit), .cal_done(bl_cal_done),
-        .votes(bl_votes));
+        .clk, .rst_n(rst_n_s), .en(bl_en), .init(boost_init), .int_cyc, .rst_cyc, .db, .n_rev,
+        .det_q, .boost(bl_boost), .det_rst(bl_det_rst), .det_ck(bl_det_ck), .det_q_s,
+        .converged(bl_converged), .pushed(bl_pushed), .at_limit(bl_at_limit), .votes(bl_votes));
 
-    logic [2:0] ts_boost;
-    logic [3:0] phase, fail_phase;
-    logic [7:0] ts_trim;
+    logic [2:0] ts_boost, phase, fail_phase;
     logic [6:0] ts_hi, ts_mid, ts_lo;
     logic        ts_os_en, done, fail, at_limit;
     logic [4:0]  fail_cause;
     logic [20:0] link_sym;
     train_seq u_seq (
         .clk, .rst_n(rst_n_s), .start, .auto_start, .to_os, .to_boost, .to_thr, .to_link, .n_link, .eye_min,
-        .int_cyc, .rst_cyc,
         .tt_start_os, .tt_start_thr, .tt_abort, .tt_done, .tt_bad,
         .tt_code_hi, .tt_code_mid, .tt_code_lo, .tt_off_hi, .tt_off_mid, .tt_off_lo,
         .tt_med_hi, .tt_med_lo, .tt_thr_hi, .tt_thr_mid, .tt_thr_lo,
-        .bl_en, .bl_cal, .bl_converged, .bl_pushed, .bl_at_limit, .bl_boost, .bl_init(boost_init),
-        .bl_cal_done, .bl_trim,
+        .bl_en, .bl_converged, .bl_pushed, .bl_at_limit, .bl_boost, .bl_init(boost_init),
         .chk_cmp, .chk_err,
-        .boost(ts_boost), .thr_hi(ts_hi), .thr_mid(ts_mid), .thr_lo(ts_lo), .os_en(ts_os_en), .det_trim(ts_trim),
+        .boost(ts_boost), .thr_hi(ts_hi), .thr_mid(ts_mid), .thr_lo(ts_lo), .os_en(ts_os_en),
         .phase, .done, .fail, .fail_phase, .fail_cause, .at_limit, .link_sym);
 
     // ---- overrides, registered outputs
@@ -138,9 +124,6 @@ module notar_core (
             os_en   <= 1'b0;
             det_ck  <= 1'b0;
             det_rst <= 1'b1;
-            det_sw  <= 1'b0;
-            det_smp <= 1'b1;
-            det_trim <= 8'd128;
         end else begin
             boost   <= ovr_en[0] ? ovr_boost : ts_boost;
             thr_hi  <= ovr_en[1] ? ovr_hi    : ts_hi;
@@ -149,24 +132,20 @@ module notar_core (
             os_en   <= ovr_en[4] ? ovr_os_en : ts_os_en;
             det_ck  <= bl_det_ck;
             det_rst <= bl_det_rst;
-            det_sw  <= bl_det_sw;
-            det_smp <= bl_det_smp;
-            det_trim <= ovr_en[5] ? ovr_trim : ts_trim;
         end
     end
 
-    assign status = {fail_phase[3], fail_cause[4:2], bl_boost, bl_votes, phase[3], at_limit, tt_busy, bl_pushed,
-                     det_q_s, locked, fail_cause[1:0], fail_phase[2:0], fail, done, phase[2:0]};
+    assign status = {fail_cause[4:2], bl_boost, bl_votes, 1'b0, at_limit, tt_busy, bl_pushed, det_q_s, locked,
+                     fail_cause[1:0], fail_phase, fail, done, phase};
     assign codes  = {1'b0, thr_lo, 1'b0, thr_mid, 1'b0, thr_hi, 4'd0, os_en, boost};
 
     regs u_regs (
         .clk, .rst_n(rst_n_s), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-        .start, .auto_start, .clear, .ovr_en, .ovr_boost, .ovr_os_en, .ovr_hi, .ovr_mid, .ovr_lo, .ovr_trim,
+        .start, .auto_start, .clear, .ovr_en, .ovr_boost, .ovr_os_en, .ovr_hi, .ovr_mid, .ovr_lo,
         .n_os, .settle, .lat, .n_thr, .int_cyc, .db, .n_rev, .boost_init, .rst_cyc,
         .to_os, .to_boost, .to_thr, .to_link, .n_link, .eye_min,
         .status, .codes, .offsets({tt_off_lo, 1'b0, tt_off_mid, 1'b0, tt_off_hi}),
-        .medians({tt_med_lo, 1'b0, tt_med_hi}), .prbs_sym, .prbs_err, .bubbles(bub_cnt), .link_sym,
-        .det({bl_cal_done, bl_trim, det_trim}));
+        .medians({tt_med_lo, 1'b0, tt_med_hi}), .prbs_sym, .prbs_err, .bubbles(bub_cnt), .link_sym);
 
 endmodule
 

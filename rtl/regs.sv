@@ -8,19 +8,15 @@
 //  addr  name      bits (reset)
 //  0x00  CTRL      [0] start (W1, pulse: (re)start training)  [1] auto_start (1)
 //                  [2] clear (W1, pulse: clear the PRBS and bubble counters)
-//  0x04  OVR_EN    [0] boost  [1] thr_hi  [2] thr_mid  [3] thr_lo  [4] os_en  [5] det_trim (all 0):
-//                  1 = the value of OVR_VAL (det_trim: DET[7:0]) drives that output instead of the training
+//  0x04  OVR_EN    [0] boost  [1] thr_hi  [2] thr_mid  [3] thr_lo  [4] os_en  (all 0): 1 = the
+//                  value of OVR_VAL drives that output instead of the training
 //  0x08  OVR_VAL   [2:0] boost (0)  [3] os_en (0)  [14:8] thr_hi (64)  [22:16] thr_mid (64)  [30:24] thr_lo (64)
-//  0x0C  STATUS    RO [2:0] phase[2:0], with [15] phase[3] (0 idle, 1 reset, 2 offset, 8 dcal,
-//                  3 boost, 4 thresh, 7 link, 5 done, 6 failed)
-//                  [3] done  [4] fail  [7:5] fail_phase[2:0], with [30] fail_phase[3]
-//                  [9:8] fail_cause: [8] time-out, [9] out of reach (thr_train at the DAC's end, or
-//                  det_trim at the trim DAC's end after dcal)
+//  0x0C  STATUS    RO [2:0] phase (0 idle, 1 reset, 2 offset, 3 boost, 4 thresh, 7 link, 5 done, 6 failed)
+//                  [3] done  [4] fail  [7:5] fail_phase  [9:8] fail_cause: [8] time-out, [9] out of reach
 //                  [10] prbs locked  [11] det_q (synchronised)  [12] boost pushed at a rail  [13] thr_train busy
 //                  [14] boost at limit (the boost converged at 0 or 7, the detector asking past it)
 //                  [23:16] boost votes  [26:24] boost code the loop reached (kept after a failure, while the pins hold 0)
 //                  [27] fail_cause eye closed (thresh)  [28] fail_cause no lock (link)  [29] fail_cause link errors (link)
-//                  [30] fail_phase[3] (1: dcal failed)
 //  0x10  CODES     RO the codes driven: [2:0] boost  [3] os_en  [14:8] thr_hi  [22:16] thr_mid  [30:24] thr_lo
 //  0x14  OFFSETS   RO [6:0] off_hi  [14:8] off_mid  [22:16] off_lo
 //  0x18  MEDIANS   RO [6:0] med_hi  [14:8] med_lo
@@ -32,13 +28,9 @@
 //  0x30  PRBS_SYM  RO symbols compared while locked
 //  0x34  PRBS_ERR  RO wrong symbols while locked
 //  0x38  BUBBLES   RO thermometer bubbles counted (saturating)
-//  0x3C  ID        RO 32'h4E54_0003 ("NT", version 3: detector offset cancel, dcal, DET)
+//  0x3C  ID        RO 32'h4E54_0002 ("NT", version 2: link check, boost at limit)
 //  0x40  LINK      [19:0] N_LINK (16384): symbols the link check compares clean before DONE
 //  0x44  LINK_SYM  RO [20:0] symbols the link check compared clean
-//  0x48  DET       [7:0] det_trim override value (128), drives det_trim while OVR_EN[5] = 1
-//                  RO [15:8] det_trim driven at the pin  [23:16] det_trim of boost_loop (the SAR's
-//                  value during dcal, its result after it; kept after a failure, while the pin holds
-//                  128)  [24] dcal done (the SAR's 8 votes ran)
 `default_nettype none
 
 module regs (
@@ -57,8 +49,7 @@ module regs (
     output logic        start,       // 1 for a cycle on a write of CTRL[0]; reset 0
     output logic        auto_start,  // reset 1
     output logic        clear,       // 1 for a cycle on a write of CTRL[2]; reset 0
-    output logic [5:0]  ovr_en,      // {det_trim, os_en, thr_lo, thr_mid, thr_hi, boost}; reset 0
-    output logic [7:0]  ovr_trim,    // reset 128
+    output logic [4:0]  ovr_en,      // {os_en, thr_lo, thr_mid, thr_hi, boost}; reset 0
     output logic [2:0]  ovr_boost,   // reset 0
     output logic        ovr_os_en,   // reset 0
     output logic [6:0]  ovr_hi,      // reset 64
@@ -80,15 +71,14 @@ module regs (
     output logic [19:0] n_link,      // reset 16384
     output logic [6:0]  eye_min,     // reset 6
     // read-only inputs
-    input  wire  [30:0] status,      // STATUS[30:0] as above
+    input  wire  [29:0] status,      // STATUS[29:0] as above
     input  wire  [31:0] codes,       // CODES
     input  wire  [22:0] offsets,     // OFFSETS[22:0]
     input  wire  [14:0] medians,     // MEDIANS[14:0]
     input  wire  [31:0] prbs_sym,    // PRBS_SYM
     input  wire  [31:0] prbs_err,    // PRBS_ERR
     input  wire  [31:0] bubbles,     // BUBBLES
-    input  wire  [20:0] link_sym,    // LINK_SYM
-    input  wire  [16:0] det          // DET[24:8]: {dcal done, boost_loop's det_trim, det_trim pin}
+    input  wire  [20:0] link_sym     // LINK_SYM
 );
 
     logic       unused_addr;   // byte lanes: words only
@@ -107,9 +97,9 @@ module regs (
         mapped = 1'b1;
         case (widx)
             6'h00: rdata = {29'd0, 1'b0, auto_start, 1'b0};
-            6'h01: rdata = {26'd0, ovr_en};
+            6'h01: rdata = {27'd0, ovr_en};
             6'h02: rdata = {1'b0, ovr_lo, 1'b0, ovr_mid, 1'b0, ovr_hi, 4'd0, ovr_os_en, ovr_boost};
-            6'h03: rdata = {1'b0, status};
+            6'h03: rdata = {2'd0, status};
             6'h04: rdata = codes;
             6'h05: rdata = {9'd0, offsets};
             6'h06: rdata = {17'd0, medians};
@@ -121,10 +111,9 @@ module regs (
             6'h0C: rdata = prbs_sym;
             6'h0D: rdata = prbs_err;
             6'h0E: rdata = bubbles;
-            6'h0F: rdata = 32'h4E54_0003;
+            6'h0F: rdata = 32'h4E54_0002;
             6'h10: rdata = {12'd0, n_link};
             6'h11: rdata = {11'd0, link_sym};
-            6'h12: rdata = {7'd0, det, ovr_trim};
             default: begin
                 rdata  = 32'd0;
                 mapped = 1'b0;
@@ -139,8 +128,7 @@ module regs (
             start      <= 1'b0;
             auto_start <= 1'b1;
             clear      <= 1'b0;
-            ovr_en     <= 6'd0;
-            ovr_trim   <= 8'd128;
+            ovr_en     <= 5'd0;
             ovr_boost  <= 3'd0;
             ovr_os_en  <= 1'b0;
             ovr_hi     <= 7'd64;
@@ -173,7 +161,7 @@ module regs (
                         auto_start <= pwdata[1];
                         clear      <= pwdata[2];
                     end
-                    6'h01: ovr_en <= pwdata[5:0];
+                    6'h01: ovr_en <= pwdata[4:0];
                     6'h02: begin
                         ovr_boost <= pwdata[2:0];
                         ovr_os_en <= pwdata[3];
@@ -206,7 +194,6 @@ module regs (
                         to_link <= pwdata[31:16];
                     end
                     6'h10: n_link <= pwdata[19:0];
-                    6'h12: ovr_trim <= pwdata[7:0];
                     default: ;
                 endcase
             end

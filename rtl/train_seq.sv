@@ -1,23 +1,14 @@
-// train_seq: training sequencer (reset, offset cancel, detector calibration, boost adaptation, threshold training, link check, hold) with a time-out on every phase.
+// train_seq: training sequencer (reset, offset cancel, boost adaptation, threshold training, link check, hold) with a time-out on every phase.
 //
-// Phases (phase output, 4 bits): 0 IDLE, 1 RESET (RESET_CYC word clocks with the detector cleared
-// and safe codes), 2 OFFSET (os_en = 1, thr_train's offset cancel), 8 DCAL (os_en = 1, boost_loop's
-// SAR finds det_trim, thresholds at the offset codes), 3 BOOST (boost_loop adapts with det_trim
-// held, thresholds at the offset codes), 4 THRESH (thr_train's threshold training, boost held),
-// 7 LINK (the link check, trained codes held), 5 DONE (trained codes held), 6 FAILED (safe codes
-// held). The order: RESET, OFFSET, DCAL, BOOST, THRESH, LINK, DONE; LINK and DCAL are numbered 7
-// and 8 so that the older phases keep their numbers. Training starts on start, or once after
-// reset when auto_start is 1; start in any phase restarts from RESET.
-// Each of OFFSET, DCAL, BOOST, THRESH and LINK ends in FAILED when it runs longer than its
-// time-out (to_os, to_boost, to_thr, to_link in units of 16 word clocks; DCAL's is sized from
-// the vote's register settings, below; RESET has a fixed length).
+// Phases (phase output): 0 IDLE, 1 RESET (RESET_CYC word clocks with the detector cleared and safe
+// codes), 2 OFFSET (os_en = 1, thr_train's offset cancel), 3 BOOST (boost_loop adapts, thresholds at
+// the offset codes), 4 THRESH (thr_train's threshold training, boost held), 7 LINK (the link check,
+// trained codes held), 5 DONE (trained codes held), 6 FAILED (safe codes held). LINK runs between
+// THRESH and DONE; it is numbered 7 so that DONE and FAILED keep their numbers. Training starts on
+// start, or once after reset when auto_start is 1; start in any phase restarts from RESET.
+// Each of OFFSET, BOOST, THRESH and LINK ends in FAILED when it runs longer than its time-out
+// (to_os, to_boost, to_thr, to_link, in units of 16 word clocks; RESET has a fixed length).
 // OFFSET: FAILED also when thr_train flags an offset code at the DAC's end (bad).
-// DCAL: with the CTLE outputs shorted (os_en = 1: no band energy, VA - VB holds only what the
-//   swap leaves) boost_loop runs its 8-vote SAR on det_trim (cal = 1). Its time-out is 9 votes and
-//   16 word clocks: 9 (2 rst_cyc + 2 int_cyc + 5) + 16 word clocks (a vote is 2 rst_cyc + 2 int_cyc
-//   + 1 + 3 clocks, and the read one more), registered from rst_cyc and int_cyc. FAILED also, with
-//   cause out of reach, when the SAR ends at an end of the trim DAC (det_trim 0 or 255: the
-//   comparator's offset lies within a step of the DAC's reach or beyond it).
 // BOOST: ends on boost_loop's convergence, either across the detector's balance point or at a
 //   rail (bl_at_limit: the boost held at 0 or 7 with the detector asking past it for N_REV steps
 //   in a row); the latter sets at_limit and training goes on: the CTLE at the end of its range is
@@ -32,15 +23,12 @@
 //   a compared word ends FAILED at once (link errors); the time-out with no word compared ends
 //   FAILED (no lock); DONE when n_link symbols are compared clean.
 // FAILED and DONE are final: training ends and never hangs.
-// Status: fail_phase is the phase that failed (2, 8, 3, 4 or 7; 0 if none); fail_cause bit 0 =
-// time-out, bit 1 = out of reach (a thr_train result at the DAC's end, or det_trim at the trim
-// DAC's end after DCAL), bit 2 = eye closed
+// Status: fail_phase is the phase that failed (2, 3, 4 or 7; 0 if none); fail_cause bit 0 =
+// time-out, bit 1 = out of reach (a thr_train result at the DAC's end), bit 2 = eye closed
 // (THRESH), bit 3 = no lock (LINK, with bit 0), bit 4 = link errors (LINK). at_limit: the boost
 // converged at a rail (kept to the end of the training, cleared on a start).
 // Safe codes, held in IDLE, RESET and FAILED: boost = 0 (least boost), thr_hi = thr_mid =
-// thr_lo = 64 (+1 mV, the DAC's middle), os_en = 0, det_trim = 128 (the trim DAC's middle, also in
-// OFFSET); det_rst = 1, det_ck = 0, det_sw = 0, det_smp = 1 (boost_loop idle). From DCAL on,
-// det_trim is boost_loop's (the SAR's value, then its result held to DONE).
+// thr_lo = 64 (+1 mV, the DAC's middle), os_en = 0; det_rst = 1 and det_ck = 0 (boost_loop idle).
 `default_nettype none
 
 module train_seq #(
@@ -57,8 +45,6 @@ module train_seq #(
     input  wire [15:0] to_link,     // LINK time-out, units of 16 word clocks (default 1024)
     input  wire [19:0] n_link,      // LINK: symbols to compare clean, 1..1048575 (default 16384)
     input  wire  [6:0] eye_min,     // THRESH: least median-to-offset distance, codes (default 6)
-    input  wire [15:0] int_cyc,     // boost_loop's window, word clocks (DCAL's time-out)
-    input  wire  [3:0] rst_cyc,     // boost_loop's reset before a window, word clocks (DCAL's time-out)
     // thr_train
     output logic       tt_start_os,   // 1 for a cycle: start offset cancel; reset 0
     output logic       tt_start_thr,  // 1 for a cycle: start threshold training; reset 0
@@ -77,15 +63,12 @@ module train_seq #(
     input  wire  [6:0] tt_thr_mid,
     input  wire  [6:0] tt_thr_lo,
     // boost_loop
-    output logic       bl_en,         // 1 in DCAL and BOOST; reset 0
-    output logic       bl_cal,        // 1 in DCAL: boost_loop calibrates det_trim; reset 0
+    output logic       bl_en,         // 1 in BOOST; reset 0
     input  wire        bl_converged,  // boost_loop converged
     input  wire        bl_pushed,     // boost_loop pushed against a rail
     input  wire        bl_at_limit,   // boost_loop converged at a rail
     input  wire  [2:0] bl_boost,      // boost_loop's code
-    input  wire  [2:0] bl_init,       // boost code during OFFSET and DCAL (boost_loop's start code)
-    input  wire        bl_cal_done,   // boost_loop's SAR done
-    input  wire  [7:0] bl_trim,       // boost_loop's det_trim
+    input  wire  [2:0] bl_init,       // boost code during OFFSET (boost_loop's start code)
     // PRBS7 PAM4 checker
     input  wire        chk_cmp,       // a word of 16 symbols compared while locked
     input  wire        chk_err,       // that word had a wrong symbol
@@ -95,34 +78,27 @@ module train_seq #(
     output logic [6:0] thr_mid,
     output logic [6:0] thr_lo,
     output logic       os_en,         // offset-cancel short; reset 0
-    output logic [7:0] det_trim,      // detector trim DAC code; reset 128 (safe)
-    output logic [3:0] phase,         // current phase (see above); reset 0
+    output logic [2:0] phase,         // current phase (see above); reset 0
     output logic       done,          // training ended in DONE; reset 0
     output logic       fail,          // training ended in FAILED; reset 0
-    output logic [3:0] fail_phase,    // phase that failed; reset 0
+    output logic [2:0] fail_phase,    // phase that failed; reset 0
     output logic [4:0] fail_cause,    // bit 0 time-out, 1 out of reach, 2 eye closed, 3 no lock, 4 link errors; reset 0
     output logic       at_limit,      // the boost converged at a rail (0 or 7); reset 0
     output logic [20:0] link_sym      // symbols compared clean in LINK (kept after it); reset 0
 );
 
-    localparam logic [3:0] P_IDLE = 4'd0, P_RESET = 4'd1, P_OFFSET = 4'd2, P_BOOST = 4'd3,
-                           P_THRESH = 4'd4, P_DONE = 4'd5, P_FAILED = 4'd6, P_LINK = 4'd7,
-                           P_DCAL = 4'd8;
+    localparam logic [2:0] P_IDLE = 3'd0, P_RESET = 3'd1, P_OFFSET = 3'd2, P_BOOST = 3'd3,
+                           P_THRESH = 3'd4, P_DONE = 3'd5, P_FAILED = 3'd6, P_LINK = 3'd7;
     localparam logic [4:0] C_TIMEOUT = 5'b00001, C_REACH = 5'b00010, C_CLOSED = 5'b00100,
                            C_NOLOCK = 5'b01000, C_ERRORS = 5'b10000;
     localparam logic [2:0] SAFE_BOOST = 3'd0;
     localparam logic [6:0] SAFE_THR   = 7'd64;
-    localparam logic [7:0] SAFE_TRIM  = 8'd128;
 
     logic [3:0]  pre;       // prescaler of the time-out, 16 word clocks a tick
     logic [15:0] ticks;     // ticks in this phase
     logic [7:0]  rcnt;      // RESET phase counter
     logic        ran;       // auto start has been taken
     logic        entered;   // first cycle of a phase done (start pulse sent)
-    logic [21:0] dcnt;      // word clocks in DCAL
-    logic [21:0] dcal_to;   // DCAL's time-out, word clocks: 9 votes and 16 (registered)
-    logic [17:0] vote_cyc;  // word clocks of a vote with its read
-    always_comb vote_cyc = {1'b0, int_cyc, 1'b0} + {13'd0, rst_cyc, 1'b0} + 18'd5;
 
     logic [15:0] to_cur;
     always_comb begin
@@ -136,14 +112,10 @@ module train_seq #(
 
     // codes by phase
     always_comb begin
-        os_en    = 1'b0;
+        os_en = 1'b0;
         case (phase)
             P_OFFSET: begin
                 boost = bl_init; thr_hi = tt_code_hi; thr_mid = tt_code_mid; thr_lo = tt_code_lo;
-                os_en = 1'b1;
-            end
-            P_DCAL: begin
-                boost = bl_init; thr_hi = tt_off_hi; thr_mid = tt_off_mid; thr_lo = tt_off_lo;
                 os_en = 1'b1;
             end
             P_BOOST: begin
@@ -160,10 +132,7 @@ module train_seq #(
                 boost = SAFE_BOOST; thr_hi = SAFE_THR; thr_mid = SAFE_THR; thr_lo = SAFE_THR;
             end
         endcase
-        det_trim = (phase == P_DCAL || phase == P_BOOST || phase == P_THRESH || phase == P_LINK ||
-                    phase == P_DONE) ? bl_trim : SAFE_TRIM;
-        bl_en    = (phase == P_BOOST || phase == P_DCAL);
-        bl_cal   = (phase == P_DCAL);
+        bl_en    = (phase == P_BOOST);
         tt_abort = !(phase == P_OFFSET || phase == P_THRESH);
     end
 
@@ -186,12 +155,10 @@ module train_seq #(
             phase        <= P_IDLE;
             done         <= 1'b0;
             fail         <= 1'b0;
-            fail_phase   <= 4'd0;
+            fail_phase   <= 3'd0;
             fail_cause   <= 5'd0;
             at_limit     <= 1'b0;
             link_sym     <= 21'd0;
-            dcnt         <= 22'd0;
-            dcal_to      <= 22'd0;
             pre          <= 4'd0;
             ticks        <= 16'd0;
             rcnt         <= 8'd0;
@@ -202,10 +169,6 @@ module train_seq #(
         end else begin
             tt_start_os  <= 1'b0;
             tt_start_thr <= 1'b0;
-            // DCAL's time-out: 9 votes (8 and one to spare) and 16 word clocks
-            dcal_to <= {1'b0, vote_cyc, 3'd0} + {4'd0, vote_cyc} + 22'd16;
-            if (phase != P_DCAL) dcnt <= 22'd0;
-            else if (dcnt != 22'h3FFFFF) dcnt <= dcnt + 22'd1;
             // time-out counter: cleared on every change of phase below
             pre <= pre + 4'd1;
             if (pre == 4'd15 && ticks != 16'hFFFF) ticks <= ticks + 16'd1;
@@ -215,7 +178,7 @@ module train_seq #(
                 phase      <= P_RESET;
                 done       <= 1'b0;
                 fail       <= 1'b0;
-                fail_phase <= 4'd0;
+                fail_phase <= 3'd0;
                 fail_cause <= 5'd0;
                 at_limit   <= 1'b0;
                 link_sym   <= 21'd0;
@@ -242,7 +205,7 @@ module train_seq #(
                             if (tt_bad) fail_now(C_REACH);
                             else if (phase == P_THRESH && eye_closed) fail_now(C_CLOSED);
                             else begin
-                                phase   <= (phase == P_OFFSET) ? P_DCAL : P_LINK;
+                                phase   <= (phase == P_OFFSET) ? P_BOOST : P_LINK;
                                 entered <= 1'b0;
                                 rcnt    <= 8'd0;
                                 pre     <= 4'd0;
@@ -250,22 +213,8 @@ module train_seq #(
                             end
                         end else if (ticks >= to_cur) fail_now(C_TIMEOUT);
                     end
-                    P_DCAL: begin
-                        // the first cycle lets boost_loop start its SAR (en rises)
-                        if (!entered) entered <= 1'b1;
-                        else if (bl_cal_done) begin
-                            if (bl_trim == 8'd0 || bl_trim == 8'd255) fail_now(C_REACH);
-                            else begin
-                                phase   <= P_BOOST;
-                                entered <= 1'b0;
-                                pre     <= 4'd0;
-                                ticks   <= 16'd0;
-                            end
-                        end else if (dcnt >= dcal_to) fail_now(C_TIMEOUT);
-                    end
                     P_BOOST: begin
                         // the first cycle lets boost_loop clear a convergence left from an earlier run
-                        // (cal falls with en held: boost_loop restarts in adaptation)
                         if (!entered) entered <= 1'b1;
                         else if (bl_converged) begin
                             at_limit <= bl_at_limit;

@@ -52,16 +52,19 @@ LIMITS = "signoff/notar.limits.toml"
 NOMINAL_CWIRE = 0.15e-15
 DOUBLED = "0.3e-15"
 BEGIN, END = "<!-- wires-doubled:begin -->", "<!-- wires-doubled:end -->"
+# Every transistor row's bench (tests/test_wires_doubled.py checks it against the locked file).
+# detector_mismatch has no bench in signoff/notar.toml yet (signoff/pending): its runs fail as
+# signoff sim finds no such bench, and the report shows them failed.
 BENCHES = ["lane", "detector", "detector_mismatch", "slicer", "ctle"]
 CORNERS = ["tt", "ss", "ff"]
 # Files copied into each tree copy: what signoff sim reads for a deck bench.
 TREE_PARTS = ["signoff", "circuits", "benches", "channel"]
 # Attribution: block benches, and the block files whose wire loads are doubled one at a time.
 ATTRIBUTION = [
-    ("ctle", ["ctle", "os_short", "band_filter", "det_chop", "rectifier", "rx_bias", "slicer"]),
+    ("ctle", ["ctle", "os_short", "band_filter", "rectifier", "rx_bias", "slicer"]),
     ("slicer_dc", ["slicer", "thr_dac"]),
     ("demux8", ["dlat", "demux8", "clk_buf"]),
-    ("det_blocks", ["rx_bias", "band_filter", "det_chop", "rectifier", "integrator", "det_cds", "det_dac", "det_cmp"]),
+    ("det_blocks", ["rx_bias", "band_filter", "rectifier", "integrator", "det_cmp"]),
 ]
 # Block figures that the attribution reports (bench, figure, what, unit).
 BLOCK_FIGURES = [

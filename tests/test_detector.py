@@ -212,15 +212,12 @@ def test_folder_bands_reads_the_runs_own_and_refuses_a_partial_file(tmp_path):
         det_bands.folder_bands(str(tmp_path), fb)
 
 
-DET_CELLS = ("band_filter", "det_chop", "rectifier", "integrator", "det_cds", "det_dac", "det_cmp")
-
-
 def _det_instances(lines, vdd_det):
     """The detector's instances as (cell, ports with the supply named VDD), in file order."""
     out = []
     for ln in lines:
         w = ln.split()
-        if w and w[0][0] in "Xx" and w[-1] in DET_CELLS:
+        if w and w[0][0] in "Xx" and w[-1] in ("band_filter", "rectifier", "integrator", "det_cmp"):
             ports = ["VDD" if p == vdd_det else ("VSS" if p in ("0", "vss") else p) for p in w[1:-1]]
             out.append((w[-1], ports))
     return out
@@ -232,32 +229,21 @@ def test_bench_hangs_the_detector_as_rx_lane_does():
     with open(os.path.join(root, "circuits", "rx_lane.sp")) as f:
         lane = _det_instances(f.read().splitlines(), "vdd_det")
     bench = _det_instances(detector.det_ports_lines(), "vdd_det")
-    assert [c for c, _ in lane] == ["band_filter", "det_chop", "rectifier", "rectifier", "integrator",
-                                    "det_cds", "det_dac", "det_cmp"]
-    assert [c for c, _ in bench] == [c for c, _ in lane]
-    # same connectivity, net for net, in file order (the bench's nets carry the lane's names, so
-    # that the bench's ports det_sw, det_smp, det_t0..7, det_ck, det_rst, ck1g25_i meet the same pins)
+    assert [c for c, _ in lane] == ["band_filter", "rectifier", "rectifier", "integrator", "det_cmp"]
+    # same connectivity up to the names of the nets inside (rename the bench's to the lane's)
     names = {}
-    for (cl, pl), (cb, pb) in zip(lane, bench):
+    for (cl, pl), (cb, pb) in zip(sorted(lane), sorted(bench)):
         assert cl == cb and len(pl) == len(pb)
         for a, b in zip(pl, pb):
             assert names.setdefault(b, a) == a, (cl, a, b)
-    d = {c: p for c, p in lane}
-    bf, chop, integ, cds, dac, cmp = (d[c] for c in ("band_filter", "det_chop", "integrator",
-                                                      "det_cds", "det_dac", "det_cmp"))
-    # det_chop between the band filter and the rectifiers; pol / polb from the 1.25 GHz buffers
-    assert chop[:4] == bf[2:6]
-    assert chop[8:11] == ["det_sw", "ck1g25_i", "ck1g25b_i"]
+    # the integrator's inp is the low band's rectifier, inn the high band's (det_q = 1: more boost)
+    integ = dict(lane)["integrator"]
     rect = [p for c, p in lane if c == "rectifier"]
-    rect_a = [p[2] for p in rect if p[:2] == chop[4:6]][0]
-    rect_b = [p[2] for p in rect if p[:2] == chop[6:8]][0]
-    # rectifier b (the low band in window A) drives the integrator's inp, a its inn
-    assert integ[0] == rect_b and integ[1] == rect_a
-    # det_cds from the integrator's outputs to det_cmp's inputs, held on det_dac's outputs
-    assert cds[:2] == [integ[2], integ[3]] and cds[6] == "det_smp"
-    assert cds[4:6] == dac[8:10]
-    assert dac[:8] == ["det_t%d" % j for j in range(8)]
-    assert cmp[:4] == [cds[2], cds[3], "det_ck", "det_q"]
+    lp_out = [p[2] for p in rect if p[0] == "lpp"][0]
+    hp_out = [p[2] for p in rect if p[0] == "hpp"][0]
+    assert integ[0] == lp_out and integ[1] == hp_out
+    cmp = dict(lane)["det_cmp"]
+    assert cmp[:4] == [integ[2], integ[3], "det_ck", "det_q"]
 
 
 def _rows(ratios, lp=1e-4):
@@ -315,49 +301,24 @@ class _Env:
 def test_case_retry_takes_the_finer_step_only_after_an_abort():
     from notar.spice import SpiceError
     calls = []
-    vote = {"decision": (1e-9, 1e-3, 0), "va": 2e-3, "vb": 1e-3}
 
-    def aborts_once(env, tag, code, codes, t_sample, max_step, trim=128):
-        calls.append((max_step, trim))
+    def aborts_once(env, tag, code, codes, t_sample, max_step):
+        calls.append(max_step)
         if len(calls) == 1:
             raise SpiceError("ngspice exited 1 on det_tran_hi.sp")
-        return vote
+        return [(1e-9, 1e-3, 0)], 30e-6, -1e-4
 
     env = _Env()
-    got, step = detector.run_case_retrying(env, "hi", 6, {}, 0.0, run=aborts_once, trim=77)
-    assert calls == [(2e-12, 77), (1e-12, 77)] and step == 1e-12
-    assert got is vote
+    dec, i_det, rect, step = detector.run_case_retrying(env, "hi", 6, {}, 0.0, run=aborts_once)
+    assert calls == [2e-12, 1e-12] and step == 1e-12
+    assert dec == [(1e-9, 1e-3, 0)] and rect == -1e-4
     assert len(env.notes) == 1 and "again with 1 ps" in env.notes[0]
     # no abort: one run at the coarser step, no note
     calls.clear()
     env = _Env()
-    ok = lambda env, tag, code, codes, t_sample, max_step: (calls.append(max_step) or {})
-    assert detector.run_case_retrying(env, "lo", 2, {}, 0.0, run=ok)[1] == 2e-12
+    ok = lambda env, tag, code, codes, t_sample, max_step: (calls.append(max_step) or ([], 0.0, 0.0))
+    assert detector.run_case_retrying(env, "lo", 2, {}, 0.0, run=ok)[3] == 2e-12
     assert calls == [2e-12] and env.notes == []
-
-
-def test_sar_trim_keeps_the_largest_code_that_decides_zero():
-    # det_q = 1 when the code exceeds the flip point (rp - rn rises with the code)
-    for flip in (0, 1, 77, 128, 200, 254, 255):
-        code, trace = detector.sar_trim(lambda c: int(c > flip))
-        assert code == flip and len(trace) == 8
-    code, _ = detector.sar_trim(lambda c: 1)
-    assert code == 0
-    code, _ = detector.sar_trim(lambda c: 0)
-    assert code == 255
-
-
-def test_vote_sequence_follows_the_logic():
-    # rst_cyc = 1, int_cyc = 6 at the 1.6 ns word clock: window B 8 clocks (128 UI) after A
-    assert detector.T_A == pytest.approx(1.6e-9)
-    assert detector.T_SMP - detector.T_A == pytest.approx(6 * 1.6e-9)
-    assert detector.T_B - detector.T_A == pytest.approx(128 * driver_ui())
-    assert detector.T_DEC - detector.T_B == pytest.approx(6 * 1.6e-9)
-
-
-def driver_ui():
-    from notar import driver
-    return driver.UI
 
 
 def test_case_retry_raises_when_every_step_fails():

@@ -267,10 +267,9 @@ def _pulses(lines):
     import re
     out = {}
     for ln in lines:
-        m = re.match(r"V(\S+) \S+ 0 PULSE\((\S+) (\S+) (\S+)p (\S+)p (\S+)p (\S+)p (\S+)p\)", ln)
+        m = re.match(r"V(\S+) \S+ 0 PULSE\(0 \S+ (\S+)p (\S+)p (\S+)p (\S+)p (\S+)p\)", ln)
         if m:
-            out[m.group(1)] = [m.group(k) for k in range(4, 9)]
-            out[m.group(1) + ":levels"] = (float(m.group(2)), float(m.group(3)))
+            out[m.group(1)] = [m.group(k) for k in range(2, 7)]
     return out
 
 
@@ -281,19 +280,17 @@ def test_clock_edges_lie_on_the_grid_and_complements_meet_exactly():
     buf = {c: (20 + 0.123456789 * k) * 1e-12 for k, c in enumerate(decks.CLOCKS)}
     tm = decks.clock_timing(1466.0234567e-12, buf, 24.0497123e-12)
     p = _pulses(decks.clock_sources(tm, 0.7))
-    lv = {k.split(":")[0]: p.pop(k) for k in list(p) if k.endswith(":levels")}
     assert sorted(p) == sorted(decks.CLOCKS)
-    for name in p:
-        # a clock rises from 0 to vdd; its complement is the same wave inverted, from t = 0
-        assert lv[name] == ((0.7, 0.0) if name.endswith("b") else (0.0, 0.7)), name
     for name, (td, tr, tf, pw, per) in p.items():
         for x in (td, tr, tf, pw, per):
             assert len(x.split(".")[1]) == 2
         assert (tr, tf) == ("25.00", "25.00")
         assert float(pw) == pytest.approx(float(per) / 2 - 25.0, abs=1e-9)
     for c in ("ck5", "ck2g5", "ck1g25"):
-        # the complement's edges are its clock's, to the digit (inverted levels)
-        assert p[c + "b"] == p[c]
+        td, per = float(p[c][0]), float(p[c][4])
+        tdb = float(p[c + "b"][0])
+        assert ("%.2f" % ((td + per / 2) % per)) == p[c + "b"][0]
+        assert abs(tdb - td) == pytest.approx(per / 2, abs=1e-9)
     # the rise is still centred on the wanted instant, to the grid
     t10 = tm["clocks"]["ck10"][1]
     assert (float(p["ck10"][0]) + 12.5) * 1e-12 == pytest.approx(t10 % UI, abs=0.006e-12)
@@ -356,7 +353,6 @@ def test_breakpoint_free_clocks_are_the_pulse_waves():
     tm = decks.clock_timing(1466.0234567e-12, buf, 24.0497123e-12)
     tstop = 3.2e-9
     pul = _pulses(decks.clock_sources(tm, 0.7))
-    lv = {k.split(":")[0]: pul.pop(k) for k in list(pul) if k.endswith(":levels")}
     bs = _bsources("\n".join(decks.clock_sources(tm, 0.7, tstop)))
     assert sorted(bs) == sorted(pul) == sorted(decks.CLOCKS)
     t = np.linspace(0, tstop * 1e12 + 1.0, 40001)        # ps
@@ -367,15 +363,9 @@ def test_breakpoint_free_clocks_are_the_pulse_waves():
         assert np.all(np.diff(kt) > 0) and kt[0] == 0 and kt[-1] > tstop * 1e12
         assert set(k[1] for k in knots) == {0.0, 0.7}
         td, tr, tf, pw, per = (float(x) for x in pul[name])
-        v1, v2 = lv[name]
-        want = v1 + (v2 - v1) * _pulse_value(t, td, tr, pw, per)
+        want = 0.7 * _pulse_value(t, td, tr, pw, per)
         got = np.interp(t, kt, [k[1] for k in knots])
         assert np.max(np.abs(got - want)) < 1e-9, name
-    # a complement is vdd less its clock at every instant from t = 0 (both never low together)
-    for c in ("ck5", "ck2g5", "ck1g25"):
-        a = np.interp(t, [k[0] for k in bs[c][1]], [k[1] for k in bs[c][1]])
-        b = np.interp(t, [k[0] for k in bs[c + "b"][1]], [k[1] for k in bs[c + "b"][1]])
-        assert np.max(np.abs(a + b - 0.7)) < 1e-9, c
     # a complement rises where its clock falls, to the digit
     for c in ("ck5", "ck2g5", "ck1g25"):
         falls = {k[0] for i, k in enumerate(bs[c][1][1:], 1) if k[1] == 0.7 and
@@ -453,35 +443,3 @@ def test_the_lane_runs_the_trained_codes_ac_alone():
     assert ap.parse_args(["--design-codes", "0", "7"]).design_codes == [0, 7]
     src = open(lane.__file__).read()
     assert "boost_design(env, driver.symbols(4), codes=[boost] + list(args.design_codes))" in src
-
-
-def test_ac_clocks_are_all_held_low_and_transient_complements_start_high():
-    """The lane's ac takes its operating point with every clock and complement at 0 V behind
-    50 ohm (docs/failures/lane-operating-point-cancel.md); a transient's complements start at
-    vdd (B sources), so det_chop never sees ck1g25 and ck1g25b low together."""
-    class E:
-        vdd = 0.7
-    buf = {c: 20e-12 for c in decks.CLOCKS}
-    tm = decks.clock_timing(1466.0234567e-12, buf, 24.0497123e-12)
-    codes = {"hi": 90, "mid": 64, "lo": 38}
-    ac = decks.lane_sources(E(), pam4_symbols(8), tm, codes, 3, ac=True)
-    for c in decks.CLOCKS:
-        assert "V%s %s_s 0 0" % (c, c) in ac, c
-        assert "R%s %s_s %s 50" % (c, c, c) in ac, c
-    assert not any("PULSE" in ln or "pwl(TIME" in ln for ln in ac if ln.startswith(("Vck", "Bck")))
-    tr = "\n".join(decks.lane_sources(E(), pam4_symbols(8), tm, codes, 3, tstop=2e-9))
-    bs = _bsources(tr)
-    for c in ("ck5", "ck2g5", "ck1g25"):
-        assert bs[c][1][0][1] == 0.0 and bs[c + "b"][1][0][1] == 0.7, c
-
-
-def test_op_failed_reads_the_log(tmp_path):
-    from notar import lanerun
-    bad = tmp_path / "a.log"
-    bad.write_text("Warning: source stepping failed\nError: Transient op failed, timestep too small\n")
-    ok = tmp_path / "b.log"
-    ok.write_text("Warning: Dynamic gmin stepping failed\nNo. of Data Rows : 100\n")
-    assert lanerun.op_failed(str(bad)) is True
-    assert lanerun.op_failed(str(ok)) is False
-    assert lanerun.op_failed(str(tmp_path / "missing.log")) is False
-    assert "rshunt=1e9" in lanerun.TRAN_OPTIONS and "rshunt=1e8" in lanerun.TRAN_OPTIONS_RETRY

@@ -27,7 +27,7 @@ def run_reset(tmp_path, rtl_dir=None, path=None):
 def test_reset_clean_rtl_has_no_unknown_output(tmp_path):
     p, fig = run_reset(tmp_path)
     assert p.returncode == 0, p.stdout + p.stderr
-    assert fig == {"unknown_outputs": 0, "outputs_checked": 103}
+    assert fig == {"unknown_outputs": 0, "outputs_checked": 93}
 
 
 def test_reset_catches_a_code_register_without_reset(tmp_path):
@@ -40,7 +40,7 @@ def test_reset_catches_a_code_register_without_reset(tmp_path):
     f.write_text(src.replace("            boost   <= 3'd0;\n", ""))
     p, fig = run_reset(tmp_path, rtl)
     assert p.returncode == 0, p.stdout + p.stderr
-    assert fig == {"unknown_outputs": 3, "outputs_checked": 103}
+    assert fig == {"unknown_outputs": 3, "outputs_checked": 93}
     assert re.search(r"port boost +bits +3 unknown +3", p.stdout)
 
 
@@ -100,7 +100,7 @@ def test_reset_catches_a_register_field_without_reset(tmp_path):
     f.write_text(src.replace(line, ""))
     p, fig = run_reset(tmp_path, rtl)
     assert p.returncode == 0, p.stdout + p.stderr
-    assert fig == {"unknown_outputs": 20, "outputs_checked": 103}
+    assert fig == {"unknown_outputs": 20, "outputs_checked": 93}
     assert re.search(r"port prdata +bits +32 unknown +20", p.stdout)
     assert re.search(r"check LINK read: 20 unknown bits", p.stdout)
     assert re.search(r"check STATUS read: 0 unknown bits", p.stdout)

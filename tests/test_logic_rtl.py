@@ -128,29 +128,22 @@ def test_rtl_synthesises_in_yosys_without_latches():
 BOOST_TB = r"""
 `timescale 1ps/1ps
 module tb_boost;
-    logic clk = 0, rst_n = 0, en = 0, det_q = 0, cal = 0;
-    int balance;   // det_q = 1 (more boost) while boost < balance; with +flip: det_q = 1 while det_trim > flip
-    int flip = -1;
-    wire [2:0] boost; wire det_rst, det_ck, det_sw, det_smp, det_q_s, converged, pushed, at_limit, cal_done;
-    wire [7:0] votes, det_trim;
-    boost_loop dut (.clk, .rst_n, .en, .cal, .init(3'd3), .int_cyc(16'd4), .rst_cyc(4'd2), .db(4'd3),
-                    .n_rev(4'd4), .det_q, .boost, .det_rst, .det_ck, .det_sw, .det_smp, .det_trim, .det_q_s,
-                    .converged, .pushed, .at_limit, .cal_done, .votes);
+    logic clk = 0, rst_n = 0, en = 0, det_q = 0;
+    int balance;   // det_q = 1 (more boost) while boost < balance
+    wire [2:0] boost; wire det_rst, det_ck, det_q_s, converged, pushed, at_limit; wire [7:0] votes;
+    boost_loop dut (.clk, .rst_n, .en, .init(3'd3), .int_cyc(16'd4), .rst_cyc(4'd2), .db(4'd3),
+                    .n_rev(4'd4), .det_q, .boost, .det_rst, .det_ck, .det_q_s, .converged, .pushed,
+                    .at_limit, .votes);
     always #800 clk = ~clk;
-    // the comparator answers on det_ck's rise (here boost_loop's own flop: no pin flop between)
-    always @(posedge det_ck) det_q <= (flip >= 0) ? (int'(det_trim) > flip) : (int'(boost) < balance);
+    always @(posedge det_ck) det_q <= (int'(boost) < balance);
     initial begin
-        void'($value$plusargs("flip=%d", flip));
-        if (flip < 0 && !$value$plusargs("balance=%d", balance)) $fatal(1);
-        cal = (flip >= 0);
+        if (!$value$plusargs("balance=%d", balance)) $fatal(1);
         repeat (3) @(posedge clk); rst_n = 1;
         @(negedge clk) en = 1;
         repeat (20000) begin
             @(posedge clk);
-            if (converged || cal_done) break;
+            if (converged) break;
         end
-        $display("cal_done = %0d", cal_done);
-        $display("det_trim = %0d", det_trim);
         $display("converged = %0d", converged);
         $display("at_limit = %0d", at_limit);
         $display("pushed = %0d", pushed);
@@ -162,7 +155,7 @@ endmodule
 """
 
 
-def run_boost(tmp_path, balance, flip=None):
+def run_boost(tmp_path, balance):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog and vvp are needed")
     tb = tmp_path / "tb_boost.sv"
@@ -171,8 +164,7 @@ def run_boost(tmp_path, balance, flip=None):
     c = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-s", "tb_boost", "-o", str(vvp), str(tb),
                         os.path.join(ROOT, "rtl", "boost_loop.sv")], capture_output=True, text=True)
     assert c.returncode == 0, c.stdout + c.stderr
-    args = ["+balance=%d" % balance] + ([] if flip is None else ["+flip=%d" % flip])
-    r = subprocess.run(["vvp", "-n", str(vvp)] + args, capture_output=True, text=True)
+    r = subprocess.run(["vvp", "-n", str(vvp), "+balance=%d" % balance], capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     return {m.group(1): int(m.group(2)) for m in re.finditer(r"^(\w+) = (\d+)$", r.stdout, re.M)}
 
@@ -183,8 +175,7 @@ def run_boost(tmp_path, balance, flip=None):
 ])
 def test_boost_loop_converges_at_a_rail_with_the_limit_flag(tmp_path, balance, boost, votes):
     f = run_boost(tmp_path, balance)
-    assert f == {"converged": 1, "at_limit": 1, "pushed": 1, "boost": boost, "votes": votes,
-                 "cal_done": 0, "det_trim": 128}
+    assert f == {"converged": 1, "at_limit": 1, "pushed": 1, "boost": boost, "votes": votes}
 
 
 def test_boost_loop_converges_at_the_balance_point_without_the_limit_flag(tmp_path):
@@ -192,11 +183,3 @@ def test_boost_loop_converges_at_the_balance_point_without_the_limit_flag(tmp_pa
     f = run_boost(tmp_path, 5)
     assert f["converged"] == 1 and f["at_limit"] == 0 and f["pushed"] == 0
     assert f["boost"] in (4, 5)
-
-
-@pytest.mark.parametrize("flip", [0, 1, 27, 128, 200, 254, 255])
-def test_boost_loop_sar_finds_the_largest_code_deciding_0(tmp_path, flip):
-    # det_q = 1 while det_trim > flip: the SAR's 8 votes end at flip itself, the boost held at init
-    f = run_boost(tmp_path, 0, flip)
-    assert f["cal_done"] == 1 and f["det_trim"] == flip and f["votes"] == 8
-    assert f["converged"] == 0 and f["boost"] == 3

@@ -29,12 +29,7 @@ def test_closed_form_cases_pass(model_run):
     "flat_eyes_166mV", "flat_decisions", "pole_pulse", "rectifier_sine_kA2_over_2",
     "integrator_step_leak", "integrator_reset", "dac_law_2k_minus_127", "detector_sign",
     "params_missing_name", "params_garbled_value", "lane_missing_detector_name", "dpi_open_error",
-    "comparator_offset_is_switching_point", "ramped_parameters_linear", "ramp_ends",
-    "cancel_decision_known_answer", "cancel_single_window_sees_raw_offset",
-    "cancel_equal_windows_trim_meets_ocmp", "cancel_sar_largest_code_deciding_0",
-    "cancel_no_hold_gates_at_dac", "cancel_residual_with_energy_only", "cancel_additive_offset",
-    "cancel_gain_ratio", "cancel_offset_dominates_single_window", "cancel_garbled_figures_refused",
-    "cancel_knobs", "cancel_trim_range"])
+    "comparator_offset_is_switching_point", "ramped_parameters_linear", "ramp_ends"])
 def test_each_case_ran_and_passed(model_run, name):
     assert ("ok " + name) in model_run.stdout.splitlines()
 
@@ -136,42 +131,3 @@ def test_api_two_lanes_are_independent(api):
     assert wc != wa                      # another seed, other draws
     for h in (a, b, c):
         L.notar_model_close(h)
-
-
-def _vote(L, h, trim, os_en=1, n_int=32, n_rst=2):
-    """One vote of rtl/boost_loop.sv through notar_model_word_det, two words a word clock."""
-    def w(rst, sw, smp, n):
-        for _ in range(2 * n):
-            assert L.notar_model_word_det(h, 0, 64, 64, 64, os_en, rst, sw, smp, trim) >= 0
-    w(1, 0, 1, n_rst)       # RST_A
-    w(0, 0, 1, n_int)       # window A
-    w(0, 0, 0, 1)           # HOLD: VA held
-    w(1, 1, 0, n_rst)       # RST_B
-    w(0, 1, 0, n_int)       # window B
-    return L.notar_model_det_ck(h)
-
-
-def test_api_cancel_decision_and_sar(api):
-    # no band energy (os_en = 1): VA - VB = 0 whatever the integrator's offset, so det_q flips
-    # where det_dac_step (trim - 128) + Ocmp crosses 0: Ocmp = +1.05 mV, 0.1 mV a step: the SAR
-    # ends at 117 (the largest code deciding 0)
-    import ctypes
-    lib, params, channel = api
-    L = lib.lib
-    L.notar_model_word_det.argtypes = [ctypes.c_void_p] + [ctypes.c_int] * 9
-    h = lib.open(params, channel, 1.0, 1)
-    assert L.notar_model_set(h, b"det_int_offset_mv", 38.0) == 0
-    assert L.notar_model_set(h, b"det_rect_out0_diff_mv", 12.0) == 0
-    assert L.notar_model_set(h, b"det_cmp_offset_mv", 1.05) == 0
-    assert _vote(L, h, 117) == 0 and _vote(L, h, 118) == 1
-    trim = 0
-    for b in range(7, -1, -1):
-        trim |= 1 << b
-        if _vote(L, h, trim):
-            trim &= ~(1 << b)
-    assert trim == 117
-    # a trim code beyond 0..255 and a det_smp of -1 are refused
-    assert L.notar_model_word_det(h, 0, 64, 64, 64, 1, 1, 0, 1, 256) == -1
-    assert L.notar_model_word_det(h, 0, 64, 64, 64, 1, 1, 0, -1, 128) == -1
-    assert L.notar_model_set(h, b"det_rect_gain_ratio", 0.0) == -1
-    L.notar_model_close(h)

@@ -17,8 +17,7 @@ def test_parse_figures_known_answer():
     text = "# comment\nnoise\n" + DET + "\nother = 3\n"
     got = mp.parse_figures(text, mp.DETECTOR_NAMES, "t")
     assert got["bf_hp_corner_hz"] == 1.5
-    assert got["cmp_offset_v"] == mp.DETECTOR_NAMES.index("cmp_offset_v") + 1.5
-    assert got[mp.DETECTOR_NAMES[-1]] == len(mp.DETECTOR_NAMES) + 0.5
+    assert got["cmp_offset_v"] == len(mp.DETECTOR_NAMES) + 0.5
     assert set(got) == set(mp.DETECTOR_NAMES)
 
 
@@ -85,21 +84,6 @@ def test_fit_fe_known_answer():
     assert got["gain"] == pytest.approx(0.95, rel=1e-4)
     assert got["pole1_hz"] == pytest.approx(30e9, rel=1e-2)
     assert got["pole2_hz"] == pytest.approx(80e9, rel=3e-2)
-
-
-def test_cancel_figures_written_and_in_params_tt():
-    # the detector offset cancel: the trim DAC's step and the CDS attenuation come from the
-    # detector block bench (det_dac_step_mv in mV, written as det_dac_step_v in V); the mismatch
-    # figures are nominal, as the extraction writes them; model/params_tt.txt holds the same
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    P = mp.read_params(os.path.join(root, "model", "params_tt.txt"))
-    for k, v in mp.CANCEL_DEFAULTS.items():
-        assert P[k] == v, k
-    assert "det_dac_step_mv" in mp.DETECTOR_NAMES and "cds_att" in mp.DETECTOR_NAMES
-    # the tt block bench: 0.1 mV a step (a factor of 2 or a mV/V slip is caught), att near 0.93
-    assert 0.09e-3 < P["det_dac_step_v"] < 0.11e-3
-    assert 0.85 < P["cds_att"] < 0.99
-    assert "det_dac_step_mv" not in P
 
 
 def test_extraction_slicer_window_keeps_the_ramp_grid_and_a_margin():

@@ -13,7 +13,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-PHASES = {0: "idle", 1: "reset", 2: "offset", 3: "boost", 4: "threshold", 5: "done", 6: "failed", 7: "link", 8: "dcal"}
+PHASES = {0: "idle", 1: "reset", 2: "offset", 3: "boost", 4: "threshold", 5: "done", 6: "failed", 7: "link"}
 COLUMNS = ["time_ns", "case", "phase", "boost", "thr_hi", "thr_mid", "thr_lo", "os_en"]
 
 

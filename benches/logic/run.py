@@ -109,18 +109,11 @@ def main():
             return 1
     best = int(best)
     rail_best = int(rail_best)
-    # the trim DAC's step of the parameter file (case l's expected det_trim)
-    with open(params) as f:
-        m = re.search(r"^det_dac_step_v\s*=\s*(\S+)\s*$", f.read(), re.M)
-    if not m:
-        print("logic: %s has no det_dac_step_v" % params)
-        return 2
-    dac_step_mv = float(m.group(1)) * 1e3
 
     # 2. verilate and run
     obj = os.path.join(out, "obj")
     cmd = ["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "--top-module", "tb_logic",
-           "-Mdir", obj, "-o", "tb_logic", "-j", os.environ.get("NOTAR_BUILD_JOBS", "2"),
+           "-Mdir", obj, "-o", "tb_logic", "-j", "2",
            "-CFLAGS", VL_CFLAGS + " -I" + os.path.join(ROOT, "model"),
            os.path.join(ROOT, "benches", "logic", "tb_logic.sv")] + rtl + src
     p = sh(cmd, out, os.path.join(out, "verilator.log"))
@@ -132,8 +125,7 @@ def main():
     trace = os.path.join(out, "training_trace.csv")
     run = sh([os.path.join(obj, "tb_logic"), "+params=" + params, "+channel=" + channel,
               "+best_boost=%d" % best, "+rail_best=%d" % rail_best,
-              "+rail_length=%g" % RAIL_LENGTH, "+det_dac_step_mv=%g" % dac_step_mv,
-              "+trace=" + trace], out, os.path.join(out, "tb_logic.log"))
+              "+rail_length=%g" % RAIL_LENGTH, "+trace=" + trace], out, os.path.join(out, "tb_logic.log"))
     cpu_run = cpu_children() - cpu_build
     figures = {}
     for line in (run.stdout + run.stderr).splitlines():

@@ -18,12 +18,11 @@ module tb_datapath;
     wire  [31:0] rx_word, prdata;
     wire  [2:0]  boost;
     wire  [6:0]  thr_hi, thr_mid, thr_lo;
-    wire         os_en, det_ck, det_rst, det_sw, det_smp, pready, pslverr;
-    wire  [7:0]  det_trim;
+    wire         os_en, det_ck, det_rst, pready, pslverr;
 
     notar_core dut (.clk, .rst_n, .din, .rx_word, .boost, .thr_hi, .thr_mid, .thr_lo, .os_en,
-                    .det_ck, .det_rst, .det_q(1'b0), .det_sw, .det_smp, .det_trim, .psel, .penable,
-                    .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr);
+                    .det_ck, .det_rst, .det_q(1'b0), .psel, .penable, .pwrite, .paddr, .pwdata,
+                    .prdata, .pready, .pslverr);
 
     always #800 clk = ~clk;
 

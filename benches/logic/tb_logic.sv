@@ -3,8 +3,7 @@
 // Run: python3 benches/logic/run.py (make logic; sign-off bench `logic`). The loops are closed
 // around the model (model/notar_model_dpi.h): every half cycle of the 625 MHz clk, 400 ps after
 // the edge (the demux word's change after ck1g25, deser2's timing), notar_model_word() is called
-// with the codes that notar_core drives (boost, thr_*, os_en, det_rst, and the detector's offset
-// cancel controls det_sw, det_smp, det_trim: notar_model_word_det) and its din goes back to
+// with the codes that notar_core drives (boost, thr_*, os_en, det_rst) and its din goes back to
 // notar_core; on each rise of det_ck, notar_model_det_ck() gives det_q. Registers are read and
 // written through the APB port. Each case opens a fresh model (fixed seed), resets notar_core and
 // lets its training run (auto start) with the register defaults:
@@ -20,10 +19,8 @@
 //      -100 mV / dac step (the DAC's low end), training DONE, zero PRBS errors.
 //   d  offset beyond the DAC's reach: slicer_offset_mv_lo = +140 mV: FAILED in the offset phase,
 //      out of reach, safe codes.
-//   e  detector stuck at 1 in the adaptation (det_stuck = 1, det_stuck_mode = 1: the comparator
-//      answers DCAL, whose votes have no band energy): the boost converges at its limit 7; the
-//      link works there on the project's channel: DONE with boost 7, the at-limit flag, a clean
-//      link check. (Stuck at every decision, DCAL fails: its SAR ends at a DAC end, as case m.)
+//   e  detector stuck at 1 (det_stuck = 1): the boost converges at its limit 7; the link works
+//      there on the project's channel: DONE with boost 7, the at-limit flag, a clean link check.
 //   f  reset in mid-training (rst_n low for 4 cycles in threshold training): training reruns
 //      and ends DONE, boost within one code of the best, zero PRBS errors.
 //   g  registers: a restart by CTRL.start ends DONE again; every code and os_en follow OVR_VAL
@@ -31,30 +28,13 @@
 //   h  the best boost at the rail: channel_length +rail_length (1.8), where the model's best code
 //      is 7 (+rail_best): DONE with boost 7, the at-limit flag, the 2/3 rule, a clean link check,
 //      zero PRBS errors.
-//   i  detector stuck at 0 in the adaptation (det_stuck = 0, det_stuck_mode = 1): the boost
-//      converges at its limit 0; the link does not work there: FAILED by the link check (no lock
-//      or errors), safe codes.
+//   i  detector stuck at 0 (det_stuck = 0): the boost converges at its limit 0; the link does not
+//      work there: FAILED by the link check (no lock or errors), safe codes.
 //   j  eye closed: EYE_MIN raised to 64 codes through CNT_THR: FAILED in threshold training,
 //      cause eye closed, safe codes.
-//   k  dead band 1 (DB = 1 through BOOST): the boost settles within one code of the model's best
-//      and, once there, stays within it (a vote acting on the previous window's decision makes a
-//      limit cycle here: docs/failures/logic-boost-vote-previous-window.md).
-//   l  the detector's raw offset of the mismatch bench's worst sample: +det_int_offset_mv (38 mV
-//      at the integrator's input, about 167 mV at its output in the transistor bench's window)
-//      and +det_cmp_offset_mv (10 mV at det_cmp's input), stand-ins for that bench's figures
-//      until it has them: DCAL's trim cancels the comparator's offset (det_trim within 2 codes of
-//      128 - 10 mV / det_dac_step), the swap the integrator's; DONE, boost within one code of the
-//      best, a clean link check.
-//   m  the trim's reach exceeded: det_cmp_offset_mv +15 mV (the DAC spans -12.8 .. +12.7 mV):
-//      FAILED in DCAL (fail_phase 8), cause out of reach, det_trim at the DAC's end 0, safe codes.
-// Every case also checks, where training ends DONE, that DCAL ran (DET[24]) and the pins hold
-// its det_trim.
 // Prints PASS/FAIL a check, then `failures = N` (failed checks) and `cases = N`.
 // Plusargs: +params=FILE +channel=FILE +best_boost=K +rail_best=K [+rail_length=L] +trace=FILE.csv [+check_symbols=N]
-// [+max_cycles=N] (guard of a training, far above every time-out)
-// [+det_int_offset_mv=X +det_cmp_offset_mv=Y] (case l's offsets, default 38 and 10)
-// [+det_reach_mv=Z] (case m's comparator offset, default 15) [+det_dac_step_mv=S] (the trim
-// DAC's step of the parameter file, default 0.1; case l's expected code).
+// [+max_cycles=N] (guard of a training, far above every time-out).
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -64,20 +44,17 @@ module tb_logic;
     import "DPI-C" function string  notar_model_last_error();
     import "DPI-C" function void    notar_model_close(input chandle h);
     import "DPI-C" function int     notar_model_set(input chandle h, input string name, input real value);
-    import "DPI-C" function int     notar_model_word_det(input chandle h, input int boost, input int thr_hi,
+    import "DPI-C" function int     notar_model_word(input chandle h, input int boost, input int thr_hi,
                                                      input int thr_mid, input int thr_lo, input int os_en,
-                                                     input int det_rst, input int det_sw, input int det_smp,
-                                                     input int det_trim);
+                                                     input int det_rst);
     import "DPI-C" function int     notar_model_det_ck(input chandle h);
 
     // register map (rtl/regs.sv)
     localparam logic [7:0] A_CTRL = 8'h00, A_OVR_EN = 8'h04, A_OVR_VAL = 8'h08, A_STATUS = 8'h0C,
                            A_CODES = 8'h10, A_OFFSETS = 8'h14, A_MEDIANS = 8'h18,
                            A_PRBS_SYM = 8'h30, A_PRBS_ERR = 8'h34, A_BUBBLES = 8'h38, A_ID = 8'h3C,
-                           A_LINK = 8'h40, A_LINK_SYM = 8'h44, A_BOOST = 8'h24,
-                           A_DET = 8'h48;
-    localparam int P_OFFSET = 2, P_BOOST = 3, P_THRESH = 4, P_DONE = 5, P_FAILED = 6, P_LINK = 7,
-                   P_DCAL = 8;
+                           A_LINK = 8'h40, A_LINK_SYM = 8'h44;
+    localparam int P_OFFSET = 2, P_BOOST = 3, P_THRESH = 4, P_DONE = 5, P_FAILED = 6, P_LINK = 7;
     // fail_cause bits (rtl/train_seq.sv), as {STATUS[29:27], STATUS[9:8]}
     localparam int C_TIMEOUT = 1, C_REACH = 2, C_CLOSED = 4, C_NOLOCK = 8, C_ERRORS = 16;
 
@@ -91,12 +68,11 @@ module tb_logic;
     wire  [31:0] rx_word, prdata;
     wire  [2:0]  boost;
     wire  [6:0]  thr_hi, thr_mid, thr_lo;
-    wire         os_en, det_ck, det_rst, det_sw, det_smp, pready, pslverr;
-    wire  [7:0]  det_trim;
+    wire         os_en, det_ck, det_rst, pready, pslverr;
 
     notar_core dut (.clk, .rst_n, .din, .rx_word, .boost, .thr_hi, .thr_mid, .thr_lo, .os_en,
-                    .det_ck, .det_rst, .det_q, .det_sw, .det_smp, .det_trim, .psel, .penable, .pwrite,
-                    .paddr, .pwdata, .prdata, .pready, .pslverr);
+                    .det_ck, .det_rst, .det_q, .psel, .penable, .pwrite, .paddr, .pwdata,
+                    .prdata, .pready, .pslverr);
 
     always #800 clk = ~clk;   // 625 MHz
 
@@ -112,9 +88,6 @@ module tb_logic;
     int          check_symbols = 100000;
     int          max_cycles = 400000;
     int          fd = 0;
-    real         l_int_mv = 38.0, l_cmp_mv = 10.0;   // case l: the worst sample's raw offsets (stand-ins)
-    real         m_cmp_mv = 15.0;                    // case m: beyond the trim's reach
-    real         dac_step_mv = 0.1;                  // the trim DAC's step (det_dac_step_v of the file)
 
     // ---- the loops: model word every half cycle, det_q on det_ck's rise
     initial begin
@@ -122,9 +95,8 @@ module tb_logic;
         forever begin
             if (running) begin
                 int w;
-                w = notar_model_word_det(h, int'(boost), int'(thr_hi), int'(thr_mid), int'(thr_lo),
-                                         int'(os_en), int'(det_rst), int'(det_sw), int'(det_smp),
-                                         int'(det_trim));
+                w = notar_model_word(h, int'(boost), int'(thr_hi), int'(thr_mid), int'(thr_lo),
+                                     int'(os_en), int'(det_rst));
                 if (w < 0) begin
                     $display("ERROR model word: %s", notar_model_last_error());
                     $fatal(1);
@@ -148,30 +120,8 @@ module tb_logic;
         end
     end
 
-    // ---- the boost codes at the pins during BOOST, in order (cleared by open_case)
-    int          bseq[$];
-    always @(posedge clk) begin
-        if (running && dut.phase == P_BOOST && (bseq.size() == 0 || bseq[bseq.size() - 1] != int'(boost)))
-            bseq.push_back(int'(boost));
-    end
-
-    // the codes of bseq as text; settled: after the first code within one of best, none outside
-    function automatic string bseq_text();
-        string t = "";
-        foreach (bseq[i]) t = {t, (i == 0) ? "" : " ", $sformatf("%0d", bseq[i])};
-        return t;
-    endfunction
-    function automatic bit bseq_settled(input int best);
-        bit inside_seen = 1'b0;
-        foreach (bseq[i]) begin
-            if (bseq[i] >= best - 1 && bseq[i] <= best + 1) inside_seen = 1'b1;
-            else if (inside_seen) return 1'b0;
-        end
-        return inside_seen;
-    endfunction
-
     // ---- training trace: a line at every change of phase or code
-    logic [4:0]  tr_phase = 5'h1F;        // none yet
+    logic [3:0]  tr_phase = 4'hF;         // none yet
     logic [23:0] tr_codes = 24'hFFFFFF;
     always @(posedge clk) begin
         if (running && fd != 0 &&
@@ -217,7 +167,6 @@ module tb_logic;
     task automatic open_case(input string name, input real len, input int seed);
         case_name = name;
         cases++;
-        bseq.delete();
         $display("---- case %s (channel_length %0.1f, seed %0d)", name, len, seed);
         h = notar_model_open(params_path, channel_path, len, seed);
         if (h == null) begin
@@ -251,27 +200,10 @@ module tb_logic;
         h = null;
     endtask
 
-    // fail_cause from STATUS: {[29:27], [9:8]}; phase {[15], [2:0]}; fail_phase {[30], [7:5]}
+    // fail_cause from STATUS: {[29:27], [9:8]}
     function automatic int cause_of(input logic [31:0] st);
         return int'({st[29:27], st[9:8]});
     endfunction
-    function automatic int phase_of(input logic [31:0] st);
-        return int'({st[15], st[2:0]});
-    endfunction
-    function automatic int fphase_of(input logic [31:0] st);
-        return int'({st[30], st[7:5]});
-    endfunction
-
-    // DCAL's result (DET): ran, the code it found, the pins carry it
-    task automatic check_dcal(output int trim);
-        logic [31:0] d;
-        apb_read(A_DET, d);
-        trim = int'(d[23:16]);
-        $display("info  %s: DET 0x%08h: dcal done %0d, det_trim found %0d, at the pin %0d", case_name, d,
-                 d[24], d[23:16], d[15:8]);
-        check(d[24] && d[15:8] == d[23:16] && det_trim == d[23:16],
-              $sformatf("DCAL ran and the pin holds its det_trim %0d", d[23:16]));
-    endtask
 
     // wait for DONE or FAILED; ended = 0 if the guard ran out (a hang)
     task automatic wait_training(output bit ended, output logic [31:0] st, output int cyc);
@@ -289,8 +221,8 @@ module tb_logic;
             end
         end
         $display("info  %s: training %0s after %0d word clocks (%0d symbols), status 0x%08h: phase %0d done %0d fail %0d fail_phase %0d fail_cause %0d pushed %0d votes %0d loop boost %0d at_limit %0d",
-                 case_name, ended ? "ended" : "did NOT end", cyc, cyc * 16, st, phase_of(st), st[3],
-                 st[4], fphase_of(st), cause_of(st), st[12], st[23:16], st[26:24], st[14]);
+                 case_name, ended ? "ended" : "did NOT end", cyc, cyc * 16, st, st[2:0], st[3],
+                 st[4], st[7:5], cause_of(st), st[12], st[23:16], st[26:24], st[14]);
     endtask
 
     // round half away from zero of 2/3 * x, x an integer (PLAN: the 2/3 rule)
@@ -369,16 +301,16 @@ module tb_logic;
         for (int i = 0; i < 10; i++) begin
             repeat (100) @(posedge clk);
             if (!(boost == 3'd0 && thr_hi == 7'd64 && thr_mid == 7'd64 && thr_lo == 7'd64 &&
-                  !os_en && det_rst && !det_ck && !det_sw && det_smp && det_trim == 8'd128)) ok = 1'b0;
+                  !os_en && det_rst && !det_ck)) ok = 1'b0;
         end
-        check(ok, "codes held at the safe values (boost 0, thresholds 64, os_en 0, det_rst 1, det_ck 0, det_sw 0, det_smp 1, det_trim 128) for 1000 word clocks");
+        check(ok, "codes held at the safe values (boost 0, thresholds 64, os_en 0, det_rst 1, det_ck 0) for 1000 word clocks");
     endtask
 
     // ---- the cases
     initial begin
         bit ended;
         logic [31:0] st, v;
-        int cyc, trim, expect_trim;
+        int cyc;
         codes_t ca, c;
 
         if (!$value$plusargs("params=%s", params_path) || !$value$plusargs("channel=%s", channel_path)) begin
@@ -390,10 +322,6 @@ module tb_logic;
         void'($value$plusargs("rail_length=%f", rail_length));
         void'($value$plusargs("check_symbols=%d", check_symbols));
         void'($value$plusargs("max_cycles=%d", max_cycles));
-        void'($value$plusargs("det_int_offset_mv=%f", l_int_mv));
-        void'($value$plusargs("det_cmp_offset_mv=%f", l_cmp_mv));
-        void'($value$plusargs("det_reach_mv=%f", m_cmp_mv));
-        void'($value$plusargs("det_dac_step_mv=%f", dac_step_mv));
         if ($value$plusargs("trace=%s", trace_path)) begin
             fd = $fopen(trace_path, "w");
             if (fd == 0) begin
@@ -409,14 +337,11 @@ module tb_logic;
         open_case("a_nominal", 1.0, 1);
         reset_core();
         apb_read(A_ID, v);
-        check(v == 32'h4E54_0003, $sformatf("ID register reads 0x%08h", v));
+        check(v == 32'h4E54_0002, $sformatf("ID register reads 0x%08h", v));
         wait_training(ended, st, cyc);
         check(ended, "training ended within the guard");
-        check(st[3] && !st[4] && phase_of(st) == P_DONE, "training DONE, no failure flag");
-        check_dcal(trim);
-        check(trim >= 126 && trim <= 130, $sformatf("nominal detector: det_trim %0d within 2 codes of 128", trim));
+        check(st[3] && !st[4] && st[2:0] == 3'(P_DONE), "training DONE, no failure flag");
         read_codes(ca);
-        $display("info  %s: boost codes during BOOST: %s", case_name, bseq_text());
         check_trained(ca);
         check_link(st, ca);
         check_prbs(check_symbols);
@@ -427,8 +352,8 @@ module tb_logic;
         reset_core();
         wait_training(ended, st, cyc);
         check(ended, "training ended within the guard (no hang)");
-        check(st[4] && !st[3] && phase_of(st) == P_FAILED, "training FAILED, failure flagged in status");
-        check(fphase_of(st) == P_LINK && cause_of(st) == (C_TIMEOUT | C_NOLOCK),
+        check(st[4] && !st[3] && st[2:0] == 3'(P_FAILED), "training FAILED, failure flagged in status");
+        check(st[7:5] == 3'(P_LINK) && cause_of(st) == (C_TIMEOUT | C_NOLOCK),
               "failed phase is the link check: the PRBS7 checker never locked within its time-out");
         check(st[14] && st[26:24] == 3'd7, "the boost loop converged at its limit, 7");
         read_codes(c);
@@ -456,7 +381,7 @@ module tb_logic;
         reset_core();
         wait_training(ended, st, cyc);
         check(ended && st[4] && !st[3], "training FAILED with +140 mV on the lower slicer");
-        check(fphase_of(st) == P_OFFSET && st[9], "failed phase is offset cancel, out of reach");
+        check(st[7:5] == 3'(P_OFFSET) && st[9], "failed phase is offset cancel, out of reach");
         check_safe_held();
         close_case();
 
@@ -465,7 +390,6 @@ module tb_logic;
         // with the at-limit flag, boost 7, and a clean link check
         open_case("e_detector_stuck_1", 1.0, 5);
         knob("det_stuck", 1.0);
-        knob("det_stuck_mode", 1.0);
         reset_core();
         wait_training(ended, st, cyc);
         check(ended && st[3] && !st[4], "training DONE with det_q stuck at 1 (the link works at boost 7)");
@@ -479,12 +403,11 @@ module tb_logic;
         // not work there, training ends FAILED by the link check, safe codes
         open_case("i_detector_stuck_0", 1.0, 9);
         knob("det_stuck", 0.0);
-        knob("det_stuck_mode", 1.0);
         reset_core();
         wait_training(ended, st, cyc);
         check(ended && st[4] && !st[3], "training FAILED with det_q stuck at 0");
         check(st[14] && st[12] && st[26:24] == 3'd0, "boost at limit 0 flagged, pushed at the rail");
-        check(fphase_of(st) == P_LINK && (cause_of(st) == C_ERRORS || cause_of(st) == (C_TIMEOUT | C_NOLOCK)),
+        check(st[7:5] == 3'(P_LINK) && (cause_of(st) == C_ERRORS || cause_of(st) == (C_TIMEOUT | C_NOLOCK)),
               $sformatf("failed phase is the link check, by errors or no lock (fail_cause %0d)", cause_of(st)));
         read_codes(c);
         check_safe_held();
@@ -494,11 +417,11 @@ module tb_logic;
         open_case("f_reset_mid_training", 1.0, 6);
         reset_core();
         cyc = 0;
-        while (dut.phase != 4'(P_THRESH) && cyc < max_cycles) begin
+        while (dut.phase != 3'(P_THRESH) && cyc < max_cycles) begin
             @(posedge clk);
             cyc++;
         end
-        check(dut.phase == 4'(P_THRESH), $sformatf("threshold training reached after %0d word clocks", cyc));
+        check(dut.phase == 3'(P_THRESH), $sformatf("threshold training reached after %0d word clocks", cyc));
         repeat (200) @(posedge clk);
         reset_core();
         wait_training(ended, st, cyc);
@@ -516,7 +439,7 @@ module tb_logic;
         apb_write(A_CTRL, 32'h3);   // start, auto_start kept
         repeat (4) @(posedge clk);
         apb_read(A_STATUS, st);
-        check(!st[3] && phase_of(st) != P_DONE, $sformatf("CTRL.start restarts training (phase %0d)", phase_of(st)));
+        check(!st[3] && st[2:0] != 3'(P_DONE), $sformatf("CTRL.start restarts training (phase %0d)", st[2:0]));
         wait_training(ended, st, cyc);
         check(ended && st[3] && !st[4], "restarted training DONE");
         read_codes(c);
@@ -527,18 +450,10 @@ module tb_logic;
               "every code and os_en follow OVR_VAL while OVR_EN is set");
         apb_read(A_CODES, v);
         check(v == {1'b0, 7'd100, 1'b0, 7'd60, 1'b0, 7'd20, 4'd0, 1'b1, 3'd6}, "CODES reads the overridden codes");
-        check_dcal(trim);
-        apb_write(A_DET, 32'd200);
-        apb_write(A_OVR_EN, 32'h3F);
-        repeat (2) @(posedge clk);
-        apb_read(A_DET, v);
-        check(det_trim == 8'd200 && v[7:0] == 8'd200 && v[15:8] == 8'd200 && int'(v[23:16]) == trim,
-              $sformatf("det_trim follows DET[7:0] (200) while OVR_EN[5] is set, DET reads 0x%08h", v));
         apb_write(A_OVR_EN, 32'h0);
         repeat (2) @(posedge clk);
-        check(boost == 3'(c.boost) && thr_hi == 7'(c.hi) && thr_mid == 7'(c.mid) && thr_lo == 7'(c.lo) && !os_en &&
-              int'(det_trim) == trim,
-              "codes and det_trim return to the trained ones when OVR_EN is cleared");
+        check(boost == 3'(c.boost) && thr_hi == 7'(c.hi) && thr_mid == 7'(c.mid) && thr_lo == 7'(c.lo) && !os_en,
+              "codes return to the trained ones when OVR_EN is cleared");
         apb_read(A_ID, v);
         check(!last_slverr, "pslverr low on a mapped address");
         apb_read(8'h80, v);
@@ -553,7 +468,7 @@ module tb_logic;
                                         rail_length, rail_best));
         reset_core();
         wait_training(ended, st, cyc);
-        check(ended && st[3] && !st[4] && phase_of(st) == P_DONE, "training DONE with the best code at the rail");
+        check(ended && st[3] && !st[4] && st[2:0] == 3'(P_DONE), "training DONE with the best code at the rail");
         check(st[14], "boost at limit flagged in STATUS[14]");
         read_codes(c);
         check(c.boost == 7, $sformatf("boost %0d = 7, the rail", c.boost));
@@ -575,63 +490,9 @@ module tb_logic;
         apb_write(A_CTRL, 32'h1);                           // start
         wait_training(ended, st, cyc);
         check(ended && st[4] && !st[3], "training FAILED with EYE_MIN 64");
-        check(fphase_of(st) == P_THRESH && cause_of(st) == C_CLOSED, "failed phase is threshold training, eye closed");
+        check(st[7:5] == 3'(P_THRESH) && cause_of(st) == C_CLOSED, "failed phase is threshold training, eye closed");
         read_codes(c);
         check(c.med_hi - c.off_hi < 64 || c.off_lo - c.med_lo < 64, "an outer median within 63 codes of its offset");
-        check_safe_held();
-        close_case();
-
-        // k: dead band 1 (legal, DB = 1 through BOOST): every vote steps the boost, so a vote read
-        // for the wrong window shows at once; the boost must settle within one code of the model's best
-        open_case("k_dead_band_1", 1.0, 11);
-        reset_core();
-        apb_write(A_CTRL, 32'h0);                                   // auto_start off, no start yet
-        apb_write(A_BOOST, {4'd2, 1'b0, 3'd3, 4'd4, 4'd1, 16'd32}); // RST_CYC 2, BOOST_INIT 3, N_REV 4, DB 1, INT_CYC 32
-        apb_read(A_BOOST, v);
-        check(v == {4'd2, 1'b0, 3'd3, 4'd4, 4'd1, 16'd32}, $sformatf("BOOST reads back 0x%08h (DB 1)", v));
-        apb_write(A_CTRL, 32'h1);                                   // start
-        wait_training(ended, st, cyc);
-        check(ended && st[3] && !st[4], "training DONE with dead band 1");
-        read_codes(c);
-        $display("info  %s: boost codes during BOOST: %s", case_name, bseq_text());
-        check(best_boost >= 0 && c.boost >= best_boost - 1 && c.boost <= best_boost + 1,
-              $sformatf("dead band 1: boost %0d ended within one code of the model's best %0d", c.boost, best_boost));
-        check(bseq_settled(best_boost),
-              $sformatf("dead band 1: once within one code of the best %0d the boost stays there (codes %s)", best_boost, bseq_text()));
-        close_case();
-
-        // l: the worst mismatch sample's raw offsets (stand-ins until the mismatch bench's figures):
-        // DCAL trims the comparator's offset, the swap cancels the integrator's
-        open_case("l_large_raw_offset", 1.0, 12);
-        knob("det_int_offset_mv", l_int_mv);
-        knob("det_cmp_offset_mv", l_cmp_mv);
-        reset_core();
-        wait_training(ended, st, cyc);
-        check(ended && st[3] && !st[4] && phase_of(st) == P_DONE,
-              $sformatf("training DONE with %0.1f mV at the integrator's input and %0.1f mV at det_cmp's", l_int_mv, l_cmp_mv));
-        check_dcal(trim);
-        expect_trim = 128 - int'($floor(l_cmp_mv / dac_step_mv + 0.5));
-        check(trim >= expect_trim - 2 && trim <= expect_trim + 2,
-              $sformatf("det_trim %0d within 2 codes of %0d (128 - %0.1f mV / %0.3f mV)", trim, expect_trim, l_cmp_mv, dac_step_mv));
-        read_codes(c);
-        $display("info  %s: boost codes during BOOST: %s", case_name, bseq_text());
-        check_trained(c);
-        check_link(st, c);
-        close_case();
-
-        // m: a comparator offset beyond the trim's reach: DCAL fails plainly
-        open_case("m_trim_reach_exceeded", 1.0, 13);
-        knob("det_cmp_offset_mv", m_cmp_mv);
-        reset_core();
-        wait_training(ended, st, cyc);
-        check(ended && st[4] && !st[3] && phase_of(st) == P_FAILED,
-              $sformatf("training FAILED with %0.1f mV at det_cmp's input", m_cmp_mv));
-        check(fphase_of(st) == P_DCAL && cause_of(st) == C_REACH,
-              $sformatf("failed phase is DCAL (%0d), cause out of reach (%0d)", fphase_of(st), cause_of(st)));
-        apb_read(A_DET, v);
-        $display("info  %s: DET 0x%08h", case_name, v);
-        check(v[24] && v[23:16] == (m_cmp_mv > 0 ? 8'd0 : 8'd255) && v[15:8] == 8'd128,
-              $sformatf("the SAR ended at the DAC's end (%0d), the pin holds the safe 128 (%0d)", v[23:16], v[15:8]));
         check_safe_held();
         close_case();
 

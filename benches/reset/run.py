@@ -3,7 +3,7 @@
 
 Compiles every file of rtl/ with `iverilog -g2012`, runs the bench with vvp, and prints the
 bench's figures `unknown_outputs = N` (output bits of notar_core that were X or Z in reset or
-just after it) and `outputs_checked = N` (output bits looked at: all 103 of notar_core).
+just after it) and `outputs_checked = N` (output bits looked at: all 93 of notar_core).
 Works in $SIGNOFF_DIR (default build/reset). Exits non-zero when iverilog or vvp is missing,
 the compile fails, the run fails, or the figures are not printed.
 Run: python3 benches/reset/run.py   (or: signoff sim signoff/notar.toml reset)

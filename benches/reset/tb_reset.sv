@@ -6,8 +6,7 @@
 // (a) in reset before any clock edge, (b) in reset after 4 clock cycles, (c) 4 and (d) 64 cycles
 // after rst_n rises (training has started then), and (e) through prdata, the read data of an APB
 // read of each of STATUS (0x0C: phase, done, fail, fail_phase, every fail_cause bit, boost at
-// limit, ...), LINK (0x40), LINK_SYM (0x44) and DET (0x48: the det_trim override, the pin's
-// det_trim, the calibration's result and its done flag) after (d), each sampled in its access cycle (the
+// limit, ...), LINK (0x40) and LINK_SYM (0x44) after (d), each sampled in its access cycle (the
 // status bits are not pins; prdata carries them). A bit counts as unknown when it is X or Z at
 // any of the checks. Prints one line per port, then `unknown_outputs = N`, `outputs_checked = N`.
 `timescale 1ps/1ps
@@ -36,27 +35,25 @@ module tb_reset;
     wire [31:0] rx_word, prdata;
     wire [2:0]  boost;
     wire [6:0]  thr_hi, thr_mid, thr_lo;
-    wire        os_en, det_ck, det_rst, det_sw, det_smp, pready, pslverr;
-    wire [7:0]  det_trim;
+    wire        os_en, det_ck, det_rst, pready, pslverr;
 
     notar_core dut (.clk, .rst_n, .din, .rx_word, .boost, .thr_hi, .thr_mid, .thr_lo, .os_en,
-                    .det_ck, .det_rst, .det_q, .det_sw, .det_smp, .det_trim, .psel, .penable, .pwrite,
-                    .paddr, .pwdata, .prdata, .pready, .pslverr);
+                    .det_ck, .det_rst, .det_q, .psel, .penable, .pwrite, .paddr, .pwdata,
+                    .prdata, .pready, .pslverr);
 
     always #800 clk = ~clk;
 
     // every output of notar_core, in this order (the list the script prints)
-    localparam int NPORT = 15;  // 14 ports, loop bound NPORT - 1
-    localparam int NBITS = 32 + 3 + 7 + 7 + 7 + 1 + 1 + 1 + 1 + 1 + 8 + 32 + 1 + 1;   // 103
+    localparam int NPORT = 12;  // 11 ports, loop bound NPORT - 1
+    localparam int NBITS = 32 + 3 + 7 + 7 + 7 + 1 + 1 + 1 + 32 + 1 + 1;   // 93
     wire [NBITS-1:0] all_out = {rx_word, boost, thr_hi, thr_mid, thr_lo, os_en, det_ck, det_rst,
-                                det_sw, det_smp, det_trim, prdata, pready, pslverr};
+                                prdata, pready, pslverr};
     logic [NBITS-1:0] unknown = '0;
 
     function automatic int width_of(input int p);
         case (p)
             0: return 32;  1: return 3;  2: return 7;  3: return 7;  4: return 7;  5: return 1;
-            6: return 1;   7: return 1;  8: return 1;  9: return 1;  10: return 8; 11: return 32;
-            12: return 1;  13: return 1; default: return 0;
+            6: return 1;   7: return 1;  8: return 32; 9: return 1;  10: return 1; default: return 0;
         endcase
     endfunction
 
@@ -64,8 +61,7 @@ module tb_reset;
         case (p)
             0: return "rx_word";  1: return "boost";   2: return "thr_hi";  3: return "thr_mid";
             4: return "thr_lo";   5: return "os_en";   6: return "det_ck";  7: return "det_rst";
-            8: return "det_sw";   9: return "det_smp"; 10: return "det_trim";
-            11: return "prdata";  12: return "pready"; 13: return "pslverr"; default: return "";
+            8: return "prdata";   9: return "pready";  10: return "pslverr"; default: return "";
         endcase
     endfunction
 
@@ -97,7 +93,6 @@ module tb_reset;
         apb_read_sample(8'h0C, "STATUS read");
         apb_read_sample(8'h40, "LINK read");
         apb_read_sample(8'h44, "LINK_SYM read");
-        apb_read_sample(8'h48, "DET read");
         hi_bit = NBITS;
         nunk = 0;
         nchk = 0;

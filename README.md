@@ -12,12 +12,7 @@ and a transmission gate across the CTLE outputs serves offset cancel.
 The lane trains itself. The boost adapts by band-energy balance: a high band and a low band
 tap the CTLE output (`band_filter`), a transistor rectifier squares each, a leaky
 differential integrator compares them and a clocked comparator (`det_cmp`) says "more" or
-"less" boost; the logic's boost loop (an up/down counter with a dead band) follows it. Each
-vote is two windows with the bands swapped between the rectifiers (`det_chop`, which also
-crosses the rectifiers' inputs at 1.25 GHz), and the comparator decides on the difference of
-the two through series capacitors (`det_cds`) held on an 8-bit trim DAC (`det_dac`) whose code
-the logic finds with the CTLE's outputs shorted: the detector's offset cancel. Under mismatch
-its rows are not met yet (`signoff/pending`). The
+"less" boost; the logic's boost loop (an up/down counter with a dead band) follows it. The
 thresholds are trained as the specification says: offset cancel with the inputs shorted,
 then the outer slicers stepped to the medians of the outer levels, each outer threshold at
 two thirds of its level from its offset code, then a link check on the PRBS7 checker. The
@@ -34,8 +29,7 @@ stands in `signoff/pending`.
  500 mVppd   15 ps   7 dB @5 GHz  |                          |  os_short across out  +--[slicer mid]--demux8--> mid_q[7:0]
                                   +-- 150 fF pad each side   |                       +--[slicer lo ]--demux8--> lo_q[7:0]
                                                              |                       |         ^ thp/thn from thr_dac (7 b)
-                                                  rx_bias <- iref                    +--band_filter--det_chop--2 rectifiers--integrator--det_cds--det_cmp--> det_q
-                                                                                                                               ^ det_dac (trim, 8 b)
+                                                  rx_bias <- iref                    +--band_filter--2 rectifiers--integrator--det_cmp--> det_q
  bench clocks: ck10 (eye centre), ck5/ck2g5/ck1g25 (+ complements) -> clk_buf (one each) -> slicers, demux
 ```
 
@@ -170,7 +164,7 @@ block benches with one block's wire loads doubled at a time, and writes
 | `circuits/` | one leaf block a file (SPICE subcircuits), and the levels above: `demux8.sp`, `rx_lane.sp` |
 | `channel/` | the RLGC channel netlist and its generator `fit_channel.py` |
 | `benches/` | `ctle_ac.sp` (sign-off bench `ctle`), `det_blocks.sp` (the detector's blocks), `slicer_dc.sp`, `thr_dac_dc.sp`, `demux8_tran.sp`, `channel_ac.sp`, `channel_pulse.py`; `logic/` (the logic's Verilator bench around the model, bench `logic`) and `reset/` (the Icarus reset test, bench `reset`) |
-| `notar/` | the bench library and its one entry `python3 -m notar.bench --mode detector\|detector_mismatch\|model\|lane\|ami` (`bench.py`; `env.py` what signoff gives a bench, `decks.py` decks and bench sources, `lanerun.py` runs and their measurements, `measure.py`, `spice.py`); the lane mode `lane.py` (sign-off bench `lane`), the slicer and DAC mismatch bench (`slicer_mc.py`, sign-off bench `slicer`), the CTLE gain against the DAC's reach (`ctle_budget.py`, bench `ctle_budget`, `make ctle-budget`), the detector mode (`detector.py`, bench `detector`) and its band calculation (`det_bands.py`), the detector under fixed-seed mismatch after its offset cancel (`detector_mc.py`, mode `detector_mismatch`, bench `detector_mismatch_full`, which `signoff run` leaves out for its cost, `make detector-mismatch`), the model mode (`model_bench.py`, bench `model`) and the model's parameter extraction (`model_params.py`), the IBIS-AMI mode (`ami_bench.py`, bench `ami`), the driver and PRBS7 source |
+| `notar/` | the bench library and its one entry `python3 -m notar.bench --mode detector\|model\|lane\|ami` (`bench.py`; `env.py` what signoff gives a bench, `decks.py` decks and bench sources, `lanerun.py` runs and their measurements, `measure.py`, `spice.py`); the lane mode `lane.py` (sign-off bench `lane`), the slicer and DAC mismatch bench (`slicer_mc.py`, sign-off bench `slicer`), the CTLE gain against the DAC's reach (`ctle_budget.py`, bench `ctle_budget`, `make ctle-budget`), the detector mode (`detector.py`, bench `detector`) and its band calculation (`det_bands.py`), the model mode (`model_bench.py`, bench `model`) and the model's parameter extraction (`model_params.py`), the IBIS-AMI mode (`ami_bench.py`, bench `ami`), the driver and PRBS7 source |
 | `rtl/` | the SystemVerilog logic, one module a file: `notar_core` and `deser2`, `therm2gray`, `prbs7_pam4_chk`, `train_seq`, `thr_train`, `boost_loop`, `regs` (docs/logic.md) |
 | `ami/` | the IBIS-AMI model (sign-off bench `ami`, `python3 -m notar.bench --mode ami`, notar/ami_bench.py): `make ami` builds `build/ami/libnotar_ami.so` (the model at tt and the Verilated logic; exports AMI_Init, AMI_GetWave, AMI_Close) beside `notar_rx.ibs` and `notar_rx.ami`; the bench loads it in pyibis-ami on the project's channel, lets the logic train in GetWave and compares the symbols after training with those sent (ami/README.md) |
 | `flow/` | the logic's layout: `run.py` (sign-off bench `flow`, `make flow`) takes rtl/ through the stock OpenROAD flow for ASAP7 (`config.mk`, `notar_core.sdc`), times the routed layout at the slow and fast corners (`sta.tcl`) and reads the figures from the flow's reports (`figures.py`); `plot_layout.py` draws docs/plots/logic_layout.png (docs/logic.md, "Logic layout (OpenROAD)") |

@@ -58,30 +58,6 @@ What the band-energy detector reads, and what its figures mean (blocks: `band_fi
 `rectifier` x 2, `integrator`, `det_cmp`, hung on the CTLE outputs inside `rx_lane` on their
 own supply sense source `vs_det`).
 
-- Offset cancel (blocks `det_chop`, `det_cds`, `det_dac`, built on branch h/analog; the nominal
-  detector bench runs it, the mismatch bench detector_mismatch is built elsewhere). Ports:
-  `det_chop hpp hpn lpp lpn rap ran rbp rbn sw pol polb vdd vss` (sw = det_sw; pol / polb =
-  ck1g25_i / ck1g25b_i, the polarity chop at 1.25 GHz; sw = 0: high band -> rectifier a, low band
-  -> rectifier b; rectifier b drives the integrator's inp, a its inn), `det_cds ip in cp cn rp rn
-  smp vdd vss` (Cs 24 fF from in to cp and from ip to cn; cp / cn held on rp / rn while
-  smp = det_smp = 1; a dummy Cd 24 fF on each integrator output while smp = 0 keeps the
-  integrator's capacitance the same in both windows), `det_dac t0 .. t7 rp rn vbn vdd vss`
-  (8-bit R-2R, rp - rn = (2k - 255) x 0.05 mV x vdd / 0.7 V, CM about vdd - 0.155 V, 150 ohm),
-  `det_cmp inp inn ck q qb vdd vss` (ports unchanged; inp = cp, inn = cn; 64-fin input pair).
-  rx_lane's new ports after det_q: `det_sw det_smp det_t0 .. det_t7`. Decision:
-  det_q = 1 <=> (rp - rn) + att (VA - VB) + Ocmp > 0, att = cds_att (0.93 / 0.94 / 0.92 at
-  tt / ss / ff). The logic's vote and calibration: the coordination note's sequence; the
-  detector bench (notar/detector.py) runs it with rst_cyc = 1, int_cyc = 6 at 1.6 ns. Block
-  figures of det_blocks (tt / ss / ff): det_dac_step_mv 0.1000 / 0.0948 / 0.1051, reach 12.75 /
-  12.09 / 13.39 mV, largest step error 0.016 / 0.18 / 0.074 step (smallest step 0.078 mV at ss:
-  monotonic), cds_window_gain_diff_pct -0.04 / +0.10 / +0.01, det_supply_ua 145 / 131 / 173
-  (det_dac's ladders about 115 uA of it at tt; the "Supply: 30 uA" line below is from before the
-  cancel). Detector bench on the new vote (branch h/analog, commit f00c548; docs/sweeps/
-  detector_cancel.txt): sign_errors 0 and cases 2 at tt / ss / ff; trim codes 121 / 124 / 121;
-  case_lo_int_mv ((VA - VB) / 2) +0.59 / +0.33 / +0.54, case_hi_int_mv -0.43 / -0.33 / -0.58;
-  case_lo_cmp_mv +1.10 / +0.62 / +0.98, case_hi_cmp_mv -0.80 / -0.63 / -1.07 (against a
-  zero-energy level of +0.55 / +0.25 / +0.63 mV that the trim takes out); supply during a vote
-  197 / 161 / 237 uA at tt / ss / ff; detector_cpu_s 1215 / 1132 / 1232.
 - Sign: `det_q` = 1 asks for more boost (the low band's weighted mean square exceeds the high
   band's: the CTLE output is under-equalised), 0 for less. `det_rst` = 1 clears the
   integrator's output difference (level-sensitive); `det_cmp` decides at each rising edge of
@@ -147,43 +123,21 @@ each case's margin and the least of them):
    whose oxide and passive spreads fell the other way round would move the balance the other
    way, and no row runs such a part.
 
-Offset budget (measured, not estimated). What the sign must survive, referred to the
-integrator's output at the decision:
-- Signal. The nominal detector bench on the cancel (rst_cyc = 1, int_cyc = 6 at 1.6 ns, one
-  vote a case; docs/sweeps/detector_cancel.txt) reads (VA - VB) / 2 = +0.59 / +0.33 / +0.54 mV
-  at best - 2 and -0.43 / -0.33 / -0.58 mV at best + 2 at tt / ss / ff; det_cmp sees
-  att (VA - VB) + (rp - rn) = +1.10 / +0.62 / +0.98 and -0.80 / -0.63 / -1.07 mV with the trim
-  found at zero band energy (codes 121 / 124 / 121).
-- Raw offset, the detector without the cancel (bench detector_mismatch on the detector as it
-  stood before the cancel, tt, 30 fixed seeds, every device at 15 mV / sqrt(nfin);
-  docs/sweeps/detector_mismatch_present_tt.txt): mean -2.9 mV, sigma 75.1 mV, worst
-  +141.0 mV, with det_cmp's threshold bisection in that run known to be wrong for most samples
-  (about 6 mV of the sigma; fixed, not run again). 29 of 30 samples gave a wrong sign at one
-  case or the other. Shares (the review of that detector, tt, 30 seeds): rectifier out0
-  difference 12.4 mV sigma (followers and tails alike), integrator input offset 8.8 mV,
-  det_cmp 6.1 mV, the integrator's gain over its window about 4.4; besides these, each
-  rectifier's follower offset times the low band's weighted mean moved the signal itself by
-  about +-0.6 mV sigma.
-- What the cancel leaves (design runs of bench detector_mismatch on the cancel's circuits:
-  two seeds at tt, one at ss, one at ff; docs/sweeps/detector_mismatch_cancel_tt_design.txt,
-  _ss_quick.txt, _ff_quick.txt): the cancelled offset -0.055 / -0.051 / -0.059 mV, known to
-  +-0.055 mV (half the calibration's last step), against raw offsets of +49.6 and -29.4 mV (tt),
-  -19.8 mV (ss), -36.4 mV (ff); every decision right. The smallest decision value was at
-  best - 2: +0.22 mV (tt), +0.136 mV (ss), against the nominal detector bench's +1.10 /
-  +0.62 mV. Those design runs were made on the circuits of an earlier revision (band_filter's
-  Cser 144 fins, det_cds's dummy Cd 21 fF, which leaves about 0.8 % of the integrator's gain
-  between the windows against 0.04 % now) with the bench as it stood then, so how much of that
-  difference is mismatch and how much the revision is not known. One mechanism is seen:
-  the residue that the trim takes in at zero band energy is not all the same with the band
-  energy present (one seed at tt lost half its margin this way, docs/sweeps/detector_cancel.txt,
-  "Quick mismatch check"; cause not isolated: det_chop's gate current through the low band's
-  40 kohm is a suspect). So the margin at best - 2 is thin, and no run of 30 seeds shows the
-  row met at any corner.
-- The trim's reach: det_dac +-12.75 / 12.09 / 13.39 mV at det_cmp; det_cmp's offset (64-fin
-  pair, 12-fin latch) about 3.1 mV sigma by the law, the calibration's codes 63 .. 88 in the
-  design runs (the DAC's middle 127.5). The integrator's one-clock clear leaves 3 to 4 % of
-  window A's output in window B (docs/failures/detector-mismatch-integrator-clear.md): with
-  the raw offset at 3 sigma that uses several mV of the trim's reach.
+Offset budget. The detector bench's integrator figures at best - 2 / best + 2 (first and
+last decision) are +0.74 / +0.87 and -0.62 / -0.49 mV at tt, +0.57 / +0.63 and -0.27 / -0.22 mV
+at ss, +0.59 / +0.80 and -0.68 / -0.44 mV at ff, the rectifier differences +0.20 / -0.09 (tt),
++0.20 / -0.04 (ss), +0.14 / -0.10 mV (ff). So the detector's whole offset, referred to the
+integrator's output at the decision, must stay below about 0.22 mV, or about 0.04 mV at the
+rectifier outputs: the rectifiers' out0 difference plus the integrator's input offset plus
+the comparator's offset divided by the integrator's gain over the window (int_gain_per_s x
+int_tau_s x (1 - exp(-12.7 ns / int_tau_s)), about 4.7 at tt). The nominal circuit is
+symmetric: the block bench prints int_offset_v and cmp_offset_v below 1 nV at tt. Random
+mismatch at ASAP7's 15 mV / sqrt(nfin) threshold sigma would give about 7.5 mV (two
+rectifiers' followers, 4 fins each), 7.5 mV (integrator pair, 8 fins) and 1.3 mV (comparator,
+6 mV over 4.7): about 11 mV sigma, some 250 times the budget. No row runs the detector under
+mismatch; to hold its sign under mismatch it needs an offset cancel (the logic swapping the
+bands between the two rectifiers and the integrator's inputs on alternate windows, so that the
+offsets cancel in the pair of decisions) or far larger devices. Neither is built.
 
 detector_cases: the model's best codes are 3 / 3 / 4 at tt / ss / ff (the CTLE of overlap
 boost capacitors), so both cases lie within 0..7 at every corner (with the scaled boost

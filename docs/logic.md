@@ -20,8 +20,8 @@ din[23:0] --deser2--> therm[47:0] --therm2gray--> rx_word[31:0] --prbs7_pam4_chk
 | `therm2gray` | level = hi + mid + lo, Gray 0 -> 00, 1 -> 01, 2 -> 11, 3 -> 10 (notar/prbs.py); symbol i in `rx_word[2i+1:2i]`, symbol 0 the earliest; bubbles counted |
 | `prbs7_pam4_chk` | self-synchronising PRBS7 (x^7 + x^6 + 1) acquisition, then a free-running generator; counts symbols and wrong symbols while locked; never locks on all zeros |
 | `thr_train` | offset cancel and threshold training as "NOTAR work plan", interfaces 2 and 3, all three slicers at once; a step waits `LAT` word clocks, ignores `SETTLE` decisions, counts `N` decisions exactly |
-| `boost_loop` | a vote of two windows (below, "The detector's offset cancel"): window A with `det_sw` = 0, `det_smp`'s fall holds VA, window B with `det_sw` = 1, `det_ck` rises, `det_q` read after a two-flop synchroniser one clock after `det_ck` falls; adaptation: +-`DB` net votes step the boost, `N_REV` reversals end it, and so do `N_REV` steps in a row asked past 0 or 7 (converged at the limit, `at_limit`); calibration: an 8-vote SAR on `det_trim` |
-| `train_seq` | RESET, OFFSET, DCAL, BOOST, THRESH, LINK, then DONE or FAILED; a time-out on each of OFFSET, DCAL, BOOST, THRESH, LINK; status says which phase failed and why, and whether the boost ended at its limit |
+| `boost_loop` | a vote: `det_rst` for `RST_CYC` clocks, integrate `INT_CYC` clocks, `det_ck` rises, `det_q` read after a two-flop synchroniser; +-`DB` net votes step the boost; `N_REV` reversals end the adaptation, and so do `N_REV` steps in a row asked past 0 or 7 (converged at the limit, `at_limit`) |
+| `train_seq` | RESET, OFFSET, BOOST, THRESH, LINK, then DONE or FAILED; a time-out on each of OFFSET, BOOST, THRESH, LINK; status says which phase failed and why, and whether the boost ended at its limit |
 | `regs` | APB3 register block; the map is in rtl/regs.sv's header |
 | `notar_core` | the top, ports as "NOTAR blocks and ports"; reset synchroniser; every output a flop |
 
@@ -60,118 +60,35 @@ A channel beyond the CTLE's reach (the logic bench's case b, channel_length 3): 
 asks for more boost at every code, the loop converges at the limit 7, the medians lie 14 and
 15 codes from the offsets (medians hi/lo 78/48 at tt: the slicers see the smeared levels, so
 EYE_MIN's few codes do not call the eye closed), and the link check fails: the PRBS7 checker never locks within its time-out (fail_phase 7, fail_cause 9 = no
-lock + time-out). Training ends FAILED with the safe codes after about 19,900 word clocks.
-
-## The detector's offset cancel
-
-The detector's decision offset (review, 30 fixed seeds, tt: sigma 68.7 mV, worst 167 mV at the
-integrator's output) is far above its signal (+0.87 mV at best - 2). The cancel (the coordination
-note on the detector offset cancel) has three parts; the logic drives two of them and finds the
-trim of the third:
-
-- band swap `det_sw` between two windows: VA - VB = G ((F_a + F_b)(lp) - (F_a + F_b)(hp)) holds no
-  additive offset ahead of the integrator's output, and both bands pass through the same sum of
-  rectifiers;
-- polarity chop at the rectifier inputs (ck1g25, inside rx_lane; no logic);
-- CDS at det_cmp, `det_smp`: its fall at the end of window A holds VA on the series capacitors;
-  det_cmp decides at `det_ck`'s rise: det_q = 1 <=> (rp - rn) + att (VA - VB) + Ocmp > 0, with the
-  trim DAC's rp - rn set by `det_trim[7:0]` (128: the middle).
-
-The vote (boost_loop; word clocks; every count a register):
-
-| step | clocks | det_rst | det_sw | det_smp | det_ck |
-|---|---|---|---|---|---|
-| RST_A | RST_CYC | 1 | 0 | 1 | 0 |
-| INT_A (window A) | INT_CYC | 0 | 0 | 1 | 0 |
-| HOLD | 1 | 0 | 0 | 0 (holds VA) | 0 |
-| RST_B | RST_CYC | 1 | 1 | 0 | 0 |
-| INT_B (window B) | INT_CYC | 0 | 1 | 0 | 0 |
-| CK | 3 | 0 | 1 | 0 | 1 (decides on the rise) |
-
-then the next vote's RST_A; the vote is read at its first clock (below, "The boost vote's read").
-A vote takes 2 RST_CYC + 2 INT_CYC + 4 word clocks (72 at the defaults, 115 ns); window B starts
-INT_CYC + 1 + RST_CYC clocks after window A (8 clocks = 128 UI with the transistor benches'
-RST_CYC 1, INT_CYC 6: both windows see the PRBS7 pattern at nearly the same phase).
-
-DCAL (phase 8 of train_seq, after OFFSET, os_en = 1: the CTLE outputs shorted, no band energy,
-boost at BOOST_INIT, thresholds at the offset codes): det_trim starts at 0; for bit 7 down to 0
-the bit is set, one vote runs, and the bit is cleared again if det_q = 1. det_trim then holds the
-largest code that decides 0 and is held through BOOST, THRESH, LINK and DONE. 8 votes (576 word
-clocks at the defaults). DCAL fails with cause out of reach when the SAR ends at 0 or 255 (the
-comparator's offset within a step of the DAC's reach, +-12.8 mV at 0.1 mV a step, or beyond it),
-and with cause time-out after 9 votes and 16 word clocks (9 (2 RST_CYC + 2 INT_CYC + 5) + 16,
-from the register settings; the SAR needs 8 votes and its read). What the cancel leaves: the
-trim's quantisation (the residual lies in one step below the flip, about 0.1 mV at det_cmp), the
-DAC's step error, second-order terms of the analog blocks.
-
-Pins and registers: `det_sw` (reset 0), `det_smp` (reset 1), `det_trim[7:0]` (reset 128), each a
-flop of notar_core; safe values (IDLE, RESET, OFFSET for det_trim, FAILED) det_sw 0, det_smp 1,
-det_trim 128. OVR_EN[5] with DET[7:0] overrides det_trim; DET (0x48) reads the pin's det_trim
-[15:8], boost_loop's (the SAR's value, its result after DCAL, kept after a failure) [23:16] and
-DCAL done [24]. STATUS[15] is phase bit 3 and STATUS[30] fail_phase bit 3 (DCAL = 8). ID reads
-0x4E54_0003.
-
-The transistor lane bench's decks (another helper's) drive det_sw = 0, det_smp = 1 and
-det_trim = 128 statically; its flow constraints (flow/notar_core.sdc) now list det_sw, det_smp and
-det_trim[*] with the other analog controls (half a period of output delay).
-
-## The boost vote's read (repair)
-
-The det_ck pin rises one word clock after boost_loop's own det_ck flop (notar_core registers every
-control once more). boost_loop used to read det_q_s two clocks after its own flop rose, which
-was q_m's sample taken at the pin's rise, before det_cmp had decided: every vote acted on the
-previous window's decision (docs/failures/logic-boost-vote-previous-window.md). Now the read
-lands four clocks after boost_loop's flop rises (one clock after its det_ck falls): k+1 the pin
-rises and det_cmp decides within that clock, k+2 q_m samples det_q, k+3 det_q_s, k+4 the read.
-
-Trial (logic bench, `NOTAR_BUILD_JOBS=1 python3 benches/logic/run.py` with the bench's new case
-k: dead band 1 through BOOST = 0x23410020, BOOST_INIT 3, the model's best code 3):
-
-| RTL | boost codes during BOOST | votes | case k |
-|---|---|---|---|
-| before the repair (331e5bd's rtl/ on a copy, /tmp) | 3 4 5 4 3 2 3 4 5 4 3 2, ends at 3 | 12 | FAIL: leaves the band within one code of the best |
-| after the repair | 3 4 3 2 3 4 3, ends at 4 | 7 | PASS |
-
-Case a (default dead band 3) needed 62 votes before and 64 after, ending at 3 both times.
-Every other case passed on both.
+lock + time-out). Training ends FAILED with the safe codes after about 18,600 word clocks.
 
 ## Failure and reset
 
 On a failure training ends in FAILED and holds the safe codes: boost 0, thr_hi = thr_mid =
-thr_lo = 64 (+1 mV), os_en = 0, det_rst = 1, det_ck = 0, det_sw = 0, det_smp = 1, det_trim = 128.
-These are also the reset values.
+thr_lo = 64 (+1 mV), os_en = 0, det_rst = 1, det_ck = 0. These are also the reset values.
 Register defaults: N_OS 64, SETTLE 8, LAT 4, N_THR 2048, EYE_MIN 6, N_LINK 16,384, INT_CYC 32,
-DB 3, N_REV 4, BOOST_INIT 3, RST_CYC 2, DET[7:0] 128, time-outs OFFSET 1,024, BOOST 16,384,
-THRESH 16,384, LINK 16,384 word clocks, DCAL 9 votes and 16 word clocks (673 at the defaults).
-A training at the defaults takes 3,400 to 5,700 word clocks (5.4 to 9.1 us) in the logic bench's
-cases that succeed (before the offset cancel, with votes of one window: 3,100 to 4,700), DCAL's 8
-votes, the link check's 1,024 word clocks and settling included; a failed link check ends after
-its time-out, about 19,700 word clocks (32 us; 18,600 before).
+DB 3, N_REV 4, BOOST_INIT 3, RST_CYC 2, time-outs OFFSET 1,024, BOOST 16,384, THRESH 16,384,
+LINK 16,384 word clocks. A training at the defaults takes 3,100 to 4,700 word clocks (5 to 7.5 us)
+in the logic bench's cases that succeed, the link check's 1,024 word clocks and settling
+included; a failed link check ends after its time-out, about 18,600 word clocks (30 us).
 
 ## Benches
 
 - `reset` (sign-off bench, `make reset`): benches/reset/run.py compiles rtl/ with Icarus
-  (`-g2012`) and checks all 103 output bits of notar_core (rx_word 32, boost 3, thr_hi, thr_mid,
-  thr_lo 7 each, os_en, det_ck, det_rst, det_sw, det_smp, det_trim 8, prdata 32, pready,
-  pslverr) for X or Z in reset and after it, and reads STATUS, LINK, LINK_SYM and DET through the
-  APB so that prdata carries the status bits (fail_cause, boost at limit, ...) and the trim's
-  fields: `unknown_outputs`, `outputs_checked`.
+  (`-g2012`) and checks all 93 output bits of notar_core (rx_word 32, boost 3, thr_hi, thr_mid,
+  thr_lo 7 each, os_en, det_ck, det_rst, prdata 32, pready, pslverr) for X or Z in reset and
+  after it, and reads STATUS, LINK and LINK_SYM through the APB so that prdata carries the
+  status bits (fail_cause, boost at limit, ...): `unknown_outputs`, `outputs_checked`.
 - `logic` (sign-off bench, `make logic`): benches/logic/run.py verilates
   benches/logic/tb_logic.sv with rtl/ and the C++ model (model/notar_model.cpp,
   model/notar_model_dpi.cpp), parameters model/params_tt.txt and channel model/channel_s21.txt;
-  13 cases (a nominal channel, b a channel beyond the CTLE's reach: FAILED by the link check,
-  c a slicer offset near the DAC's end, d one beyond it, e the detector stuck at 1 in the
-  adaptation (the comparator answers DCAL): DONE at boost 7 at the limit, the link works there,
-  f a reset in mid-training, g restart and overrides (det_trim's too), h the best boost at the
-  rail: channel_length 1.8, DONE with boost 7 and the limit flag, i the detector stuck at 0 in the
-  adaptation: boost 0 at the limit, FAILED by the link check, j EYE_MIN raised to 64: FAILED in
-  THRESH, eye closed, k dead band 1: the boost settles within one code of the model's best and
-  stays there, l the raw offsets of the mismatch bench's worst sample, 38 mV at the integrator's
-  input and 10 mV at det_cmp's (case parameters that stand for that bench's figures until they
-  exist): DCAL's det_trim within 2 codes of 128 - 100, DONE, boost within one code of the best,
-  m a comparator offset of 15 mV, beyond the trim's reach: FAILED in DCAL, out of reach, det_trim
-  0, safe codes) print PASS/FAIL a check, then `failures` and `cases`; every DONE case a also
-  checks DCAL's flag and that the pin carries its det_trim; the training trace goes to
+  ten cases (a nominal channel, b a channel beyond the CTLE's reach: FAILED by the link check,
+  c a slicer offset near the DAC's end, d one beyond it, e the detector stuck at 1: DONE at
+  boost 7 at the limit, the link works there, f a reset in mid-training, g restart and
+  overrides, h the best boost at the rail: channel_length 1.8, DONE with boost 7 and the limit
+  flag, i the detector stuck at 0: boost 0 at the limit, FAILED by the link check, j EYE_MIN
+  raised to 64: FAILED in THRESH, eye closed) print PASS/FAIL a check, then `failures` and
+  `cases`; the training trace goes to
   training_trace.csv and `make logic-plot` copies its plot to docs/plots/training_codes_vs_time.png.
 - tests/test_logic_rtl.py (Icarus, known answers): rx_word carries the symbols sent in Gray and
   in time order; the checker counts each planted error once and does not lock on a stream that
@@ -210,8 +127,7 @@ clock-to-q credit). The delays count from the `clk` port, so the logic's own clo
 (about 190 ps to the registers at slow) comes out of the window. APB inputs 640 ps late, 50 ps
 early; `rst_n` and `det_q` at 0 ps with no hold check (each enters a two-flop synchroniser);
 `rx_word` 400 ps (a quarter of the period) for the receiver's wires and setup, and 20 ps of hold; the analog
-controls (boost, thr_hi/mid/lo, os_en, det_ck, det_rst, and since the offset cancel det_sw, det_smp,
-det_trim; the flow has not been run again with them) half a period; APB outputs 640 ps;
+controls (boost, thr_hi/mid/lo, os_en, det_ck, det_rst) half a period; APB outputs 640 ps;
 BUFx2 drivers and 5 fF loads at the ports.
 
 Figures of the routed layout (OpenRCX parasitics of the layout, the kit's slow and fast

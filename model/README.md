@@ -4,23 +4,13 @@ One lane of NOTAR as blocks with their equations (notar_model.h states each abov
 channel and front end (S21^L of the channel file times the fitted front end), CTLE per boost
 code (one zero, two poles, fitted to the CTLE bench's ac), band filters, rectifiers, integrator
 and comparator of the boost detector (figures of benches/det_blocks.sp), and the three slicers
-with the DAC law (benches/slicer_dc.sp). The detector carries its offset cancel (notar::Detector):
-band swap by det_sw between rectifiers a and b (each with its own out0 and gain), the
-integrator's input offset, the CDS hold of VA at det_smp's fall, det_cmp's decision on
-(rp - rn) + cds_att (VA - VB) + Ocmp, and the 8-bit trim DAC (det_dac_step_v a code about 128);
-the polarity chop is modelled as taking the follower's linear term out entirely (absent). Its
-figures det_dac_step_v (0.1 mV x vdd / 0.7 V) and cds_att (0.9) are the coordination note's
-numbers until a det_dac / det_cds block bench exists; the mismatch figures (det_rect_out0_diff_v,
-det_rect_gain_ratio, det_int_offset_v, det_cmp_offset_v, det_residual_offset_v) are nominal
-in the file, and a case sets a sample's values as knobs (notar_model_dpi.h). Decisions come from the pulse response at symbol rate;
+with the DAC law (benches/slicer_dc.sp). Decisions come from the pulse response at symbol rate;
 only the detector sees the CTLE output oversampled (8 points a symbol). Noise (input-referred
 sigma, noise_sigma_mv) and jitter (sigma, jitter_sigma_ps) are drawn from one seeded generator;
 error counts are estimates. A lane is an object with no globals.
 
 - `make model` builds build/model/: libnotar_model.a and .so, the command line notar_model, test_model.
-- The C API of notar_model_dpi.h (C linkage) serves the logic's Verilator bench and an IBIS-AMI library;
-  notar_model_word_det takes the logic's det_sw, det_smp and det_trim each word (notar_model_word is
-  the single-window detector without the CDS, for the callers from before the cancel).
+- The C API of notar_model_dpi.h (C linkage) serves the logic's Verilator bench and an IBIS-AMI library.
 - `notar_model eyes|centres|detector|ramp --params FILE --channel FILE ...` (see notar_model_cli.cpp).
 - Parameters: notar/model_params.py writes them from the block benches of one corner; the model
   bench (`python3 -m notar.bench --mode model`) does so at each corner. model/params_tt.txt and
