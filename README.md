@@ -121,7 +121,7 @@ faults of the specification not built yet. `.ci/run` installs what the project u
 prints the CPU time of each bench's runs (the `bench_cpu_s` line that each mode of
 `notar.bench` prints; a deck bench prints none), their sum and the whole run's CPU time
 against the budget of 3 CPU hours (`scripts/cpu_report.py`; printed, not a gate), and
-prints the pending list. The CI run named above the results (.ci/run on a clean clone of
+prints the pending list. An earlier CI run, before the locked file gained its four new rows (.ci/run on a clean clone of
 7b45fe6, empty environment and HOME) printed SIGNOFF PASS: 32 of 32 rows, 4 of 4 faults
 caught, 3537 s for the whole of .ci/run (2956 s for the rows, 427 s for the faults), over the
 aim of 30 minutes. It ran beside two other jobs on the same 8 cores (a whole sign-off run with
