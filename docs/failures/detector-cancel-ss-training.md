@@ -7,5 +7,8 @@
   RTL and model of before the cancel (tree 331e5bd) also ended at 2, so the model detector's
   balance at ss moved under code 3 with the band filter retuned for det_chop's load (its high
   band's weight +0.9 % at ss, the cancel's capacitance on the integrator).
+- Narrowed afterwards: band_filter's ss figures alone (bf_hp_gain 0.557 -> 0.562, its corner
+  3.80 -> 3.84 GHz) put into the old ss parameter file move the old logic's training from 3 to 2
+  (docs/attempts/detector_mismatch_sign/1.md).
 - Fix: not made. The cancel was taken out of the tree (docs/attempts/detector_mismatch_sign/1.md);
   its band filter must be retuned so that the training ends on the best code at every corner.

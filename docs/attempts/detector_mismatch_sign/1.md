@@ -49,3 +49,13 @@ findings that bear on the next attempt: the lane at ff, 100 C lost its operating
 1e9 with the detector taken out too (a retry at 1e8 was added on that tree), and the extraction's
 shortened slicer window missed a flip at ss, 0 C, 0.735 V (taken back here too,
 docs/failures/model-slicer-window-pvt.md).
+
+Found after the tree went back (logic bench of tree 331e5bd, case a_nominal, on the ss parameter
+file of the CI run of 7e3d0e3 with some figures taken from the cancel tree's ss parameter file,
+2026-12-19): with none taken, training ends at 3; with the CTLE and front-end fits taken, 3;
+with the detector's block figures taken, 2; with band_filter's figures alone (bf_hp_gain 0.557 ->
+0.562, bf_hp_corner_hz 3.80 -> 3.84 GHz, bf_lp_corner_hz 278 -> 278 MHz), 2. So the band
+filter's high-band weight at ss, +0.9 % with det_chop's load, is what moved the training; the
+retune must hold bf_hp_gain at ss at or under 0.557, and the balance's margin at ss against the
+best code is thin enough that a retune should aim at the middle of it, not at the 1 % aimed at
+here.
