@@ -53,8 +53,9 @@ NOMINAL_CWIRE = 0.15e-15
 DOUBLED = "0.3e-15"
 BEGIN, END = "<!-- wires-doubled:begin -->", "<!-- wires-doubled:end -->"
 # Every transistor row's bench (tests/test_wires_doubled.py checks it against the locked file).
-# detector_mismatch has no bench in signoff/notar.toml yet (signoff/pending): its runs fail as
-# signoff sim finds no such bench, and the report shows them failed.
+# detector_mismatch has no bench in signoff/notar.toml yet (signoff/pending), so signoff sim
+# cannot run it; the sweep has not been run since this bench was listed, so how its report
+# shows those runs is not seen.
 BENCHES = ["lane", "detector", "detector_mismatch", "slicer", "ctle"]
 CORNERS = ["tt", "ss", "ff"]
 # Files copied into each tree copy: what signoff sim reads for a deck bench.

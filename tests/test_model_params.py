@@ -87,10 +87,10 @@ def test_fit_fe_known_answer():
 
 
 def test_extraction_slicer_window_keeps_the_ramp_grid_and_a_margin():
-    # docs/sweeps/model_slicer_window.txt: the extraction's slicer deck at +-4.8 mV over 2.4 ns
-    # against the earlier +-10 mV over 5 ns. The ramp rate stays the sign-off deck's 0.4 mV a
-    # 100 ps cycle, the ramp lasts whole cycles, and its start moved by whole 0.4 mV steps, so
-    # the input at each clock edge is one of the old deck's values.
+    # the extraction's slicer deck (+-10 mV over 5 ns again; +-4.8 mV was tried and taken back,
+    # docs/sweeps/model_slicer_window.txt): the ramp rate stays the sign-off deck's 0.4 mV a
+    # 100 ps cycle, the ramp lasts whole cycles, and its start lies on whole 0.4 mV steps, so
+    # the input at each clock edge is one of the sign-off grid's values.
     w, seg = mp.SLICER_WINDOW_MV, mp.SLICER_SEG_NS
     step = 2 * w / (seg - 1.0) * 0.1
     assert step == pytest.approx(0.4, abs=1e-12)

@@ -153,7 +153,11 @@ points of the specification's range that the locked corners leave out: ss at 0 C
 writes every figure per point, the tree, the command, CPU seconds a run and every failure
 (a bench not found, a run that can't start, a garbled or missing figure, a figure beyond a
 locked row's limit, which row and by how much) to `docs/sweeps/pvt.txt`; it gates nothing.
-The cheap block benches at the same points are in `docs/sweeps/pvt_blocks.txt`.
+The cheap block benches at the same points are in `docs/sweeps/pvt_blocks.txt` (on these
+circuits). The `docs/sweeps/pvt.txt` in this tree is NOT of these circuits: it ran on tree
+201588e, which held the detector's offset cancel taken out since
+(docs/attempts/detector_mismatch_sign/1.md); its header names that tree. make pvt has not run
+on this tree.
 The layout step (on ASAP7 nothing analog is drawn): `make test` checks that every local net of
 every block in `circuits/` carries a wire load to `{cwire}` (`tests/test_wire_loads.py`,
 `make wire-loads`), and `make wires-doubled` (`JOBS=N`, `NOMINAL=build/signoff/notar/report.json`)

@@ -21,6 +21,12 @@ h/mm2 and the commits after them, up to a455028; this file's commit takes it out
   the whole deck on one sample (0.010 mV apart at det_cmp's input, the same decision).
 
 ## Figures (transistors, schematic; design runs, not the row's 30 seeds)
+Records of these runs are in the history, not in this tree: `git show a455028:PATH` for
+docs/sweeps/detector_mismatch_present_tt.txt, detector_mismatch_cancel_tt_design.txt,
+detector_mismatch_cancel_ss_quick.txt, detector_mismatch_cancel_ff_quick.txt,
+detector_mismatch_quick_tt_after_merge.txt, detector_cancel.txt (the nominal detector bench
+and det_blocks at three corners) and docs/failures/detector-mismatch-cpu.md; the ss lane run
+of the next section was made by hand (build folder, not kept).
 - Before the cancel, tt, 30 seeds: 29 wrong of 60; raw offset at the integrator mean -2.9,
   sigma 75.1, worst +141.0 mV.
 - With the cancel: tt 2 seeds 0 wrong of 4, ss 1 seed 0 of 2, ff 1 seed 0 of 2 (an earlier
