@@ -88,6 +88,11 @@ model or a layout; 'symbols' is simulated / compared at the corner of the worst 
 | eye_height_wires_doubled | Smallest eye height at the slow corner with every wire load doubled, stretch (transistors, whole lane) | at least 20 | 42.282 | mV | transistors, schematic | ss cwire=3e-16 | 186 / 137 | met on the schematic (stretch) |
 <!-- results:end -->
 
+The eye heights of this table (rows eye_height and eye_height_wires_doubled, and both sides of
+model_agreement) are each eye's largest opening over the sampling phase, not its opening at the
+eye's centre or at the lane's sampling instant; model_agreement_at_clock takes both sides at
+the sampling instant.
+
 ## Run it
 
 Run the main job, the whole transistor lane at the typical corner (prints the symbol
