@@ -466,11 +466,22 @@ an empty HOME, 2026-12-19 13:34 to 15:16 UTC, printed as its last line:
 
 ## Not met
 
-`signoff/pending` holds four rows, as it gives them; the results table above says the same:
+`signoff/pending` holds 15 rows, as it gives them; the results table above marks each as on `signoff/pending`:
 
 - `notar:spec:detector_mismatch_sign`: not built in this tree: the detector has no offset cancel here (29 wrong signs of 60 at tt over 30 seeds, the detector_mismatch bench of the cancel's work on this detector); the offset cancel's circuits, logic, model and bench were built and then taken out of the tree (history before this commit: the cancel moved the model's balance at ss so that training ended at boost 2 and the lane's eye at ss fell to 27.7 mV, under the 30 mV row), and its 30-seed run costs about 19,500 CPU s a corner
 - `notar:spec:detector_mismatch_samples`: not built in this tree: no detector_mismatch bench in signoff/notar.toml (see detector_mismatch_sign)
 - `notar:spec:model_agreement_at_clock`: not met: the lane prints 3.6 / 14.8 / 9.3 % at tt / ss / ff (the last whole run of these circuits); the model's missing terms at ss are not found yet
 - `notar:spec:lane_thresholds`: not built: no bench prints threshold_error_steps from the transistor lane yet
+- `notar:spec:eye_height_at_clock`: not built: the lane bench prints no eye_height_at_clock_mv yet (its eye heights are each eye's opening at its best phase, not at the sampling instant)
+- `notar:spec:eye_height_at_clock_cold`: not built: as eye_height_at_clock, at ss devices, 0 C, 0.665 V
+- `notar:spec:eye_height_at_clock_hot`: not built: as eye_height_at_clock, at ff devices, 100 C, 0.665 V
+- `notar:spec:boost_trained_side`: not built: the lane bench trains once, from one start of the PRBS7 pattern, and prints no boost_outside_runs yet
+- `notar:spec:boost_trained_runs`: not built: the lane bench prints no boost_runs yet (see boost_trained_side)
+- `notar:spec:boost_trained_side_cold`: not built: as boost_trained_side, at ss devices, 0 C, 0.665 V
+- `notar:spec:boost_trained_side_hot`: not built: as boost_trained_side, at ff devices, 100 C, 0.665 V
+- `notar:spec:boost_trained_runs_cold`: not built: as boost_trained_runs, at ss devices, 0 C, 0.665 V
+- `notar:spec:boost_trained_runs_hot`: not built: as boost_trained_runs, at ff devices, 100 C, 0.665 V
+- `notar:spec:detector_mismatch_trained_side`: not built in this tree: no detector_mismatch bench in signoff/notar.toml (see detector_mismatch_sign)
+- `notar:spec:detector_mismatch_trained_runs`: not built in this tree: no detector_mismatch bench in signoff/notar.toml (see detector_mismatch_sign)
 
 The attempts made at rows unmet now or once are in docs/attempts/ (`ROW/N.md`).
