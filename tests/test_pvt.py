@@ -299,13 +299,19 @@ def test_operating_point_notes_are_counted_not_failed(tmp_path):
 def test_a_row_with_at_is_folded_into_the_point_run(tmp_path):
     chain = pvt.read_chain(pvt.CONFIG)
     keys = pvt.at_keys(chain)
-    assert keys == {"lane": ["cwire"]}
-    points = pvt.read_points()
-    jobs = pvt.plan_jobs(str(tmp_path), ["lane", "ctle"], points, ["lane", "ctle"], keys)
+    # the locked rows with at: eye_height_wires_doubled (cwire), and the lane's rows at ss 0 C
+    # and at ff 100 C 0.665 V (temp, vdd)
+    assert keys == {"lane": ["cwire", "temp", "vdd"]}
+    points = {p["name"]: p for p in pvt.read_points()}
+    jobs = pvt.plan_jobs(str(tmp_path), ["lane", "ctle"], list(points.values()), ["lane", "ctle"], keys)
     for j in jobs:
         if j["bench"] == "lane":
-            assert j["args"][8:10] == ["--at", "cwire=1.5e-16"]
-            assert j["run_point"] == j["point"] + "_cwire_1.5e-16"
+            p = points[j["point"]]
+            t, v = str(float(p["temp"])), str(float(p["vdd"]))
+            assert j["args"][8:14] == ["--at", "cwire=1.5e-16", "--at", "temp=" + t, "--at", "vdd=" + v]
+            # the folder as signoff names it (seen: demux8 --corner tt --at temp=0.0 --at vdd=0.665
+            # --at cwire=1.5e-16 ran in spec/demux8/tt_cwire_1.5e-16_temp_0.0_vdd_0.665)
+            assert j["run_point"] == "%s_cwire_1.5e-16_temp_%s_vdd_%s" % (j["point"], t, v)
         else:
             assert "--at" not in j["args"] and j["run_point"] == j["point"]
     # the report reads the run folder under the name signoff gives it
