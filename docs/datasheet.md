@@ -392,17 +392,17 @@ loads doubled at a time, which block's nets move the figures behind it most.
 
 Read from the run below (transistors, schematic; 137 symbols compared a lane run): every row
 stays met at 0.3 fF at every corner with the bench clocks placed again from the doubled-wire
-lane's own delays, as the lane bench places them in every run (at ss the slicer's clock-to-q
-is 6 ps and the demux's first stage 12 ps slower, as the block figures below give). A ck5 phase kept from the 0.15 fF placement
-fails at ss with 0.3 fF: symbol errors on the demux outputs while the eyes at the slicer inputs
-stay open, so what the doubling costs is the demux's capture window, not the analog path. The
-lane at tt moves most, and not by the wires alone: on
+lane's own delays, as the lane bench places them in every run (at ss the slicer's clock-to-q is
+6 ps and the demux's first stage 12 ps slower, as the block figures below give). A ck5 phase
+kept from the 0.15 fF placement fails at ss with 0.3 fF: symbol errors on the demux outputs
+while the eyes at the slicer inputs stay open, so what the doubling costs is the demux's
+capture window, not the analog path. The lane at tt moves most, and not by the wires alone: on
 the model built from its own doubled-wire block benches the logic trained boost 4 there (3 at
-0.15 fF; thresholds 89 / 64 / 39), so its smallest eye rose 3.1 mV and the model's eye
-differed from the transistors' by 12.1 % (3.6 % at 0.15 fF). At ss and ff the trained codes
-stayed and the eyes moved by 0.07 mV or less. Among the block figures, the wire loads slow the
-slicer (clock-to-q +6.0 ps at ss, its own nets), the demux's first stage (+12.2 ps, half of it
-the dlat's nets, the rest demux8's) and the clock buffer (+2.5 ps), and add 3 to 4.5 % to the
+0.15 fF; thresholds 89 / 64 / 39), so its smallest eye rose 3.1 mV and the model's eye differed
+from the transistors' by 12.1 % (3.6 % at 0.15 fF). At ss and ff the trained codes stayed and
+the eyes moved by 0.07 mV or less. Among the block figures, the wire loads slow the slicer
+(clock-to-q +6.0 ps at ss, its own nets), the demux's first stage (+12.2 ps, half of it the
+dlat's nets, the rest demux8's) and the clock buffer (+2.5 ps), and add 3 to 4.5 % to the
 energy; the CTLE's peaking moves by 0.002 dB, through the band filter's nets on its outputs.
 
 <!-- wires-doubled:begin -->
